@@ -1,0 +1,351 @@
+"""Closed-loop bench: a settling run and ten reference cycles on transistors, at one corner."""
+
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+PERIOD = 4e-9
+DIVIDE = 16
+TARGET_HZ = DIVIDE / PERIOD
+EDGE = 20e-12
+SETTLE_START_ERROR = 0.25 * PERIOD   # FB lags REF at the start of run (a)
+SETTLE_CYCLES = 32
+LOCK_OFFSETS = (10e-12, -10e-12)     # FB minus REF at the start of runs (b)
+LOCK_CYCLES = 10
+MAX_STEP = "5p"                      # run (a); the pfd fails to converge at 10 ps and above
+TOP_MAX_STEP = "2p"                  # runs (b); the bias fails to converge at 3 ps when the ring starts
+LEAST_ERROR = 2e-12                  # cycles closer than this are not judged for sign
+BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural.sp"
+NCODE = 12
+N_OF_CODE = 14 + NCODE / 2
+# Trap rings at the sharp edges of the behavioural blocks and stops with a tiny step, and run (a)
+# holds no transistor oscillator for gear to damp.
+SETTLE_METHOD = ".options method=gear"
+# The default charge tolerance is above every node charge here, which hides edges from the step
+# control and ends in 'timestep too small'. rshunt gives the pump's parked amplifier nodes a path.
+TOLERANCES = ".options abstol=1e-13 chgtol=1e-18 rshunt=1e12"
+# The runs with the transistor ring take 2.3 times fewer points with these, for a ring frequency
+# 100 ppm lower than at reltol=1e-3 and chgtol=1e-18.
+TOP_TOLERANCES = ".options klu abstol=1e-13 reltol=3e-3 chgtol=1e-16 rshunt=1e12"
+# The detector latches and the lock window's hold loop start idle, or the operating point may leave
+# UP or DN asserted and the detector pairs each REF edge with the wrong FB edge.
+IDLE_NODES = {"pfd": ("xpfd.xup.x", "xpfd.upy", "xpfd.xdn.x", "xpfd.dny"), "lockwin": ("xlockwin.anyb",)}
+BLOCKS = ["refbuf", "pfd", "lockwin", "cp", "lpf", "vcm", "bias"]
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# STIMULUS
+
+def ref_source(edges, vdd):
+    """A PWL of rising edges at the given times, each pulse half a period long."""
+    points = [(0.0, 0.0)]
+    for start in edges:
+        points += [(start - EDGE / 2, 0.0), (start + EDGE / 2, vdd),
+                   (start + PERIOD / 2 - EDGE / 2, vdd), (start + PERIOD / 2 + EDGE / 2, 0.0)]
+    if len(points) < 2 or not np.all(np.diff([time for time, _ in points]) > 0):
+        raise SystemExit("reference edges must be positive, rising and more than half a period apart")
+    return "pwl(" + " ".join(f"{time:.6e} {volts:.4g}" for time, volts in points) + ")"
+
+
+def codes(prefix, value, width, vdd):
+    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(width))
+
+
+# RING FIT
+
+def ring_table(behavioural, folder):
+    """Band, lock voltage and the (VCTRL, f) table of the ring at this corner."""
+    if "ring" in behavioural:
+        table = [(0.15, 3.4e9), (0.35, 4.0e9), (0.55, 4.6e9)]
+        log("ring: behavioural nominal table, Kv 3 GHz/V, band 0")
+        return 0, table
+    import ring
+    band = band_search(ring, folder / "bands")
+    curve = ring.tuning_curve([band], [0.15, 0.25, 0.3, 0.35, 0.4, 0.45, 0.55], folder / "tuning")[band]
+    log(f"ring: band {band}, tuning " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in curve))
+    return band, curve
+
+
+def band_search(ring, folder):
+    """Binary search of the band whose frequency at VMID is nearest the target; a higher code is slower."""
+    low, high, seen = 0, ring.BANDS - 1, {}
+
+    def frequency(band):
+        if band not in seen:
+            seen[band] = ring.tuning_curve([band], [ring.VCTRL_MID], folder)[band][0][1]
+            log(f"band search: band {band} runs at {seen[band] / 1e9:.4f} GHz at {ring.VCTRL_MID} V")
+        return seen[band]
+
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) > TARGET_HZ:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda band: abs(frequency(band) - TARGET_HZ))
+
+
+def lock_voltage(table, hz=TARGET_HZ):
+    volts, freqs = np.array(table).T
+    if not freqs.min() < hz < freqs.max():
+        raise SystemExit(f"the chosen band does not reach {hz / 1e9:.3f} GHz: {freqs.min() / 1e9:.3f} to {freqs.max() / 1e9:.3f}")
+    order = np.argsort(freqs)
+    return float(np.interp(hz, freqs[order], volts[order]))
+
+
+def slope(table, volts):
+    points, freqs = np.array(table).T
+    if not np.all(np.diff(points) > 0):
+        raise SystemExit("the tuning table must be in rising VCTRL order")
+    return float(np.interp(volts, (points[1:] + points[:-1]) / 2, np.diff(freqs) / np.diff(points)))
+
+
+# DECKS
+
+def netlist(behavioural):
+    transistor = [block for block in BLOCKS if block not in behavioural]
+    text = spicerun.header_text() + spicerun.netlist_text(transistor)
+    return text + f'.include "{BEHAVIOURAL}"\n'
+
+
+def instance(block, behavioural, nodes):
+    return f"x{block} {nodes} {block}_beh" if block in behavioural else f"x{block} {nodes} {block}"
+
+
+def loop_core(behavioural, vdd):
+    """Detector, pump, filter, multiplier and bias, wired as in the analog top."""
+    lines = [
+        f"vdd VDD 0 {vdd}",
+        instance("refbuf", behavioural, "REFIN REF VDD 0"),
+        instance("pfd", behavioural, "REF FB UP UPB DN DNB VDD 0"),
+        instance("cp", behavioural, "UP UPB DN DNB IREF 0 VDD 0 EN VCTRL VDD 0"),
+        instance("lpf", behavioural, "VCTRL VX VMID 0 0 VDD 0"),
+        instance("vcm", behavioural, "VX NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 VDD 0 IBV VDD 0")
+        + (f" n={N_OF_CODE} mult=1" if "vcm" in behavioural else ""),
+        instance("bias", behavioural, "VCTRL IREF IBV IRING VMID VDD 0"),
+        codes("NCODE", NCODE, 5, vdd),
+    ]
+    if "lockwin" not in behavioural:
+        lines.append("xlockwin UP DN EARLY LATE VDD 0 lockwin")
+    lines += [f"cw{net} {net} 0 {{cwire}}" for net in ("REF", "FB", "UP", "UPB", "DN", "DNB", "IREF", "VCTRL", "VX", "VMID", "IBV", "IRING")]
+    return lines
+
+
+def idle_detector(prefix, behavioural, vdd):
+    return "".join(f" v({prefix}{node})={vdd}" for block, nodes in IDLE_NODES.items()
+                   if block not in behavioural for node in nodes)
+
+
+def behavioural_ring(table, vlock, phase):
+    """Ring and dividers as a phase integrator: FB rises where the divided phase crosses a whole cycle.
+
+    The integrator holds only the deviation from the target frequency, so its node stays near zero
+    volts and keeps ngspice's relative tolerance meaningful over hundreds of cycles.
+    """
+    volts, freqs = np.array(table).T
+    fit = np.polynomial.polynomial.polyfit(volts - vlock, freqs, min(3, len(volts) - 1))
+    offset = "v(VCTRL)-{:.6f}".format(vlock)
+    frequency = "+".join(f"({c:.6e})*pwr({offset},{k})" if k else f"({c:.6e})" for k, c in enumerate(fit))
+    return [f"bdev 0 DEV i=(({frequency})-{TARGET_HZ:.6e})/{DIVIDE}", "cdev DEV 0 1", "rdev DEV 0 1e12",
+            f"bfb FB 0 v={{vdd}}/2*(1+tanh(32*sin(2*pi*(time*{TARGET_HZ / DIVIDE:.6e}+v(DEV)+{phase:.6f}))))"]
+
+
+# RUN (A): SETTLING WITH THE FITTED RING
+
+def settle(table, vlock, behavioural, folder, vdd):
+    first_ref = 2 * PERIOD / 4
+    phase = 1 - (first_ref + SETTLE_START_ERROR) * TARGET_HZ / DIVIDE
+    edges = first_ref + PERIOD * np.arange(SETTLE_CYCLES)
+    stop = edges[-1] + PERIOD / 2
+    deck = netlist(behavioural) + "\n".join(loop_core(behavioural, vdd) + behavioural_ring(table, vlock, phase) + [
+        f"vsrc src 0 {ref_source(edges, vdd)}", "rsrc src REFIN 50",
+        f"ven EN 0 {vdd}",
+        f".ic v(VCTRL)={vlock:.5f} v(VX)={vlock:.5f} v(DEV)=0" + idle_detector("", behavioural, vdd),
+        SETTLE_METHOD, TOLERANCES, f".tran 5p {stop:.6e} 0 {MAX_STEP}"])
+    _, data = spicerun.run_deck(deck, folder, "settle", ["v(REF)", "v(FB)", "v(VCTRL)", "v(VX)"])
+    ref = measure.edges(data["time"], data["v(ref)"], vdd / 2)
+    fb = measure.edges(data["time"], data["v(fb)"], vdd / 2)
+    times, errors = measure.phase_errors(ref, fb)
+    np.savetxt(folder / "settle_errors.txt", np.column_stack([times, errors]), header="ref_edge_s fb_minus_ref_s")
+    if errors.size < SETTLE_CYCLES - 2:
+        raise SystemExit(f"run (a) paired {errors.size} of {SETTLE_CYCLES} reference edges")
+    log(f"run (a): first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.2f} ps over {errors.size} cycles")
+    return 100 * measure.worst_abs(errors[-10:]) / PERIOD
+
+
+# RUNS (B): TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
+
+TOP_PORTS = ("REFIN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 BAND4 BAND3 BAND2 BAND1 BAND0 NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 "
+             "MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0 CMPCLK CHOP EARLY LATE CMPOUT VDD 0")
+PORTS_OF_TOP = {port.lower() for port in TOP_PORTS.split()} | {"vdd", "fb"}
+START_RELEASE = 0.2e-9
+RESET_RELEASE = 1.5e-9
+
+
+def core_state(vctrl, vdd, folder):
+    """Node voltages of detector, pump, filter, multiplier and bias at rest with VCTRL preset.
+
+    The whole top has no operating point that ngspice can find (the ring's band loads and the
+    divider's flops defeat gmin and source stepping), so its runs start from this state with uic.
+    """
+    # .op ignores .ic, so a source holds VCTRL and .nodeset steers the latches idle
+    lines = loop_core(set(), vdd) + ["vfb FB 0 0", "vref REFIN 0 0", f"ven EN 0 {vdd}", f"vhold VCTRL 0 {vctrl:.6f}",
+                                     ".nodeset" + idle_detector("", set(), vdd), TOLERANCES, ".op"]
+    log_text, _ = spicerun.run_deck(netlist(set()) + "\n".join(lines), folder, "core_op", commands=["print all"])
+    state = {}
+    for line in log_text.splitlines():
+        match = re.match(r"^([\w.]+) = ([-+0-9.eE]+)$", line.strip())
+        if match and "#" not in match[1] and match[1].lower() not in PORTS_OF_TOP:
+            state[match[1].lower()] = float(match[2])
+    if abs(state.get("vctrl", -1) - vctrl) > 1e-3 or len(state) < 50:
+        raise SystemExit(f"the core operating point is not usable: {len(state)} nodes, VCTRL {state.get('vctrl')}")
+    return state
+
+
+def top_deck(band, state, vdd, ref, stop):
+    """The analog top with sampler loads on its phases, codes held, the pump on, and REF as given."""
+    lines = [f"vdd VDD 0 {vdd}", f"vload VDDL 0 {vdd}",
+             f"vsrc src 0 {ref}", "rsrc src REFIN 50",
+             "x1 " + TOP_PORTS + " enntau",
+             codes("BAND", band, 5, vdd), codes("NCODE", NCODE, 5, vdd),
+             f"vmult MULT 0 {vdd}", "vcalsel CALSEL 0 0", "vpreset PRESET 0 0",
+             f"ven EN 0 {vdd}",
+             *release_sources(vdd), "vnsel2 NSEL2 0 0", f"vnsel1 NSEL1 0 {vdd}", "vnsel0 NSEL0 0 0",
+             "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", "vcmpclk CMPCLK 0 0", "vchop CHOP 0 0"]
+    for phase in range(8):
+        lines += sampler_load(phase)
+    lines += [".ic " + " ".join(f"v(x1.{node})={volts:.6g}" for node, volts in sorted(state.items())),
+              TOP_TOLERANCES, f".tran 2p {stop:.6e} 0 {TOP_MAX_STEP} uic"]
+    return spicerun.header_text() + spicerun.netlist_text() + spicerun.top_text() + "\n".join(lines)
+
+
+def oscillator_deck(band, vctrl, vdd, stop):
+    """Bias, ring, phase buffers with their loads and the dividers, wired as in the top, VCTRL held."""
+    lines = [f"vdd VDD 0 {vdd}", f"vload VDDL 0 {vdd}", f"vhold VCTRL 0 {vctrl:.6f}",
+             "xbias VCTRL IREF IBV IRING VMID VDD 0 bias",
+             "xring IRING BAND4 BAND3 BAND2 BAND1 BAND0 START P0 P1 P2 P3 P4 P5 P6 P7 VDD 0 ring",
+             "xdiv2 P0 HALF HALFB VDD 0 div2", "xdivn HALF DIV1 DIV0 RSTN FB VDD 0 divn",
+             codes("BAND", band, 5, vdd), "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", *release_sources(vdd)]
+    lines += [f"cw{net} {net} 0 {{cwire}}" for net in ("IREF", "IBV", "IRING", "VMID", "HALF", "HALFB", "FB")]
+    for phase in range(8):
+        lines += [f"xphbuf{phase} P{phase} PH{phase} VDD 0 phbuf", f"cwp{phase} P{phase} 0 {{cwire}}"] + sampler_load(phase)
+    lines += [TOP_TOLERANCES, f".tran 2p {stop:.6e} 0 {TOP_MAX_STEP} uic"]
+    return spicerun.header_text() + spicerun.netlist_text(["bias", "ring", "phbuf", "div2", "divn"]) + "\n".join(lines)
+
+
+def release_sources(vdd):
+    return [f"vstart START 0 pwl(0 {vdd} {START_RELEASE:.4e} {vdd} {START_RELEASE + EDGE:.4e} 0)",
+            f"vrstn RSTN 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {vdd})"]
+
+
+def sampler_load(phase):
+    return [f"nloadp{phase} LOAD{phase} PH{phase} VDDL VDDL pmos_rvt nfin=6 l=20n",
+            f"nloadn{phase} LOAD{phase} PH{phase} 0 0 nmos_rvt nfin=6 l=20n",
+            f"cwload{phase} LOAD{phase} 0 {{cwire}}", f"cwph{phase} PH{phase} 0 {{cwire}}"]
+
+
+def free_run(band, vctrl, vdd, folder, name):
+    """The oscillator path alone with VCTRL held: FB edges and the ring frequency.
+
+    With the pump off the top's oscillator sees the same circuit, so these FB edges are those of
+    the lock runs until the pump first acts.
+    """
+    stop = RESET_RELEASE + 2.2 * PERIOD
+    _, data = spicerun.run_deck(oscillator_deck(band, vctrl, vdd, stop), folder, name, ["v(FB)", "v(P0)"])
+    fb = measure.edges(data["time"], data["v(fb)"], vdd / 2)
+    ring_hz = measure.frequency(data["time"], data["v(p0)"], vdd / 2, start=RESET_RELEASE)
+    if fb.size < 2:
+        raise SystemExit(f"{name}: the divider gave {fb.size} FB edges in {stop * 1e9:.1f} ns")
+    log(f"{name}: VCTRL {vctrl:.5f} V, ring {ring_hz / 1e9:.5f} GHz, FB edges at "
+        + ", ".join(f"{edge * 1e9:.4f}" for edge in fb) + " ns")
+    return fb, ring_hz
+
+
+def lock_run(band, state, fb, offset, vdd, folder, name):
+    # The detector starts idle and FB is held low until the first pair, so the pump is on throughout.
+    ref = fb[0] - offset + PERIOD * np.arange(LOCK_CYCLES + 1)
+    stop = ref[-1] + PERIOD / 4
+    deck = top_deck(band, state, vdd, ref_source(ref, vdd), stop)
+    _, data = spicerun.run_deck(deck, folder, name, ["v(x1.REF)", "v(x1.FB)", "v(x1.P0)", "v(x1.VCTRL)", "v(x1.VX)", "i(vdd)"])
+    time = data["time"]
+    ref_edges = measure.edges(time, data["v(x1.ref)"], vdd / 2)
+    judged = ref_edges[ref_edges > ref[0] - PERIOD / 2][:LOCK_CYCLES + 1]
+    if judged.size < LOCK_CYCLES + 1:
+        raise SystemExit(f"{name}: {judged.size} reference edges after EN, {LOCK_CYCLES + 1} needed")
+    cycles = judged[:LOCK_CYCLES]
+    _, errors = measure.phase_errors(cycles, measure.edges(time, data["v(x1.fb)"], vdd / 2))
+    if errors.size != LOCK_CYCLES:
+        raise SystemExit(f"{name}: {errors.size} of {LOCK_CYCLES} cycles have an FB edge within half a period")
+    counts = measure.counts_between(judged, measure.edges(time, data["v(x1.p0)"], vdd / 2))
+    windows = np.append(cycles - PERIOD / 2, cycles[-1] + PERIOD / 2)
+    charge = measure.filter_charge(time, data["v(x1.vctrl)"], data["v(x1.vx)"],
+                                   1.28e-12 * spicerun.corner_param("cscale"), 2.5e3 * spicerun.corner_param("rscale"), windows)
+    supply = -measure.charges(time, data["i(vdd)"], [judged[0], judged[-1]])[0] / (judged[-1] - judged[0]) * vdd
+    wrong = measure.wrong_sign(errors, charge, LEAST_ERROR)
+    for cycle, (error, count, pumped) in enumerate(zip(errors, counts, charge)):
+        log(f"{name} cycle {cycle}: FB-REF {error * 1e12:+.2f} ps, {count} ring periods, pump charge {pumped * 1e15:+.3f} fC")
+    return {"count_error": int(np.max(np.abs(counts - DIVIDE))), "wrong_sign_cycles": wrong, "power_mw": supply * 1e3}
+
+
+def lock(band, table, vlock, vdd, folder):
+    gain = slope(table, vlock)
+    fb, ring_hz = free_run(band, vlock, vdd, folder, "free0")
+    vctrl = vlock + (TARGET_HZ - ring_hz) / gain
+    fb, ring_hz = free_run(band, vctrl, vdd, folder, "free1")
+    log(f"runs (b): ring at {ring_hz / 1e9:.5f} GHz with the pump off, {1e6 * (ring_hz / TARGET_HZ - 1):+.0f} ppm")
+    state = core_state(vctrl, vdd, folder)
+    with ThreadPoolExecutor(len(LOCK_OFFSETS)) as pool:
+        jobs = [pool.submit(lock_run, band, state, fb, offset, vdd, folder, f"lock{offset * 1e12:+.0f}ps")
+                for offset in LOCK_OFFSETS]
+        results = [job.result() for job in jobs]
+    return {"count_error": max(r["count_error"] for r in results),
+            "wrong_sign_cycles": sum(r["wrong_sign_cycles"] for r in results),
+            "power_mw": max(r["power_mw"] for r in results)}
+
+
+def log_loop_numbers(kv):
+    """The loop sizes of the plan and the figures they give with this corner's Kv (model/loop.py)."""
+    sys.path.insert(0, str(spicerun.ROOT))
+    from sizing.loop import figures, sizes
+    size = sizes(kv)
+    log("loop sizes: Ip {:.1f} uA ({:.2f} uA a cell), R1 {:.2f} kohm, C1 {:.0f} pF, Ca {:.2f} pF, C2 {:.3f} pF".format(
+        size["ip"] * 1e6, size["unit"] * 1e6, size["r1"] / 1e3, size["c1"] * 1e12, size["ca"] * 1e12, size["c2"] * 1e12))
+    log("loop figures at this Kv (model, nominal passives): " + ", ".join(f"{name} {value:.3g}" for name, value in figures(size, kv).items()))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural (all: every block)")
+    args = parser.parse_args()
+    behavioural = set(BLOCKS + ["ring"]) if args.behavioural == "all" else set(filter(None, args.behavioural.split(",")))
+    folder = spicerun.work_folder("loop")
+    vdd = spicerun.corner_param("vdd")
+    band, table = ring_table(behavioural, folder)
+    vlock = lock_voltage(table)
+    kv = slope(table, vlock)
+    log(f"lock point: band {band}, VCTRL {vlock:.4f} V, Kv {kv / 1e9:.3f} GHz/V")
+    log_loop_numbers(kv)
+    log("run (a): ring and dividers behavioural, fitted to the ring at this corner; "
+        + ("blocks behavioural: " + ", ".join(sorted(behavioural - {'ring'})) if behavioural - {"ring"} else "every other block on transistors"))
+    with ThreadPoolExecutor(2) as pool:
+        settled = pool.submit(settle, table, vlock, behavioural, folder, vdd)
+        locked = pool.submit(lock, band, table, vlock, vdd, folder) if not behavioural else None
+        print(f"settled_error_pct = {settled.result():.4f}")
+        if locked:
+            for name, value in locked.result().items():
+                print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,58 @@
+"""Datasheet plots from the last ring and loop runs at tt: tuning curves and the lock transient."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "runs" / "tt"
+STAMP = "made by benches/plots.py from {}, schematic, tt"
+
+
+def tuning(out):
+    path = RUNS / "ring" / "bands.txt"
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for band, low, middle, high in table:
+        axes.plot([0.15, 0.35, 0.55], [low, middle, high], color="tab:blue", linewidth=0.8)
+    axes.axhspan(3.4, 4.6, color="tab:green", alpha=0.1, label="3.4 to 4.6 GHz")
+    axes.set_xlabel("VCTRL (V)")
+    axes.set_ylabel("P0 frequency (GHz)")
+    axes.set_title("Ring tuning, 32 bands", fontsize=10)
+    axes.legend(loc="upper left", fontsize=8)
+    figure.text(0.01, 0.01, STAMP.format("make ring"), fontsize=6, color="gray")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def transient(out):
+    errors = np.loadtxt(RUNS / "loop" / "settle_errors.txt", ndmin=2)
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, marker=".", linewidth=0.8)
+    axes.axhspan(-90, 90, color="tab:green", alpha=0.1, label="±2.25 % of T")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("FB minus REF (ps)")
+    axes.set_title("Lock from a 0.25 T phase error, run (a)", fontsize=10)
+    axes.legend(loc="upper right", fontsize=8)
+    figure.text(0.01, 0.01, STAMP.format("make loop, ring and dividers behavioural"), fontsize=6, color="gray")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main():
+    missing = [path for path in (RUNS / "ring" / "bands.txt", RUNS / "loop" / "settle_errors.txt") if not path.exists()]
+    if missing:
+        print("run make ring and make loop first; missing " + ", ".join(map(str, missing)), file=sys.stderr)
+        return 1
+    tuning(ROOT / "doc" / "ring_tuning_tt.png")
+    transient(ROOT / "doc" / "lock_transient_tt.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first loop, with its cause and its fix.
+
+Loop bench
+----------
+
+- **XSPICE oscillator stalls the transient.** The behavioural ring was first a ``d_osc`` and
+  ``d_fdiv`` pair. With any transistor block in the loop, ngspice stopped with "timestep too
+  small". The event-driven oscillator and the analog step control disagree after a rejected step.
+  The ring and dividers are now a phase integrator that holds only the frequency deviation, with
+  FB made from the divided phase by a smooth function of time.
+- **Default charge tolerance hides the edges.** ngspice's default ``chgtol`` of 1e-14 C is larger
+  than any node charge in these blocks, so the step control jumped over edges and then failed to
+  converge ("timestep too small" at the first FB edge of refbuf and pfd alone). The loop decks set
+  ``abstol=1e-13 chgtol=1e-18`` and a maximum step of 5 ps, which is 50 points a ring cycle.
+- **Parked amplifier nodes.** With the pump's amplifiers parked, the operating point and later
+  steps could fail for want of a DC path. ``rshunt=1e12`` gives every node one, at most 1 pA at
+  0.7 V.
+- **Detector starts half set.** The operating point left both pfd latches at mid-rail, so the
+  first edges asserted UP for 3 ns and could pair each REF edge with the wrong FB edge. The loop
+  decks now start both latch outputs idle with ``.ic``. A missing node in an ``.ic`` is an error.
+
+Charge pump
+-----------
+
+- **Replica loop rang.** With a Miller capacitor alone, the right-half-plane zero sat near the
+  crossover because the replica PMOS has only about 0.12 mS. The loop rang after the first UP pulse
+  and left the sources off for several cycles. A 10 kΩ resistor in series with the capacitor moved
+  the zero.
+- **Charge sharing into VCTRL.** Dummy nodes held near 0.35 V gave 15 % UP/DN charge mismatch a
+  pulse at 0.15 and 0.55 V. Followers now hold both dummies at VCTRL, and the mismatch is 0.5 to
+  2 %.
+- **Port names clashed with nets.** ngspice ignores case in node names, so ports TAILN and TAILP
+  of the amplifier shorted its internal ``tailn`` and ``tailp`` and the pump gave 16 µA. The ports
+  were renamed.
+- **DC convergence at ff.** One deck holding all cases never converged, and the EN = 0 point failed
+  at ff. The bench now runs one deck a case, the disabled amplifiers tie to the rails, and the
+  followers carry a 9 µA bleed.
+
+Capacitance multiplier
+----------------------
+
+- **Leak from output conductance.** Two-high units at 250 nA leaked 689 nA over VX 0.15 to 0.55 V,
+  because the early voltage is 2 to 4 V in weak inversion and (n - 1) times the bias comes back
+  through the banks. Four-high units, half the unit current and S at 0.25 V brought it to 178 nA.
+- **Floating wire load.** A unit subcircuit tied its wire load to a VSS that was not one of its
+  ports, so the node floated and the operating point failed. The unit got a VSS port.
+- **CALSEL switch too weak.** At 16 fins the switch added 338 Ω, 13.5 % of R1. At 64 fins it adds
+  84 Ω.
+- **Ringing at VX.** Driven through R1 in the loop, VX rang at about 0.8 GHz with ±20 mV after each
+  pump pulse, which the AC test from an ideal source hid. It also forced the loop transient to
+  small steps.
+
+Bench infrastructure
+--------------------
+
+- **Shared start-up file.** Parallel runs rewrote the same ``.spiceinit``, and one run read it half
+  written and lost the OSDI model. The file is now written once, whole, and only when it differs.

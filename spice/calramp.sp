@@ -1,0 +1,292 @@
+.subckt calramp_inv in out VDD VSS
+NMP1 out in VDD VDD pmos_lvt nfin=2 l=20n $ 10 ps into 1 fF (invdelay.txt, lvt, 2 fins)
+NMN1 out in VSS VSS nmos_lvt nfin=2 l=20n $ 10 ps into 1 fF (invdelay.txt, lvt, 2 fins)
+.ends calramp_inv
+
+.subckt calramp_nor2 a b out VDD VSS
+NMP1 mid a VDD VDD pmos_lvt nfin=3 l=20n $ series pair, wider to match the pull-down
+NMP2 out b mid VDD pmos_lvt nfin=3 l=20n $ series pair, wider to match the pull-down
+NMN1 out a VSS VSS nmos_lvt nfin=2 l=20n $ 10 ps into 1 fF (invdelay.txt, lvt, 2 fins)
+NMN2 out b VSS VSS nmos_lvt nfin=2 l=20n $ 10 ps into 1 fF (invdelay.txt, lvt, 2 fins)
+CW1 mid VSS {cwire}
+.ends calramp_nor2
+
+.subckt calramp_nor3 a b c out VDD VSS
+NMP1 mid1 a VDD VDD pmos_lvt nfin=3 l=20n $ stack of three, wider to match the pull-down
+NMP2 mid2 b mid1 VDD pmos_lvt nfin=3 l=20n $ stack of three, wider to match the pull-down
+NMP3 out c mid2 VDD pmos_lvt nfin=3 l=20n $ stack of three, wider to match the pull-down
+NMN1 out a VSS VSS nmos_lvt nfin=2 l=20n $ 10 ps into 1 fF (invdelay.txt, lvt, 2 fins)
+NMN2 out b VSS VSS nmos_lvt nfin=2 l=20n $ 10 ps into 1 fF (invdelay.txt, lvt, 2 fins)
+NMN3 out c VSS VSS nmos_lvt nfin=2 l=20n $ 10 ps into 1 fF (invdelay.txt, lvt, 2 fins)
+CW1 mid1 VSS {cwire}
+CW2 mid2 VSS {cwire}
+.ends calramp_nor3
+
+.subckt calramp_tgate a b on onb VDD VSS
+NMN1 a on b VSS nmos_lvt nfin=2 l=20n $ latch pass gate, drives one inverter
+NMP1 a onb b VDD pmos_lvt nfin=2 l=20n $ latch pass gate, drives one inverter
+.ends calramp_tgate
+
+.subckt calramp REF NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 IREF CALSEL VRAMP VR VDD VSS
+
+* CLOCK PHASES
+XIREF1 REF refb VDD VSS calramp_inv
+XIREF2 refb refi VDD VSS calramp_inv
+RDLY refi rdly {20k*rscale}
+CDLY rdly VSS {5f*cscale}
+XIDLY1 rdly refdb VDD VSS calramp_inv
+XIDLY2 refdb refd VDD VSS calramp_inv
+
+* TOGGLE FLOP ON REF RISING
+XTM s1 m1 refb refi VDD VSS calramp_tgate
+XIM1 m1 m2 VDD VSS calramp_inv
+XIM2 m2 m1f VDD VSS calramp_inv
+XTMF m1f m1 refi refb VDD VSS calramp_tgate
+XTS m2 s1 refi refb VDD VSS calramp_tgate
+XIS1 s1 s2 VDD VSS calramp_inv
+XIS2 s2 s1f VDD VSS calramp_inv
+XTSF s1f s1 refb refi VDD VSS calramp_tgate
+XIQ s1 q VDD VSS calramp_inv
+XIQB q qb VDD VSS calramp_inv
+
+* CAPACITOR CONTROL
+* Q = 1 charges A while B is held on VRAMP. The held capacitor leaves VRAMP when the delayed
+* REF falls and is reset one gate later, so a comparator clocked on REF falling has about
+* 120 ps (RDLY, CDLY) to decide before VRAMP is released and the capacitor is emptied.
+* NCODE reaches the charging capacitor at once, so the first decision after a code change
+* comes from a mixed ramp and must be dropped.
+XSELA q refdb sela VDD VSS calramp_nor2
+XSELB qb refdb selb VDD VSS calramp_nor2
+XRSTA q refi refd rsta0 VDD VSS calramp_nor3
+XRSTB qb refi refd rstb0 VDD VSS calramp_nor3
+XRA1 rsta0 rsta1 VDD VSS calramp_inv
+XRA2 rsta1 rsta VDD VSS calramp_inv
+XRB1 rstb0 rstb1 VDD VSS calramp_inv
+XRB2 rstb1 rstb VDD VSS calramp_inv
+XCAL CALSEL calselb VDD VSS calramp_inv
+
+* STEERING, BREAK BEFORE MAKE
+* An overlap of the two steering switches would share charge from the full capacitor into the
+* empty one, so each steering gate waits for the other to fall.
+XSTA qb steerb steera VDD VSS calramp_nor2
+XSTB q steera steerb VDD VSS calramp_nor2
+
+* CODE INVERTERS
+XIC4 NCODE4 nc4 VDD VSS calramp_inv
+XIC3 NCODE3 nc3 VDD VSS calramp_inv
+XIC2 NCODE2 nc2 VDD VSS calramp_inv
+XIC1 NCODE1 nc1 VDD VSS calramp_inv
+XIC0 NCODE0 nc0 VDD VSS calramp_inv
+
+* IREF MIRRORS
+NMI1 icn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA at gm/ID 13.5 (gmid.txt), Ic = 72 uA
+NMI2 icn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA at gm/ID 13.5 (gmid.txt), Ic = 72 uA
+NMI3 icn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA at gm/ID 13.5 (gmid.txt), Ic = 72 uA
+NMI4 icn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA at gm/ID 13.5 (gmid.txt), Ic = 72 uA
+NMI5 icn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA at gm/ID 13.5 (gmid.txt), Ic = 72 uA
+NMI6 icn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA at gm/ID 13.5 (gmid.txt), Ic = 72 uA
+NMI7 icn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA at gm/ID 13.5 (gmid.txt), Ic = 72 uA
+NMI8 icn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA at gm/ID 13.5 (gmid.txt), Ic = 72 uA
+NMIE1 g CALSEL icn VSS nmos_lvt nfin=16 l=20n $ enable, 4.5 uA a fin as NMIE2 so icn and ivn sit together
+NMI9 ivn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA for VR
+NMIE2 gv CALSEL ivn VSS nmos_lvt nfin=2 l=20n $ enable, 4.5 uA a fin
+NMI10 icc IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA for the cascode gate
+NMIE3 gc CALSEL icc VSS nmos_lvt nfin=2 l=20n $ enable, as NMIE2
+
+* CASCODE GATE
+NMCB gc gc VDD VDD pmos_lvt nfin=1 l=80n $ VSG 0.54 V at 9 uA leaves the units 0.15 V of VSD (tt operating point)
+
+* POWER DOWN
+NMPU1 g CALSEL VDD VDD pmos_lvt nfin=1 l=20n $ pull-up only, holds the bank off
+NMPU2 gv CALSEL VDD VDD pmos_lvt nfin=1 l=20n $ pull-up only, holds the VR mirror off
+NMPU3 gc CALSEL VDD VDD pmos_lvt nfin=1 l=20n $ pull-up only, turns the cascodes off
+NMPD1 VRAMP calselb VSS VSS nmos_lvt nfin=1 l=20n $ pull-down only, parks VRAMP at VSS
+
+* RATIO BANK
+* 28 fixed units plus NCODE units carry Ic, so each unit carries Ic/(2n) and the two output
+* units give Ic/n. Each group has its own cascode at two units a fin, so the unit drains sit
+* at one voltage whatever the code, and the code switches sit above the cascodes.
+NMBF1 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF2 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF3 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF4 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF5 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF6 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF7 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF8 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF9 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF10 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF11 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF12 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF13 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF14 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF15 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF16 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF17 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF18 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF19 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF20 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF21 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF22 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF23 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF24 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF25 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF26 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF27 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMBF28 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+
+NMB41 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB42 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB43 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB44 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB45 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB46 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB47 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB48 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB49 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB410 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB411 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB412 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB413 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB414 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB415 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB416 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+
+NMB31 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB32 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB33 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB34 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB35 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB36 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB37 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB38 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+
+NMB21 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB22 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB23 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB24 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+
+NMB11 d1 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB12 d1 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+
+NMB01 d0 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+
+NMCF ef gc df VDD pmos_lvt nfin=14 l=40n $ cascode, two units a fin
+NMC4 e4 gc d4 VDD pmos_lvt nfin=8 l=40n $ cascode, two units a fin
+NMC3 e3 gc d3 VDD pmos_lvt nfin=4 l=40n $ cascode, two units a fin
+NMC2 e2 gc d2 VDD pmos_lvt nfin=2 l=40n $ cascode, two units a fin
+NMC1 e1 gc d1 VDD pmos_lvt nfin=1 l=40n $ cascode, two units a fin
+NMC0 e0 gc d0 VDD pmos_lvt nfin=1 l=40n $ cascode, LSB alone, half the density
+NMSF ef VSS g VDD pmos_lvt nfin=14 l=20n $ always on, as the code switches
+NMS4 e4 nc4 g VDD pmos_lvt nfin=8 l=20n $ code switch, one fin a cascode fin
+NMS3 e3 nc3 g VDD pmos_lvt nfin=4 l=20n $ code switch, one fin a cascode fin
+NMS2 e2 nc2 g VDD pmos_lvt nfin=2 l=20n $ code switch, one fin a cascode fin
+NMS1 e1 nc1 g VDD pmos_lvt nfin=1 l=20n $ code switch, one fin a cascode fin
+NMS0 e0 nc0 g VDD pmos_lvt nfin=1 l=20n $ code switch, one fin a cascode fin
+
+* RAMP SOURCE
+NMO1 do g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMO2 do g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMCO eo gc do VDD pmos_lvt nfin=1 l=40n $ cascode, two units a fin
+NMSO eo VSS ramp VDD pmos_lvt nfin=1 l=20n $ always on, as the code switches
+NMRA ramp steera capa VSS nmos_lvt nfin=2 l=20n $ steering, 0.4 V of VGS at the ramp top
+NMRB ramp steerb capb VSS nmos_lvt nfin=2 l=20n $ steering, 0.4 V of VGS at the ramp top
+
+* RAMP CAPACITORS
+CA capa VSS {50f*cscale}
+CB capb VSS {50f*cscale}
+NMZA capa rsta VSS VSS nmos_lvt nfin=4 l=20n $ reset, tau 80 ps against 1.9 ns of reset
+NMZB capb rstb VSS VSS nmos_lvt nfin=4 l=20n $ reset, tau 80 ps against 1.9 ns of reset
+NMXA capa sela VRAMP VSS nmos_lvt nfin=4 l=20n $ hold switch, low enough to take the comparator kickback
+NMXB capb selb VRAMP VSS nmos_lvt nfin=4 l=20n $ hold switch, low enough to take the comparator kickback
+
+* VR REFERENCE
+NMV1 dv gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMV2 dv gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMV3 dv gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMV4 dv gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMV5 dv gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMCV ev gc dv VDD pmos_lvt nfin=2 l=40n $ cascode, 2.5 units a fin
+NMSV ev VSS gv VDD pmos_lvt nfin=2 l=20n $ always on, as the code switches
+NMW1 dw gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMW2 dw gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMW3 dw gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMW4 dw gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMW5 dw gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMCW ew gc dw VDD pmos_lvt nfin=2 l=40n $ cascode, as NMCV
+NMSW ew VSS vrc VDD pmos_lvt nfin=2 l=20n $ always on, as NMSV
+
+* VR = 9 uA * 32 kohm balances the ideal ramp at n = 20, on code 12. RVR2 raises VR so that
+* the decision flips halfway between codes 11 and 12 instead of on 12. Half a code would take
+* 1/79 of RVR1, but the junctions on capa and capb already make the ramp 0.6 % low, so RVR2 is
+* only 1/152 of RVR1.
+RVR1 vrc vrh {32k*rscale}
+RVR2 vrh VSS {210*rscale}
+CVR vrc VSS {50f*cscale}
+
+* VR copies the source impedance of VRAMP, because the comparator kickback would otherwise
+* land harder on VRAMP and read as a ramp error of about 10 mV.
+NMXV1 vrc VDD VR VSS nmos_lvt nfin=4 l=20n $ dummy of the closed hold switch
+NMXV2 VR VSS VSS VSS nmos_lvt nfin=4 l=20n $ dummy of the open hold switch
+NMXV3 VR VSS VSS VSS nmos_lvt nfin=1 l=20n $ dummy of the VRAMP pull-down
+
+* WIRE LOAD
+CW1 refb VSS {cwire}
+CW2 refi VSS {cwire}
+CW3 rdly VSS {cwire}
+CW4 refdb VSS {cwire}
+CW5 refd VSS {cwire}
+CW6 s1 VSS {cwire}
+CW7 m1 VSS {cwire}
+CW8 m2 VSS {cwire}
+CW9 m1f VSS {cwire}
+CW10 s2 VSS {cwire}
+CW11 s1f VSS {cwire}
+CW12 q VSS {cwire}
+CW13 qb VSS {cwire}
+CW14 sela VSS {cwire}
+CW15 selb VSS {cwire}
+CW16 rsta0 VSS {cwire}
+CW17 rstb0 VSS {cwire}
+CW18 rsta1 VSS {cwire}
+CW19 rsta VSS {cwire}
+CW20 rstb1 VSS {cwire}
+CW21 rstb VSS {cwire}
+CW22 calselb VSS {cwire}
+CW23 steera VSS {cwire}
+CW24 steerb VSS {cwire}
+CW25 nc4 VSS {cwire}
+CW26 nc3 VSS {cwire}
+CW27 nc2 VSS {cwire}
+CW28 nc1 VSS {cwire}
+CW29 nc0 VSS {cwire}
+CW30 icn VSS {cwire}
+CW31 g VSS {cwire}
+CW32 ivn VSS {cwire}
+CW33 gv VSS {cwire}
+CW34 icc VSS {cwire}
+CW35 gc VSS {cwire}
+CW36 df VSS {cwire}
+CW37 d4 VSS {cwire}
+CW38 d3 VSS {cwire}
+CW39 d2 VSS {cwire}
+CW40 d1 VSS {cwire}
+CW41 d0 VSS {cwire}
+CW42 ef VSS {cwire}
+CW43 e4 VSS {cwire}
+CW44 e3 VSS {cwire}
+CW45 e2 VSS {cwire}
+CW46 e1 VSS {cwire}
+CW47 e0 VSS {cwire}
+CW48 do VSS {cwire}
+CW49 eo VSS {cwire}
+CW50 ramp VSS {cwire}
+CW51 capa VSS {cwire}
+CW52 capb VSS {cwire}
+CW53 dv VSS {cwire}
+CW54 ev VSS {cwire}
+CW55 dw VSS {cwire}
+CW56 ew VSS {cwire}
+CW57 vrc VSS {cwire}
+CW58 vrh VSS {cwire}
+.ends calramp

@@ -1,0 +1,114 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+GHZ = 1e9
+NS = 1e-9
+PS = 1e-12
+VDD = 0.7
+VOLTS = [0.15, 0.25, 0.3, 0.35, 0.4, 0.45, 0.55]  # the tuning points of the bench
+
+
+# LOCK POINT
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_voltage_interpolates(order):
+    rising = [(0.2, 3.7 * GHZ), (0.4, 4.3 * GHZ)][::order]
+    falling = [(0.2, 4.3 * GHZ), (0.4, 3.7 * GHZ)][::order]
+    assert loop.lock_voltage(rising) == pytest.approx(0.3, rel=1e-9)
+    assert loop.lock_voltage(rising, 4.15 * GHZ) == pytest.approx(0.35, rel=1e-9)
+    assert loop.lock_voltage(falling, 4.15 * GHZ) == pytest.approx(0.25, rel=1e-9)
+
+
+def test_lock_voltage_rejects_a_band_that_misses():
+    with pytest.raises(SystemExit):
+        loop.lock_voltage([(0.15, 4.1 * GHZ), (0.55, 5.3 * GHZ)])
+    with pytest.raises(SystemExit):
+        loop.lock_voltage([(0.15, 3.4 * GHZ), (0.35, np.nan), (0.55, 4.6 * GHZ)])
+    with pytest.raises(ValueError):
+        loop.lock_voltage([])
+
+
+# SLOPE
+
+def test_slope_of_a_quadratic_curve():
+    # f = 3.4 GHz + 3 GHz/V (v - 0.15) + 2 GHz/V^2 (v - 0.15)^2, so df/dv = 3 GHz/V + 4 GHz/V^2 (v - 0.15)
+    table = [(v, 3.4 * GHZ + 3 * GHZ * (v - 0.15) + 2 * GHZ * (v - 0.15) ** 2) for v in VOLTS]
+    assert loop.slope(table, 0.35) == pytest.approx(3.8 * GHZ, rel=1e-9)
+    assert loop.slope(table, 0.3) == pytest.approx(3.6 * GHZ, rel=1e-9)
+
+
+def test_slope_rejects_bad_table():
+    table = [(v, 3.4 * GHZ + 3 * GHZ * (v - 0.15) ** 2) for v in VOLTS]
+    with pytest.raises(SystemExit):
+        loop.slope(table[::-1], 0.35)
+    with pytest.raises(ValueError):
+        loop.slope(table[:1], 0.35)
+
+
+# REFERENCE SOURCE
+
+def test_ref_source_edges_at_half_swing():
+    edges = 2.013 * NS + loop.PERIOD * np.arange(4)
+    text = loop.ref_source(edges, VDD)
+    assert text.startswith("pwl(") and text.endswith(")")
+    time_axis, value = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2).T
+    assert set(value) == {0.0, VDD}
+    np.testing.assert_allclose(measure.edges(time_axis, value, VDD / 2, "rise"), edges, atol=0.001 * PS)
+    np.testing.assert_allclose(measure.edges(time_axis, value, VDD / 2, "fall"), edges + loop.PERIOD / 2, atol=0.001 * PS)
+
+
+@pytest.mark.parametrize("edges", [
+    [],
+    [6 * NS, 2 * NS],
+    [2 * NS, 3 * NS],
+    [2 * NS, np.nan],
+    [5 * PS, 4.005 * NS],
+])
+def test_ref_source_rejects_bad_edges(edges):
+    with pytest.raises(SystemExit):
+        loop.ref_source(edges, VDD)
+
+
+# BAND SEARCH
+
+class FakeRing:
+    """32 bands 40 MHz apart at VCTRL_MID, falling as the code rises, with 3 GHz/V about it."""
+    BANDS = 32
+    VCTRL_MID = 0.35
+
+    def __init__(self, band0_hz):
+        self.band0_hz = band0_hz
+        self.asked = []
+
+    def tuning_curve(self, bands, vctrls, folder):
+        self.asked += bands
+        return {band: [(v, self.band0_hz - 40e6 * band + 3 * GHZ * (v - self.VCTRL_MID)) for v in vctrls]
+                for band in bands}
+
+
+@pytest.mark.parametrize("band0_hz, band", [
+    (4.61 * GHZ, 15),   # band 15 is 10 MHz fast, band 16 30 MHz slow
+    (4.63 * GHZ, 16),   # band 15 is 30 MHz fast, band 16 10 MHz slow
+    (5.9 * GHZ, 31),
+    (3.9 * GHZ, 0),
+])
+def test_band_search_picks_the_nearest_band(tmp_path, band0_hz, band):
+    ring = FakeRing(band0_hz)
+    assert loop.band_search(ring, tmp_path) == band
+    assert len(ring.asked) == len(set(ring.asked)) <= 7
+
+
+def test_band_search_rejects_a_missing_band(tmp_path):
+    class Broken(FakeRing):
+        def tuning_curve(self, bands, vctrls, folder):
+            return {}
+
+    with pytest.raises(KeyError):
+        loop.band_search(Broken(4.61 * GHZ), tmp_path)

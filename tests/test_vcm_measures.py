@@ -1,0 +1,107 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import vcm  # noqa: E402
+
+NS = 1e-9
+PS = 1e-12
+MV = 1e-3
+TIME = np.arange(0.0, 20 * NS, 1 * PS)
+FREQUENCY = np.logspace(4, 8, 81)  # 20 points a decade, 10 kHz to 100 MHz
+
+
+def series_current(resistance, capacitance):
+    """Current into R in series with C for a 1 V source."""
+    return 1 / (resistance + 1 / (2j * np.pi * FREQUENCY * capacitance))
+
+
+# SERIES MODEL
+
+@pytest.mark.parametrize("resistance, capacitance", [(2.5e3, 384e-12), (300.0, 19.2e-12)])
+def test_series_model_recovers_r_and_c(resistance, capacitance):
+    current = series_current(resistance, capacitance)
+    found = vcm.series_model(FREQUENCY, np.ones(FREQUENCY.size), current, 1e6)
+    assert found == pytest.approx((resistance, capacitance), rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, current, at", [
+    (FREQUENCY, -series_current(2.5e3, 384e-12), 1e6),
+    (FREQUENCY, 1 / (2.5e3 + 2j * np.pi * FREQUENCY * 1e-6), 1e6),
+    (FREQUENCY, series_current(2.5e3, 384e-12), 1e9),
+    (FREQUENCY[::-1], series_current(2.5e3, 384e-12)[::-1], 1e6),
+    (np.roll(FREQUENCY, 5), np.roll(series_current(2.5e3, 384e-12), 5), 1e6),
+    (FREQUENCY, np.where(FREQUENCY > 1e7, np.nan, series_current(2.5e3, 384e-12)), 1e6),
+    (FREQUENCY[:1], series_current(2.5e3, 384e-12)[:1], 1e4),
+])
+@pytest.mark.filterwarnings("ignore:invalid value:RuntimeWarning")
+def test_series_model_rejects_bad_input(frequency, current, at):
+    with pytest.raises(ValueError):
+        vcm.series_model(frequency, np.ones(frequency.size), current, at)
+
+
+# SETTLING
+
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_settle_time_of_an_exponential(step):
+    # a 2 ns decay from 100 mV into 5 mV takes 2 ns ln 20, counted from the 1 ns start
+    value = 0.35 + step * np.exp(-(TIME - 1 * NS) / (2 * NS))
+    value[TIME < 1 * NS] = 0.0
+    assert vcm.settle_time(TIME, value, 0.35, 5 * MV, 1 * NS) == pytest.approx(2 * NS * np.log(20), abs=1 * PS)
+
+
+def test_settle_time_takes_the_last_entry():
+    # enters the band at 1.6 ns, leaves at 4.333 ns and is back for good at 5.667 ns
+    value = 0.35 + np.interp(TIME, np.array([0, 2, 4, 5, 6]) * NS, np.array([15, 0, 0, 9, 0]) * MV)
+    assert vcm.settle_time(TIME, value, 0.35, 3 * MV, 0.0) == pytest.approx(5.6667 * NS, abs=1 * PS)
+
+
+@pytest.mark.parametrize("value, start", [
+    (0.35 + 0.1 * np.exp(-TIME / (10 * NS)), 0.0),
+    (np.full(TIME.size, 0.35), 25 * NS),
+    (np.where(TIME > 3 * NS, np.nan, 0.35), 0.0),
+    (np.full(TIME.size - 1, 0.35), 0.0),
+])
+def test_settle_time_rejects_bad_input(value, start):
+    with pytest.raises(ValueError):
+        vcm.settle_time(TIME, value, 0.35, 5 * MV, start)
+
+
+# WINDOW MEAN
+
+def test_window_mean_of_a_ramp():
+    assert vcm.window_mean(TIME, TIME / (10 * NS), 2 * NS, 4 * NS) == pytest.approx(0.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("value, begin, end", [
+    (TIME, 4 * NS, 2 * NS),
+    (TIME, 30 * NS, 32 * NS),
+    (np.where(TIME > 3 * NS, np.nan, 0.35), 2 * NS, 4 * NS),
+    (TIME[:-1], 2 * NS, 4 * NS),
+])
+def test_window_mean_rejects_bad_input(value, begin, end):
+    with pytest.raises(ValueError):
+        vcm.window_mean(TIME, value, begin, end)
+
+
+# RIPPLE
+
+@pytest.mark.parametrize("amplitude", [1 * MV, 3 * MV])
+def test_ripple_is_peak_to_peak_about_the_drift(amplitude):
+    drift = 0.35 + 10 * MV * TIME / (20 * NS)
+    value = drift + amplitude * np.sin(2 * np.pi * 1e9 * TIME)
+    assert vcm.ripple(TIME, value, 2 * NS, 4 * NS, 12 * NS) == pytest.approx(2 * amplitude, rel=2e-3)
+    assert vcm.ripple(TIME, drift, 2 * NS, 4 * NS, 12 * NS) < 1e-6 * MV
+
+
+@pytest.mark.parametrize("value, begin", [
+    (np.full(TIME.size, 0.35), 0.5 * NS),
+    (np.where(TIME > 8 * NS, np.nan, 0.35), 4 * NS),
+    (np.full(TIME.size - 1, 0.35), 4 * NS),
+])
+def test_ripple_rejects_bad_input(value, begin):
+    with pytest.raises(ValueError):
+        vcm.ripple(TIME, value, 2 * NS, begin, 12 * NS)
