@@ -17,12 +17,14 @@ DIVIDE = 16
 TARGET_HZ = DIVIDE / PERIOD
 EDGE = 20e-12
 SETTLE_START_ERROR = 0.25 * PERIOD   # FB lags REF at the start of run (a)
-SETTLE_CYCLES = 32
+SETTLE_CYCLES = 56
 LOCK_OFFSETS = (10e-12, -10e-12)     # FB minus REF at the start of runs (b)
 LOCK_CYCLES = 10
 MAX_STEP = "5p"                      # run (a); the pfd fails to converge at 10 ps and above
 TOP_MAX_STEP = "2p"                  # runs (b); the bias fails to converge at 3 ps when the ring starts
-LEAST_ERROR = 2e-12                  # cycles closer than this are not judged for sign
+# Cycles within 5 ps are not judged for sign: there the pump's leak over a period (about 0.2 fC
+# at ss) and the detector's static offset (about 1 ps) can outweigh the error's own charge.
+LEAST_ERROR = 5e-12
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural.sp"
 NCODE = 12
 N_OF_CODE = 14 + NCODE / 2
@@ -156,7 +158,9 @@ def behavioural_ring(table, vlock, phase):
     volts, freqs = np.array(table).T
     fit = np.polynomial.polynomial.polyfit(volts - vlock, freqs, min(3, len(volts) - 1))
     offset = "v(VCTRL)-{:.6f}".format(vlock)
-    frequency = "+".join(f"({c:.6e})*pwr({offset},{k})" if k else f"({c:.6e})" for k, c in enumerate(fit))
+    polynomial = "+".join(f"({c:.6e})*pwr({offset},{k})" if k else f"({c:.6e})" for k, c in enumerate(fit))
+    # held at the ends of the fitted range, as the ring's own current saturates
+    frequency = f"min(max({polynomial},{freqs.min():.6e}),{freqs.max():.6e})"
     return [f"bdev 0 DEV i=(({frequency})-{TARGET_HZ:.6e})/{DIVIDE}", "cdev DEV 0 1", "rdev DEV 0 1e12",
             f"bfb FB 0 v={{vdd}}/2*(1+tanh(32*sin(2*pi*(time*{TARGET_HZ / DIVIDE:.6e}+v(DEV)+{phase:.6f}))))"]
 
@@ -175,11 +179,10 @@ def settle(table, vlock, behavioural, folder, vdd):
         SETTLE_METHOD, TOLERANCES, f".tran 5p {stop:.6e} 0 {MAX_STEP}"])
     _, data = spicerun.run_deck(deck, folder, "settle", ["v(REF)", "v(FB)", "v(VCTRL)", "v(VX)"])
     ref = measure.edges(data["time"], data["v(ref)"], vdd / 2)
-    fb = measure.edges(data["time"], data["v(fb)"], vdd / 2)
-    times, errors = measure.phase_errors(ref, fb)
-    np.savetxt(folder / "settle_errors.txt", np.column_stack([times, errors]), header="ref_edge_s fb_minus_ref_s")
-    if errors.size < SETTLE_CYCLES - 2:
-        raise SystemExit(f"run (a) paired {errors.size} of {SETTLE_CYCLES} reference edges")
+    if ref.size != SETTLE_CYCLES:
+        raise SystemExit(f"run (a) saw {ref.size} of {SETTLE_CYCLES} reference edges")
+    errors = measure.nearest_errors(ref, measure.edges(data["time"], data["v(fb)"], vdd / 2))
+    np.savetxt(folder / "settle_errors.txt", np.column_stack([ref, errors]), header="ref_edge_s fb_minus_ref_s")
     log(f"run (a): first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.2f} ps over {errors.size} cycles")
     return 100 * measure.worst_abs(errors[-10:]) / PERIOD
 
@@ -263,7 +266,9 @@ def free_run(band, vctrl, vdd, folder, name):
     """
     stop = RESET_RELEASE + 2.2 * PERIOD
     _, data = spicerun.run_deck(oscillator_deck(band, vctrl, vdd, stop), folder, name, ["v(FB)", "v(P0)"])
+    # FB can glitch while the supplies settle at the start, before the divider leaves reset
     fb = measure.edges(data["time"], data["v(fb)"], vdd / 2)
+    fb = fb[fb > RESET_RELEASE]
     ring_hz = measure.frequency(data["time"], data["v(p0)"], vdd / 2, start=RESET_RELEASE)
     if fb.size < 2:
         raise SystemExit(f"{name}: the divider gave {fb.size} FB edges in {stop * 1e9:.1f} ns")
@@ -284,9 +289,7 @@ def lock_run(band, state, fb, offset, vdd, folder, name):
     if judged.size < LOCK_CYCLES + 1:
         raise SystemExit(f"{name}: {judged.size} reference edges after EN, {LOCK_CYCLES + 1} needed")
     cycles = judged[:LOCK_CYCLES]
-    _, errors = measure.phase_errors(cycles, measure.edges(time, data["v(x1.fb)"], vdd / 2))
-    if errors.size != LOCK_CYCLES:
-        raise SystemExit(f"{name}: {errors.size} of {LOCK_CYCLES} cycles have an FB edge within half a period")
+    errors = measure.nearest_errors(cycles, measure.edges(time, data["v(x1.fb)"], vdd / 2))
     counts = measure.counts_between(judged, measure.edges(time, data["v(x1.p0)"], vdd / 2))
     windows = np.append(cycles - PERIOD / 2, cycles[-1] + PERIOD / 2)
     charge = measure.filter_charge(time, data["v(x1.vctrl)"], data["v(x1.vx)"],

@@ -134,3 +134,20 @@ def filter_charge(time, vctrl, vx, c2, r1, windows):
         raise MeasureError("c2 and r1 must be positive")
     stored = c2 * np.diff(np.interp(np.asarray(windows, dtype=float), time, vctrl))
     return stored + charges(time, (vctrl - vx) / r1, windows)
+
+
+def nearest_errors(reference, feedback):
+    """Feedback minus reference for every reference edge, against the nearest feedback edge.
+
+    Unlike phase_errors nothing is dropped, so a loop that has lost lock shows its full error.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 1 or feedback.size < 1:
+        raise MeasureError("nearest errors need a reference edge and a feedback edge")
+    _in_order(reference, "reference edges")
+    _in_order(feedback, "feedback edges")
+    index = np.clip(np.searchsorted(feedback, reference), 1, max(feedback.size - 1, 1))
+    before = feedback[np.minimum(index - 1, feedback.size - 1)]
+    after = feedback[np.minimum(index, feedback.size - 1)]
+    return np.where(np.abs(after - reference) < np.abs(reference - before), after, before) - reference

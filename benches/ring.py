@@ -119,9 +119,9 @@ def simulate(segments, folder, name, begin=START_RELEASE + 0.5e-9, stuck=False):
 
 # MEASUREMENTS
 
-def window_frequency(time, value, level, start, stop):
+def window_frequency(times, values, level, start, stop):
     """Mean frequency over the whole periods between the first and last rising edges in [start, stop]."""
-    rising = measure.edges(time, value, level, "rise")
+    rising = measure.edges(times, values, level, "rise")
     rising = rising[(rising >= start) & (rising <= stop)]
     if rising.size < 2:
         raise measure.MeasureError(f"fewer than two rising edges from {start:.4g} to {stop:.4g} s")

@@ -258,3 +258,26 @@ def test_filter_charge_refuses_bad_input():
         measure.filter_charge(time, time, time[:5], 1e-12, 1e3, [0, 1e-9])
     with pytest.raises(measure.MeasureError):
         measure.filter_charge(time, time, time, 0, 1e3, [0, 1e-9])
+
+
+# NEAREST ERRORS
+
+def test_nearest_errors_keep_every_edge():
+    reference = np.array([0.0, 4.0, 8.0, 12.0]) * 1e-9
+    feedback = np.array([0.01, 4.5, 7.0, 13.9]) * 1e-9
+    errors = measure.nearest_errors(reference, feedback)
+    assert errors == pytest.approx(np.array([0.01, 0.5, -1.0, 1.9]) * 1e-9)
+    swapped = measure.nearest_errors(feedback, reference)
+    assert swapped[0] == pytest.approx(-0.01e-9)
+
+
+def test_nearest_errors_with_one_feedback_edge():
+    errors = measure.nearest_errors(np.array([1.0, 5.0]), np.array([2.0]))
+    assert errors == pytest.approx([1.0, -3.0])
+
+
+def test_nearest_errors_refuse_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_errors(np.array([1.0]), np.array([]))
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_errors(np.array([2.0, 1.0]), np.array([1.0]))
