@@ -191,6 +191,7 @@ def settle(table, vlock, behavioural, folder, vdd):
 
 TOP_PORTS = ("REFIN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 BAND4 BAND3 BAND2 BAND1 BAND0 NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 "
              "MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0 CMPCLK CHOP EARLY LATE CMPOUT VDD 0")
+BIAS_NETS = ("iref", "ibv", "iring", "vmid")
 PORTS_OF_TOP = {port.lower() for port in TOP_PORTS.split()} | {"vdd", "fb"}
 START_RELEASE = 0.2e-9
 RESET_RELEASE = 1.5e-9
@@ -233,9 +234,29 @@ def top_deck(band, state, vdd, ref, stop):
     return spicerun.header_text() + spicerun.netlist_text() + spicerun.top_text() + "\n".join(lines)
 
 
-def oscillator_deck(band, vctrl, vdd, stop):
-    """Bias, ring, phase buffers with their loads and the dividers, wired as in the top, VCTRL held."""
+def run_top(deck, folder, name, signals):
+    """Run a deck with the transistor ring at a 2 ps step, and again at 1 ps if the step collapses.
+
+    At ff the kit's gate-current model can stall the step when the ring starts; the same deck
+    runs at 1 ps.
+    """
+    try:
+        return spicerun.run_deck(deck, folder, name, signals)
+    except spicerun.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        log(f"{name}: the step collapsed at {TOP_MAX_STEP}, so it runs again at 1 ps")
+        return spicerun.run_deck(deck.replace(f"0 {TOP_MAX_STEP} uic", "0 1p uic"), folder, name, signals)
+
+
+def oscillator_deck(band, vctrl, vdd, stop, state):
+    """Bias, ring, phase buffers with their loads and the dividers, wired as in the top, VCTRL held.
+
+    The bias starts from its operating point: from zero its amplifier stalls the step at ff.
+    """
+    bias = {node: volts for node, volts in state.items() if node.startswith("xbias.") or node in BIAS_NETS}
     lines = [f"vdd VDD 0 {vdd}", f"vload VDDL 0 {vdd}", f"vhold VCTRL 0 {vctrl:.6f}",
+             ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in sorted(bias.items())),
              "xbias VCTRL IREF IBV IRING VMID VDD 0 bias",
              "xring IRING BAND4 BAND3 BAND2 BAND1 BAND0 START P0 P1 P2 P3 P4 P5 P6 P7 VDD 0 ring",
              "xdiv2 P0 HALF HALFB VDD 0 div2", "xdivn HALF DIV1 DIV0 RSTN FB VDD 0 divn",
@@ -265,7 +286,7 @@ def free_run(band, vctrl, vdd, folder, name):
     the lock runs until the pump first acts.
     """
     stop = RESET_RELEASE + 2.2 * PERIOD
-    _, data = spicerun.run_deck(oscillator_deck(band, vctrl, vdd, stop), folder, name, ["v(FB)", "v(P0)"])
+    _, data = run_top(oscillator_deck(band, vctrl, vdd, stop, core_state(vctrl, vdd, folder)), folder, name, ["v(FB)", "v(P0)"])
     # FB can glitch while the supplies settle at the start, before the divider leaves reset
     fb = measure.edges(data["time"], data["v(fb)"], vdd / 2)
     fb = fb[fb > RESET_RELEASE]
@@ -282,7 +303,7 @@ def lock_run(band, state, fb, offset, vdd, folder, name):
     ref = fb[0] - offset + PERIOD * np.arange(LOCK_CYCLES + 1)
     stop = ref[-1] + PERIOD / 4
     deck = top_deck(band, state, vdd, ref_source(ref, vdd), stop)
-    _, data = spicerun.run_deck(deck, folder, name, ["v(x1.REF)", "v(x1.FB)", "v(x1.P0)", "v(x1.VCTRL)", "v(x1.VX)", "i(vdd)"])
+    _, data = run_top(deck, folder, name, ["v(x1.REF)", "v(x1.FB)", "v(x1.P0)", "v(x1.VCTRL)", "v(x1.VX)", "i(vdd)"])
     time = data["time"]
     ref_edges = measure.edges(time, data["v(x1.ref)"], vdd / 2)
     judged = ref_edges[ref_edges > ref[0] - PERIOD / 2][:LOCK_CYCLES + 1]

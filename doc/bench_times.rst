@@ -11,6 +11,14 @@ each at tt unless stated. They replace the estimates of the plan's CPU table.
      - Command
      - Wall time
      - Notes
+   * - ring
+     - ``make ring``
+     - 16.2 min (ss 18.9 min, ff 35.6 min)
+     - one ngspice run at a time; at ff every run needed the 1 ps retry
+   * - cal
+     - ``make cal``
+     - 11.2 min (ss 14.8 min, ff 14.4 min)
+     - four to six codes and two offset runs, two at a time
    * - cp
      - ``make cp``
      - 93 s (ss 82 s, ff 136 s)

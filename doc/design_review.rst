@@ -100,7 +100,8 @@ Findings of the first review
      - The pseudo-differential ring has a stable stuck state, and a symmetric start stays stuck.
      - Risks every ring and lock row
      - START forces a differential state during reset.
-     - The ring bench starts from all-zero and from the stuck pattern and prints start_ns.
+     - The ring bench starts from all-zero and from the stuck pattern and prints start_ns
+       (0.15 to 0.18 ns at tt, ss and ff).
    * - B4
      - The first CI plan needed about 13 CPU-hours.
      - Breaks CI
@@ -142,7 +143,9 @@ Cases of the second reading
      - Risks phase_spacing
      - Load the other seven phases with copies of div2's clock input, and include div2 and the
        dummies in the ring benches.
-     - Still open and listed.
+     - Still open and listed. The loop bench's oscillator path (ring, phase buffers and
+       dividers) runs 2.2 % slower at tt than the ring bench's ring without div2, and P0's load is
+       the main difference between the two.
    * - R4
      - Comparator offset makes one search end at code 31 on a good part at the fast corner, so
        CAL_FAIL is set although the mean code is right.

@@ -50,8 +50,59 @@ Capacitance multiplier
 - **CALSEL switch too weak.** At 16 fins the switch added 338 Ω, 13.5 % of R1. At 64 fins it adds
   84 Ω.
 - **Ringing at VX.** Driven through R1 in the loop, VX rang at about 0.8 GHz with ±20 mV after each
-  pump pulse, which the AC test from an ideal source hid. It also forced the loop transient to
-  small steps.
+  pump pulse, which the AC test from an ideal source hid. Behind R1 the bank current returns
+  through Ca into S, which multiplies the inner loop gain by n and put its crossover at 1.4 GHz,
+  above the bank-gate pole. A 1.2 fF capacitor at the follower, an 8 µA follower and one device
+  a unit under a shared cascode brought the ripple to 0.012 mV and the vcm from 620 to 223
+  transistors.
+
+Ring and bias
+-------------
+
+- **No operating point.** Ring and phase buffers do not converge in a DC solution, and neither
+  does the whole top. Every run with the ring starts from zero (``uic``) with START asserted. The
+  loop bench's runs on the whole top start from the operating point of detector, pump, filter,
+  multiplier and bias alone.
+- **START too weak.** Two-fin START devices lost to the stage they held, so P0 sat at 0.2 V. The
+  START devices have four fins.
+- **Ring too slow when starved hard.** Starving at half the IRING diode gave 1 to 2 GHz. The
+  starving devices run at 10:16 of the diode and the band loads use l = 40n.
+- **VREF pulled by the VMID load.** VREF shared the VMID divider, so the load on VMID added a 5 ns
+  tail to the ring current. Each has its own divider.
+- **Gate current stalls the step at ff.** At ff a 2 ps step stopped just after START fell. The
+  same deck passes with ``igcmod=0``, so the kit's gate-current model is the cause. A ring bench
+  run that fails this way is repeated at 1 ps.
+
+Detector and lock window
+------------------------
+
+- **Delay line spread.** A plain inverter delay made τw 1.6 times longer at ss than at ff. Delay
+  stages loaded by long-channel slvt gates and rvt inverters on the data path cut the spread to
+  1.23, so τw is 65 to 79 ps over the corners.
+- **Missed decisions at ff.** The 37 ps reset pulse shrank to 5 ps in the delay stages and never
+  clocked the flops. The first-edge signal is now held until the sample clock rises.
+- **τw differed with the sign of the error.** UP rose later than DN because it drives PMOS gates.
+  A larger UP driver brought the difference from 8.6 ps to 1.3 ps or less.
+
+Dividers
+--------
+
+- **Stray counter states.** The plain inverted-feedback counter had stray cycles at /8 and /9. An
+  extra term in the feedback gate brings every state into the main cycle within six clocks.
+- **No operating point.** div2 with divn has no DC solution for three of the four codes, so its
+  benches ramp the supplies and start from zero.
+
+Calibration ramp and comparator
+-------------------------------
+
+- **VR 8 % low.** A one-fin enable switch dropped 60 mV and pushed the IREF mirror into triode.
+  The enable switches now carry 4.5 µA a fin.
+- **Ramp capacitors unequal by 0.6 %.** Overlapping steering shared charge between them. A
+  break-before-make stage separates the two.
+- **Kickback.** The StrongARM kicked 14 mV into VRAMP through its hold switch while VR had 50 fF
+  on the node. VR got the same source impedance as VRAMP.
+- **Ramp off 1/n at ss.** One shared cascode matched the banks only at n = 20. A cascode a bank
+  group fixed most of it, and about one code of error remains at ss.
 
 Bench infrastructure
 --------------------

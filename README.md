@@ -30,7 +30,35 @@ every local net.
 Figures at the typical corner (tt, 0.7 V, 25 °C) unless stated. All are from schematic
 simulations in ngspice. The limits are the specification's.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Lowest output frequency, all bands | 2.235 GHz | at most 3.4 GHz | `make ring`, schematic |
+| Highest output frequency, all bands | 6.154 GHz | at least 4.6 GHz | `make ring`, schematic |
+| Smallest adjacent band overlap | 0.848 of a band | at least 0.333 | `make ring`, schematic |
+| Ring start after START falls | 0.165 ns | 2 ns (plan) | `make ring`, schematic |
+| Kv at the lock point (band 10, 4.0 GHz) | 2.77 GHz/V | 3.0 GHz/V ±27 % (plan) | `make loop`, ring tuning, schematic |
+| Settled phase error from a 0.25 T start | SETTLE_VALUE | at most 2.25 % of T | `make loop` run (a), behavioural ring and dividers, schematic |
+| Ring periods per reference period, minus 16 | COUNT_VALUE | 0 | `make loop` runs (b), schematic |
+| Cycles with pump charge of the wrong sign | SIGN_VALUE | 0 | `make loop` runs (b), schematic |
+| Supply power, locked, eight phases loaded | POWER_VALUE | at most 20 mW | `make loop` runs (b), schematic |
+| Pump current up and down at 0.35 V, N = 16 | 70.99 and 70.96 µA | 72 µA (plan) | `make cp`, schematic |
+| Pump UP/DN match, VCTRL 0.15 to 0.55 V | 0.74 % | at most 2 % (plan) | `make cp`, schematic |
+| Lock window τw | 68.4 ps (65.4 at ff, 78.1 at ss) | 55 to 85 ps (plan) | `make pfd`, schematic |
+| Detector dead zone, wrong lock-window decisions | 0 ps, 0 | 0, 0 | `make pfd`, schematic |
+| Multiplier ratio n at codes 0, 12, 31 | 14.22, 20.32, 29.97 | 14, 20, 29.5 (plan) | `make vcm`, schematic |
+| Multiplier quiescent leak | 76 nA | at most 180 nA (plan) | `make vcm`, schematic |
+| Multiplier series resistance at code 12 | 110 Ω | about 7 % of R1 (plan) | `make vcm`, schematic |
+| div2 and divn, highest working clock | above 22 GHz and 14.8 GHz | 1.2 times the ring (plan) | `make div`, schematic |
+| Calibration decision flip, direct and swapped | code 12 and 12 | code 12 at tt (plan) | `make cal`, schematic |
+
+The loop was closed on behavioural blocks first (`make loop-behavioural`), and each block was
+then put in on transistors one at a time with the loop kept locked. Run (a) uses a behavioural
+ring and dividers fitted to the ring's tuning curve at the corner, because the whole transistor
+loop would need hours for the settling run. Runs (b) are the whole analog top on transistors,
+started in lock at +10 ps and at −10 ps. The loop's sizes follow the plan (Ip·R1 = 0.18 V,
+R1 = 2.5 kΩ, Ca = 19.2 pF, C2 = Ca/15). With the measured Kv of 2.77 GHz/V the loop equations
+give a narrow-mode bandwidth of 5.6 MHz and an acquisition margin of 53° (model, nominal
+passives, `make loop-sizing KV=2.77`).
 
 The table of every row over corners, as the sign-off tool judged it, is left in `spec/table.md`
 by `make test`. What is not met yet, and why, is listed in `signoff/pending`.
