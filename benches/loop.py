@@ -190,11 +190,12 @@ def settle(table, vlock, behavioural, folder, vdd):
 # RUNS (B): TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
 
 TOP_PORTS = ("REFIN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 BAND4 BAND3 BAND2 BAND1 BAND0 NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 "
-             "MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0 CMPCLK CHOP EARLY LATE CMPOUT VDD 0")
+             "MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0 CMPCLK CHOP EARLY LATE CMPOUT VCTRL VX VDD 0")
 BIAS_NETS = ("iref", "ibv", "iring", "vmid")
 PORTS_OF_TOP = {port.lower() for port in TOP_PORTS.split()} | {"vdd", "fb"}
 START_RELEASE = 0.2e-9
 RESET_RELEASE = 1.5e-9
+HOLD_RELEASE = RESET_RELEASE + 0.4e-9       # the first FB edge comes 0.55 ns or more after reset
 
 
 def core_state(vctrl, vdd, folder):
@@ -210,7 +211,7 @@ def core_state(vctrl, vdd, folder):
     state = {}
     for line in log_text.splitlines():
         match = re.match(r"^([\w.]+) = ([-+0-9.eE]+)$", line.strip())
-        if match and "#" not in match[1] and match[1].lower() not in PORTS_OF_TOP:
+        if match:
             state[match[1].lower()] = float(match[2])
     if abs(state.get("vctrl", -1) - vctrl) > 1e-3 or len(state) < 50:
         raise SystemExit(f"the core operating point is not usable: {len(state)} nodes, VCTRL {state.get('vctrl')}")
@@ -229,7 +230,16 @@ def top_deck(band, state, vdd, ref, stop):
              "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", "vcmpclk CMPCLK 0 0", "vchop CHOP 0 0"]
     for phase in range(8):
         lines += sampler_load(phase)
-    lines += [".ic " + " ".join(f"v(x1.{node})={volts:.6g}" for node, volts in sorted(state.items())),
+    # VCTRL and VX are held until just before the first FB edge: under uic the devices' own inner
+    # nodes start at zero and would pull both far from their preset in the first picoseconds
+    lines += [f"vhold HOLD 0 {state['vctrl']:.6f}", f"vholdx HOLDX 0 {state['vx']:.6f}",
+              f"vholdon HOLDON 0 pwl(0 1 {HOLD_RELEASE:.4e} 1 {HOLD_RELEASE + EDGE:.4e} 0)",
+              "shold HOLD VCTRL HOLDON 0 benchswitch", "sholdx HOLDX VX HOLDON 0 benchswitch",
+              ".model benchswitch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)",
+              f"cwvctrl VCTRL 0 {{cwire}}", f"cwvx VX 0 {{cwire}}"]
+    lines += [".ic " + " ".join(f"v(x1.{node})={volts:.6g}" for node, volts in sorted(state.items())
+                                if node not in PORTS_OF_TOP)
+              + f" v(VCTRL)={state['vctrl']:.6f} v(VX)={state['vx']:.6f}",
               TOP_TOLERANCES, f".tran 2p {stop:.6e} 0 {TOP_MAX_STEP} uic"]
     return spicerun.header_text() + spicerun.netlist_text() + spicerun.top_text() + "\n".join(lines)
 
@@ -303,7 +313,7 @@ def lock_run(band, state, fb, offset, vdd, folder, name):
     ref = fb[0] - offset + PERIOD * np.arange(LOCK_CYCLES + 1)
     stop = ref[-1] + PERIOD / 4
     deck = top_deck(band, state, vdd, ref_source(ref, vdd), stop)
-    _, data = run_top(deck, folder, name, ["v(x1.REF)", "v(x1.FB)", "v(x1.P0)", "v(x1.VCTRL)", "v(x1.VX)", "i(vdd)"])
+    _, data = run_top(deck, folder, name, ["v(x1.REF)", "v(x1.FB)", "v(x1.P0)", "v(VCTRL)", "v(VX)", "i(vdd)"])
     time = data["time"]
     ref_edges = measure.edges(time, data["v(x1.ref)"], vdd / 2)
     judged = ref_edges[ref_edges > ref[0] - PERIOD / 2][:LOCK_CYCLES + 1]
@@ -313,7 +323,7 @@ def lock_run(band, state, fb, offset, vdd, folder, name):
     errors = measure.nearest_errors(cycles, measure.edges(time, data["v(x1.fb)"], vdd / 2))
     counts = measure.counts_between(judged, measure.edges(time, data["v(x1.p0)"], vdd / 2))
     windows = np.append(cycles - PERIOD / 2, cycles[-1] + PERIOD / 2)
-    charge = measure.filter_charge(time, data["v(x1.vctrl)"], data["v(x1.vx)"],
+    charge = measure.filter_charge(time, data["v(vctrl)"], data["v(vx)"],
                                    1.28e-12 * spicerun.corner_param("cscale"), 2.5e3 * spicerun.corner_param("rscale"), windows)
     supply = -measure.charges(time, data["i(vdd)"], [judged[0], judged[-1]])[0] / (judged[-1] - judged[0]) * vdd
     wrong = measure.wrong_sign(errors, charge, LEAST_ERROR)

@@ -1,7 +1,7 @@
 .subckt enntau REFIN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + BAND4 BAND3 BAND2 BAND1 BAND0 NCODE4 NCODE3 NCODE2 NCODE1 NCODE0
 + MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0
-+ CMPCLK CHOP EARLY LATE CMPOUT VDD VSS
++ CMPCLK CHOP EARLY LATE CMPOUT VCTRL VX VDD VSS
 
 * REFERENCE AND DETECTOR
 xrefbuf REFIN REF VDD VSS refbuf
@@ -41,8 +41,6 @@ cwupb UPB VSS {cwire}
 cwdn DN VSS {cwire}
 cwdnb DNB VSS {cwire}
 cwiref IREF VSS {cwire}
-cwvctrl VCTRL VSS {cwire}
-cwvx VX VSS {cwire}
 cwvmid VMID VSS {cwire}
 cwibv IBV VSS {cwire}
 cwiring IRING VSS {cwire}
