@@ -61,18 +61,10 @@ def phase_errors(reference, feedback):
     nearest to it, and a pair further apart than half the mean reference period is dropped.
     """
     reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
-    if reference.size < 2 or feedback.size < 1:
+    if reference.size < 2:
         raise MeasureError("phase error needs two reference edges and one feedback edge")
-    _in_order(reference, "reference edges")
-    _in_order(feedback, "feedback edges")
-    period = np.mean(np.diff(reference))
-    index = np.clip(np.searchsorted(feedback, reference), 1, max(feedback.size - 1, 1))
-    before = feedback[index - 1]
-    after = feedback[np.minimum(index, feedback.size - 1)]
-    nearest = np.where(np.abs(after - reference) < np.abs(reference - before), after, before)
-    error = nearest - reference
-    keep = np.abs(error) <= period / 2
+    error = nearest_errors(reference, feedback)
+    keep = np.abs(error) <= np.mean(np.diff(reference)) / 2
     return reference[keep], error[keep]
 
 

@@ -10,12 +10,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "runs" / "tt"
 STAMP = "made by benches/plots.py from {}, schematic, tt"
 
 
-def tuning(out):
-    path = RUNS / "ring" / "bands.txt"
+def tuning(path, out):
     table = np.loadtxt(path, skiprows=1, ndmin=2)
     figure, axes = plt.subplots(figsize=(6, 4))
     for band, low, middle, high in table:
@@ -30,8 +28,8 @@ def tuning(out):
     figure.savefig(out, dpi=90)
 
 
-def transient(out):
-    errors = np.loadtxt(RUNS / "loop" / "settle_errors.txt", ndmin=2)
+def transient(path, out):
+    errors = np.loadtxt(path, ndmin=2)
     figure, axes = plt.subplots(figsize=(6, 4))
     axes.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, marker=".", linewidth=0.8)
     axes.axhspan(-90, 90, color="tab:green", alpha=0.1, label="±2.25 % of T")
@@ -45,12 +43,15 @@ def transient(out):
 
 
 def main():
-    missing = [path for path in (RUNS / "ring" / "bands.txt", RUNS / "loop" / "settle_errors.txt") if not path.exists()]
+    # the tt run folders of make ring and make loop, or of a sign-off run given as arguments
+    bands = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "runs" / "tt" / "ring" / "bands.txt"
+    settle = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "runs" / "tt" / "loop" / "settle_errors.txt"
+    missing = [path for path in (bands, settle) if not path.exists()]
     if missing:
         print("run make ring and make loop first; missing " + ", ".join(map(str, missing)), file=sys.stderr)
         return 1
-    tuning(ROOT / "doc" / "ring_tuning_tt.png")
-    transient(ROOT / "doc" / "lock_transient_tt.png")
+    tuning(bands, ROOT / "doc" / "ring_tuning_tt.png")
+    transient(settle, ROOT / "doc" / "lock_transient_tt.png")
     return 0
 
 

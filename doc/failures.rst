@@ -18,6 +18,24 @@ Loop bench
 - **Parked amplifier nodes.** With the pump's amplifiers parked, the operating point and later
   steps could fail for want of a DC path. ``rshunt=1e12`` gives every node one, at most 1 pA at
   0.7 V.
+- **No operating point for the whole top.** The ring's band loads and the dividers defeat gmin and
+  source stepping, and with ``.nodeset`` on the ring the solved point still failed at its first
+  time step. Runs (b) start from zero (``uic``) with the node voltages of the analog core's own
+  operating point as ``.ic``.
+- **Inner device nodes start at zero.** ``.ic`` cannot reach the inner nodes of the BSIM-CMG
+  devices, so under ``uic`` they start at 0 V. The first step drew 370 mA from the supply and pulled
+  VX from 0.38 V to 0.11 V, and VCTRL then fell 70 mV, which put FB 90 to 420 ps late in what
+  should have been a locked start. VCTRL and VX are test ports of the top now, and the bench holds
+  them from a source through a bench switch until just before the first FB edge.
+- **FB glitch at the start.** Under ``uic`` the divider's output rises for a moment in the first
+  picoseconds. FB edges before the divider leaves reset are ignored.
+- **Oscillator slower in the loop.** With div2 on P0 the loop's oscillator runs 2.2 % below the ring
+  bench's tuning curve at tt (0.9 % at ss), so a VCTRL taken from that curve alone started the
+  lock runs off frequency. Two free runs of the oscillator path with the dividers trim VCTRL to
+  within 300 ppm at tt.
+- **No core operating point at ff.** At ff, -40 °C, the operating point of detector, pump, filter,
+  multiplier and bias does not converge, so runs (b) cannot start there. The cause is not found
+  yet, and the rows at every corner stay open.
 - **Detector starts half set.** The operating point left both pfd latches at mid-rail, so the
   first edges asserted UP for 3 ns and could pair each REF edge with the wrong FB edge. The loop
   decks now start both latch outputs idle with ``.ic``. A missing node in an ``.ic`` is an error.

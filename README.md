@@ -55,7 +55,9 @@ The loop was closed on behavioural blocks first (`make loop-behavioural`), and e
 then put in on transistors one at a time with the loop kept locked. Run (a) uses a behavioural
 ring and dividers fitted to the ring's tuning curve at the corner, because the whole transistor
 loop would need hours for the settling run. Runs (b) are the whole analog top on transistors,
-started in lock at +10 ps and at −10 ps. The loop's sizes follow the plan (Ip·R1 = 0.18 V,
+started in lock at +10 ps and at −10 ps. The whole top has no DC solution in ngspice, so runs (b)
+start from zero with the analog core's operating point as initial conditions, and the bench holds
+VCTRL and VX (test ports of the top) at their preset until just before the first FB edge. The loop's sizes follow the plan (Ip·R1 = 0.18 V,
 R1 = 2.5 kΩ, Ca = 19.2 pF, C2 = Ca/15). With the measured Kv of 2.77 GHz/V the loop equations
 give a narrow-mode bandwidth of 5.6 MHz and an acquisition margin of 53° (model, nominal
 passives, `make loop-sizing KV=2.77`).
