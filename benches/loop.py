@@ -220,14 +220,13 @@ def core_state(vctrl, vdd, folder):
 
 def top_deck(band, state, vdd, ref, stop):
     """The analog top with sampler loads on its phases, codes held, the pump on, and REF as given."""
+    controls = [codes("BAND", band, 5, vdd), codes("NCODE", NCODE, 5, vdd),
+                f"vmult MULT 0 {vdd}", "vcalsel CALSEL 0 0", "vpreset PRESET 0 0", f"ven EN 0 {vdd}",
+                *release_sources(vdd), "vnsel2 NSEL2 0 0", f"vnsel1 NSEL1 0 {vdd}", "vnsel0 NSEL0 0 0",
+                "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", "vcmpclk CMPCLK 0 0", "vchop CHOP 0 0"]
     lines = [f"vdd VDD 0 {vdd}", f"vload VDDL 0 {vdd}",
              f"vsrc src 0 {ref}", "rsrc src REFIN 50",
-             "x1 " + TOP_PORTS + " enntau",
-             codes("BAND", band, 5, vdd), codes("NCODE", NCODE, 5, vdd),
-             f"vmult MULT 0 {vdd}", "vcalsel CALSEL 0 0", "vpreset PRESET 0 0",
-             f"ven EN 0 {vdd}",
-             *release_sources(vdd), "vnsel2 NSEL2 0 0", f"vnsel1 NSEL1 0 {vdd}", "vnsel0 NSEL0 0 0",
-             "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", "vcmpclk CMPCLK 0 0", "vchop CHOP 0 0"]
+             "x1 " + TOP_PORTS + " enntau", *driven("\n".join(controls))]
     for phase in range(8):
         lines += sampler_load(phase)
     # VCTRL and VX are held until just before the first FB edge: under uic the devices' own inner
@@ -270,12 +269,24 @@ def oscillator_deck(band, vctrl, vdd, stop, state):
              "xbias VCTRL IREF IBV IRING VMID VDD 0 bias",
              "xring IRING BAND4 BAND3 BAND2 BAND1 BAND0 START P0 P1 P2 P3 P4 P5 P6 P7 VDD 0 ring",
              "xdiv2 P0 HALF HALFB VDD 0 div2", "xdivn HALF DIV1 DIV0 RSTN FB VDD 0 divn",
-             codes("BAND", band, 5, vdd), "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", *release_sources(vdd)]
+             *driven("\n".join([codes("BAND", band, 5, vdd), "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", *release_sources(vdd)]))]
     lines += [f"cw{net} {net} 0 {{cwire}}" for net in ("IREF", "IBV", "IRING", "VMID", "HALF", "HALFB", "FB")]
     for phase in range(8):
         lines += [f"xphbuf{phase} P{phase} PH{phase} VDD 0 phbuf", f"cwp{phase} P{phase} 0 {{cwire}}"] + sampler_load(phase)
     lines += [TOP_TOLERANCES, f".tran 2p {stop:.6e} 0 {TOP_MAX_STEP} uic"]
     return spicerun.header_text() + spicerun.netlist_text(["bias", "ring", "phbuf", "div2", "divn"]) + "\n".join(lines)
+
+
+def driven(sources):
+    """Control sources behind 1 kohm, as logic outputs drive them.
+
+    Ideal sources straight on the calibration block's inputs stall the step at REF edges.
+    """
+    lines = []
+    for line in sources.split("\n"):
+        name, node, rest = line.split(" ", 2)
+        lines += [f"{name} {node}_DRIVE {rest}", f"r{name[1:]} {node}_DRIVE {node} 1k"]
+    return lines
 
 
 def release_sources(vdd):

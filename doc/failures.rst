@@ -33,9 +33,10 @@ Loop bench
   bench's tuning curve at tt (0.9 % at ss), so a VCTRL taken from that curve alone started the
   lock runs off frequency. Two free runs of the oscillator path with the dividers trim VCTRL to
   within 300 ppm at tt.
-- **No core operating point at ff.** At ff, -40 °C, the operating point of detector, pump, filter,
-  multiplier and bias does not converge, so runs (b) cannot start there. The cause is not found
-  yet, and the rows at every corner stay open.
+- **No core operating point at ss and ff.** At ff, and at ss in the sign-off run, the operating
+  point of detector, pump, filter, multiplier and bias does not converge, so runs (b) cannot start
+  there. At ss it converged in a run by hand with the same circuit. The cause is not found yet, and
+  the rows at every corner stay open.
 - **Detector starts half set.** The operating point left both pfd latches at mid-rail, so the
   first edges asserted UP for 3 ns and could pair each REF edge with the wrong FB edge. The loop
   decks now start both latch outputs idle with ``.ic``. A missing node in an ``.ic`` is an error.
