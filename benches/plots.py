@@ -14,10 +14,14 @@ STAMP = "made by benches/plots.py from {}, schematic, tt"
 
 
 def tuning(path, out):
-    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    # the middle column holds a dash for bands that were measured only at their ends
+    table = np.genfromtxt(path, skip_header=1, missing_values="-", filling_values=np.nan)
+    if table.ndim != 2 or table.shape[1] != 4 or np.isnan(table[:, [1, 3]]).any():
+        raise ValueError(f"{path} is not a band table")
     figure, axes = plt.subplots(figsize=(6, 4))
     for band, low, middle, high in table:
-        axes.plot([0.15, 0.35, 0.55], [low, middle, high], color="tab:blue", linewidth=0.8)
+        points = [(volts, hz) for volts, hz in ((0.15, low), (0.35, middle), (0.55, high)) if np.isfinite(hz)]
+        axes.plot(*zip(*points), color="tab:blue", linewidth=0.8)
     axes.axhspan(3.4, 4.6, color="tab:green", alpha=0.1, label="3.4 to 4.6 GHz")
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("P0 frequency (GHz)")
@@ -37,7 +41,7 @@ def transient(path, out):
     axes.set_ylabel("FB minus REF (ps)")
     axes.set_title("Lock from a 0.25 T phase error, run (a)", fontsize=10)
     axes.legend(loc="upper right", fontsize=8)
-    figure.text(0.01, 0.01, STAMP.format("make loop, ring and dividers behavioural"), fontsize=6, color="gray")
+    figure.text(0.01, 0.01, STAMP.format("the loop bench, ring and dividers behavioural"), fontsize=6, color="gray")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -39,3 +39,22 @@ each at tt unless stated. They replace the estimates of the plan's CPU table.
      - ``make sizing``
      - 10 s
      - DC sweeps
+
+Whole sign-off run
+------------------
+
+One ``make test`` was started on a clean clone on this machine and stopped after 48 minutes,
+before its loop benches had ended, so no whole wall time is recorded yet. What it showed:
+
+- The six ring runs (tt, ss and ff at -40 °C and 125 °C) ran side by side with four ngspice
+  processes each and ended after 16 to 40 minutes. At ff every group needed the 1 ps retry.
+- The loop bench at tt spent 14 minutes in its band search and tuning runs while the ring runs
+  held the cores, then ran (a) for 56 cycles in about 30 minutes.
+- Its lock runs (b) stalled at a 2 ps step on a REF edge and restarted at 1 ps, which made the
+  run too long for the CI limit. The control inputs of the top are now driven through 1 kΩ, and a
+  lock run at tt with that change is recorded in the results of the README.
+- At ss and ff the core's operating point failed, so those loop benches end after run (a).
+
+A run of the loop bench with the transistor ring costs about 35 CPU-seconds a simulated
+nanosecond at a 2 ps step (1,300 devices at about 17 µs an evaluation), so each lock run of 44 ns
+takes about 25 minutes on one core.

@@ -32,15 +32,15 @@ simulations in ngspice. The limits are the specification's.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lowest output frequency, all bands | 2.235 GHz | at most 3.4 GHz | `make ring`, schematic |
-| Highest output frequency, all bands | 6.154 GHz | at least 4.6 GHz | `make ring`, schematic |
-| Smallest adjacent band overlap | 0.848 of a band | at least 0.333 | `make ring`, schematic |
+| Lowest output frequency, all bands | 2.235 GHz (2.62 GHz worst, ff at 125 °C) | at most 3.4 GHz | `make ring`, and ring bench in `make test`, schematic |
+| Highest output frequency, all bands | 6.154 GHz (5.02 GHz worst, ss at 125 °C) | at least 4.6 GHz | `make ring`, and ring bench in `make test`, schematic |
+| Smallest adjacent band overlap | 0.848 of a band (0.704 worst, ff at 125 °C) | at least 0.333 | `make ring`, and ring bench in `make test`, schematic |
 | Ring start after START falls | 0.165 ns | 2 ns (plan) | `make ring`, schematic |
-| Kv at the lock point (band 10, 4.0 GHz) | 2.77 GHz/V | 3.0 GHz/V ±27 % (plan) | `make loop`, ring tuning, schematic |
-| Settled phase error from a 0.25 T start | SETTLE_VALUE | at most 2.25 % of T | `make loop` run (a), behavioural ring and dividers, schematic |
-| Ring periods per reference period, minus 16 | COUNT_VALUE | 0 | `make loop` runs (b), schematic |
-| Cycles with pump charge of the wrong sign | SIGN_VALUE | 0 | `make loop` runs (b), schematic |
-| Supply power, locked, eight phases loaded | POWER_VALUE | at most 20 mW | `make loop` runs (b), schematic |
+| Kv at the lock point (band 10, 4.0 GHz) | 2.77 GHz/V (1.80 to 3.39 over corners and temperature ends) | 3.0 GHz/V ±27 % (plan) | loop bench and ring bench in `make test`, schematic |
+| Settled phase error from a 0.25 T start | 0.52 % of T | at most 2.25 % of T | loop bench run (a) in `make test`, behavioural ring and dividers, schematic |
+| Ring periods per reference period, minus 16 | not measured yet | 0 | `make loop` runs (b), schematic |
+| Cycles with pump charge of the wrong sign | not measured yet | 0 | `make loop` runs (b), schematic |
+| Supply power, locked, eight phases loaded | not measured yet | at most 20 mW | `make loop` runs (b), schematic |
 | Pump current up and down at 0.35 V, N = 16 | 70.99 and 70.96 µA | 72 µA (plan) | `make cp`, schematic |
 | Pump UP/DN match, VCTRL 0.15 to 0.55 V | 0.74 % | at most 2 % (plan) | `make cp`, schematic |
 | Lock window τw | 68.4 ps (65.4 at ff, 78.1 at ss) | 55 to 85 ps (plan) | `make pfd`, schematic |
@@ -55,15 +55,17 @@ The loop was closed on behavioural blocks first (`make loop-behavioural`), and e
 then put in on transistors one at a time with the loop kept locked. Run (a) uses a behavioural
 ring and dividers fitted to the ring's tuning curve at the corner, because the whole transistor
 loop would need hours for the settling run. Runs (b) are the whole analog top on transistors,
-started in lock at +10 ps and at −10 ps. The whole top has no DC solution in ngspice, so runs (b)
+started in lock at +10 ps and at −10 ps. In run (a) at tt the loop slips one cycle in its first
+20 ns before it settles (lock transient below), which earlier runs with 32 cycles did not show.
+The whole top has no DC solution in ngspice, so runs (b)
 start from zero with the analog core's operating point as initial conditions, and the bench holds
 VCTRL and VX (test ports of the top) at their preset until just before the first FB edge. The loop's sizes follow the plan (Ip·R1 = 0.18 V,
 R1 = 2.5 kΩ, Ca = 19.2 pF, C2 = Ca/15). With the measured Kv of 2.77 GHz/V the loop equations
 give a narrow-mode bandwidth of 5.6 MHz and an acquisition margin of 53° (model, nominal
 passives, `make loop-sizing KV=2.77`).
 
-The table of every row over corners, as the sign-off tool judged it, is left in `spec/table.md`
-by `make test`. What is not met yet, and why, is listed in `signoff/pending`.
+The table of every row over corners, as the sign-off tool judged it, is left in
+`build/signoff/enntau/spec/table.md` by `make test`. What is not met yet, and why, is listed in `signoff/pending`.
 
 ![Ring tuning curves at tt](doc/ring_tuning_tt.png)
 
