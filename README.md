@@ -51,21 +51,22 @@ simulations in ngspice. The limits are the specification's.
 | div2 and divn, highest working clock | above 22 GHz and 14.8 GHz | 1.2 times the ring (plan) | `make div`, schematic |
 | Calibration decision flip, direct and swapped | code 12 and 12 | code 12 at tt (plan) | `make cal`, schematic |
 
-The loop was closed on behavioural blocks first (`make loop-behavioural`), and each block was
-then put in on transistors one at a time with the loop kept locked. Run (a) uses a behavioural
-ring and dividers fitted to the ring's tuning curve at the corner, because the whole transistor
-loop would need hours for the settling run. Runs (b) are the whole analog top on transistors,
-started in lock at +10 ps and at −10 ps. In run (a) at tt the loop slips one cycle in its first
-20 ns before it settles (lock transient below), which earlier runs with 32 cycles did not show.
-The whole top has no DC solution in ngspice, so runs (b)
-start from zero with the analog core's operating point as initial conditions, and the bench holds
-VCTRL and VX (test ports of the top) at their preset until just before the first FB edge. The loop's sizes follow the plan (Ip·R1 = 0.18 V,
-R1 = 2.5 kΩ, Ca = 19.2 pF, C2 = Ca/15). With the measured Kv of 2.77 GHz/V the loop equations
-give a narrow-mode bandwidth of 5.6 MHz and an acquisition margin of 53° (model, nominal
-passives, `make loop-sizing KV=2.77`).
+The loop was closed on behavioural blocks first (`make loop-behavioural`), and each block was then
+put in on transistors one at a time with the loop kept locked. Run (a) uses a behavioural ring and
+dividers fitted to the ring's tuning curve at the corner, because the whole transistor loop would
+need hours for the settling run. Runs (b) are the whole analog top on transistors, started in lock
+at +10 ps and at −10 ps. In run (a) at tt the loop slips one cycle in its first 20 ns before it
+settles (lock transient below), which earlier runs with 32 cycles did not show. The whole top has
+no DC solution in ngspice, so runs (b) start from zero with the analog core's operating point as
+initial conditions, and the bench holds VCTRL and VX (test ports of the top) at their preset until
+just before the first FB edge. The loop's sizes follow the plan (Ip·R1 = 0.18 V, R1 = 2.5 kΩ, Ca =
+19.2 pF, C2 = Ca/15). With the measured Kv of 2.77 GHz/V the loop equations give a narrow-mode
+bandwidth of 5.6 MHz and an acquisition margin of 53° (model, nominal passives, `make loop-sizing
+KV=2.77`).
 
 The table of every row over corners, as the sign-off tool judged it, is left in
-`build/signoff/enntau/spec/table.md` by `make test`. What is not met yet, and why, is listed in `signoff/pending`.
+`build/signoff/enntau/spec/table.md` by `make test`. What is not met yet, and why, is listed in
+`signoff/pending`.
 
 ![Ring tuning curves at tt](doc/ring_tuning_tt.png)
 
