@@ -25,6 +25,7 @@ TOP_MAX_STEP = "2p"                  # runs (b); the bias fails to converge at 3
 # Cycles within 5 ps are not judged for sign: there the pump's leak over a period (about 0.2 fC
 # at ss) and the detector's static offset (about 1 ps) can outweigh the error's own charge.
 LEAST_ERROR = 5e-12
+CHARGE_LEAD = 0.25e-9
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural.sp"
 NCODE = 12
 N_OF_CODE = 14 + NCODE / 2
@@ -321,19 +322,22 @@ def free_run(band, vctrl, vdd, folder, name):
 
 def lock_run(band, state, fb, offset, vdd, folder, name):
     # The detector starts idle and FB is held low until the first pair, so the pump is on throughout.
-    ref = fb[0] - offset + PERIOD * np.arange(LOCK_CYCLES + 1)
+    # The first cycle is not judged: the multiplier is still settling from the released hold, and
+    # its current through R1 would count as pump charge.
+    ref = fb[0] - offset + PERIOD * np.arange(LOCK_CYCLES + 2)
     stop = ref[-1] + PERIOD / 4
     deck = top_deck(band, state, vdd, ref_source(ref, vdd), stop)
     _, data = run_top(deck, folder, name, ["v(x1.REF)", "v(x1.FB)", "v(x1.P0)", "v(VCTRL)", "v(VX)", "i(vdd)"])
     time = data["time"]
     ref_edges = measure.edges(time, data["v(x1.ref)"], vdd / 2)
-    judged = ref_edges[ref_edges > ref[0] - PERIOD / 2][:LOCK_CYCLES + 1]
+    judged = ref_edges[ref_edges > ref[0] + PERIOD / 2][:LOCK_CYCLES + 1]
     if judged.size < LOCK_CYCLES + 1:
         raise SystemExit(f"{name}: {judged.size} reference edges after EN, {LOCK_CYCLES + 1} needed")
     cycles = judged[:LOCK_CYCLES]
     errors = measure.nearest_errors(cycles, measure.edges(time, data["v(x1.fb)"], vdd / 2))
     counts = measure.counts_between(judged, measure.edges(time, data["v(x1.p0)"], vdd / 2))
-    windows = np.append(cycles - PERIOD / 2, cycles[-1] + PERIOD / 2)
+    # each window holds one pump pulse and opens after the hold on VCTRL and VX is released
+    windows = np.append(cycles - CHARGE_LEAD, cycles[-1] + PERIOD - CHARGE_LEAD)
     charge = measure.filter_charge(time, data["v(vctrl)"], data["v(vx)"],
                                    1.28e-12 * spicerun.corner_param("cscale"), 2.5e3 * spicerun.corner_param("rscale"), windows)
     supply = -measure.charges(time, data["i(vdd)"], [judged[0], judged[-1]])[0] / (judged[-1] - judged[0]) * vdd
