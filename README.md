@@ -38,9 +38,9 @@ simulations in ngspice. The limits are the specification's.
 | Ring start after START falls | 0.165 ns | 2 ns (plan) | `make ring`, schematic |
 | Kv at the lock point (band 10, 4.0 GHz) | 2.77 GHz/V (1.80 to 3.39 over corners and temperature ends) | 3.0 GHz/V ±27 % (plan) | loop bench and ring bench in `make test`, schematic |
 | Settled phase error from a 0.25 T start | 0.52 % of T | at most 2.25 % of T | loop bench run (a) in `make test`, behavioural ring and dividers, schematic |
-| Ring periods per reference period, minus 16 | not measured yet | 0 | `make loop` runs (b), schematic |
-| Cycles with pump charge of the wrong sign | not measured yet | 0 | `make loop` runs (b), schematic |
-| Supply power, locked, eight phases loaded | not measured yet | at most 20 mW | `make loop` runs (b), schematic |
+| Ring periods per reference period, minus 16 | 0 | 0 | lock runs (b) at tt by hand, cycles 0 to 9, schematic |
+| Cycles with pump charge of the wrong sign | 0 in cycles 1 to 9 (1 in cycle 0, see below) | 0 | lock runs (b) at tt by hand, schematic |
+| Supply power, locked, eight phases loaded | 0.55 mW | at most 20 mW | lock runs (b) at tt by hand, schematic |
 | Pump current up and down at 0.35 V, N = 16 | 70.99 and 70.96 µA | 72 µA (plan) | `make cp`, schematic |
 | Pump UP/DN match, VCTRL 0.15 to 0.55 V | 0.74 % | at most 2 % (plan) | `make cp`, schematic |
 | Lock window τw | 68.4 ps (65.4 at ff, 78.1 at ss) | 55 to 85 ps (plan) | `make pfd`, schematic |
@@ -63,6 +63,11 @@ just before the first FB edge. The loop's sizes follow the plan (Ip·R1 = 0.18 V
 19.2 pF, C2 = Ca/15). With the measured Kv of 2.77 GHz/V the loop equations give a narrow-mode
 bandwidth of 5.6 MHz and an acquisition margin of 53° (model, nominal passives, `make loop-sizing
 KV=2.77`).
+
+The lock runs at tt were run by hand with the loop bench's functions before its last change. In
+cycle 0 of both runs the multiplier was still settling from the bench's hold, and its current
+through R1 counted as about −4 fC of pump charge, which made one wrong-sign cycle at +5 ps. The
+bench now simulates one more cycle and judges cycles 1 to 10. That version has not been run whole.
 
 The table of every row over corners, as the sign-off tool judged it, is left in
 `build/signoff/enntau/spec/table.md` by `make test`. What is not met yet, and why, is listed in
