@@ -52,8 +52,8 @@ before its loop benches had ended, so no whole wall time is recorded yet. What i
   held the cores, then ran (a) for 56 cycles in about 30 minutes.
 - Its lock runs (b) stalled at a 2 ps step on a REF edge and restarted at 1 ps, which made the
   run too long for the CI limit. The control inputs of the top are now driven through 1 kΩ. A pair
-  of lock runs at tt with that change passed the point where the step had stalled and were still
-  running after 26 minutes when this note was written.
+  of lock runs at tt with that change ran at 2 ps throughout, and the free runs and lock runs
+  together took 35 minutes of wall time beside a second loop bench.
 - At ss and ff the core's operating point failed, so those loop benches end after run (a).
 
 A run of the loop bench with the transistor ring costs about 35 CPU-seconds a simulated
