@@ -302,13 +302,14 @@ def sampler_load(phase):
 
 
 def free_run(band, vctrl, vdd, folder, name):
-    """The oscillator path alone with VCTRL held: FB edges and the ring frequency.
+    """The oscillator path alone with VCTRL held: FB edges, the ring frequency and the core state.
 
     With the pump off the top's oscillator sees the same circuit, so these FB edges are those of
     the lock runs until the pump first acts.
     """
     stop = RESET_RELEASE + 2.2 * PERIOD
-    _, data = run_top(oscillator_deck(band, vctrl, vdd, stop, core_state(vctrl, vdd, folder)), folder, name, ["v(FB)", "v(P0)"])
+    state = core_state(vctrl, vdd, folder)
+    _, data = run_top(oscillator_deck(band, vctrl, vdd, stop, state), folder, name, ["v(FB)", "v(P0)"])
     # FB can glitch while the supplies settle at the start, before the divider leaves reset
     fb = measure.edges(data["time"], data["v(fb)"], vdd / 2)
     fb = fb[fb > RESET_RELEASE]
@@ -317,7 +318,7 @@ def free_run(band, vctrl, vdd, folder, name):
         raise SystemExit(f"{name}: the divider gave {fb.size} FB edges in {stop * 1e9:.1f} ns")
     log(f"{name}: VCTRL {vctrl:.5f} V, ring {ring_hz / 1e9:.5f} GHz, FB edges at "
         + ", ".join(f"{edge * 1e9:.4f}" for edge in fb) + " ns")
-    return fb, ring_hz
+    return fb, ring_hz, state
 
 
 def lock_run(band, state, fb, offset, vdd, folder, name):
@@ -349,11 +350,11 @@ def lock_run(band, state, fb, offset, vdd, folder, name):
 
 def lock(band, table, vlock, vdd, folder):
     gain = slope(table, vlock)
-    fb, ring_hz = free_run(band, vlock, vdd, folder, "free0")
+    _, ring_hz, _ = free_run(band, vlock, vdd, folder, "free0")
     vctrl = vlock + (TARGET_HZ - ring_hz) / gain
-    fb, ring_hz = free_run(band, vctrl, vdd, folder, "free1")
+    # the lock runs start from the core state that this second free run solved at the same VCTRL
+    fb, ring_hz, state = free_run(band, vctrl, vdd, folder, "free1")
     log(f"runs (b): ring at {ring_hz / 1e9:.5f} GHz with the pump off, {1e6 * (ring_hz / TARGET_HZ - 1):+.0f} ppm")
-    state = core_state(vctrl, vdd, folder)
     with ThreadPoolExecutor(len(LOCK_OFFSETS)) as pool:
         jobs = [pool.submit(lock_run, band, state, fb, offset, vdd, folder, f"lock{offset * 1e12:+.0f}ps")
                 for offset in LOCK_OFFSETS]
