@@ -192,8 +192,7 @@ CFB fb 0 {{2f+cwire}}
         raise measure.MeasureError(f"code {code}: RSTN rises {setup * 1e12:.0f} ps before a divn clock edge")
     reset_edges = int(np.sum((half > reset) & (half < output[0])))
     latency = output - causing_edges(causing_edges(output, half), clock)
-    supply = measure.charges(time_points, data["i(vddd)"], output[[0, -1]])[0]
-    power = -supply * VDD / (output[-1] - output[0])
+    power = measure.supply_power(time_points, data["i(vddd)"], VDD, output[0], output[-1])
     note(f"code {code}: {output.size} FB edges, {wrong} wrong and {missing} missing periods, "
          f"RSTN {setup * 1e12:.0f} ps before the next divn clock, first FB after {reset_edges} edges, "
          f"latency {latency.min() * 1e12:.1f} to {latency.max() * 1e12:.1f} ps, "

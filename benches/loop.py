@@ -42,6 +42,8 @@ TOP_TOLERANCES = ".options klu abstol=1e-13 reltol=3e-3 chgtol=1e-16 rshunt=1e12
 # UP or DN asserted and the detector pairs each REF edge with the wrong FB edge.
 IDLE_NODES = {"pfd": ("xpfd.xup.x", "xpfd.upy", "xpfd.xdn.x", "xpfd.dny"), "lockwin": ("xlockwin.anyb",)}
 BLOCKS = ["refbuf", "pfd", "lockwin", "cp", "lpf", "vcm", "bias"]
+# supplies of the free runs: bias, ring, the eight phase buffers, div2 with divn
+OSCILLATOR_SUPPLIES = ("VDDBIAS", "VDDRING", "VDDPHBUF", "VDDDIV")
 
 
 def log(text):
@@ -265,15 +267,17 @@ def oscillator_deck(band, vctrl, vdd, stop, state):
     The bias starts from its operating point: from zero its amplifier stalls the step at ff.
     """
     bias = {node: volts for node, volts in state.items() if node.startswith("xbias.") or node in BIAS_NETS}
-    lines = [f"vdd VDD 0 {vdd}", f"vload VDDL 0 {vdd}", f"vhold VCTRL 0 {vctrl:.6f}",
+    # each group of blocks has its own supply source, all at vdd, for the power by block
+    lines = [*(f"v{net.lower()} {net} 0 {vdd}" for net in OSCILLATOR_SUPPLIES), f"vload VDDL 0 {vdd}",
+             f"vhold VCTRL 0 {vctrl:.6f}",
              ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in sorted(bias.items())),
-             "xbias VCTRL IREF IBV IRING VMID VDD 0 bias",
-             "xring IRING BAND4 BAND3 BAND2 BAND1 BAND0 START P0 P1 P2 P3 P4 P5 P6 P7 VDD 0 ring",
-             "xdiv2 P0 HALF HALFB VDD 0 div2", "xdivn HALF DIV1 DIV0 RSTN FB VDD 0 divn",
+             "xbias VCTRL IREF IBV IRING VMID VDDBIAS 0 bias",
+             "xring IRING BAND4 BAND3 BAND2 BAND1 BAND0 START P0 P1 P2 P3 P4 P5 P6 P7 VDDRING 0 ring",
+             "xdiv2 P0 HALF HALFB VDDDIV 0 div2", "xdivn HALF DIV1 DIV0 RSTN FB VDDDIV 0 divn",
              *driven("\n".join([codes("BAND", band, 5, vdd), "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", *release_sources(vdd)]))]
     lines += [f"cw{net} {net} 0 {{cwire}}" for net in ("IREF", "IBV", "IRING", "VMID", "HALF", "HALFB", "FB")]
     for phase in range(8):
-        lines += [f"xphbuf{phase} P{phase} PH{phase} VDD 0 phbuf", f"cwp{phase} P{phase} 0 {{cwire}}"] + sampler_load(phase)
+        lines += [f"xphbuf{phase} P{phase} PH{phase} VDDPHBUF 0 phbuf", f"cwp{phase} P{phase} 0 {{cwire}}"] + sampler_load(phase)
     lines += [TOP_TOLERANCES, f".tran 2p {stop:.6e} 0 {TOP_MAX_STEP} uic"]
     return spicerun.header_text() + spicerun.netlist_text(["bias", "ring", "phbuf", "div2", "divn"]) + "\n".join(lines)
 
@@ -309,7 +313,8 @@ def free_run(band, vctrl, vdd, folder, name):
     """
     stop = RESET_RELEASE + 2.2 * PERIOD
     state = core_state(vctrl, vdd, folder)
-    _, data = run_top(oscillator_deck(band, vctrl, vdd, stop, state), folder, name, ["v(FB)", "v(P0)"])
+    supplies = [f"i(v{net.lower()})" for net in OSCILLATOR_SUPPLIES]
+    _, data = run_top(oscillator_deck(band, vctrl, vdd, stop, state), folder, name, ["v(FB)", "v(P0)", *supplies])
     # FB can glitch while the supplies settle at the start, before the divider leaves reset
     fb = measure.edges(data["time"], data["v(fb)"], vdd / 2)
     fb = fb[fb > RESET_RELEASE]
@@ -318,7 +323,11 @@ def free_run(band, vctrl, vdd, folder, name):
         raise SystemExit(f"{name}: the divider gave {fb.size} FB edges in {stop * 1e9:.1f} ns")
     log(f"{name}: VCTRL {vctrl:.5f} V, ring {ring_hz / 1e9:.5f} GHz, FB edges at "
         + ", ".join(f"{edge * 1e9:.4f}" for edge in fb) + " ns")
-    return fb, ring_hz, state
+    power = {net: measure.supply_power(data["time"], data[supply], vdd, fb[0], fb[-1])
+             for net, supply in zip(OSCILLATOR_SUPPLIES, supplies)}
+    log(f"{name}: power between FB edges, " + ", ".join(f"{net} {watts * 1e3:.4f} mW" for net, watts in power.items())
+        + f", oscillator path {sum(power.values()) * 1e3:.4f} mW")
+    return fb, ring_hz, state, sum(power.values())
 
 
 def lock_run(band, state, fb, offset, vdd, folder, name):
@@ -341,7 +350,7 @@ def lock_run(band, state, fb, offset, vdd, folder, name):
     windows = np.append(cycles - CHARGE_LEAD, cycles[-1] + PERIOD - CHARGE_LEAD)
     charge = measure.filter_charge(time, data["v(vctrl)"], data["v(vx)"],
                                    1.28e-12 * spicerun.corner_param("cscale"), 2.5e3 * spicerun.corner_param("rscale"), windows)
-    supply = -measure.charges(time, data["i(vdd)"], [judged[0], judged[-1]])[0] / (judged[-1] - judged[0]) * vdd
+    supply = measure.supply_power(time, data["i(vdd)"], vdd, judged[0], judged[-1])
     wrong = measure.wrong_sign(errors, charge, LEAST_ERROR)
     for cycle, (error, count, pumped) in enumerate(zip(errors, counts, charge)):
         log(f"{name} cycle {cycle}: FB-REF {error * 1e12:+.2f} ps, {count} ring periods, pump charge {pumped * 1e15:+.3f} fC")
@@ -350,15 +359,19 @@ def lock_run(band, state, fb, offset, vdd, folder, name):
 
 def lock(band, table, vlock, vdd, folder):
     gain = slope(table, vlock)
-    _, ring_hz, _ = free_run(band, vlock, vdd, folder, "free0")
+    _, ring_hz, _, _ = free_run(band, vlock, vdd, folder, "free0")
     vctrl = vlock + (TARGET_HZ - ring_hz) / gain
     # the lock runs start from the core state that this second free run solved at the same VCTRL
-    fb, ring_hz, state = free_run(band, vctrl, vdd, folder, "free1")
+    fb, ring_hz, state, oscillator_w = free_run(band, vctrl, vdd, folder, "free1")
     log(f"runs (b): ring at {ring_hz / 1e9:.5f} GHz with the pump off, {1e6 * (ring_hz / TARGET_HZ - 1):+.0f} ppm")
     with ThreadPoolExecutor(len(LOCK_OFFSETS)) as pool:
         jobs = [pool.submit(lock_run, band, state, fb, offset, vdd, folder, f"lock{offset * 1e12:+.0f}ps")
                 for offset in LOCK_OFFSETS]
         results = [job.result() for job in jobs]
+    for offset, result in zip(LOCK_OFFSETS, results):
+        log(f"lock{offset * 1e12:+.0f}ps: supply {result['power_mw']:.4f} mW, of which the rest of the top "
+            f"(refbuf, pfd, lockwin, cp, lpf, vcm, calramp, sacomp) {result['power_mw'] - oscillator_w * 1e3:.4f} mW "
+            "beside the oscillator path of free1")
     return {"count_error": max(r["count_error"] for r in results),
             "wrong_sign_cycles": sum(r["wrong_sign_cycles"] for r in results),
             "power_mw": max(r["power_mw"] for r in results)}

@@ -92,6 +92,17 @@ def charges(time, current, windows):
     return np.diff(np.interp(windows, time, cumulative))
 
 
+def supply_power(time, current, volts, start, stop):
+    """Mean power that a voltage source delivers between start and stop.
+
+    current is the source's branch current as ngspice gives it: negative while the source
+    delivers.
+    """
+    if not stop > start:
+        raise MeasureError("the power window must have stop after start")
+    return -charges(time, current, [start, stop])[0] / (stop - start) * volts
+
+
 def wrong_sign(errors, charge, least_error=0.0):
     """Cycles whose pump charge pushes the same way as the phase error.
 

@@ -138,9 +138,9 @@ def segment_frequencies(data, starts):
 
 def segment_power(data, start):
     """Mean supply power of ring, bias and phase buffers over one segment window."""
-    keep = (data["time"] >= start + SETTLE) & (data["time"] <= start + SETTLE + WINDOW)
-    current = -np.trapezoid(data["i(vdd)"][keep], data["time"][keep]) / WINDOW
-    return current * spicerun.corner_param("vdd")
+    # the last window ends at the stop time, which the simulator may print a rounding short
+    stop = min(start + SETTLE + WINDOW, data["time"][-1])
+    return measure.supply_power(data["time"], data["i(vdd)"], spicerun.corner_param("vdd"), start + SETTLE, stop)
 
 
 def start_time(data, release, end, tolerance=0.02):

@@ -11,6 +11,11 @@ each at tt unless stated. They replace the estimates of the plan's CPU table.
      - Command
      - Wall time
      - Notes
+   * - loop
+     - ``make loop``
+     - 28.9 min
+     - alone on the machine: band search and tuning about 3 min (their logged run times), then run (a) beside the free runs and
+       the two lock runs (b)
    * - ring
      - ``make ring``
      - 16.2 min (ss 18.9 min, ff 35.6 min)
@@ -43,19 +48,19 @@ each at tt unless stated. They replace the estimates of the plan's CPU table.
 Whole sign-off run
 ------------------
 
-One ``make test`` was started on a clean clone on this machine and stopped after 48 minutes,
-before its loop benches had ended, so no whole wall time is recorded yet. What it showed:
+The project's CI ran ``make test`` whole once, on the commit that made the lock runs reuse the
+core state of the second free run, and printed these times (it failed only on the power figure's
+unit check, since answered with the loop bench's ``as_printed``):
 
-- The six ring runs (tt, ss and ff at -40 °C and 125 °C) ran side by side with four ngspice
-  processes each and ended after 16 to 40 minutes. At ff every group needed the 1 ps retry.
-- The loop bench at tt spent 14 minutes in its band search and tuning runs while the ring runs
-  held the cores, then ran (a) for 56 cycles in about 30 minutes.
-- Its lock runs (b) stalled at a 2 ps step on a REF edge and restarted at 1 ps, which made the
-  run too long for the CI limit. The control inputs of the top are now driven through 1 kΩ. A pair
-  of lock runs at tt with that change ran at 2 ps throughout, and the free runs and lock runs
-  together took 35 minutes of wall time beside a second loop bench.
-- At ss and ff the core's operating point failed, so those loop benches end after run (a).
+- spec check 2,989 s: the six ring runs (tt, ss and ff at -40 °C and 125 °C, four ngspice
+  processes each) and the loop benches at tt, ss and ff, side by side;
+- fault check 1,733 s: the loop bench at tt again on the copy with the pump's UP and DN swapped;
+- the whole CI job 4,732 s (79 minutes), against the 120-minute limit.
+
+The loop bench at tt sets the spec check's time: band search and tuning runs, then run (a) beside
+the free runs and the two lock runs (b). At ss and ff the core's operating point fails, so those
+loop benches end after run (a).
 
 A run of the loop bench with the transistor ring costs about 35 CPU-seconds a simulated
-nanosecond at a 2 ps step (1,300 devices at about 17 µs an evaluation), so each lock run of 44 ns
-takes about 25 minutes on one core.
+nanosecond at a 2 ps step (1,300 devices at about 17 µs an evaluation), so each lock run of about 50 ns
+takes about 30 minutes on one core.

@@ -164,6 +164,36 @@ def test_charges_rejects_bad_windows(windows):
         measure.charges(time, np.ones(11), windows)
 
 
+# SUPPLY POWER
+
+def test_supply_power_of_known_pulses():
+    # a 0.7 V source delivering 1 mA for 2 ns and 3 mA for 2 ns: 1.4 mW mean over the 4 ns
+    time = np.array([0, 2, 2.001, 4]) * NS
+    current = -np.array([1, 1, 3, 3]) * 1e-3
+    assert measure.supply_power(time, current, 0.7, 0, 4 * NS) == pytest.approx(1.4e-3, rel=1e-3)
+    # the first half alone is 0.7 mW, the second 2.1 mW
+    assert measure.supply_power(time, current, 0.7, 0, 2 * NS) == pytest.approx(0.7e-3, rel=1e-6)
+    assert measure.supply_power(time, current, 0.7, 2.001 * NS, 4 * NS) == pytest.approx(2.1e-3, rel=1e-6)
+
+
+def test_supply_power_of_a_sinking_source_is_negative():
+    time = np.linspace(0, 1, 11) * NS
+    assert measure.supply_power(time, np.full(11, 1e-3), 0.7, 0, 1 * NS) == pytest.approx(-0.7e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(0.5, 0.5), (0.8, 0.2), (-1.0, 0.5), (0.0, 2.0)])
+def test_supply_power_rejects_bad_windows(start, stop):
+    time = np.linspace(0, 1, 11) * NS
+    with pytest.raises(MeasureError):
+        measure.supply_power(time, np.ones(11), 0.7, start * NS, stop * NS)
+
+
+def test_supply_power_rejects_garbled_current():
+    time = np.linspace(0, 1, 11) * NS
+    with pytest.raises(MeasureError):
+        measure.supply_power(time, np.ones(10), 0.7, 0, 1 * NS)
+
+
 # WRONG SIGN AND WORST
 
 def test_wrong_sign_both_directions():

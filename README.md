@@ -37,10 +37,11 @@ simulations in ngspice. The limits are the specification's.
 | Smallest adjacent band overlap | 0.848 of a band (0.704 worst, ff at 125 °C) | at least 0.333 | `make ring`, and ring bench in `make test`, schematic |
 | Ring start after START falls | 0.165 ns | 2 ns (plan) | `make ring`, schematic |
 | Kv at the lock point (band 10, 4.0 GHz) | 2.77 GHz/V (1.80 to 3.39 over corners and temperature ends) | 3.0 GHz/V ±27 % (plan) | loop bench and ring bench in `make test`, schematic |
-| Settled phase error from a 0.25 T start | 0.52 % of T | at most 2.25 % of T | loop bench run (a) in `make test`, behavioural ring and dividers, schematic |
-| Ring periods per reference period, minus 16 | 0 | 0 | lock runs (b) at tt by hand, cycles 0 to 9, schematic |
-| Cycles with pump charge of the wrong sign | 0 in cycles 1 to 9 (1 in cycle 0, see below) | 0 | lock runs (b) at tt by hand, schematic |
-| Supply power, locked, eight phases loaded | 0.55 mW | at most 20 mW | lock runs (b) at tt by hand, schematic |
+| Settled phase error from a 0.25 T start | 0.52 % of T | at most 2.25 % of T | `make loop` at tt, run (a), behavioural ring and dividers, schematic |
+| Ring periods per reference period, minus 16 | 0 | 0 | `make loop` at tt, lock runs (b), schematic |
+| Cycles with pump charge of the wrong sign | 0 (10 judged in the +10 ps run, none in the −10 ps run, see below) | 0 | `make loop` at tt, lock runs (b), schematic |
+| Supply power, locked, eight phases loaded | 0.558 mW | at most 20 mW | `make loop` at tt, lock runs (b), schematic |
+| Power by block | bias 0.131, ring 0.156, phase buffers 0.055, div2 and divn 0.011, the rest of the top 0.207 mW | plan: about 9 mW in all | `make loop` at tt, free run free1 (one supply a block) and lock runs (b), schematic |
 | Pump current up and down at 0.35 V, N = 16 | 70.99 and 70.96 µA | 72 µA (plan) | `make cp`, schematic |
 | Pump UP/DN match, VCTRL 0.15 to 0.55 V | 0.74 % | at most 2 % (plan) | `make cp`, schematic |
 | Lock window τw | 68.4 ps (65.4 at ff, 78.1 at ss) | 55 to 85 ps (plan) | `make pfd`, schematic |
@@ -64,10 +65,19 @@ just before the first FB edge. The loop's sizes follow the plan (Ip·R1 = 0.18 V
 bandwidth of 5.6 MHz and an acquisition margin of 53° (model, nominal passives, `make loop-sizing
 KV=2.77`).
 
-The lock runs at tt were run by hand with the loop bench's functions before its last change. In
-cycle 0 of both runs the multiplier was still settling from the bench's hold, and its current
-through R1 counted as about −4 fC of pump charge, which made one wrong-sign cycle at +5 ps. The
-bench now simulates one more cycle and judges cycles 1 to 10. That version has not been run whole.
+The lock runs judge ten reference cycles after the first, whose charge still holds the
+multiplier's settling from the bench's hold. In `make loop` at tt (29 minutes) the run started at
++10 ps stood at +16.0 ps at its first judged cycle and fell to +5.2 ps, with positive pump charge
+in all ten cycles, each judged for sign. The run started at −10 ps had moved to −2.5 ps by its
+first judged cycle and stayed within ±2.4 ps, so none of its cycles was judged for sign: within
+5 ps the pump's leak and the detector's offset can outweigh the error's own charge. Both runs
+moved by +6 to +7.5 ps in the first, unjudged cycle; the free run's 293 ppm accounts for 1.2 ps
+of that, and the rest is not explained yet. They end at +5.5 and +1.7 ps while the integral path
+still has to move VCTRL the 0.4 mV that the 293 ppm needs.
+
+Power is far below the plan's budget of about 9 mW: the ring draws 0.22 mA and each phase buffer
+drives a sampler-sized inverter with a few fF. The loads run from a supply of their own, so the
+figure is the IP's. The jitter row, which the ring's current sets, is not measured yet.
 
 The table of every row over corners, as the sign-off tool judged it, is left in
 `build/signoff/enntau/spec/table.md` by `make test`. What is not met yet, and why, is listed in
