@@ -26,6 +26,8 @@ TOP_MAX_STEP = "2p"                  # runs (b); the bias fails to converge at 3
 # at ss) and the detector's static offset (about 1 ps) can outweigh the error's own charge.
 LEAST_ERROR = 5e-12
 CHARGE_LEAD = 0.25e-9
+# The pulse window runs to here after the REF edge: an FB lag of 250 ps plus the detector's reset.
+PULSE_SPAN = 0.5e-9
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural.sp"
 NCODE = 12
 N_OF_CODE = 14 + NCODE / 2
@@ -199,6 +201,10 @@ PORTS_OF_TOP = {port.lower() for port in TOP_PORTS.split()} | {"vdd", "fb"}
 START_RELEASE = 0.2e-9
 RESET_RELEASE = 1.5e-9
 HOLD_RELEASE = RESET_RELEASE + 0.4e-9       # the first FB edge comes 0.55 ns or more after reset
+# Held with VCTRL and VX at their operating point until HOLD_RELEASE. Under uic the devices' inner
+# nodes start at zero, which kicks the pump's replica loop: without the hold its UP current is off
+# for some 8 ns and overshoots, and the pump delivers up to 2.8 fC of excess charge a cycle.
+HELD_NODES = ("iref", "xcp.tailbias", "xcp.upbias", "xcp.replica", "xcp.dummyp", "xcp.dummyn")
 
 
 def core_state(vctrl, vdd, folder):
@@ -221,7 +227,7 @@ def core_state(vctrl, vdd, folder):
     return state
 
 
-def top_deck(band, state, vdd, ref, stop):
+def top_deck(band, state, vdd, ref, stop, hold_release=HOLD_RELEASE):
     """The analog top with sampler loads on its phases, codes held, the pump on, and REF as given."""
     controls = [codes("BAND", band, 5, vdd), codes("NCODE", NCODE, 5, vdd),
                 f"vmult MULT 0 {vdd}", "vcalsel CALSEL 0 0", "vpreset PRESET 0 0", f"ven EN 0 {vdd}",
@@ -235,8 +241,11 @@ def top_deck(band, state, vdd, ref, stop):
     # VCTRL and VX are held until just before the first FB edge: under uic the devices' own inner
     # nodes start at zero and would pull both far from their preset in the first picoseconds
     lines += [f"vhold HOLD 0 {state['vctrl']:.6f}", f"vholdx HOLDX 0 {state['vx']:.6f}",
-              f"vholdon HOLDON 0 pwl(0 1 {HOLD_RELEASE:.4e} 1 {HOLD_RELEASE + EDGE:.4e} 0)",
+              f"vholdon HOLDON 0 pwl(0 1 {hold_release:.4e} 1 {hold_release + EDGE:.4e} 0)",
               "shold HOLD VCTRL HOLDON 0 benchswitch", "sholdx HOLDX VX HOLDON 0 benchswitch",
+              *(line for index, node in enumerate(HELD_NODES)
+                for line in (f"vhold{index} HOLD{index} 0 {state[node]:.6f}",
+                             f"shold{index} HOLD{index} x1.{node} HOLDON 0 benchswitch")),
               ".model benchswitch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)",
               f"cwvctrl VCTRL 0 {{cwire}}", f"cwvx VX 0 {{cwire}}"]
     lines += [".ic " + " ".join(f"v(x1.{node})={volts:.6g}" for node, volts in sorted(state.items())
@@ -283,15 +292,28 @@ def oscillator_deck(band, vctrl, vdd, stop, state):
 
 
 def driven(sources):
-    """Control sources behind 1 kohm, as logic outputs drive them.
+    """Control sources behind 1 kohm, as logic outputs drive them, starting at their own level.
 
-    Ideal sources straight on the calibration block's inputs stall the step at REF edges.
+    Ideal sources straight on the calibration block's inputs stall the step at REF edges. Under
+    uic a control node without an initial condition starts at 0 V: EN at 0 parks the pump's
+    replica loop, which then takes over 10 ns to come back.
     """
-    lines = []
+    lines, start = [], []
     for line in sources.split("\n"):
         name, node, rest = line.split(" ", 2)
         lines += [f"{name} {node}_DRIVE {rest}", f"r{name[1:]} {node}_DRIVE {node} 1k"]
-    return lines
+        level = start_level(rest.split(" ", 1)[1])
+        start += [f"v({node}_DRIVE)={level:.6g}", f"v({node})={level:.6g}"]
+    return lines + [".ic " + " ".join(start)]
+
+
+def start_level(value):
+    """A source's value at time 0: its DC value, or the first level of its PWL."""
+    match = re.fullmatch(r"pwl\(\s*0\s+([-+0-9.eE]+)\b.*\)", value.strip(), re.IGNORECASE | re.DOTALL)
+    try:
+        return float(match[1]) if match else float(value)
+    except ValueError:
+        raise SystemExit(f"a control source must be a number or a PWL from time 0, not {value!r}") from None
 
 
 def release_sources(vdd):
@@ -308,8 +330,8 @@ def sampler_load(phase):
 def free_run(band, vctrl, vdd, folder, name):
     """The oscillator path alone with VCTRL held: FB edges, the ring frequency and the core state.
 
-    With the pump off the top's oscillator sees the same circuit, so these FB edges are those of
-    the lock runs until the pump first acts.
+    Its FB edges are not those of the whole top, whose bias lines carry more loads; idle_run gives
+    those.
     """
     stop = RESET_RELEASE + 2.2 * PERIOD
     state = core_state(vctrl, vdd, folder)
@@ -330,11 +352,28 @@ def free_run(band, vctrl, vdd, folder, name):
     return fb, ring_hz, state, sum(power.values())
 
 
+def idle_run(band, state, vdd, stop, folder):
+    """FB edges of the whole top from the lock runs' start, with REF low and VCTRL and VX held.
+
+    These are the lock runs' FB edges until the pump first acts. The pump stays enabled so that
+    the bias lines are loaded as in the lock runs; its DN current goes into the hold.
+    """
+    deck = top_deck(band, state, vdd, "0", stop, hold_release=stop + PERIOD)
+    _, data = run_top(deck, folder, "idle", ["v(x1.FB)"])
+    fb = measure.edges(data["time"], data["v(x1.fb)"], vdd / 2)
+    fb = fb[fb > RESET_RELEASE]
+    if fb.size < 2:
+        raise SystemExit(f"idle: the divider gave {fb.size} FB edges in {stop * 1e9:.1f} ns")
+    log("idle: whole top, REF low, VCTRL and VX held, FB edges at " + ", ".join(f"{edge * 1e9:.4f}" for edge in fb) + " ns")
+    return fb
+
+
 def lock_run(band, state, fb, offset, vdd, folder, name):
-    # The detector starts idle and FB is held low until the first pair, so the pump is on throughout.
-    # The first cycle is not judged: the multiplier is still settling from the released hold, and
-    # its current through R1 would count as pump charge.
-    ref = fb[0] - offset + PERIOD * np.arange(LOCK_CYCLES + 2)
+    # The first REF edge comes a period before the first judged one, which meets the idle run's
+    # second FB edge at the offset, so the judged cycles start at the offset less the pump's first
+    # correction. The first cycle is not judged: the multiplier is still settling from the released
+    # hold.
+    ref = fb[1] - offset + PERIOD * (np.arange(LOCK_CYCLES + 2) - 1)
     stop = ref[-1] + PERIOD / 4
     deck = top_deck(band, state, vdd, ref_source(ref, vdd), stop)
     _, data = run_top(deck, folder, name, ["v(x1.REF)", "v(x1.FB)", "v(x1.P0)", "v(VCTRL)", "v(VX)", "i(vdd)"])
@@ -346,14 +385,17 @@ def lock_run(band, state, fb, offset, vdd, folder, name):
     cycles = judged[:LOCK_CYCLES]
     errors = measure.nearest_errors(cycles, measure.edges(time, data["v(x1.fb)"], vdd / 2))
     counts = measure.counts_between(judged, measure.edges(time, data["v(x1.p0)"], vdd / 2))
-    # each window holds one pump pulse and opens after the hold on VCTRL and VX is released
-    windows = np.append(cycles - CHARGE_LEAD, cycles[-1] + PERIOD - CHARGE_LEAD)
-    charge = measure.filter_charge(time, data["v(vctrl)"], data["v(vx)"],
-                                   1.28e-12 * spicerun.corner_param("cscale"), 2.5e3 * spicerun.corner_param("rscale"), windows)
+    # each cycle opens after the hold on VCTRL and VX is released and holds one pump pulse; the
+    # pulse charge leaves out the steady current of the cycle (the multiplier's leak and settling)
+    filter_args = (time, data["v(vctrl)"], data["v(vx)"],
+                   1.28e-12 * spicerun.corner_param("cscale"), 2.5e3 * spicerun.corner_param("rscale"))
+    whole = measure.filter_charge(*filter_args, np.append(cycles - CHARGE_LEAD, cycles[-1] + PERIOD - CHARGE_LEAD))
+    charge = measure.pulse_charges(*filter_args, cycles, CHARGE_LEAD, PULSE_SPAN, PERIOD)
     supply = measure.supply_power(time, data["i(vdd)"], vdd, judged[0], judged[-1])
     wrong = measure.wrong_sign(errors, charge, LEAST_ERROR)
-    for cycle, (error, count, pumped) in enumerate(zip(errors, counts, charge)):
-        log(f"{name} cycle {cycle}: FB-REF {error * 1e12:+.2f} ps, {count} ring periods, pump charge {pumped * 1e15:+.3f} fC")
+    for cycle, (error, count, pumped, total) in enumerate(zip(errors, counts, charge, whole)):
+        log(f"{name} cycle {cycle}: FB-REF {error * 1e12:+.2f} ps, {count} ring periods, "
+            f"pump pulse charge {pumped * 1e15:+.3f} fC, whole cycle {total * 1e15:+.3f} fC")
     return {"count_error": int(np.max(np.abs(counts - DIVIDE))), "wrong_sign_cycles": wrong, "power_mw": supply * 1e3}
 
 
@@ -363,7 +405,8 @@ def lock(band, table, vlock, vdd, folder):
     vctrl = vlock + (TARGET_HZ - ring_hz) / gain
     # the lock runs start from the core state that this second free run solved at the same VCTRL
     fb, ring_hz, state, oscillator_w = free_run(band, vctrl, vdd, folder, "free1")
-    log(f"runs (b): ring at {ring_hz / 1e9:.5f} GHz with the pump off, {1e6 * (ring_hz / TARGET_HZ - 1):+.0f} ppm")
+    log(f"runs (b): ring at {ring_hz / 1e9:.5f} GHz in free1, {1e6 * (ring_hz / TARGET_HZ - 1):+.0f} ppm")
+    fb = idle_run(band, state, vdd, fb[1] + 0.3e-9, folder)
     with ThreadPoolExecutor(len(LOCK_OFFSETS)) as pool:
         jobs = [pool.submit(lock_run, band, state, fb, offset, vdd, folder, f"lock{offset * 1e12:+.0f}ps")
                 for offset in LOCK_OFFSETS]

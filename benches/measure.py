@@ -139,6 +139,26 @@ def filter_charge(time, vctrl, vx, c2, r1, windows):
     return stored + charges(time, (vctrl - vx) / r1, windows)
 
 
+def pulse_charges(time, vctrl, vx, c2, r1, edges, lead, span, period):
+    """Pump charge of the pulse at each reference edge, net of the steady current of its cycle.
+
+    The pulse window runs from lead before the edge to span after it; the rest of the cycle, up to
+    lead before the next edge, gives the steady rate (leak, and the multiplier's slow settling),
+    which is taken off the pulse window pro rata.
+    """
+    edges = np.asarray(edges, dtype=float)
+    pulse = lead + span
+    if edges.size < 1 or lead < 0 or span <= 0 or period <= pulse:
+        raise MeasureError("pulse charges need edges, and a pulse window shorter than the period")
+    if np.any(np.diff(edges) < 0.99 * period):
+        raise MeasureError("reference edges must be a period apart")
+    result = []
+    for edge in edges:
+        inside, rest = filter_charge(time, vctrl, vx, c2, r1, [edge - lead, edge + span, edge + period - lead])
+        result.append(inside - rest * pulse / (period - pulse))
+    return np.array(result)
+
+
 def nearest_errors(reference, feedback):
     """Feedback minus reference for every reference edge, against the nearest feedback edge.
 

@@ -13,9 +13,9 @@ each at tt unless stated. They replace the estimates of the plan's CPU table.
      - Notes
    * - loop
      - ``make loop``
-     - 28.9 min
-     - alone on the machine: band search and tuning about 3 min (their logged run times), then run (a) beside the free runs and
-       the two lock runs (b)
+     - 39.6 min
+     - alone on the machine: band search and tuning about 3 min (their logged run times), then
+       run (a) beside the free runs, the idle run and the two lock runs (b)
    * - ring
      - ``make ring``
      - 16.2 min (ss 18.9 min, ff 35.6 min)

@@ -37,6 +37,19 @@ Loop bench
   point of detector, pump, filter, multiplier and bias does not converge, so runs (b) cannot start
   there. At ss it converged in a run by hand with the same circuit. The cause is not found yet, and
   the rows at every corner stay open.
+- **Lock runs off their offset.** REF was placed on the FB edges of the oscillator path run
+  alone, but in the whole top, whose bias lines carry more loads, the ring started 14 ps later at
+  tt, so the runs started at +5.1 and −14.9 ps. An idle run of the whole top (REF low, VCTRL and
+  VX held) now gives the FB edges. The lock runs still move about −15 ps in their first, unjudged
+  cycle, where they release the hold and the idle run does not; that is still open.
+- **Pump off balance after the start.** Under ``uic`` the devices' inner nodes start at zero. That
+  kicked IREF and the pump's replica loop: its UP bias sat near 0.61 V instead of 0.36 V (UP
+  sources nearly off) for about 8 ns and then overshot. The pump's first pulse gave −4.7 fC for a
+  −15 ps error, and the next cycles up to 2.8 fC more than the error asked for, decaying over five
+  cycles; three cycles of the −10 ps run had the wrong sign. The pump alone, started from its
+  operating point, gives −0.003 fC a cycle for equal 70 ps UP and DN pulses. The bench now holds
+  IREF and the pump's replica and dummy nodes with VCTRL and VX until 1.9 ns, and a run with three
+  REF pulses gave pulse charges within 0.1 fC of 72 µA times the error.
 - **Detector starts half set.** The operating point left both pfd latches at mid-rail, so the
   first edges asserted UP for 3 ns and could pair each REF edge with the wrong FB edge. The loop
   decks now start both latch outputs idle with ``.ic``. A missing node in an ``.ic`` is an error.

@@ -112,3 +112,20 @@ def test_band_search_rejects_a_missing_band(tmp_path):
 
     with pytest.raises(KeyError):
         loop.band_search(Broken(4.61 * GHZ), tmp_path)
+
+
+# CONTROL SOURCES
+
+def test_driven_sources_start_at_their_own_level():
+    lines = loop.driven("ven EN 0 0.7\nvstart START 0 pwl(0 0.7 2e-10 0.7 2.2e-10 0)\nvrstn RSTN 0 pwl(0 0 1.5e-9 0 1.52e-9 0.7)")
+    assert "ven EN_DRIVE 0 0.7" in lines and "ren EN_DRIVE EN 1k" in lines
+    start = lines[-1].split()
+    assert start[0] == ".ic"
+    assert "v(EN)=0.7" in start and "v(EN_DRIVE)=0.7" in start
+    assert "v(START)=0.7" in start and "v(RSTN)=0" in start
+
+
+@pytest.mark.parametrize("value", ["sin(0 0.7 1e9)", "pwl(1e-9 0.7)", "high", ""])
+def test_driven_sources_refuse_an_unknown_start(value):
+    with pytest.raises(SystemExit):
+        loop.driven(f"ven EN 0 {value}")

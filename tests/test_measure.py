@@ -290,6 +290,61 @@ def test_filter_charge_refuses_bad_input():
         measure.filter_charge(time, time, time, 0, 1e3, [0, 1e-9])
 
 
+# PULSE CHARGES
+
+def filter_response(time, current, c2=1.28e-12, r1=2.5e3, vx=0.35):
+    """VCTRL of C2 with R1 to a large C1 held at vx, driven by current (forward Euler)."""
+    vctrl = np.empty_like(time)
+    vctrl[0] = vx
+    for k in range(1, time.size):
+        step = time[k] - time[k - 1]
+        vctrl[k] = vctrl[k - 1] + step * (current[k - 1] - (vctrl[k - 1] - vx) / r1) / c2
+    return vctrl
+
+
+def pump_pulses(time, edges, widths, leak):
+    """72 uA pulses of the given signed widths starting at each edge, on a steady leak."""
+    current = np.full_like(time, leak)
+    for edge, width in zip(edges, widths):
+        start, stop = sorted((edge, edge + width))
+        current += np.where((time >= start) & (time < stop), 72e-6 * np.sign(width), 0.0)
+    return current
+
+
+def test_pulse_charges_take_off_the_leak():
+    # +10 ps then -5 ps of 72 uA (+0.72 and -0.36 fC) on a 150 nA leak, which alone brings
+    # 0.6 fC a 4 ns cycle and would turn the second cycle's whole charge positive
+    time = np.linspace(0, 10e-9, 200001)
+    edges = np.array([1e-9, 5e-9])
+    vctrl = filter_response(time, pump_pulses(time, edges, [10e-12, -5e-12], 150e-9))
+    vx = np.full_like(time, 0.35)
+    whole = measure.filter_charge(time, vctrl, vx, 1.28e-12, 2.5e3, [0.75e-9, 4.75e-9, 8.75e-9])
+    assert whole[1] > 0
+    charge = measure.pulse_charges(time, vctrl, vx, 1.28e-12, 2.5e3, edges, 0.25e-9, 0.5e-9, 4e-9)
+    assert charge == pytest.approx([0.72e-15, -0.36e-15], rel=0.03)
+    # the same pulses in the other order
+    vctrl = filter_response(time, pump_pulses(time, edges, [-5e-12, 10e-12], 150e-9))
+    charge = measure.pulse_charges(time, vctrl, vx, 1.28e-12, 2.5e3, edges, 0.25e-9, 0.5e-9, 4e-9)
+    assert charge == pytest.approx([-0.36e-15, 0.72e-15], rel=0.03)
+
+
+def test_pulse_charges_see_a_pulse_before_its_edge():
+    # FB leads: the pulse starts 20 ps before the reference edge, inside the lead
+    time = np.linspace(0, 6e-9, 120001)
+    vctrl = filter_response(time, pump_pulses(time, [0.98e-9], [-20e-12], 0.0))
+    charge = measure.pulse_charges(time, vctrl, np.full_like(time, 0.35), 1.28e-12, 2.5e3, [1e-9], 0.25e-9, 0.5e-9, 4e-9)
+    assert charge == pytest.approx([-1.44e-15], rel=0.03)
+
+
+@pytest.mark.parametrize("edges, lead, span, period", [
+    ([], 0.25e-9, 0.5e-9, 4e-9), ([1e-9], 0.25e-9, 0.0, 4e-9), ([1e-9], 2e-9, 2e-9, 4e-9),
+    ([1e-9, 3e-9], 0.25e-9, 0.5e-9, 4e-9), ([1e-9, 5e-9], -0.1e-9, 0.5e-9, 4e-9), ([5e-9], 0.25e-9, 0.5e-9, 4e-9)])
+def test_pulse_charges_refuse_bad_windows(edges, lead, span, period):
+    time = np.linspace(0, 8e-9, 81)
+    with pytest.raises(MeasureError):
+        measure.pulse_charges(time, time, time, 1e-12, 1e3, edges, lead, span, period)
+
+
 # NEAREST ERRORS
 
 def test_nearest_errors_keep_every_edge():

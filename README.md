@@ -39,9 +39,9 @@ simulations in ngspice. The limits are the specification's.
 | Kv at the lock point (band 10, 4.0 GHz) | 2.77 GHz/V (1.80 to 3.39 over corners and temperature ends) | 3.0 GHz/V ±27 % (plan) | loop bench and ring bench in `make test`, schematic |
 | Settled phase error from a 0.25 T start | 0.52 % of T | at most 2.25 % of T | `make loop` at tt, run (a), behavioural ring and dividers, schematic |
 | Ring periods per reference period, minus 16 | 0 | 0 | `make loop` at tt, lock runs (b), schematic |
-| Cycles with pump charge of the wrong sign | 0 (10 judged in the +10 ps run, none in the −10 ps run, see below) | 0 | `make loop` at tt, lock runs (b), schematic |
-| Supply power, locked, eight phases loaded | 0.558 mW | at most 20 mW | `make loop` at tt, lock runs (b), schematic |
-| Power by block | bias 0.131, ring 0.156, phase buffers 0.055, div2 and divn 0.011, the rest of the top 0.207 mW | plan: about 9 mW in all | `make loop` at tt, free run free1 (one supply a block) and lock runs (b), schematic |
+| Cycles with pump charge of the wrong sign | 0 (6 judged in the −10 ps run, 2 in the +10 ps run, see below) | 0 | `make loop` at tt, lock runs (b), schematic |
+| Supply power, locked, eight phases loaded | 0.552 mW | at most 20 mW | `make loop` at tt, lock runs (b), schematic |
+| Power by block | bias 0.131, ring 0.156, phase buffers 0.055, div2 and divn 0.011, the rest of the top 0.200 mW | plan: about 9 mW in all | `make loop` at tt, free run free1 (one supply a block) and lock runs (b), schematic |
 | Pump current up and down at 0.35 V, N = 16 | 70.99 and 70.96 µA | 72 µA (plan) | `make cp`, schematic |
 | Pump UP/DN match, VCTRL 0.15 to 0.55 V | 0.74 % | at most 2 % (plan) | `make cp`, schematic |
 | Lock window τw | 68.4 ps (65.4 at ff, 78.1 at ss) | 55 to 85 ps (plan) | `make pfd`, schematic |
@@ -65,15 +65,24 @@ just before the first FB edge. The loop's sizes follow the plan (Ip·R1 = 0.18 V
 bandwidth of 5.6 MHz and an acquisition margin of 53° (model, nominal passives, `make loop-sizing
 KV=2.77`).
 
-The lock runs judge ten reference cycles after the first, whose charge still holds the
-multiplier's settling from the bench's hold. In `make loop` at tt (29 minutes) the run started at
-+10 ps stood at +16.0 ps at its first judged cycle and fell to +5.2 ps, with positive pump charge
-in all ten cycles, each judged for sign. The run started at −10 ps had moved to −2.5 ps by its
-first judged cycle and stayed within ±2.4 ps, so none of its cycles was judged for sign: within
-5 ps the pump's leak and the detector's offset can outweigh the error's own charge. Both runs
-moved by +6 to +7.5 ps in the first, unjudged cycle; the free run's 293 ppm accounts for 1.2 ps
-of that, and the rest is not explained yet. They end at +5.5 and +1.7 ps while the integral path
-still has to move VCTRL the 0.4 mV that the 293 ppm needs.
+The lock runs place their first REF edge 10 ps before or after the first FB edge of an idle run
+of the same top (REF low, VCTRL and VX held), and judge the ten cycles after it. Until 1.9 ns the
+bench holds VCTRL, VX, IREF and the pump's replica and dummy nodes at their operating point:
+under uic the devices' inner nodes start at zero, and without that hold the pump's replica loop
+left its UP sources nearly off for about 8 ns, so that its pulses carried up to 2.8 fC more or
+less than the phase error asked for, decaying over five cycles (Design failures, Loop bench). With the hold a
+check run gave pulse charges within 0.1 fC of 72 µA times the error. The pump charge that is
+judged is that of the pulse window (0.25 ns before REF to 0.5 ns after), net of the steady
+current of the rest of its cycle.
+
+In `make loop` at tt (40 minutes) both runs still moved about −15 ps in their first, unjudged
+cycle, which the pump's first pulse alone (about 1 ps) does not explain; the idle run keeps its
+hold and the lock runs release it, so the two differ in that cycle. The run started at −10 ps
+reached its first judged cycle at −24.1 ps and fell to +0.3 ps, with negative pump charge in the
+six cycles beyond 5 ps; the run started at +10 ps reached it at −6.0 ps (charge −0.06 fC) and
+rose to +5.0 ps. Within 5 ps cycles are not judged for sign: there the detector's offset of
+about 1 ps and the pump's steady imbalance (about +0.3 fC a cycle here) can outweigh the error's
+own charge. The start offset is on the pending list.
 
 Power is far below the plan's budget of about 9 mW: the ring draws 0.22 mA and each phase buffer
 drives a sampler-sized inverter with a few fF. The loads run from a supply of their own, so the
