@@ -48,18 +48,19 @@ each at tt unless stated. They replace the estimates of the plan's CPU table.
 Whole sign-off run
 ------------------
 
-The project's CI ran ``make test`` whole once, on the commit that made the lock runs reuse the
-core state of the second free run, and printed these times (it failed only on the power figure's
-unit check, since answered with the loop bench's ``as_printed``):
+``.ci/run`` ran whole on a clean clone of the commit that placed the lock runs on an idle run of
+the whole top, on this machine with nothing else running. It ended in SIGNOFF OPEN with exit 0:
 
-- spec check 2,989 s: the six ring runs (tt, ss and ff at -40 °C and 125 °C, four ngspice
-  processes each) and the loop benches at tt, ss and ff, side by side;
-- fault check 1,733 s: the loop bench at tt again on the copy with the pump's UP and DN swapped;
-- the whole CI job 4,732 s (79 minutes), against the 120-minute limit.
+- spec check 3,503 s: the six ring runs (tt, ss and ff at -40 °C and 125 °C, four ngspice
+  processes each) and the loop benches at tt, ss and ff, side by side. The loop bench at tt took
+  58 minutes there (band search and tuning about 12 minutes while the ring runs held the cores, lock
+  runs from 26 minutes in), so its time-out is now 90 minutes;
+- fault check 2,551 s: the loop bench at tt again on the copy with the pump's UP and DN swapped;
+- ``make test`` 6,059 s (101 minutes), against the 120-minute limit.
 
-The loop bench at tt sets the spec check's time: band search and tuning runs, then run (a) beside
-the free runs and the two lock runs (b). At ss and ff the core's operating point fails, so those
-loop benches end after run (a).
+The CI run before it, on the commit before the idle run and the power split, took 2,989 s for
+the spec check, 1,733 s for the fault check and 4,732 s in all. At ss and ff the core's operating
+point fails, so those loop benches end after run (a).
 
 A run of the loop bench with the transistor ring costs about 35 CPU-seconds a simulated
 nanosecond at a 2 ps step (1,300 devices at about 17 µs an evaluation), so each lock run of about 50 ns
