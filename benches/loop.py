@@ -295,8 +295,8 @@ def driven(sources):
     """Control sources behind 1 kohm, as logic outputs drive them, starting at their own level.
 
     Ideal sources straight on the calibration block's inputs stall the step at REF edges. Under
-    uic a control node without an initial condition starts at 0 V: EN at 0 parks the pump's
-    replica loop, which then takes over 10 ns to come back.
+    uic a control node without an initial condition would start at 0 V, so each starts at its
+    source's level. That alone did not remove the pump's start-up kick (see HELD_NODES).
     """
     lines, start = [], []
     for line in sources.split("\n"):
@@ -369,10 +369,10 @@ def idle_run(band, state, vdd, stop, folder):
 
 
 def lock_run(band, state, fb, offset, vdd, folder, name):
-    # The first REF edge comes a period before the first judged one, which meets the idle run's
-    # second FB edge at the offset, so the judged cycles start at the offset less the pump's first
-    # correction. The first cycle is not judged: the multiplier is still settling from the released
-    # hold.
+    # The first REF edge comes a period before the first judged one, which is placed at the offset
+    # from the idle run's second FB edge. At tt the judged cycles still start about 15 ps early,
+    # which the pump's first correction alone does not explain (pending: lock_start_offset). The
+    # first cycle is not judged: the multiplier is still settling from the released hold.
     ref = fb[1] - offset + PERIOD * (np.arange(LOCK_CYCLES + 2) - 1)
     stop = ref[-1] + PERIOD / 4
     deck = top_deck(band, state, vdd, ref_source(ref, vdd), stop)
