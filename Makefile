@@ -1,7 +1,7 @@
 PYTHON ?= python3
 KV ?= 3.0
 
-.PHONY: all loop loop-behavioural ring cp pfd div vcm cal sizing loop-sizing plots test pytest signoff clean
+.PHONY: all loop loop-behavioural ring cp pfd div vcm cal logic sizing loop-sizing plots test pytest signoff clean
 
 all: loop
 
@@ -12,7 +12,7 @@ loop:
 loop-behavioural:
 	$(PYTHON) benches/loop.py --behavioural all
 
-ring cp pfd div vcm cal:
+ring cp pfd div vcm cal logic:
 	$(PYTHON) benches/$@.py
 
 # SIZING

@@ -1,0 +1,22 @@
+// Reset synchroniser: asserted at once, released on the second clock edge.
+`timescale 1ps/1ps
+
+module reset_sync (
+    input  logic clk,
+    input  logic rst_n,
+    output logic sync_n
+);
+
+    logic first;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first <= 1'b0;
+            sync_n <= 1'b0;
+        end else begin
+            first <= 1'b1;
+            sync_n <= first;
+        end
+    end
+
+endmodule
