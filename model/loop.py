@@ -63,3 +63,32 @@ def unity_gain_hz(loop):
 def phase_margin_deg(loop):
     hz = unity_gain_hz(loop)
     return 180 + np.degrees(np.angle(loop.gain(2j * np.pi * hz)))
+
+
+# FROM MEASURED PARAMETERS
+
+def lock_point(params, band, divide=16):
+    """VCTRL where the band gives divide times the reference frequency."""
+    return params.lock_vctrl(band, divide / params.period)
+
+
+def loop_from_params(params, band, narrow=True, divide=16, ncode=None):
+    """The loop at the lock point of a band: Ip the mean of up and down there, Kv the band's slope there."""
+    vctrl = lock_point(params, band, divide)
+    ip = (params.pump_up(vctrl, divide) + params.pump_down(vctrl, divide)) / 2
+    kv = params.kv_at(band, vctrl)
+    if not (ip > 0 and kv > 0):
+        raise ValueError(f"band {band} at {vctrl:.3f} V gives Ip {ip:.3g} A and Kv {kv:.3g} Hz/V")
+    code = params.calibrated_code() if ncode is None else ncode
+    c1 = params.n_at(code) * params.ca if narrow else params.ca
+    return Loop(ip, kv, divide, params.resistance(narrow), c1, params.c2)
+
+
+def figures_from_params(params, band, divide=16, ncode=None):
+    narrow = loop_from_params(params, band, True, divide, ncode)
+    acquisition = loop_from_params(params, band, False, divide, ncode)
+    return {"bw_narrow_mhz": bandwidth_hz(narrow) / 1e6, "peaking_db": peaking_db(narrow),
+            "bw_acq_mhz": bandwidth_hz(acquisition) / 1e6, "pm_acq_deg": phase_margin_deg(acquisition),
+            "zeta": narrow.zeta, "zeta_acq": acquisition.zeta,
+            "ip_ua": narrow.ip * 1e6, "kv_ghz_per_v": narrow.kv / 1e9,
+            "vctrl_lock_v": lock_point(params, band, divide), "c1_pf": narrow.c1 * 1e12}

@@ -1,0 +1,487 @@
+#!/usr/bin/env python3
+import copy
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import measure  # noqa: E402
+import pfd  # noqa: E402
+import ring  # noqa: E402
+import spicerun  # noqa: E402
+from model import params as model_params  # noqa: E402
+from model.loop import figures_from_params  # noqa: E402
+from model.timedomain import Controller, Plant, cold_start, temperature_ramp  # noqa: E402
+
+PERIOD = 4e-9
+DIVIDE = 16
+VMID = 0.35
+C2 = 1.28e-12
+R1 = 2.5e3
+RC_TARGET = 960e-9
+SELECT_16 = "0 vdd 0"                      # NSEL2 NSEL1 NSEL0
+PUMP_STEP = 0.05
+SINGLE_BITS = [0, 1, 2, 4, 8, 16]
+CHECK_CODES = [12, 31]
+WINDOW_LAG_PS = list(range(40, 150, 10))      # requested at the FB source
+WINDOW_LEAD_PS = list(range(45, 100, 10))     # at the pins
+PROBE_BANDS = [16, 8, 24]
+LOCK_VCTRLS = [0.15, 0.25, 0.35, 0.45, 0.55]
+NEAR = 0.06                                # of the target, where the band search needs a measured band
+COLD, HOT = -40.0, 125.0
+COLDSTART_CYCLES = 2000                    # 8 us
+COLDSTART_PHASES = [0.0, 1e-9, -1e-9, 1.9e-9]   # FB after REF at reset release, s
+RAMP_TIME = 0.5e-3                         # each way, so the round trip takes 1 ms
+WORKERS = 2
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def folder(name):
+    return spicerun.work_folder(f"blocks/{name}")
+
+
+def output_folder():
+    return Path(os.environ.get("SIGNOFF_DIR") or spicerun.work_folder("blocks"))
+
+
+def timed(name, function, *args):
+    began = time.time()
+    result = function(*args)
+    log(f"{name}: {time.time() - began:.0f} s")
+    return result
+
+
+# PUMP FROM THE BIAS BLOCK
+
+def pump_deck(up, down):
+    return (spicerun.header_text() + spicerun.netlist_text(["bias", "cp"])
+            + "VDD vdd 0 {vdd}\n"
+            + f"VCTRL vctrl 0 {VMID}\n"
+            + "VM out vctrl 0\n"
+            + "XBIAS vctrl iref ibv iring vmid vdd 0 bias\n"
+            + f"XCP {'vdd' if up else '0'} {'0' if up else 'vdd'} {'vdd' if down else '0'} {'0' if down else 'vdd'}"
+            + f" iref {SELECT_16} vdd out vdd 0 cp\n"
+            + ".option rshunt=1e12\n"
+            + f".dc VCTRL 0 {{vdd}} {PUMP_STEP}\n")
+
+
+def pump_sweep(up, down):
+    """Current out of the pump into VCTRL (A, signed) against VCTRL, with IREF from the bias block."""
+    name = f"pump_up{int(up)}_dn{int(down)}"
+    _, data = spicerun.run_deck(pump_deck(up, down), folder("pump"), name, signals=["v(vctrl)", "i(vm)"])
+    vctrl, current = data["v(vctrl)"], data["i(vm)"]
+    if vctrl.size < 10 or vctrl[-1] < spicerun.corner_param("vdd") - PUMP_STEP - 1e-6:
+        raise spicerun.SimulationError(f"{name}: the sweep did not reach VDD")
+    return vctrl, current
+
+
+def pump_tables(up_sweep, down_sweep, idle_sweep):
+    """ip_up and ip_dn as the model takes them, with the sign the transistors gave.
+
+    UP must push current into VCTRL and DN pull it out, so a pump with its inputs swapped gives
+    negative tables here, and the model's loop runs away.
+    """
+    vctrl, up = up_sweep
+    _, down = down_sweep
+    _, idle = idle_sweep
+    if not (vctrl.shape == up.shape == down.shape == idle.shape):
+        raise measure.MeasureError("the pump sweeps differ in length")
+    ip_up = [(float(v), float(i - i0)) for v, i, i0 in zip(vctrl, up, idle)]
+    ip_dn = [(float(v), float(-(i - i0))) for v, i, i0 in zip(vctrl, down, idle)]
+    return ip_up, ip_dn, float(np.interp(VMID, vctrl, idle))
+
+
+# MULTIPLIER AND FILTER
+
+def code_lines(code, mult):
+    bits = [(code >> (4 - k)) & 1 for k in range(5)]
+    lines = [f"VNC{4 - k} nc{4 - k} 0 {{vdd*{bit}}}" for k, bit in enumerate(bits)]
+    lines.append(f"VMULT mult 0 {{vdd*{int(mult)}}}")
+    return "\n".join(lines) + "\n"
+
+
+def vcm_deck(code, mult, analysis):
+    return (spicerun.header_text() + spicerun.netlist_text(["bias", "vcm"])
+            + "VDD vdd 0 {vdd}\n"
+            + f"VCTRL vctrl 0 {VMID}\n"
+            + "XBIAS vctrl iref ibv iring vmid vdd 0 bias\n"
+            + code_lines(code, mult)
+            + "VCALSEL calsel 0 0\n"
+            + "XVCM vx nc4 nc3 nc2 nc1 nc0 mult calsel ibv vdd 0 vcm\n"
+            + analysis)
+
+
+def series_rc(frequency, current, at=1e6):
+    """Series R and C of the impedance 1 V / current at frequency at."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.size < 2 or not frequency[0] <= at <= frequency[-1]:
+        raise measure.MeasureError(f"{at:g} Hz lies outside the AC sweep")
+    impedance = 1.0 / np.asarray(current, dtype=complex)
+    if not np.all(np.isfinite(impedance)):
+        raise measure.MeasureError("the impedance is not finite")
+    reactance = np.interp(at, frequency, impedance.imag)
+    if reactance >= 0:
+        raise measure.MeasureError("the multiplier's impedance is not capacitive")
+    return float(np.interp(at, frequency, impedance.real)), float(-1.0 / (2 * np.pi * at * reactance))
+
+
+def vcm_capacitance(code, mult):
+    name = f"ac_code{code}_mult{int(mult)}"
+    deck = vcm_deck(code, mult, f"VX vx 0 dc {VMID} ac 1\n.ac dec 10 100k 10meg\n")
+    _, data = spicerun.run_deck(deck, folder("vcm"), name, signals=["real(i(vx))", "imag(i(vx))"])
+    current = -(data["real(i(vx))"] + 1j * data["imag(i(vx))"])
+    return series_rc(data["frequency"], current)
+
+
+def vcm_leak(code):
+    """Current that the multiplier drives into VX held at VMID (A, positive raises VX)."""
+    deck = vcm_deck(code, True, f"VX vx 0 {VMID}\n.dc VX {VMID} {VMID + 0.001} 0.001\n")
+    _, data = spicerun.run_deck(deck, folder("vcm"), f"leak_code{code}", signals=["i(vx)"])
+    return float(data["i(vx)"][0])
+
+
+def superposed_ratios(single, ca):
+    """n for every code from code 0 and the five one-bit codes: the bank's legs add."""
+    base = single[0]
+    return [(base + sum(single[1 << bit] - base for bit in range(5) if code >> bit & 1)) / ca
+            for code in range(model_params.NCODES)]
+
+
+def r1_effective():
+    """R1 with the calibration switch in series, from 10 mV across the filter."""
+    deck = (spicerun.header_text() + spicerun.netlist_text(["lpf"]) + "VDD vdd 0 {vdd}\n"
+            + "XLPF vctrl vx vmid 0 0 vdd 0 lpf\n"
+            + f"VMID vmid 0 {VMID}\nVC vctrl 0 {VMID + 0.005}\nVX vx 0 {VMID - 0.005}\n"
+            + f".dc VC {VMID + 0.005} {VMID + 0.006} 0.001\n")
+    _, data = spicerun.run_deck(deck, folder("lpf"), "r1", signals=["i(vx)"])
+    current = float(data["i(vx)"][0])
+    if not current > 0:
+        raise spicerun.SimulationError("no current through R1")
+    return 0.01 / current
+
+
+# LOCK WINDOW
+
+def window_run(name, errors_ps):
+    """Detector and lock window for one cycle at each requested error; returns the judged rows and the pin offset."""
+    wanted = np.array([0.0] + list(errors_ps)) * 1e-12
+    references = pfd.START + PERIOD * np.arange(wanted.size)
+    stop = references[-1] + PERIOD / 2 + 0.2e-9
+    _, data = spicerun.run_deck(pfd.deck(references + wanted, stop), folder("lockwin"), name, signals=pfd.SIGNALS)
+    rows = pfd.judge_cycles(data, spicerun.corner_param("vdd"))
+    if len(rows) != len(errors_ps):
+        raise measure.MeasureError(f"{name}: {len(rows)} judged cycles for {len(errors_ps)} errors")
+    offset = float(np.mean([row["error_ps"] - error for row, error in zip(rows, errors_ps)]))
+    return rows, offset
+
+
+def lock_window():
+    """Lagging side over a wide sweep first; its pin offset then places the leading side's errors."""
+    lag_rows, offset = window_run("window_lag", WINDOW_LAG_PS)
+    log(f"lock window: FB reaches the detector {offset:+.1f} ps from where the source puts it")
+    lead_rows, _ = window_run("window_lead", [-error - offset for error in WINDOW_LEAD_PS])
+    return window_threshold(lag_rows, 1), window_threshold(lead_rows, -1)
+
+
+def window_threshold(rows, sign):
+    """Midpoint between the largest in-window error and the smallest flagged one on one side."""
+    flag = "late" if sign > 0 else "early"
+    side = [row for row in rows if np.sign(row["error_ps"]) == sign]
+    flagged = [abs(row["error_ps"]) for row in side if row[flag]]
+    quiet = [abs(row["error_ps"]) for row in side if not (row["early"] or row["late"])]
+    wrong = [row for row in side if row["early" if sign > 0 else "late"]]
+    if wrong:
+        raise measure.MeasureError(f"the window flags {len(wrong)} cycles on the wrong side")
+    if not flagged or not quiet:
+        raise measure.MeasureError("the error sweep does not bracket the lock window")
+    low, high = max(quiet), min(flagged)
+    if low > high:
+        raise measure.MeasureError("the lock window is not a single threshold on this side")
+    return (low + high) / 2 * 1e-12
+
+
+# RING
+
+def tune(points, temperature, name):
+    """Ring frequency at {band: [vctrl, ...]} at a temperature (C); returns {band: [(vctrl, Hz)]}.
+
+    Points with the same VCTRL list go in one ngspice run, and two runs go at once.
+    """
+    if not points:
+        return {}
+    groups = sorted({tuple(v) for v in points.values()})
+    saved = os.environ.get("SIGNOFF_TEMP")
+    # the ring's decks take the temperature from here, so no other ring run may start meanwhile
+    os.environ["SIGNOFF_TEMP"] = f"{temperature:g}"
+    ring.PROCESSES = 1
+    try:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = [pool.submit(ring.tuning_curve, sorted(b for b, v in points.items() if tuple(v) == group),
+                                list(group), folder(f"ring_{name}_{k}")) for k, group in enumerate(groups)]
+            curves = [job.result() for job in jobs]
+    finally:
+        if saved is None:
+            os.environ.pop("SIGNOFF_TEMP", None)
+        else:
+            os.environ["SIGNOFF_TEMP"] = saved
+    result = {}
+    for curve in curves:
+        result.update({band: [(float(v), float(f)) for v, f in pairs] for band, pairs in curve.items()})
+    return result
+
+
+def merge(tables, more):
+    merged = {band: list(points) for band, points in tables.items()}
+    for band, points in more.items():
+        known = dict(merged.get(band, []))
+        known.update(dict(points))
+        merged[band] = sorted(known.items())
+    return merged
+
+
+def search_path(params, divide=DIVIDE):
+    """Bands the band search visits and the band it ends on, from the model's own search."""
+    plant = Plant(params, divide=divide, vctrl=params.vmid)
+    controller = Controller(plant, divide=divide, record=False)
+    while controller.state == "search":
+        controller.step()
+    return sorted(controller.search_counts), controller.controls.band
+
+
+def with_bands(base, bands):
+    data = copy.copy(base.__dict__)
+    data = {name: data[name] for name in model_params.Params.__dataclass_fields__}
+    data["bands"] = bands
+    return model_params.Params(**data)
+
+
+def tune_for_search(base, temperature, name, start=None):
+    """Tables at one temperature for the bands the search visits and the whole lock band."""
+    tables = dict(start or {})
+    if not tables:
+        tables = tune({band: [VMID] for band in PROBE_BANDS}, temperature, f"{name}_probe")
+    for round_index in range(3):
+        estimate = with_bands(base, tables)
+        visited, chosen = search_path(estimate)
+        # A band far from the target gives a clear count from the interpolated table
+        target = DIVIDE / PERIOD
+        wanted = {band: [VMID] for band in visited if band not in tables
+                  and abs(estimate.frequency_at(band, VMID) / target - 1) < NEAR}
+        if len(tables.get(chosen, [])) < len(LOCK_VCTRLS):
+            wanted[chosen] = [v for v in LOCK_VCTRLS if v not in dict(tables.get(chosen, []))]
+        if not wanted:
+            return tables, visited, chosen
+        log(f"ring at {temperature:g} C, round {round_index}: {sorted(wanted)}")
+        tables = merge(tables, tune(wanted, temperature, f"{name}_{round_index}"))
+    visited, chosen = search_path(with_bands(base, tables))
+    if len(tables.get(chosen, [])) < len(LOCK_VCTRLS):
+        raise measure.MeasureError(f"the band search at {temperature:g} C keeps moving; band {chosen} has no table")
+    return tables, visited, chosen
+
+
+# BENCH
+
+def ring_probe(temperature):
+    saved = os.environ.get("SIGNOFF_TEMP")
+    os.environ["SIGNOFF_TEMP"] = f"{temperature:g}"
+    ring.PROCESSES = 1
+    try:
+        curve = ring.tuning_curve(PROBE_BANDS, [VMID], folder("ring_probe"))
+    finally:
+        if saved is None:
+            os.environ.pop("SIGNOFF_TEMP", None)
+        else:
+            os.environ["SIGNOFF_TEMP"] = saved
+    return {band: [(float(v), float(f)) for v, f in pairs] for band, pairs in curve.items()}
+
+
+def small_blocks():
+    """The short DC, AC and detector runs, one after another."""
+    found = {"pump": pump_tables(*(pump_sweep(*case) for case in ((True, False), (False, True), (False, False))))}
+    found["single"] = {code: vcm_capacitance(code, True) for code in SINGLE_BITS + CHECK_CODES}
+    found["rseries_acq"], found["ca"] = vcm_capacitance(12, False)
+    found["r1"] = r1_effective()
+    found["lag"], found["lead"] = lock_window()
+    return found
+
+
+def measure_blocks():
+    """Every block's share of the model's parameters at this corner, on transistors."""
+    rscale, cscale = spicerun.corner_param("rscale"), spicerun.corner_param("cscale")
+    temperature = float(os.environ.get("SIGNOFF_TEMP") or spicerun.corner_param("temp"))
+    os.environ["SPICE_USERINIT_DIR"] = spicerun._environment()["SPICE_USERINIT_DIR"]
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # the probe sets SIGNOFF_TEMP to the corner's own temperature, which the other decks ignore
+        probe = pool.submit(timed, "ring probe", ring_probe, temperature)
+        small = pool.submit(timed, "pump, multiplier, filter and lock window", small_blocks)
+        probe_table = probe.result()
+        found = small.result()
+    ip_up, ip_dn, idle = found["pump"]
+    single, ca, r1, lag, lead = found["single"], found["ca"], found["r1"], found["lag"], found["lead"]
+    rseries_acq = found["rseries_acq"]
+    rseries = single[12][0]
+
+    n_of_code = superposed_ratios({code: single[code][1] for code in SINGLE_BITS}, ca)
+    for code in CHECK_CODES:
+        error = n_of_code[code] / (single[code][1] / ca) - 1
+        log(f"n at code {code}: {single[code][1] / ca:.3f} simulated, {n_of_code[code]:.3f} from the bits ({100 * error:+.2f} %)")
+        if abs(error) > 0.03:
+            raise measure.MeasureError(f"the bank's legs do not add at code {code} ({100 * error:+.1f} %)")
+    base = model_params.Params(
+        period=PERIOD, bands={}, ip_up=ip_up, ip_dn=ip_dn, leak=0.0, n_of_code=n_of_code,
+        r1=r1 + rseries, r1_acq=r1 + rseries_acq, r1_replica=R1 * rscale, ca=ca, c2=C2 * cscale,
+        tau_w=(lag + lead) / 2, vmid=VMID, rc_target=RC_TARGET)
+    code = base.calibrated_code()
+    leak = timed("multiplier leak", vcm_leak, code) + idle
+    base.leak = leak
+
+    tables, visited, chosen = tune_for_search(base, temperature, "corner", probe_table)
+    params = with_bands(base, tables)
+    params.sources = {
+        "bands": f"ring, bias and phase buffers on transistors at {temperature:g} C (bands {sorted(tables)})",
+        "ip_up, ip_dn": "bias and pump on transistors, N = 16, DC sweep of VCTRL, idle current taken off",
+        "leak": "multiplier at the calibrated code with VX at VMID, plus the idle pump, on transistors",
+        "n_of_code, ca": "multiplier AC at 1 MHz on transistors: MULT 0 for Ca, codes 0 and one bit each, legs added",
+        "r1, r1_acq": "filter DC through R1 and the calibration switch, plus the multiplier's series resistance at 1 MHz (code 12, and MULT 0), on transistors",
+        "r1_replica": "the ideal R1 at the corner, which the calibration's replica copies",
+        "tau_w": "detector and lock window on transistors, one cycle a 10 ps step of error each side",
+        "c2, rc_target, vmid, ip_scale, comparator_offset": "plan",
+    }
+    log(f"pump at {VMID} V: up {params.pump_up(VMID) * 1e6:.2f} uA, down {params.pump_down(VMID) * 1e6:.2f} uA, "
+        f"idle {idle * 1e9:.2f} nA")
+    log(f"Ca {ca * 1e12:.3f} pF, n at codes 0, 12, 31: "
+        f"{n_of_code[0]:.3f}, {n_of_code[12]:.3f}, {n_of_code[31]:.3f}; calibrated code {code}")
+    log(f"R1 {r1:.0f} ohm plus {rseries:.0f} ohm of multiplier at code 12 ({rseries_acq:.0f} ohm with MULT 0), "
+        f"R1 of the calibration {R1 * rscale:.0f} ohm; leak {leak * 1e9:.2f} nA; "
+        f"tau_w {lag * 1e12:.1f} ps lagging, {lead * 1e12:.1f} ps leading")
+    log(f"band search visits {visited}, ends on {chosen}; plan values: C2 {C2 * cscale * 1e12:.3f} pF, "
+        f"R1 C1 target {RC_TARGET * 1e9:.0f} ns, comparator offset 0 V, Ip at N = 14 and 18 scaled by N/16")
+    return params.check(), tables, visited, chosen, temperature
+
+
+def ramp_figures(params, tables, visited, chosen, temperature):
+    """Ramps from each temperature end, with the ring's tables at both ends at this corner."""
+    target = DIVIDE / PERIOD
+    start = {band: [VMID] for band in visited if abs(params.frequency_at(band, VMID) / target - 1) < NEAR}
+    # two measured codes at least, so that the search can interpolate across codes
+    for neighbour in (chosen + 1, chosen - 1):
+        if len(start) < 2 and 0 <= neighbour < model_params.BAND_CODES and neighbour != chosen:
+            start[neighbour] = [VMID]
+    start[chosen] = list(LOCK_VCTRLS)
+    ends, lock_bands = {}, {chosen}
+    for end in (COLD, HOT):
+        if end == temperature:
+            ends[end] = tables
+            continue
+        seeded = tune(start, end, f"end{end:g}")
+        ends[end], _, end_chosen = tune_for_search(params, end, f"end{end:g}", seeded)
+        lock_bands.add(end_chosen)
+    # each end needs the lock band of the other end too
+    for end, own in list(ends.items()):
+        missing = {band: list(LOCK_VCTRLS) for band in lock_bands if len(own.get(band, [])) < len(LOCK_VCTRLS)}
+        if missing:
+            ends[end] = merge(own, tune(missing, end, f"fill{end:g}"))
+    cold = with_bands(params, ends[COLD]).check()
+    hot = with_bands(params, ends[HOT]).check()
+    out = output_folder()
+    model_params.save(cold, out / "params_cold.json")
+    model_params.save(hot, out / "params_hot.json")
+    results = [temperature_ramp(params, cold, hot, start=side, ramp_time=RAMP_TIME) for side in ("cold", "hot")]
+    for side, result in zip(("cold", "hot"), results):
+        log(f"ramp from the {side} end: band {result.band} (counts {result.search_counts}), locked at start {result.locked_at_start}, "
+            f"VCTRL {result.vctrl_min:.4f} to {result.vctrl_max:.4f} V, "
+            f"{result.band_changes} band changes, {result.lock_losses} lock losses")
+        if not result.locked_at_start:
+            log(f"the loop had not locked at the {side} end when the ramp began, which counts as a lock loss")
+    return ramp_worst(results)
+
+
+def ramp_worst(results):
+    if not results:
+        raise measure.MeasureError("no ramp results")
+    return {
+        "ramp_vctrl_min_v": min(r.vctrl_min for r in results),
+        "ramp_vctrl_max_v": max(r.vctrl_max for r in results),
+        "ramp_band_changes": sum(r.band_changes for r in results),
+        "ramp_lock_losses": sum(r.lock_losses + (not r.locked_at_start) for r in results),
+    }
+
+
+def slowest_start(starts, run_length):
+    """Worst settling time over the starting phases; a start that never settled counts as the run length."""
+    if not starts:
+        raise measure.MeasureError("no cold starts")
+    if any(start is None for start in starts):
+        log(f"a cold start did not settle in {run_length * 1e6:.0f} us, so coldstart_us is the run length")
+        return run_length
+    return max(starts)
+
+
+def main():
+    started = time.time()
+    cpu = os.times()
+    params, tables, visited, chosen, temperature = measure_blocks()
+    out = output_folder()
+    model_params.save(params, out / "params.json")
+    log(f"parameters in {out / 'params.json'}")
+
+    starts, chosen_bands = [], []
+    for phase in COLDSTART_PHASES:
+        settled, controller = cold_start(params, divide=DIVIDE, cycles=COLDSTART_CYCLES, phase_error=phase)
+        log(f"cold start from FB {phase * 1e9:+.1f} ns: band {controller.controls.band}, NCODE {controller.controls.ncode}, "
+            f"search counts {controller.search_counts}, lock losses {controller.lock_losses}, settled at "
+            + ("never" if settled is None else f"{settled * 1e6:.3f} us"))
+        starts.append(settled)
+        chosen_bands.append((controller.controls.band, controller.controls.ncode))
+    # the small-signal figures are those of the first start, whose lock band has a whole table
+    band, ncode = chosen_bands[0]
+    figures = {"coldstart_us": slowest_start(starts, COLDSTART_CYCLES * PERIOD) * 1e6}
+
+    if params.pump_up(VMID) <= 0 or params.pump_down(VMID) <= 0:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        raise measure.MeasureError("the pump drives VCTRL the wrong way, so the loop has no small-signal figures")
+    small = figures_from_params(params, band, DIVIDE, ncode)
+    log("lock point: VCTRL {vctrl_lock_v:.4f} V, Ip {ip_ua:.2f} uA, Kv {kv_ghz_per_v:.3f} GHz/V, C1 {c1_pf:.1f} pF, "
+        "zeta {zeta:.2f} narrow and {zeta_acq:.2f} acquisition".format(**small))
+    figures.update({name: small[name] for name in ("bw_narrow_mhz", "peaking_db", "bw_acq_mhz", "pm_acq_deg")})
+    for other, other_code in sorted(set(chosen_bands) - {(band, ncode)}):
+        if len(params.bands.get(other, [])) < 2:
+            log(f"band {other}, which another start chose, has one measured point; its loop takes band {band}'s shape")
+        extra = figures_from_params(params, other, DIVIDE, other_code)
+        log(f"in band {other}: bw_narrow {extra['bw_narrow_mhz']:.3f} MHz, peaking {extra['peaking_db']:.3f} dB, "
+            f"bw_acq {extra['bw_acq_mhz']:.3f} MHz, PM {extra['pm_acq_deg']:.1f} deg, Kv {extra['kv_ghz_per_v']:.3f} GHz/V")
+    figures["kv_ghz_per_v"] = small["kv_ghz_per_v"]
+    figures["ip_ua"] = small["ip_ua"]
+    figures["tau_w_ps"] = params.tau_w * 1e12
+    figures["leak_na"] = params.leak * 1e9
+
+    if spicerun.corner_name() == "ss":
+        figures.update(ramp_figures(params, tables, visited, chosen, temperature))
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise measure.MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+    used = os.times()
+    children = used.children_user + used.children_system - cpu.children_user - cpu.children_system
+    own = used.user + used.system - cpu.user - cpu.system
+    log(f"blocks bench at {spicerun.corner_name()}: {time.time() - started:.0f} s wall, "
+        f"{children:.0f} s ngspice CPU, {own:.0f} s Python CPU")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, measure.MeasureError, model_params.ParamsError, ValueError) as problem:
+        log(f"blocks bench failed: {problem}")
+        sys.exit(1)
