@@ -224,14 +224,15 @@ class Plant:
         """Comparator output for a ramp charged over one period at this NCODE.
 
         True (unchopped) means the ramp Ic T/(n Ca) is above VR, so n is too small and the code
-        must rise. VR sits half a code low, so that the search ends on the nearest code.
+        must rise. VR sits half a code high, as calramp places it, so the first code that reads
+        low is the nearest one.
         """
         p = self.params
         code = min(max(int(ncode), 0), NCODES - 1)
         replica = not calsel
         n = p.n_at(code, replica)
         step = n - p.n_at(code - 1, replica) if code > 0 else p.n_at(1, replica) - n
-        ramp = COMPARATOR_LEVEL * p.rc_target / (p.replica_resistance() * p.ca * (n - step / 2))
+        ramp = COMPARATOR_LEVEL * p.rc_target / (p.replica_resistance() * p.ca * (n + step / 2))
         if chop:
             return COMPARATOR_LEVEL - ramp + p.comparator_offset > 0
         return ramp - COMPARATOR_LEVEL + p.comparator_offset > 0
@@ -299,10 +300,15 @@ class Controller:
         self._last_code = code
 
     def _end_code(self, calsel, chop):
-        # A search ending at either end and still pointing outward marks the calibration failed
+        # The search ends on the first code that reads low. One at either end still pointing
+        # outward marks the calibration failed.
         code = self._last_code
         output = self.plant.comparator(code, calsel, chop)
         rise = not output if chop else output
+        if rise and code < NCODES - 1:
+            code += 1
+            output = self.plant.comparator(code, calsel, chop)
+            rise = not output if chop else output
         if (code == NCODES - 1 and rise) or (code == 0 and not rise):
             self.cal_fail = True
         return code
@@ -358,14 +364,15 @@ class Controller:
     def _tracker(self):
         """Direct and swapped decisions on the replica; one code step per TRACK_PAIRS pairs.
 
-        Pairs alternate between a test one code up (both rise: step up) and a test at the present
-        code (both fall: step down), because a single test at the present code only confirms it.
+        Pairs alternate between a test at the present code (both rise: step up) and a test one
+        code down (both fall: step down), because the present code reads low in balance and a single
+        test there only confirms it.
         """
         while True:
             rises = falls = 0
             for pair in range(TRACK_PAIRS):
                 upward = pair % 2 == 0
-                code = self.controls.ncode - self.difference + (1 if upward else 0)
+                code = self.controls.ncode - self.difference - (0 if upward else 1)
                 code = min(max(code, 0), NCODES - 1)
                 direct = self.plant.comparator(code, False, False)
                 yield

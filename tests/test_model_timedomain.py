@@ -99,10 +99,10 @@ def test_leak_moves_the_static_phase():
 
 def test_comparator_decides_on_the_nearest_code():
     plant = Plant(nominal())
-    assert plant.comparator(12, True, False) is True
-    assert plant.comparator(13, True, False) is False
-    assert plant.comparator(12, True, True) is False
-    assert plant.comparator(13, True, True) is True
+    assert plant.comparator(11, True, False) is True
+    assert plant.comparator(12, True, False) is False
+    assert plant.comparator(11, True, True) is False
+    assert plant.comparator(12, True, True) is True
 
 
 # CONTROLLER
