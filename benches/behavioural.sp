@@ -31,9 +31,14 @@ r1 VCTRL VX {2.5k*rscale}
 c2 VCTRL VSS {1.28p*cscale}
 .ends lpf_beh
 
-.subckt vcm_beh VX NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 MULT CALSEL IBV VDD VSS params: n=20 mult=1
-* C1 = n Ca with MULT high, Ca alone with MULT low; the bench gives n and MULT as parameters
-ca VX VSS {19.2p*cscale*(mult*n + 1 - mult)}
+.subckt vcm_beh VX NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 MULT CALSEL IBV VDD VSS params: n=20
+* C1 = Ca with MULT low and n Ca with MULT high. The switched share tracks VX while it is off, so
+* MULT moves no charge; a current of ddt(VX) scaled by MULT stalled the step when MULT rose.
+ca VX VSS {19.2p*cscale}
+cm CM VSS {(n-1)*19.2p*cscale}
+smult VX CM MULT VSS vcm_beh_switch
+btrack CM VSS i=(v(CM)-v(VX))*(1-min(max(v(MULT)/{vdd},0),1))
+.model vcm_beh_switch sw(vt={vdd/2} vh=0.05 ron=1 roff=1e12)
 .ends vcm_beh
 
 * BIAS

@@ -1,6 +1,7 @@
 """Closed-loop bench: a settling run and ten reference cycles on transistors, at one corner."""
 
 import argparse
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,11 +18,15 @@ DIVIDE = 16
 TARGET_HZ = DIVIDE / PERIOD
 EDGE = 20e-12
 SETTLE_START_ERROR = 0.25 * PERIOD   # FB lags REF at the start of run (a)
-SETTLE_CYCLES = 56
-LOCK_OFFSETS = (10e-12, -10e-12)     # FB minus REF at the start of runs (b)
-LOCK_CYCLES = 10
+SETTLE_FIRST_REF = 0.6e-9            # FB rises 0.25 T later and falls 0.4 ns before time 0, so it starts low
+SETTLE_CYCLES = 80                   # the model raises MULT near cycle 57 at tt; ten cycles are judged after it
+LOCK_START = 25e-12                  # FB minus REF at the first edge of run (b)
+LOCK_MOVE = 50e-12                   # REF's edges move this much later after LOCK_BEFORE cycles
+LOCK_BEFORE = 5
+LOCK_AFTER = 5
+LOCK_COUNT = 16                      # in-window cycles in a row before MULT rises
 MAX_STEP = "5p"                      # run (a); the pfd fails to converge at 10 ps and above
-TOP_MAX_STEP = "2p"                  # runs (b); the bias fails to converge at 3 ps when the ring starts
+TOP_MAX_STEP = "2p"                  # run (b) and the idle runs
 # Cycles within 5 ps are not judged for sign: there the pump's leak over a period (about 0.2 fC
 # at ss) and the detector's static offset (about 1 ps) can outweigh the error's own charge.
 LEAST_ERROR = 5e-12
@@ -30,7 +35,7 @@ CHARGE_LEAD = 0.25e-9
 PULSE_SPAN = 0.5e-9
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural.sp"
 NCODE = 12
-N_OF_CODE = 14 + NCODE / 2
+N_OF_CODE = 13.5 + NCODE / 2
 # Trap rings at the sharp edges of the behavioural blocks and stops with a tiny step, and run (a)
 # holds no transistor oscillator for gear to damp.
 SETTLE_METHOD = ".options method=gear"
@@ -44,8 +49,11 @@ TOP_TOLERANCES = ".options klu abstol=1e-13 reltol=3e-3 chgtol=1e-16 rshunt=1e12
 # UP or DN asserted and the detector pairs each REF edge with the wrong FB edge.
 IDLE_NODES = {"pfd": ("xpfd.xup.x", "xpfd.upy", "xpfd.xdn.x", "xpfd.dny"), "lockwin": ("xlockwin.anyb",)}
 BLOCKS = ["refbuf", "pfd", "lockwin", "cp", "lpf", "vcm", "bias"]
-# supplies of the free runs: bias, ring, the eight phase buffers, div2 with divn
-OSCILLATOR_SUPPLIES = ("VDDBIAS", "VDDRING", "VDDPHBUF", "VDDDIV")
+# The bench's lock detector reads EARLY and LATE, so the lock window stays on transistors even
+# when every other block is behavioural.
+ALWAYS_TRANSISTOR = {"lockwin"}
+TRIM_PPM = 300                       # ring frequency error of the idle run that is left untrimmed
+TRIM_RUNS = 2
 
 
 def log(text):
@@ -63,6 +71,15 @@ def ref_source(edges, vdd):
     if len(points) < 2 or not np.all(np.diff([time for time, _ in points]) > 0):
         raise SystemExit("reference edges must be positive, rising and more than half a period apart")
     return "pwl(" + " ".join(f"{time:.6e} {volts:.4g}" for time, volts in points) + ")"
+
+
+def lock_edges(first):
+    """REF edges of run (b): a period apart from first, moved LOCK_MOVE later after LOCK_BEFORE cycles.
+
+    One edge more than the judged cycles closes the last cycle.
+    """
+    index = np.arange(LOCK_BEFORE + LOCK_AFTER + 1)
+    return first + PERIOD * index + LOCK_MOVE * (index >= LOCK_BEFORE)
 
 
 def codes(prefix, value, width, vdd):
@@ -130,7 +147,7 @@ def instance(block, behavioural, nodes):
     return f"x{block} {nodes} {block}_beh" if block in behavioural else f"x{block} {nodes} {block}"
 
 
-def loop_core(behavioural, vdd):
+def loop_core(behavioural, vdd, mult="VDD"):
     """Detector, pump, filter, multiplier and bias, wired as in the analog top."""
     lines = [
         f"vdd VDD 0 {vdd}",
@@ -138,14 +155,36 @@ def loop_core(behavioural, vdd):
         instance("pfd", behavioural, "REF FB UP UPB DN DNB VDD 0"),
         instance("cp", behavioural, "UP UPB DN DNB IREF 0 VDD 0 EN VCTRL VDD 0"),
         instance("lpf", behavioural, "VCTRL VX VMID 0 0 VDD 0"),
-        instance("vcm", behavioural, "VX NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 VDD 0 IBV VDD 0")
-        + (f" n={N_OF_CODE} mult=1" if "vcm" in behavioural else ""),
+        instance("vcm", behavioural, f"VX NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 {mult} 0 IBV VDD 0")
+        + (f" n={N_OF_CODE}" if "vcm" in behavioural else ""),
         instance("bias", behavioural, "VCTRL IREF IBV IRING VMID VDD 0"),
+        "xlockwin UP DN EARLY LATE VDD 0 lockwin",
         codes("NCODE", NCODE, 5, vdd),
     ]
-    if "lockwin" not in behavioural:
-        lines.append("xlockwin UP DN EARLY LATE VDD 0 lockwin")
     lines += [f"cw{net} {net} 0 {{cwire}}" for net in ("REF", "FB", "UP", "UPB", "DN", "DNB", "IREF", "VCTRL", "VX", "VMID", "IBV", "IRING")]
+    return lines
+
+
+def lock_detector(vdd):
+    """The logic's lock rule as XSPICE gates: MULT rises after LOCK_COUNT REF cycles in a row without EARLY or LATE.
+
+    A shift register takes one in-window bit at each REF edge. The logic holds LOCK for 256
+    cycles after MULT rises, longer than run (a), so MULT is latched here.
+    """
+    stages = [f"lockq{k}" for k in range(LOCK_COUNT + 1)]
+    lines = ["alockadc [REF EARLY LATE] [lockref lockearly locklate] lockadc",
+             "alockout [lockearly locklate] lockout lockor", "alockin lockout lockq0 lockinv"]
+    lines += [f"alock{k + 1} {stages[k]} lockref null null {stages[k + 1]} null lockflop" for k in range(LOCK_COUNT)]
+    lines += [f"alockall [{' '.join(stages[1:])}] lockall lockand",
+              "alocknext [lockall lockmult] locknext lockor",
+              "alockmult locknext lockref null null lockmult null lockflop",
+              "alockdac [lockmult] [MULT_DRIVE] lockdac", "rmult MULT_DRIVE MULT 1k", "cwmult MULT 0 {cwire}",
+              f".model lockadc adc_bridge(in_low={0.45 * vdd:.4g} in_high={0.55 * vdd:.4g} rise_delay=1e-12 fall_delay=1e-12)",
+              ".model lockor d_or(rise_delay=1e-12 fall_delay=1e-12)",
+              ".model lockinv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+              ".model lockand d_and(rise_delay=1e-12 fall_delay=1e-12)",
+              ".model lockflop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+              f".model lockdac dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)"]
     return lines
 
 
@@ -173,63 +212,102 @@ def behavioural_ring(table, vlock, phase):
 # RUN (A): SETTLING WITH THE FITTED RING
 
 def settle(table, vlock, behavioural, folder, vdd):
-    first_ref = 2 * PERIOD / 4
-    phase = 1 - (first_ref + SETTLE_START_ERROR) * TARGET_HZ / DIVIDE
-    edges = first_ref + PERIOD * np.arange(SETTLE_CYCLES)
+    """From a 0.25 T lag with FB low and MULT low, MULT raised by the lock rule; worst error of the last ten cycles."""
+    phase = 1 - (SETTLE_FIRST_REF + SETTLE_START_ERROR) * TARGET_HZ / DIVIDE
+    edges = SETTLE_FIRST_REF + PERIOD * np.arange(SETTLE_CYCLES)
     stop = edges[-1] + PERIOD / 2
-    deck = netlist(behavioural) + "\n".join(loop_core(behavioural, vdd) + behavioural_ring(table, vlock, phase) + [
+    deck = netlist(behavioural) + "\n".join(loop_core(behavioural, vdd, mult="MULT") + behavioural_ring(table, vlock, phase)
+                                            + lock_detector(vdd) + [
         f"vsrc src 0 {ref_source(edges, vdd)}", "rsrc src REFIN 50",
         f"ven EN 0 {vdd}",
-        f".ic v(VCTRL)={vlock:.5f} v(VX)={vlock:.5f} v(DEV)=0" + idle_detector("", behavioural, vdd),
+        f".ic v(VCTRL)={vlock:.5f} v(VX)={vlock:.5f} v(DEV)=0 v(MULT)=0 v(MULT_DRIVE)=0" + idle_detector("", behavioural, vdd),
         SETTLE_METHOD, TOLERANCES, f".tran 5p {stop:.6e} 0 {MAX_STEP}"])
-    _, data = spicerun.run_deck(deck, folder, "settle", ["v(REF)", "v(FB)", "v(VCTRL)", "v(VX)"])
-    ref = measure.edges(data["time"], data["v(ref)"], vdd / 2)
+    _, data = spicerun.run_deck(deck, folder, "settle", ["v(REF)", "v(FB)", "v(VCTRL)", "v(VX)", "v(MULT)", "v(EARLY)", "v(LATE)"])
+    time = data["time"]
+    ref = measure.edges(time, data["v(ref)"], vdd / 2)
     if ref.size != SETTLE_CYCLES:
         raise SystemExit(f"run (a) saw {ref.size} of {SETTLE_CYCLES} reference edges")
-    errors = measure.nearest_errors(ref, measure.edges(data["time"], data["v(fb)"], vdd / 2))
-    np.savetxt(folder / "settle_errors.txt", np.column_stack([ref, errors]), header="ref_edge_s fb_minus_ref_s")
-    log(f"run (a): first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.2f} ps over {errors.size} cycles")
-    return 100 * measure.worst_abs(errors[-10:]) / PERIOD
+    fb = measure.edges(time, data["v(fb)"], vdd / 2)
+    if fb.size == 0 or fb[0] < ref[0]:
+        raise SystemExit("run (a) must start with FB low and its first edge after REF's")
+    errors = measure.nearest_errors(ref, fb)
+    at_edges = {name: np.interp(ref, time, data[f"v({name})"]) for name in ("vctrl", "mult", "early", "late")}
+    np.savetxt(folder / "settle_errors.txt", np.column_stack([ref, errors, at_edges["vctrl"], at_edges["mult"]]),
+               header="ref_edge_s fb_minus_ref_s vctrl_v mult_v")
+    for cycle in range(ref.size):
+        log(f"run (a) cycle {cycle}: FB-REF {errors[cycle] * 1e12:+.2f} ps, VCTRL {at_edges['vctrl'][cycle]:.4f} V, "
+            f"MULT {at_edges['mult'][cycle]:.2f} V, EARLY {at_edges['early'][cycle]:.2f} V, LATE {at_edges['late'][cycle]:.2f} V")
+    locked = multiplier_rise(ref, at_edges["mult"], vdd)
+    vctrl = data["v(vctrl)"]
+    log(f"run (a): first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.2f} ps over {errors.size} cycles; "
+        f"VCTRL {vctrl.min():.4f} to {vctrl.max():.4f} V over the run")
+    worst = 100 * measure.worst_abs(errors[-10:]) / PERIOD
+    if locked is None or locked > SETTLE_CYCLES - 10:
+        # the row judges a settled narrow-mode loop, so no figure is given for one that never got there
+        log(f"run (a): MULT did not rise before the last ten cycles, so settled_error_pct is not given; "
+            f"the last ten cycles reach {worst:.2f} % of T")
+        return None, errors
+    after = time >= ref[locked]
+    out = (at_edges["early"][locked:] > vdd / 2) | (at_edges["late"][locked:] > vdd / 2)
+    log(f"run (a): MULT rose before REF edge {locked} ({ref[locked] * 1e9:.2f} ns) and stayed high "
+        f"({data['v(mult)'][after].min():.3f} V at least); {int(out.sum())} out-of-window decisions after it; "
+        f"VCTRL {vctrl[after].min():.4f} to {vctrl[after].max():.4f} V in narrow mode")
+    return worst, errors
 
 
-# RUNS (B): TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
+def multiplier_rise(ref, mult, vdd):
+    """The first REF edge from which MULT stays high to the end of the run, or None."""
+    mult = np.asarray(mult, dtype=float)
+    if mult.size != np.asarray(ref).size or mult.size == 0:
+        raise measure.MeasureError("MULT must be sampled once at every REF edge")
+    high = mult > vdd / 2
+    if not high[-1]:
+        return None
+    low = np.nonzero(~high)[0]
+    return int(low[-1] + 1) if low.size else 0
+
+
+# RUN (B): TRANSISTORS, STARTED IN LOCK
 
 TOP_PORTS = ("REFIN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 BAND4 BAND3 BAND2 BAND1 BAND0 NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 "
+             "RCODE4 RCODE3 RCODE2 RCODE1 RCODE0 "
              "MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0 CMPCLK CHOP EARLY LATE CMPOUT VCTRL VX VDD 0")
-BIAS_NETS = ("iref", "ibv", "iring", "vmid")
 PORTS_OF_TOP = {port.lower() for port in TOP_PORTS.split()} | {"vdd", "fb"}
 START_RELEASE = 0.2e-9
 RESET_RELEASE = 1.5e-9
-HOLD_RELEASE = RESET_RELEASE + 0.4e-9       # the first FB edge comes 0.55 ns or more after reset
+HOLD_RELEASE = 1.6e-9               # before the first REF edge's pulse window, in the idle run too
+IDLE_REF = RESET_RELEASE + 1.5e-9    # a REF edge after the idle run's first FB edge gives refbuf's delay
 # Held with VCTRL and VX at their operating point until HOLD_RELEASE. Under uic the devices' inner
 # nodes start at zero, which kicks the pump's replica loop: without the hold its UP current is off
 # for some 8 ns and overshoots, and the pump delivers up to 2.8 fC of excess charge a cycle.
 HELD_NODES = ("iref", "xcp.tailbias", "xcp.upbias", "xcp.replica", "xcp.dummyp", "xcp.dummyn")
 
 
-def core_state(vctrl, vdd, folder):
+def core_state(vctrl, vdd, folder, name="core_op"):
     """Node voltages of detector, pump, filter, multiplier and bias at rest with VCTRL preset.
 
     The whole top has no operating point that ngspice can find (the ring's band loads and the
     divider's flops defeat gmin and source stepping), so its runs start from this state with uic.
+    The latches are held idle by .ic through the operating point of a short transient: a plain .op
+    with .nodeset ran the latches' Newton steps to NaN at ff.
     """
-    # .op ignores .ic, so a source holds VCTRL and .nodeset steers the latches idle
     lines = loop_core(set(), vdd) + ["vfb FB 0 0", "vref REFIN 0 0", f"ven EN 0 {vdd}", f"vhold VCTRL 0 {vctrl:.6f}",
-                                     ".nodeset" + idle_detector("", set(), vdd), TOLERANCES, ".op"]
-    log_text, _ = spicerun.run_deck(netlist(set()) + "\n".join(lines), folder, "core_op", commands=["print all"])
-    state = {}
-    for line in log_text.splitlines():
-        match = re.match(r"^([\w.]+) = ([-+0-9.eE]+)$", line.strip())
-        if match:
-            state[match[1].lower()] = float(match[2])
-    if abs(state.get("vctrl", -1) - vctrl) > 1e-3 or len(state) < 50:
+                                     ".ic" + idle_detector("", set(), vdd), TOLERANCES, ".tran 1p 2p"]
+    _, data = spicerun.run_deck(netlist(set()) + "\n".join(lines), folder, name, ["all"])
+    return operating_point(data, vctrl)
+
+
+def operating_point(data, vctrl, least_nodes=50):
+    """Node voltages at time 0 of a wrdata table of every vector; branch currents and device nodes are left out."""
+    state = {node: float(values[0]) for node, values in data.items() if node != "time" and "#" not in node}
+    if abs(state.get("vctrl", -1) - vctrl) > 1e-3 or len(state) < least_nodes:
         raise SystemExit(f"the core operating point is not usable: {len(state)} nodes, VCTRL {state.get('vctrl')}")
     return state
 
 
-def top_deck(band, state, vdd, ref, stop, hold_release=HOLD_RELEASE):
+def top_deck(band, state, vdd, ref, stop):
     """The analog top with sampler loads on its phases, codes held, the pump on, and REF as given."""
-    controls = [codes("BAND", band, 5, vdd), codes("NCODE", NCODE, 5, vdd),
+    controls = [codes("BAND", band, 5, vdd), codes("NCODE", NCODE, 5, vdd), codes("RCODE", NCODE, 5, vdd),
                 f"vmult MULT 0 {vdd}", "vcalsel CALSEL 0 0", "vpreset PRESET 0 0", f"ven EN 0 {vdd}",
                 *release_sources(vdd), "vnsel2 NSEL2 0 0", f"vnsel1 NSEL1 0 {vdd}", "vnsel0 NSEL0 0 0",
                 "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", "vcmpclk CMPCLK 0 0", "vchop CHOP 0 0"]
@@ -238,10 +316,10 @@ def top_deck(band, state, vdd, ref, stop, hold_release=HOLD_RELEASE):
              "x1 " + TOP_PORTS + " enntau", *driven("\n".join(controls))]
     for phase in range(8):
         lines += sampler_load(phase)
-    # VCTRL and VX are held until just before the first FB edge: under uic the devices' own inner
+    # VCTRL and VX are held until just before the first REF edge: under uic the devices' own inner
     # nodes start at zero and would pull both far from their preset in the first picoseconds
     lines += [f"vhold HOLD 0 {state['vctrl']:.6f}", f"vholdx HOLDX 0 {state['vx']:.6f}",
-              f"vholdon HOLDON 0 pwl(0 1 {hold_release:.4e} 1 {hold_release + EDGE:.4e} 0)",
+              f"vholdon HOLDON 0 pwl(0 1 {HOLD_RELEASE:.4e} 1 {HOLD_RELEASE + EDGE:.4e} 0)",
               "shold HOLD VCTRL HOLDON 0 benchswitch", "sholdx HOLDX VX HOLDON 0 benchswitch",
               *(line for index, node in enumerate(HELD_NODES)
                 for line in (f"vhold{index} HOLD{index} 0 {state[node]:.6f}",
@@ -256,7 +334,7 @@ def top_deck(band, state, vdd, ref, stop, hold_release=HOLD_RELEASE):
 
 
 def run_top(deck, folder, name, signals):
-    """Run a deck with the transistor ring at a 2 ps step, and again at 1 ps if the step collapses.
+    """Run a deck with the transistor ring at TOP_MAX_STEP, and again at 1 ps if the step collapses.
 
     At ff the kit's gate-current model can stall the step when the ring starts; the same deck
     runs at 1 ps.
@@ -268,27 +346,6 @@ def run_top(deck, folder, name, signals):
             raise
         log(f"{name}: the step collapsed at {TOP_MAX_STEP}, so it runs again at 1 ps")
         return spicerun.run_deck(deck.replace(f"0 {TOP_MAX_STEP} uic", "0 1p uic"), folder, name, signals)
-
-
-def oscillator_deck(band, vctrl, vdd, stop, state):
-    """Bias, ring, phase buffers with their loads and the dividers, wired as in the top, VCTRL held.
-
-    The bias starts from its operating point: from zero its amplifier stalls the step at ff.
-    """
-    bias = {node: volts for node, volts in state.items() if node.startswith("xbias.") or node in BIAS_NETS}
-    # each group of blocks has its own supply source, all at vdd, for the power by block
-    lines = [*(f"v{net.lower()} {net} 0 {vdd}" for net in OSCILLATOR_SUPPLIES), f"vload VDDL 0 {vdd}",
-             f"vhold VCTRL 0 {vctrl:.6f}",
-             ".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in sorted(bias.items())),
-             "xbias VCTRL IREF IBV IRING VMID VDDBIAS 0 bias",
-             "xring IRING BAND4 BAND3 BAND2 BAND1 BAND0 START P0 P1 P2 P3 P4 P5 P6 P7 VDDRING 0 ring",
-             "xdiv2 P0 HALF HALFB VDDDIV 0 div2", "xdivn HALF DIV1 DIV0 RSTN FB VDDDIV 0 divn",
-             *driven("\n".join([codes("BAND", band, 5, vdd), "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", *release_sources(vdd)]))]
-    lines += [f"cw{net} {net} 0 {{cwire}}" for net in ("IREF", "IBV", "IRING", "VMID", "HALF", "HALFB", "FB")]
-    for phase in range(8):
-        lines += [f"xphbuf{phase} P{phase} PH{phase} VDDPHBUF 0 phbuf", f"cwp{phase} P{phase} 0 {{cwire}}"] + sampler_load(phase)
-    lines += [TOP_TOLERANCES, f".tran 2p {stop:.6e} 0 {TOP_MAX_STEP} uic"]
-    return spicerun.header_text() + spicerun.netlist_text(["bias", "ring", "phbuf", "div2", "divn"]) + "\n".join(lines)
 
 
 def driven(sources):
@@ -327,66 +384,52 @@ def sampler_load(phase):
             f"cwload{phase} LOAD{phase} 0 {{cwire}}", f"cwph{phase} PH{phase} 0 {{cwire}}"]
 
 
-def free_run(band, vctrl, vdd, folder, name):
-    """The oscillator path alone with VCTRL held: FB edges, the ring frequency and the core state.
+def idle_run(band, state, vdd, folder, name):
+    """The whole top up to its first FB edge with REF low, then one REF edge: FB's first edge, refbuf's delay and the ring frequency.
 
-    Its FB edges are not those of the whole top, whose bias lines carry more loads; idle_run gives
-    those.
+    It releases the hold exactly as run (b) does, so the two are the same circuit in the same state
+    until run (b)'s first REF edge.
     """
-    stop = RESET_RELEASE + 2.2 * PERIOD
-    state = core_state(vctrl, vdd, folder)
-    supplies = [f"i(v{net.lower()})" for net in OSCILLATOR_SUPPLIES]
-    _, data = run_top(oscillator_deck(band, vctrl, vdd, stop, state), folder, name, ["v(FB)", "v(P0)", *supplies])
-    # FB can glitch while the supplies settle at the start, before the divider leaves reset
-    fb = measure.edges(data["time"], data["v(fb)"], vdd / 2)
-    fb = fb[fb > RESET_RELEASE]
-    ring_hz = measure.frequency(data["time"], data["v(p0)"], vdd / 2, start=RESET_RELEASE)
-    if fb.size < 2:
-        raise SystemExit(f"{name}: the divider gave {fb.size} FB edges in {stop * 1e9:.1f} ns")
-    log(f"{name}: VCTRL {vctrl:.5f} V, ring {ring_hz / 1e9:.5f} GHz, FB edges at "
-        + ", ".join(f"{edge * 1e9:.4f}" for edge in fb) + " ns")
-    power = {net: measure.supply_power(data["time"], data[supply], vdd, fb[0], fb[-1])
-             for net, supply in zip(OSCILLATOR_SUPPLIES, supplies)}
-    log(f"{name}: power between FB edges, " + ", ".join(f"{net} {watts * 1e3:.4f} mW" for net, watts in power.items())
-        + f", oscillator path {sum(power.values()) * 1e3:.4f} mW")
-    return fb, ring_hz, state, sum(power.values())
-
-
-def idle_run(band, state, vdd, stop, folder):
-    """FB edges of the whole top from the lock runs' start, with REF low and VCTRL and VX held.
-
-    These are the lock runs' FB edges until the pump first acts. The pump stays enabled so that
-    the bias lines are loaded as in the lock runs; its DN current goes into the hold.
-    """
-    deck = top_deck(band, state, vdd, "0", stop, hold_release=stop + PERIOD)
-    _, data = run_top(deck, folder, "idle", ["v(x1.FB)"])
-    fb = measure.edges(data["time"], data["v(x1.fb)"], vdd / 2)
-    fb = fb[fb > RESET_RELEASE]
-    if fb.size < 2:
-        raise SystemExit(f"idle: the divider gave {fb.size} FB edges in {stop * 1e9:.1f} ns")
-    log("idle: whole top, REF low, VCTRL and VX held, FB edges at " + ", ".join(f"{edge * 1e9:.4f}" for edge in fb) + " ns")
-    return fb
-
-
-def lock_run(band, state, fb, offset, vdd, folder, name):
-    # The first REF edge comes a period before the first judged one, which is placed at the offset
-    # from the idle run's second FB edge. At tt the judged cycles still start about 15 ps early,
-    # which the pump's first correction alone does not explain (pending: lock_start_offset). The
-    # first cycle is not judged: the multiplier is still settling from the released hold.
-    ref = fb[1] - offset + PERIOD * (np.arange(LOCK_CYCLES + 2) - 1)
-    stop = ref[-1] + PERIOD / 4
-    deck = top_deck(band, state, vdd, ref_source(ref, vdd), stop)
-    _, data = run_top(deck, folder, name, ["v(x1.REF)", "v(x1.FB)", "v(x1.P0)", "v(VCTRL)", "v(VX)", "i(vdd)"])
+    stop = IDLE_REF + 0.2e-9
+    _, data = run_top(top_deck(band, state, vdd, ref_source([IDLE_REF], vdd), stop), folder, name,
+                      ["v(x1.FB)", "v(x1.REF)", "v(x1.P0)"])
     time = data["time"]
-    ref_edges = measure.edges(time, data["v(x1.ref)"], vdd / 2)
-    judged = ref_edges[ref_edges > ref[0] + PERIOD / 2][:LOCK_CYCLES + 1]
-    if judged.size < LOCK_CYCLES + 1:
-        raise SystemExit(f"{name}: {judged.size} reference edges after EN, {LOCK_CYCLES + 1} needed")
-    cycles = judged[:LOCK_CYCLES]
+    fb = measure.edges(time, data["v(x1.fb)"], vdd / 2)
+    # FB can glitch while the supplies settle at the start, before the divider leaves reset
+    fb = fb[(fb > RESET_RELEASE) & (fb < IDLE_REF)]
+    ref = measure.edges(time, data["v(x1.ref)"], vdd / 2)
+    if fb.size == 0 or ref.size != 1:
+        raise SystemExit(f"{name}: {fb.size} FB edges before {IDLE_REF * 1e9:.2f} ns and {ref.size} REF edges")
+    p0 = measure.edges(time, data["v(x1.p0)"], vdd / 2)
+    p0 = p0[(p0 > START_RELEASE + 0.6e-9) & (p0 <= fb[0])]
+    if p0.size < 3:
+        raise SystemExit(f"{name}: the ring gave {p0.size} edges before the first FB edge")
+    ring_hz = (p0.size - 1) / (p0[-1] - p0[0])
+    delay = ref[0] - IDLE_REF
+    log(f"{name}: VCTRL {state['vctrl']:.5f} V, ring {ring_hz / 1e9:.5f} GHz ({1e6 * (ring_hz / TARGET_HZ - 1):+.0f} ppm) "
+        f"from {p0.size - 1} periods, first FB edge {fb[0] * 1e9:.4f} ns, refbuf delay {delay * 1e12:.2f} ps")
+    return fb[0], delay, ring_hz
+
+
+def lock_run(band, state, fb0, delay, vdd, folder, name="lock"):
+    """Run (b): FB - REF starts at LOCK_START, and REF moves LOCK_MOVE later after LOCK_BEFORE cycles."""
+    ref = lock_edges(fb0 - LOCK_START - delay)
+    if ref[0] - CHARGE_LEAD < HOLD_RELEASE + EDGE:
+        raise SystemExit(f"{name}: the first pulse window opens before the hold is released")
+    stop = ref[-1] + PERIOD / 4
+    _, data = run_top(top_deck(band, state, vdd, ref_source(ref, vdd), stop), folder, name,
+                      ["v(x1.REF)", "v(x1.FB)", "v(x1.P0)", "v(VCTRL)", "v(VX)", "i(vdd)"])
+    time = data["time"]
+    judged = measure.edges(time, data["v(x1.ref)"], vdd / 2)
+    if judged.size != ref.size:
+        raise SystemExit(f"{name}: {judged.size} reference edges, {ref.size} placed")
+    cycles = judged[:-1]
     errors = measure.nearest_errors(cycles, measure.edges(time, data["v(x1.fb)"], vdd / 2))
     counts = measure.counts_between(judged, measure.edges(time, data["v(x1.p0)"], vdd / 2))
-    # each cycle opens after the hold on VCTRL and VX is released and holds one pump pulse; the
-    # pulse charge leaves out the steady current of the cycle (the multiplier's leak and settling)
+    # the cycle that REF's move stretches holds 16.2 ring periods, so it is not counted
+    counted = np.delete(counts, LOCK_BEFORE - 1)
+    # each cycle holds one pump pulse; the pulse charge leaves out the steady current of the cycle
+    # (the multiplier's leak and settling)
     filter_args = (time, data["v(vctrl)"], data["v(vx)"],
                    1.28e-12 * spicerun.corner_param("cscale"), 2.5e3 * spicerun.corner_param("rscale"))
     whole = measure.filter_charge(*filter_args, np.append(cycles - CHARGE_LEAD, cycles[-1] + PERIOD - CHARGE_LEAD))
@@ -396,28 +439,78 @@ def lock_run(band, state, fb, offset, vdd, folder, name):
     for cycle, (error, count, pumped, total) in enumerate(zip(errors, counts, charge, whole)):
         log(f"{name} cycle {cycle}: FB-REF {error * 1e12:+.2f} ps, {count} ring periods, "
             f"pump pulse charge {pumped * 1e15:+.3f} fC, whole cycle {total * 1e15:+.3f} fC")
-    return {"count_error": int(np.max(np.abs(counts - DIVIDE))), "wrong_sign_cycles": wrong, "power_mw": supply * 1e3}
+    late, early = judged_cycles(errors, LEAST_ERROR)
+    log(f"{name}: first judged error {errors[0] * 1e12:+.2f} ps (placed at {LOCK_START * 1e12:+.1f} ps); "
+        f"{late} judged cycles with FB late, {early} with FB early; {wrong} of the wrong sign; "
+        f"supply {supply * 1e3:.4f} mW between the first and last judged edges")
+    np.savetxt(folder / f"{name}_errors.txt", np.column_stack([cycles, errors, charge]),
+               header="ref_edge_s fb_minus_ref_s pulse_charge_c")
+    return {"count_error": int(np.max(np.abs(counted - DIVIDE))), "wrong_sign_cycles": wrong, "power_mw": supply * 1e3,
+            "errors": errors, "late": late, "early": early}
+
+
+def judged_cycles(errors, least_error):
+    """How many cycles are judged for sign with FB late (positive error) and with FB early."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("no finite errors to judge")
+    return int(np.sum(errors > least_error)), int(np.sum(errors < -least_error))
 
 
 def lock(band, table, vlock, vdd, folder):
+    """Idle runs that trim VCTRL to the target frequency, then run (b) from the last one's state."""
     gain = slope(table, vlock)
-    _, ring_hz, _, _ = free_run(band, vlock, vdd, folder, "free0")
-    vctrl = vlock + (TARGET_HZ - ring_hz) / gain
-    # the lock runs start from the core state that this second free run solved at the same VCTRL
-    fb, ring_hz, state, oscillator_w = free_run(band, vctrl, vdd, folder, "free1")
-    log(f"runs (b): ring at {ring_hz / 1e9:.5f} GHz in free1, {1e6 * (ring_hz / TARGET_HZ - 1):+.0f} ppm")
-    fb = idle_run(band, state, vdd, fb[1] + 0.3e-9, folder)
-    with ThreadPoolExecutor(len(LOCK_OFFSETS)) as pool:
-        jobs = [pool.submit(lock_run, band, state, fb, offset, vdd, folder, f"lock{offset * 1e12:+.0f}ps")
-                for offset in LOCK_OFFSETS]
-        results = [job.result() for job in jobs]
-    for offset, result in zip(LOCK_OFFSETS, results):
-        log(f"lock{offset * 1e12:+.0f}ps: supply {result['power_mw']:.4f} mW, of which the rest of the top "
-            f"(refbuf, pfd, lockwin, cp, lpf, vcm, calramp, sacomp) {result['power_mw'] - oscillator_w * 1e3:.4f} mW "
-            "beside the oscillator path of free1")
-    return {"count_error": max(r["count_error"] for r in results),
-            "wrong_sign_cycles": sum(r["wrong_sign_cycles"] for r in results),
-            "power_mw": max(r["power_mw"] for r in results)}
+    vctrl = vlock
+    for attempt in range(TRIM_RUNS):
+        state = core_state(vctrl, vdd, folder, f"core_op{attempt}")
+        fb0, delay, ring_hz = idle_run(band, state, vdd, folder, f"idle{attempt}")
+        if abs(ring_hz / TARGET_HZ - 1) * 1e6 <= TRIM_PPM or attempt == TRIM_RUNS - 1:
+            break
+        vctrl += (TARGET_HZ - ring_hz) / gain
+    result = lock_run(band, state, fb0, delay, vdd, folder)
+    if min(result["late"], result["early"]) < 4:
+        raise SystemExit(f"lock: {result['late']} late and {result['early']} early cycles were judged, 4 of each are needed")
+    return result
+
+
+# THE MODEL ON THE SAME STARTS AND STEPS
+
+def model_params(band, table):
+    """The model's loop with this corner's ring table and the plan's pump, filter and multiplier at the corner's passives."""
+    sys.path.insert(0, str(spicerun.ROOT))
+    from model.params import NCODES, Params
+    rscale, cscale = spicerun.corner_param("rscale"), spicerun.corner_param("cscale")
+    pump = [(0.0, 72e-6 / rscale), (0.7, 72e-6 / rscale)]
+    return Params(bands={band: sorted(table)}, ip_up=pump, ip_dn=list(pump), n_of_code=[13.5 + code / 2 for code in range(NCODES)],
+                  r1=2.5e3 * rscale, ca=19.2e-12 * cscale, c2=1.28e-12 * cscale,
+                  sources={"bands": "ring bench at this corner", "rest": "plan, scaled by the corner's passives"}).check()
+
+
+def model_settle(params, band):
+    from model.timedomain import phase_step_response
+    return np.array(phase_step_response(params, band, SETTLE_START_ERROR, SETTLE_CYCLES, ncode=NCODE, lock_rule=True))
+
+
+def model_lock(params, band):
+    """Run (b) in the model: the same start, and one period stretched by LOCK_MOVE after LOCK_BEFORE cycles."""
+    import dataclasses
+    from model.timedomain import Controls, Plant
+    plant = Plant(params, phase_error=LOCK_START, vctrl=params.lock_vctrl(band, TARGET_HZ))
+    controls = Controls(band=band, pump_on=True, preset=False, mult=True, ncode=NCODE)
+    stretched = dataclasses.replace(params, period=PERIOD + LOCK_MOVE)
+    errors = []
+    for cycle in range(LOCK_BEFORE + LOCK_AFTER):
+        plant.params = stretched if cycle == LOCK_BEFORE - 1 else params
+        errors.append(plant.step(controls).phase_error)
+    return np.array(errors)
+
+
+def model_error(model, measured, step):
+    """Worst |model - measured| over paired REF edges, in % of the step."""
+    model, measured = np.asarray(model, dtype=float), np.asarray(measured, dtype=float)
+    if model.shape != measured.shape or model.size == 0 or not step:
+        raise measure.MeasureError("the model and the measured errors must pair up, with a step that is not zero")
+    return 100 * measure.worst_abs(model - measured) / abs(step)
 
 
 def log_loop_numbers(kv):
@@ -430,11 +523,21 @@ def log_loop_numbers(kv):
     log("loop figures at this Kv (model, nominal passives): " + ", ".join(f"{name} {value:.3g}" for name, value in figures(size, kv).items()))
 
 
+def cpu_minutes():
+    own = os.times()
+    return (own.user + own.system + own.children_user + own.children_system) / 60
+
+
 def main():
+    global TOP_MAX_STEP
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural (all: every block)")
+    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural (all: every block but lockwin)")
+    parser.add_argument("--step", default=TOP_MAX_STEP, help="largest step of the runs with the transistor ring (1p to compare)")
     args = parser.parse_args()
-    behavioural = set(BLOCKS + ["ring"]) if args.behavioural == "all" else set(filter(None, args.behavioural.split(",")))
+    TOP_MAX_STEP = args.step
+    behavioural = set(BLOCKS + ["ring"]) - ALWAYS_TRANSISTOR if args.behavioural == "all" else set(filter(None, args.behavioural.split(",")))
+    if behavioural & ALWAYS_TRANSISTOR:
+        raise SystemExit("the lock window stays on transistors: the bench's lock detector reads its EARLY and LATE")
     folder = spicerun.work_folder("loop")
     vdd = spicerun.corner_param("vdd")
     band, table = ring_table(behavioural, folder)
@@ -444,13 +547,26 @@ def main():
     log_loop_numbers(kv)
     log("run (a): ring and dividers behavioural, fitted to the ring at this corner; "
         + ("blocks behavioural: " + ", ".join(sorted(behavioural - {'ring'})) if behavioural - {"ring"} else "every other block on transistors"))
+    log(f"CPU: {cpu_minutes():.1f} minutes (user and system, with the ngspice runs) up to runs (a) and (b)")
     with ThreadPoolExecutor(2) as pool:
         settled = pool.submit(settle, table, vlock, behavioural, folder, vdd)
         locked = pool.submit(lock, band, table, vlock, vdd, folder) if not behavioural else None
-        print(f"settled_error_pct = {settled.result():.4f}")
+        settled_pct, settle_errors = settled.result()
+        if settled_pct is not None:
+            print(f"settled_error_pct = {settled_pct:.4f}")
+        params = model_params(band, table)
+        log("model: " + ", ".join(f"{name} from the {where}" for name, where in params.sources.items()))
+        worst = model_error(model_settle(params, band), settle_errors, SETTLE_START_ERROR)
+        log(f"model against run (a): {worst:.2f} % of its {SETTLE_START_ERROR * 1e12:.0f} ps step")
         if locked:
-            for name, value in locked.result().items():
-                print(f"{name} = {value:.4g}")
+            result = locked.result()
+            for name in ("count_error", "wrong_sign_cycles", "power_mw"):
+                print(f"{name} = {result[name]:.4g}")
+            lock_worst = model_error(model_lock(params, band), result["errors"], LOCK_MOVE)
+            log(f"model against run (b): {lock_worst:.2f} % of its {LOCK_MOVE * 1e12:.0f} ps step")
+            worst = max(worst, lock_worst)
+        print(f"model_error_pct = {worst:.3g}")
+    log(f"CPU: {cpu_minutes():.1f} minutes (user and system, with the ngspice runs) for the whole bench at {spicerun.corner_name()}")
 
 
 if __name__ == "__main__":

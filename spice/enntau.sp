@@ -1,5 +1,5 @@
 .subckt enntau REFIN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
-+ BAND4 BAND3 BAND2 BAND1 BAND0 NCODE4 NCODE3 NCODE2 NCODE1 NCODE0
++ BAND4 BAND3 BAND2 BAND1 BAND0 NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 RCODE4 RCODE3 RCODE2 RCODE1 RCODE0
 + MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0
 + CMPCLK CHOP EARLY LATE CMPOUT VCTRL VX VDD VSS
 
@@ -27,10 +27,17 @@ xphbuf7 P7 PH7 VDD VSS phbuf
 
 * FEEDBACK DIVIDER
 xdiv2 P0 HALF HALFB VDD VSS div2
+xdum1 P1 VDD VSS div2load
+xdum2 P2 VDD VSS div2load
+xdum3 P3 VDD VSS div2load
+xdum4 P4 VDD VSS div2load
+xdum5 P5 VDD VSS div2load
+xdum6 P6 VDD VSS div2load
+xdum7 P7 VDD VSS div2load
 xdivn HALF DIV1 DIV0 RSTN FB VDD VSS divn
 
 * CALIBRATION
-xcalramp REF NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 IREF CALSEL VRAMP VR VDD VSS calramp
+xcalramp REF RCODE4 RCODE3 RCODE2 RCODE1 RCODE0 IREF CALSEL VRAMP VR VDD VSS calramp
 xsacomp CMPCLK CHOP VRAMP VR CMPOUT VDD VSS sacomp
 
 * WIRE LOADS

@@ -129,3 +129,133 @@ def test_driven_sources_start_at_their_own_level():
 def test_driven_sources_refuse_an_unknown_start(value):
     with pytest.raises(SystemExit):
         loop.driven(f"ven EN 0 {value}")
+
+
+# LOCK RUN EDGES
+
+def test_lock_edges_move_later_after_the_first_cycles():
+    first = 2.4 * NS
+    edges = loop.lock_edges(first)
+    assert edges.size == loop.LOCK_BEFORE + loop.LOCK_AFTER + 1
+    assert edges[0] == pytest.approx(first, abs=1e-6 * PS)
+    gaps = np.diff(edges)
+    np.testing.assert_allclose(np.delete(gaps, loop.LOCK_BEFORE - 1), loop.PERIOD, atol=1e-6 * PS)
+    assert gaps[loop.LOCK_BEFORE - 1] == pytest.approx(loop.PERIOD + 50 * PS, abs=1e-6 * PS)
+
+
+def test_lock_edges_lower_fb_minus_ref_by_the_move():
+    # FB edges a period apart from 2.425 ns, so FB - REF is +25 ps before the move and -25 ps after it
+    edges = loop.lock_edges(2.4 * NS)
+    feedback = 2.425 * NS + loop.PERIOD * np.arange(edges.size)
+    errors = measure.nearest_errors(edges, feedback)
+    np.testing.assert_allclose(errors[:loop.LOCK_BEFORE], 25 * PS, atol=1e-6 * PS)
+    np.testing.assert_allclose(errors[loop.LOCK_BEFORE:], -25 * PS, atol=1e-6 * PS)
+
+
+# JUDGED CYCLES
+
+def test_judged_cycles_by_sign():
+    errors = np.array([25, 14, 6, 5, -5, -4.9, -30, -12]) * PS
+    assert loop.judged_cycles(errors, 5 * PS) == (3, 2)
+    assert loop.judged_cycles(-errors, 5 * PS) == (2, 3)
+    assert loop.judged_cycles(errors, 0.0) == (4, 4)
+
+
+@pytest.mark.parametrize("errors", [[], [1 * PS, np.nan]])
+def test_judged_cycles_refuse_bad_errors(errors):
+    with pytest.raises(measure.MeasureError):
+        loop.judged_cycles(errors, 5 * PS)
+
+
+# MULTIPLIER RISE IN RUN (A)
+
+def test_multiplier_rise_finds_the_last_rise():
+    ref = loop.PERIOD * np.arange(8)
+    assert loop.multiplier_rise(ref, [0, 0, 0, 0.7, 0.7, 0.7, 0.7, 0.7], VDD) == 3
+    # a drop and a second rise: the run is judged from the second
+    assert loop.multiplier_rise(ref, [0, 0.7, 0.7, 0, 0, 0.7, 0.7, 0.7], VDD) == 5
+    assert loop.multiplier_rise(ref, [0.7] * 8, VDD) == 0
+
+
+def test_multiplier_rise_none_when_mult_ends_low():
+    ref = loop.PERIOD * np.arange(4)
+    assert loop.multiplier_rise(ref, [0, 0.7, 0.7, 0.1], VDD) is None
+    assert loop.multiplier_rise(ref, [0, 0, 0, 0], VDD) is None
+
+
+@pytest.mark.parametrize("mult", [[], [0, 0.7]])
+def test_multiplier_rise_refuses_unpaired_samples(mult):
+    with pytest.raises(measure.MeasureError):
+        loop.multiplier_rise(loop.PERIOD * np.arange(4), mult, VDD)
+
+
+# LOCK DETECTOR STAND-IN
+
+def test_lock_detector_counts_sixteen_in_window_edges():
+    lines = loop.lock_detector(VDD)
+    stages = [line for line in lines if line.startswith("alock") and line.endswith("lockflop") and "lockmult" not in line]
+    assert len(stages) == 16
+    # each stage takes the one before it on REF
+    for k, line in enumerate(stages):
+        assert line.split()[1:3] == [f"lockq{k}", "lockref"] and line.split()[5] == f"lockq{k + 1}"
+    assert any(line.startswith("alockall [lockq1 ") and "lockq16]" in line for line in lines)
+    assert any(line.startswith(".model lockflop d_dff(") and "clk_delay=1e-12" in line for line in lines)
+
+
+# THE MODEL AGAINST THE RUNS
+
+def test_model_error_in_percent_of_the_step():
+    measured = np.array([25, 20, 16, -30]) * PS
+    model = np.array([25, 22, 15, -36]) * PS
+    assert loop.model_error(model, measured, 50 * PS) == pytest.approx(12.0, rel=1e-9)
+    assert loop.model_error(measured, model, -50 * PS) == pytest.approx(12.0, rel=1e-9)
+    assert loop.model_error(model, measured, 25 * PS) == pytest.approx(24.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("model, measured, step", [
+    ([1 * PS, 2 * PS], [1 * PS], 50 * PS),
+    ([], [], 50 * PS),
+    ([1 * PS], [1 * PS], 0.0),
+    ([np.nan], [1 * PS], 50 * PS),
+])
+def test_model_error_refuses_bad_input(model, measured, step):
+    with pytest.raises(measure.MeasureError):
+        loop.model_error(model, measured, step)
+
+
+def test_model_lock_starts_placed_and_falls_by_the_move():
+    table = [(0.15, 3.4 * GHZ), (0.35, 4.0 * GHZ), (0.55, 4.6 * GHZ)]
+    errors = loop.model_lock(loop.model_params(10, table), 10)
+    assert errors.size == loop.LOCK_BEFORE + loop.LOCK_AFTER
+    assert errors[0] == pytest.approx(loop.LOCK_START, abs=0.5 * PS)
+    # the loop pulls a late FB in before the move and an early one after it
+    assert np.all(np.diff(errors[:loop.LOCK_BEFORE]) < 0)
+    assert np.all(np.diff(errors[loop.LOCK_BEFORE:]) > 0)
+    fall = errors[loop.LOCK_BEFORE - 1] - errors[loop.LOCK_BEFORE]
+    assert 40 * PS < fall < 55 * PS
+
+
+# CORE OPERATING POINT
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_operating_point_takes_time_zero_and_drops_currents():
+    data = loop.spicerun.read_wrdata(CASES / "loop_core_op.dat")
+    state = loop.operating_point(data, 0.35, least_nodes=3)
+    assert state == {"vctrl": 0.35, "vx": pytest.approx(0.349991148), "xpfd.upy": 0.7}
+
+
+def test_operating_point_refuses_a_wrong_or_thin_state():
+    data = loop.spicerun.read_wrdata(CASES / "loop_core_op.dat")
+    with pytest.raises(SystemExit):
+        loop.operating_point(data, 0.45, least_nodes=3)
+    with pytest.raises(SystemExit):
+        loop.operating_point(data, 0.35)
+
+
+def test_operating_point_input_must_be_whole():
+    with pytest.raises((loop.spicerun.SimulationError, ValueError)):
+        loop.spicerun.read_wrdata(CASES / "loop_core_op_ragged.dat")
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.spicerun.read_wrdata(CASES / "loop_missing.dat")
