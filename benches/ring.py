@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import os
+import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,16 +14,46 @@ import measure
 import spicerun
 
 BANDS = 32
+PHASES = 8
 VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.15, 0.35, 0.55
 KV_STEP = 0.05  # central difference around VCTRL_MID
-SETTLE = 0.3e-9
-WINDOW = 1.0e-9
+TARGET_HZ = 4e9
 EDGE = 20e-12
 MAX_STEP = "2p"  # agrees with 1p within 0.05 % in frequency and 0.4 % in Kv at tt
 POWER_UP = 60e-12
-START_RELEASE = 1.2e-9
-PROCESSES = int(os.environ.get("RING_PROCESSES", 4))
-TARGET_HZ = 4e9
+START_RELEASE = 0.6e-9  # the bias settled by 0.5 ns at tt even from zero
+PROCESSES = int(os.environ.get("RING_PROCESSES", 2))
+
+# SEGMENT TIMING
+# Settling after a step, from tt runs with the period traced edge by edge: the first whole period
+# that starts this long after the step is within 0.06 % of the settled one.
+START_SETTLE = 0.35e-9
+SETTLE_VCTRL = 0.12e-9
+SETTLE_BAND = 0.15e-9
+SETTLE_HEAVY = 0.35e-9  # band bits 3 and 4 swing the heaviest band lines
+WINDOW_PERIODS = 1.15  # eight phases put two rising edges of one phase in 9/8 of a period
+KV_PERIODS = 2.5
+START_PERIODS = 3.5  # P0 edges enough for the start check
+RETRY_SCALE = 1.6
+
+# Period guess for sizing the windows: the first ring ran 163 ps at band 0 and 0.55 V at tt,
+# 3.9 % longer a band and 24 % longer at 0.15 V. A window that still holds too few edges makes
+# the run start again with longer windows.
+PERIOD_FASTEST = 163e-12
+BAND_SLOWING = 0.039
+VCTRL_SLOWING = 0.6  # a volt below VCTRL_HIGH
+CORNER_SLOWING = {"tt": 1.0, "ss": 1.3, "ff": 0.85}
+MARGIN = 1.15
+
+# The windows of the first ring bench (--long), for checking the short ones: at tt every figure
+# agreed within 0.08 % and every band end within 0.04 %.
+LONG = "--long" in sys.argv[1:]
+LONG_SETTLE = 0.3e-9
+LONG_WINDOW = 1.0e-9
+
+
+class ShortWindow(measure.MeasureError):
+    pass
 
 
 def log(text):
@@ -53,14 +85,115 @@ def stepped(values, starts, first):
     return pwl(points)
 
 
-def deck(segments, begin, stuck=False, step=MAX_STEP):
-    """The bench for one transient: segments are (band, vctrl) held from begin, one each SETTLE + WINDOW."""
+def period_guess(band, vctrl):
+    slowing = CORNER_SLOWING.get(spicerun.corner_name(), max(CORNER_SLOWING.values()))
+    return (PERIOD_FASTEST * (1 + BAND_SLOWING * band) * (1 + VCTRL_SLOWING * (VCTRL_HIGH - vctrl))
+            * slowing * MARGIN)
+
+
+def settle_time(previous, point):
+    if LONG:
+        return LONG_SETTLE
+    if previous is None:
+        return START_SETTLE
+    changed = previous[0] ^ point[0]
+    settle = SETTLE_HEAVY if changed >> 3 else SETTLE_BAND if changed else 0.0
+    if previous[1] != point[1]:
+        settle = max(settle, SETTLE_VCTRL)
+    return settle
+
+
+def plan(segments, periods=WINDOW_PERIODS, scale=1.0, first_periods=0.0):
+    """(step, open, close) of each segment: its controls move over the EDGE before step."""
+    windows = []
+    step = START_RELEASE + EDGE
+    previous = None
+    for point in segments:
+        length = max(periods, first_periods if previous is None else 0.0) * period_guess(*point) * scale
+        if LONG:
+            length = max(LONG_WINDOW, length if previous is None else 0.0)
+        opening = step + settle_time(previous, point)
+        windows.append((step, opening, opening + length))
+        step = opening + length + EDGE
+        previous = point
+    return windows
+
+
+def bench_lines(vdd, stuck=False):
+    """Ring with its bias, phase buffers, sampler loads, P-node wire, div2 and its dummies."""
+    lines = ["* BLOCKS"]
+    lines.append("XBIAS VCTRL IREF IBV IRING VMID VDD 0 bias")
+    lines.append("XRING IRING BAND4 BAND3 BAND2 BAND1 BAND0 START P0 P1 P2 P3 P4 P5 P6 P7 VDD 0 ring")
+    lines += mirror_lines()
+
+    lines.append("* PHASE BUFFERS, SAMPLER LOADS AND WIRE")
+    for k in range(PHASES):
+        lines.append(f"XPH{k} P{k} PH{k} VDD 0 phbuf")
+        lines.append(f"NLP{k} LOAD{k} PH{k} VDDL VDDL pmos_lvt nfin=6 l=20n")
+        lines.append(f"NLN{k} LOAD{k} PH{k} 0 0 nmos_lvt nfin=6 l=20n")
+        lines.append(f"CWN{k} P{k} 0 {{cwire}}")
+        lines.append(f"CWP{k} PH{k} 0 {{cwire}}")
+        lines.append(f"CWL{k} LOAD{k} 0 {{cwire}}")
+
+    lines.append("* DIVIDER INPUT ON P0, DUMMIES ON P1 TO P7")
+    lines.append("XDIV2 P0 HALF HALFB VDD 0 div2")
+    lines.append("NHN HCK HALF 0 0 nmos_lvt nfin=3 l=20n")  # clock inverter of divn
+    lines.append("NHP HCK HALF VDD VDD pmos_lvt nfin=3 l=20n")
+    lines += ["CWH HALF 0 {cwire}", "CWHB HALFB 0 {cwire}", "CWHC HCK 0 {cwire}"]
+    for k in range(1, PHASES):
+        lines.append(f"XDUM{k} P{k} VDD 0 div2load")
+
+    if stuck:
+        # Common-mode pattern of the two single-ended loops, P(k) = P(k+4).
+        pattern = [vdd if k % 2 == 0 else 0.0 for k in range(PHASES)]
+        lines.append(".ic " + " ".join(f"v(P{k})={v:.3g}" for k, v in enumerate(pattern)))
+    return lines
+
+
+def mirror_lines():
+    lines = ["VMIRROR MIRROR 0 0.35"]
+    for k in range(9):
+        lines.append(f"NREF{k} MIRROR IREF 0 0 nmos_lvt nfin=2 l=40n")
+    lines.append("NBV MIRROR IBV 0 0 nmos_lvt nfin=2 l=40n")
+    return lines
+
+
+def bias_conditions(vctrl, folder, name, netlist=None, rename=None):
+    """.ic of every node inside the bias block at its operating point for vctrl.
+
+    The bias filters its fixed share and threshold replica over tens of microseconds, and under
+    uic those nodes would start at zero. The bias alone has an operating point, so the runs start
+    its nodes there.
+    """
     vdd = spicerun.corner_param("vdd")
-    starts = [begin + k * (SETTLE + WINDOW) for k in range(len(segments))]
-    stop = starts[-1] + SETTLE + WINDOW
+    if netlist is None:
+        netlist = spicerun.netlist_text(["bias"])
+    lines = [header() + netlist, f"VDD VDD 0 {vdd}", f"VCTRL VCTRL 0 {vctrl}",
+             "XBIAS VCTRL IREF IBV IRING VMID VDD 0 bias", *mirror_lines(), ".options klu"]
+    text = "\n".join(lines) + "\n.op\n"
+    if rename:
+        text = rename(text)
+    log_text, _ = spicerun.run_deck(text, folder, name, commands=["print all"])
+    found = {}
+    for line in log_text.splitlines():
+        match = re.match(r"^\s*(?:v\()?(xbias\.[\w.]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", line, re.IGNORECASE)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    if not found:
+        raise spicerun.SimulationError(f"{name}: the bias operating point printed no inner node")
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(found.items())) + "\n"
+
+
+def deck(segments, windows, stuck=False, step=MAX_STEP, netlist=None, conditions=""):
+    """The bench for one transient of (band, vctrl) segments held over their windows."""
+    vdd = spicerun.corner_param("vdd")
+    starts = [start for start, _, _ in windows]
+    stop = windows[-1][2]
     bands = [band for band, _ in segments]
     vctrls = [vctrl for _, vctrl in segments]
-    lines = [header() + spicerun.netlist_text(["bias", "ring", "phbuf"])]
+    if netlist is None:
+        netlist = spicerun.netlist_text(["bias", "ring", "phbuf", "div2"])
+    lines = [header() + netlist]
 
     lines.append("* SUPPLIES AND CONTROLS")
     lines.append(f"VDD VDD 0 {pwl([(0, 0), (POWER_UP, vdd)])}")
@@ -69,53 +202,17 @@ def deck(segments, begin, stuck=False, step=MAX_STEP):
     for bit in range(5):
         levels = [vdd * ((band >> bit) & 1) for band in bands]
         lines.append(f"VBAND{bit} BAND{bit} 0 {stepped(levels, starts, levels[0])}")
-    lines.append(f"VSTART STARTS 0 {pwl([(0, vdd), (START_RELEASE, vdd), (START_RELEASE + EDGE, 0)])}")
-    lines.append("RSTART STARTS START 200")
+    # START comes straight from the source: behind a series resistor its node has a time constant
+    # far under the step, and trap rang on it until the step collapsed.
+    lines.append(f"VSTART START 0 {pwl([(0, vdd), (START_RELEASE, vdd), (START_RELEASE + EDGE, 0)])}")
+    lines += bench_lines(vdd, stuck)
+    lines.append(conditions.rstrip())
 
-    lines.append("* BLOCKS")
-    lines.append("XBIAS VCTRL IREF IBV IRING VMID VDD 0 bias")
-    lines.append("XRING IRING BAND4 BAND3 BAND2 BAND1 BAND0 START P0 P1 P2 P3 P4 P5 P6 P7 VDD 0 ring")
-    lines.append("VMIRROR MIRROR 0 0.35")
-    for k in range(9):
-        lines.append(f"NREF{k} MIRROR IREF 0 0 nmos_lvt nfin=2 l=40n")
-    lines.append("NBV MIRROR IBV 0 0 nmos_lvt nfin=2 l=40n")
-
-    lines.append("* PHASE BUFFERS AND SAMPLER LOADS")
-    for k in range(8):
-        lines.append(f"XPH{k} P{k} PH{k} VDD 0 phbuf")
-        lines.append(f"NLP{k} LOAD{k} PH{k} VDDL VDDL pmos_lvt nfin=6 l=20n")
-        lines.append(f"NLN{k} LOAD{k} PH{k} 0 0 nmos_lvt nfin=6 l=20n")
-        lines.append(f"CWP{k} PH{k} 0 {{cwire}}")
-        lines.append(f"CWL{k} LOAD{k} 0 {{cwire}}")
-
-    if stuck:
-        # Common-mode pattern of the two single-ended loops, P(k) = P(k+4).
-        pattern = [vdd if k % 2 == 0 else 0.0 for k in range(8)]
-        lines.append(".ic " + " ".join(f"v(P{k})={v:.3g}" for k, v in enumerate(pattern)))
     # The operating point of the ring with its buffers does not converge, so every run starts
     # from zero (uic) with a supply ramp and START asserted.
     lines.append(".options klu")
     lines.append(f".tran 1p {stop:.6g} 0 {step} uic")
-    return "\n".join(lines) + "\n", starts
-
-
-def simulate(segments, folder, name, begin=START_RELEASE + 0.5e-9, stuck=False):
-    signals = ["v(p0)", "v(p4)", "i(vdd)"]
-    tic = time.time()
-    text, starts = deck(segments, begin, stuck)
-    try:
-        _, data = spicerun.run_deck(text, folder, name, signals=signals)
-    except spicerun.SimulationError as problem:
-        # The kit's gate-current model (igcmod = 1) can stop Newton at a 2 ps step while a
-        # device with VDS near zero switches (seen at START release at ff). Retry at 1 ps.
-        if "Timestep too small" not in str(problem):
-            raise
-        # ngspice's own words in this log would void the bench under the sign-off tool
-        log(f"{name}: the step collapsed at {MAX_STEP}, so it runs again at 1 ps")
-        text, starts = deck(segments, begin, stuck, step="1p")
-        _, data = spicerun.run_deck(text, folder, name, signals=signals)
-    log(f"{name}: {len(segments)} segments, {time.time() - tic:.0f} s")
-    return data, starts
+    return "\n".join(lines) + "\n"
 
 
 # MEASUREMENTS
@@ -129,18 +226,39 @@ def window_frequency(times, values, level, start, stop):
     return (rising.size - 1) / (rising[-1] - rising[0])
 
 
-def segment_frequencies(data, starts):
-    # Two edges are enough here and save a period a segment, so measure.frequency is not used.
+def phase_frequency(data, level, start, stop, phases=PHASES):
+    """Frequency from the whole periods of every phase P0 to P7 that has two rising edges in [start, stop]."""
+    periods, span = 0, 0.0
+    for k in range(phases):
+        name = f"v(p{k})"
+        if name not in data:
+            raise measure.MeasureError(f"the run holds no {name}")
+        rising = measure.edges(data["time"], data[name], level, "rise")
+        rising = rising[(rising >= start) & (rising <= stop)]
+        if rising.size >= 2:
+            periods += rising.size - 1
+            span += rising[-1] - rising[0]
+    if periods == 0:
+        raise ShortWindow(f"no phase has two rising edges from {start:.4g} to {stop:.4g} s")
+    return periods / span
+
+
+def segment_frequencies(data, windows):
     level = spicerun.corner_param("vdd") / 2
-    return [window_frequency(data["time"], data["v(p0)"], level, start + SETTLE, start + SETTLE + WINDOW)
-            for start in starts]
+    return [phase_frequency(data, level, opening, close) for _, opening, close in windows]
 
 
-def segment_power(data, start):
-    """Mean supply power of ring, bias and phase buffers over one segment window."""
+def segment_power(data, window):
+    """Mean supply power of ring, bias, phase buffers and divider input over one segment window."""
     # the last window ends at the stop time, which the simulator may print a rounding short
-    stop = min(start + SETTLE + WINDOW, data["time"][-1])
-    return measure.supply_power(data["time"], data["i(vdd)"], spicerun.corner_param("vdd"), start + SETTLE, stop)
+    _, opening, close = window
+    close = min(close, data["time"][-1])
+    # whole periods of P0 where the window holds them, so a part period does not tilt the mean
+    rising = measure.edges(data["time"], data["v(p0)"], spicerun.corner_param("vdd") / 2, "rise")
+    rising = rising[(rising >= opening) & (rising <= close)]
+    if rising.size >= 2:
+        opening, close = rising[0], rising[-1]
+    return measure.supply_power(data["time"], data["i(vdd)"], spicerun.corner_param("vdd"), opening, close)
 
 
 def start_time(data, release, end, tolerance=0.02):
@@ -167,67 +285,117 @@ def overlap_share(low, high):
 
 # RUNS
 
+def snake(bands, vctrls):
+    """(band, vctrl) points with VCTRL running up and down alternately, so a band changes at a held VCTRL."""
+    return [(band, vctrl) for k, band in enumerate(bands) for vctrl in (vctrls if k % 2 == 0 else vctrls[::-1])]
+
+
+def gray(count=BANDS):
+    """Bands in Gray order: one band line switches between neighbours."""
+    return [k ^ (k >> 1) for k in range(count)]
+
+
+def simulate(segments, folder, name, stuck=False, periods=WINDOW_PERIODS, first_periods=0.0, netlist=None):
+    """One transient: (data, windows, frequencies in Hz)."""
+    tic = time.time()
+    signals = [f"v(p{k})" for k in range(PHASES)] + ["i(vdd)"]
+    scale, step = 1.0, MAX_STEP
+    conditions = bias_conditions(segments[0][1], folder, f"{name}_bias", netlist)
+    while True:
+        windows = plan(segments, periods, scale, first_periods)
+        try:
+            text = deck(segments, windows, stuck, step, netlist, conditions)
+            _, data = spicerun.run_deck(text, folder, name, signals=signals)
+            frequencies = segment_frequencies(data, windows)
+            break
+        except spicerun.SimulationError as problem:
+            # The kit's gate-current model (igcmod = 1) can stop Newton at a 2 ps step while a
+            # device with VDS near zero switches. Retry at 1 ps.
+            if "Timestep too small" not in str(problem) or step != MAX_STEP:
+                raise
+            # ngspice's own words in this log would void the bench under the sign-off tool
+            log(f"{name}: the step collapsed at {MAX_STEP}, so it runs again at 1 ps")
+            step = "1p"
+        except ShortWindow as problem:
+            if scale > 1.0:
+                raise
+            log(f"{name}: {problem}, so it runs again with windows {RETRY_SCALE} times longer")
+            scale = RETRY_SCALE
+    log(f"{name}: {len(segments)} segments, {windows[-1][2] * 1e9:.2f} ns simulated, {time.time() - tic:.0f} s")
+    return data, windows, frequencies
+
+
 def split(items, parts):
     size = -(-len(items) // parts)
     return [items[k:k + size] for k in range(0, len(items), size)]
 
 
-def run_groups(groups, folder, prefix, stuck_flags=None):
-    """One transient per group of (band, vctrl) segments, at most PROCESSES at once."""
+def run_groups(jobs, folder):
+    """simulate(**job) for every job, at most PROCESSES at once."""
     # spicerun rewrites its .spiceinit on every run unless told where one is, and a run that
     # starts while another rewrites it can lose the OSDI line. Write it once, before the fan-out.
     os.environ.setdefault("SPICE_USERINIT_DIR", spicerun._environment()["SPICE_USERINIT_DIR"])
-    stuck_flags = stuck_flags or [False] * len(groups)
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        jobs = [pool.submit(simulate, group, folder, f"{prefix}{k}", stuck=stuck)
-                for k, (group, stuck) in enumerate(zip(groups, stuck_flags))]
-        return [job.result() for job in jobs]
+    with ThreadPoolExecutor(max(PROCESSES, 1)) as pool:
+        futures = [pool.submit(simulate, folder=folder, **job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 def tuning_curve(bands, vctrls, folder):
     """P0 frequency in Hz at each (band, vctrl) at the current corner: {band: [(vctrl, f), ...]}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    points = [(band, vctrl) for band in bands for vctrl in vctrls]
-    groups = split(points, PROCESSES)
-    curve = {band: [] for band in bands}
-    for group, (data, starts) in zip(groups, run_groups(groups, folder, "tune")):
-        for (band, vctrl), value in zip(group, segment_frequencies(data, starts)):
-            curve[band].append((vctrl, value))
-    return curve
+    vctrls = list(vctrls)
+    groups = [snake(part, vctrls) for part in split(list(bands), PROCESSES)]
+    jobs = [{"segments": group, "name": f"tune{k}", "periods": KV_PERIODS} for k, group in enumerate(groups)]
+    curve = {band: {} for band in bands}
+    for group, (_, _, frequencies) in zip(groups, run_groups(jobs, folder)):
+        for (band, vctrl), value in zip(group, frequencies):
+            curve[band][vctrl] = value
+    return {band: [(vctrl, curve[band][vctrl]) for vctrl in vctrls] for band in bands}
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def measure_all(folder=None):
     folder = Path(folder or spicerun.work_folder("ring"))
     tic = time.time()
+    log(f"corner {spicerun.corner_name()}, {spicerun.corner_param('vdd')} V, "
+        f"{os.environ.get('SIGNOFF_TEMP') or spicerun.corner_param('temp')} C, "
+        f"header {os.environ.get('SIGNOFF_HEADER') or 'from the limits file'}"
+        + (", windows of the first bench (--long)" if LONG else ""))
 
-    # band ends, with start-up checks at the head of each run
-    points = [(band, vctrl) for band in range(BANDS) for vctrl in (VCTRL_LOW, VCTRL_HIGH)]
-    groups = split(points, max(PROCESSES, 2))
-    stuck = [k % 2 == 1 for k in range(len(groups))]
-    ends = {}
-    starts_ns = []
-    for group, flag, (data, starts) in zip(groups, stuck, run_groups(groups, folder, "ends", stuck)):
-        for point, value in zip(group, segment_frequencies(data, starts)):
-            ends[point] = value
-        starts_ns.append(start_time(data, START_RELEASE + EDGE, starts[0] + SETTLE + WINDOW) * 1e9)
-        log(f"start from {'stuck' if flag else 'zero'} pattern: {starts_ns[-1]:.3f} ns")
+    # band ends: one run from all-zero over the bands without bit 4, one from the stuck pattern
+    order = gray()
+    halves = [order[:BANDS // 2], order[BANDS // 2:][::-1]]
+    jobs = [{"segments": snake(half, (VCTRL_HIGH, VCTRL_LOW)), "name": f"ends{k}", "stuck": k == 1,
+             "first_periods": START_PERIODS} for k, half in enumerate(halves)]
+    ends, starts_ns = {}, []
+    for job, (data, windows, frequencies) in zip(jobs, run_groups(jobs, folder)):
+        ends.update(zip(job["segments"], frequencies))
+        starts_ns.append(start_time(data, START_RELEASE + EDGE, windows[0][2]) * 1e9)
+        log(f"start from {'stuck' if job['stuck'] else 'zero'} pattern: {starts_ns[-1]:.3f} ns")
+    missing = [(band, vctrl) for band in range(BANDS) for vctrl in (VCTRL_LOW, VCTRL_HIGH) if (band, vctrl) not in ends]
+    if missing:
+        raise measure.MeasureError(f"band ends not measured: {missing}")
 
     # gain in the bands around the 4 GHz point
     estimate = {band: np.sqrt(ends[band, VCTRL_LOW] * ends[band, VCTRL_HIGH]) for band in range(BANDS)}
     guess = min(range(BANDS), key=lambda band: abs(estimate[band] - TARGET_HZ))
     near = [band for band in range(guess - 1, guess + 2) if 0 <= band < BANDS]
     steps = (VCTRL_MID - KV_STEP, VCTRL_MID, VCTRL_MID + KV_STEP)
-    groups = [[(band, vctrl) for band in near[k::PROCESSES] for vctrl in steps]
-              for k in range(min(PROCESSES, len(near)))]
+    segments = snake(near, steps)
+    (data, windows, frequencies), = run_groups([{"segments": segments, "name": "kv", "periods": KV_PERIODS}], folder)
+    values = dict(zip(segments, frequencies))
     middle, gains, powers = {}, {}, {}
-    for group, (data, starts) in zip(groups, run_groups(groups, folder, "kv")):
-        values = dict(zip(group, segment_frequencies(data, starts)))
-        for (band, vctrl), start in zip(group, starts):
-            if vctrl == VCTRL_MID:
-                middle[band] = values[band, vctrl]
-                powers[band] = segment_power(data, start)
-                gains[band] = (values[band, steps[2]] - values[band, steps[0]]) / (2 * KV_STEP)
+    for point, window in zip(segments, windows):
+        band, vctrl = point
+        if vctrl == VCTRL_MID:
+            middle[band] = values[point]
+            powers[band] = segment_power(data, window)
+            gains[band] = (values[band, steps[2]] - values[band, steps[0]]) / (2 * KV_STEP)
     nearest = min(near, key=lambda band: abs(middle[band] - TARGET_HZ))
 
     figures = {
@@ -243,11 +411,12 @@ def measure_all(folder=None):
     }
     figures.update({f"kv_b{band}": gains[band] / 1e9 for band in sorted(gains)})
     figures["power_mw"] = powers[nearest] * 1e3
-    table = [f"{band:4d} {ends[band, VCTRL_LOW] / 1e9:7.3f} "
-             + (f"{middle[band] / 1e9:7.3f}" if band in middle else "      -")
-             + f" {ends[band, VCTRL_HIGH] / 1e9:7.3f}" for band in range(BANDS)]
+    table = [f"{band:4d} {ends[band, VCTRL_LOW] / 1e9:7.4f} "
+             + (f"{middle[band] / 1e9:7.4f}" if band in middle else "      -")
+             + f" {ends[band, VCTRL_HIGH] / 1e9:7.4f}" for band in range(BANDS)]
     (folder / "bands.txt").write_text("band  f(0.15)  f(0.35)  f(0.55)  GHz\n" + "\n".join(table) + "\n")
-    log(f"wall time {time.time() - tic:.0f} s, band table in {folder / 'bands.txt'}")
+    log(f"wall time {time.time() - tic:.0f} s, ngspice CPU {cpu_minutes():.2f} min, "
+        f"band table in {folder / 'bands.txt'}")
     return figures
 
 

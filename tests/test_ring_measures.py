@@ -74,3 +74,84 @@ def test_overlap_share_refuses_a_falling_band():
         ring.overlap_share((4.0, 3.0), (3.0, 4.0))
     with pytest.raises(measure.MeasureError):
         ring.overlap_share((3.0, float("nan")), (3.0, 4.0))
+
+
+# EIGHT-PHASE FREQUENCY
+
+def eight_phases(hz, stop, step=1e-12):
+    time = np.arange(0, stop, step)
+    data = {"time": time}
+    for k in range(8):
+        data[f"v(p{k})"] = np.where(np.sin(2 * np.pi * hz * time - k * np.pi / 4) > 0, 0.7, 0.0)
+    return data
+
+
+def test_phase_frequency_of_a_known_ring():
+    data = eight_phases(4e9, 4e-9)
+    assert ring.phase_frequency(data, 0.35, 1e-9, 3e-9) == pytest.approx(4e9, rel=1e-3)
+    data = eight_phases(2e9, 4e-9)
+    assert ring.phase_frequency(data, 0.35, 1e-9, 3e-9) == pytest.approx(2e9, rel=1e-3)
+
+
+def test_phase_frequency_from_a_window_of_nine_eighths_of_a_period():
+    # P0 alone has one rising edge here, the later phases have two
+    data = eight_phases(4e9, 4e-9)
+    start = 1.01e-9
+    with pytest.raises(measure.MeasureError):
+        ring.window_frequency(data["time"], data["v(p0)"], 0.35, start, start + 1.125 * 250e-12)
+    assert ring.phase_frequency(data, 0.35, start, start + 1.125 * 250e-12) == pytest.approx(4e9, rel=1e-3)
+
+
+def test_phase_frequency_refuses_a_short_window_and_a_missing_phase():
+    data = eight_phases(4e9, 4e-9)
+    with pytest.raises(ring.ShortWindow):
+        ring.phase_frequency(data, 0.35, 1.01e-9, 1.2e-9)
+    del data["v(p5)"]
+    with pytest.raises(measure.MeasureError):
+        ring.phase_frequency(data, 0.35, 1e-9, 3e-9)
+
+
+# SEGMENT PLAN
+
+def test_gray_order_switches_one_band_line_at_a_time():
+    order = ring.gray()
+    assert sorted(order) == list(range(32))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order[:-1], order[1:]))
+
+
+def test_snake_changes_band_at_a_held_vctrl():
+    points = ring.snake([3, 4, 5], (0.55, 0.15))
+    assert points == [(3, 0.55), (3, 0.15), (4, 0.15), (4, 0.55), (5, 0.55), (5, 0.15)]
+
+
+def test_settle_follows_the_step():
+    assert ring.settle_time(None, (0, 0.55)) == ring.START_SETTLE
+    assert ring.settle_time((0, 0.55), (0, 0.15)) == ring.SETTLE_VCTRL
+    assert ring.settle_time((2, 0.15), (3, 0.15)) == ring.SETTLE_BAND
+    assert ring.settle_time((4, 0.15), (12, 0.15)) == ring.SETTLE_HEAVY
+    assert ring.settle_time((8, 0.15), (24, 0.15)) == ring.SETTLE_HEAVY
+
+
+def test_plan_windows_follow_each_other():
+    points = [(0, 0.55), (0, 0.15), (1, 0.15)]
+    windows = ring.plan(points, first_periods=3.5)
+    assert windows[0][0] == pytest.approx(ring.START_RELEASE + ring.EDGE)
+    for (step, opening, close), point in zip(windows, points):
+        assert opening > step and close - opening >= ring.WINDOW_PERIODS * ring.period_guess(*point) * 0.999
+    for before, after in zip(windows[:-1], windows[1:]):
+        assert after[0] == pytest.approx(before[2] + ring.EDGE)
+    assert windows[0][2] - windows[0][1] == pytest.approx(3.5 * ring.period_guess(0, 0.55))
+    # a heavier band and a lower VCTRL get longer windows
+    assert ring.period_guess(20, 0.15) > ring.period_guess(10, 0.15) > ring.period_guess(10, 0.55)
+
+
+# SEGMENT POWER
+
+def test_segment_power_over_whole_periods():
+    data = eight_phases(4e9, 2e-9, step=0.5e-12)
+    phase = (data["time"] * 4e9) % 1
+    data["i(vdd)"] = np.where(phase < 0.25, -100e-6, 0.0)  # 100 uA for a quarter period
+    window = (0.0, 0.11e-9, 0.93e-9)  # not a whole number of periods
+    assert ring.segment_power(data, window) == pytest.approx(25e-6 * 0.7, rel=2e-3)
+    data["i(vdd)"] = -data["i(vdd)"]
+    assert ring.segment_power(data, window) == pytest.approx(-25e-6 * 0.7, rel=2e-3)

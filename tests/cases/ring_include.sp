@@ -1,0 +1,1 @@
+.include "ringmm_cells.sp"
