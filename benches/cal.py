@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""Calibration ramp and comparator bench: where the NCODE decision flips, and the comparator offset."""
-
-import math
 import os
-import re
+import shutil
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,259 +10,320 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cal_netlist  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
+import vcm  # noqa: E402
 
 PERIOD = 4e-9
-FIRST_REF_RISE = 2.52e-9  # the source falls at 0.5 ns + 2 ns, and the bench inverter turns it over
-CHOP_TIME = 21.5e-9  # during the REF-low half, while VRAMP is released
-STOP_TIME = 43e-9
+TARGET = 960e-9  # T/(2K)
+R1 = 2.5e3
+C2 = 1.28e-12
+CA = 19.2e-12
+VMID = 0.35
+SEEDS = (1, 2, 3, 4, 5)
 WORKERS = 2
-SEARCH_LIMIT = 12  # most codes simulated in one bracket search
+STEP = 4e-12  # 5 ps stopped once with a time step too small, 8 ps at the REF receiver
+RETRY_STEP = 2e-12
+FIRST_REF_RISE = 2.52e-9  # the source falls at 0.5 ns + 2 ns, and the receiver turns it over
+START_CYCLE = 2  # START is high for the REF period after this rise
+LAST_CYCLE = 52  # four searches of at most 12 decisions, two periods a step
+CELLS = ("calramp", "sacomp", "lpf", "vcm")
+LOGIC_OUTPUTS = ["ncode4", "ncode3", "ncode2", "ncode1", "ncode0",
+                 "rcode4", "rcode3", "rcode2", "rcode1", "rcode0",
+                 "calsel", "chop", "cmpclk", "done", "fail"]
+RTL = spicerun.ROOT / "rtl" / "cal.sv"
+WRAPPER = Path(__file__).resolve().parent / "cal_cosim.sv"
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-# BUILT VALUES
-
-def calramp_text():
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    path = Path(netlist) if netlist else spicerun.ROOT / "spice" / "calramp.sp"
-    text = path.read_text()
-    match = re.search(r"^\.subckt\s+calramp\s.*?^\.ends", text, re.S | re.M | re.I)
-    if not match:
-        raise SystemExit(f"no calramp subcircuit in {path}")
-    return match[0]
+def header():
+    text = spicerun.header_text()
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp:
+        text += f".temp {float(temp)}\n"
+    return text
 
 
-def element_value(text, name):
-    found = re.findall(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([fpk]?)\*(rscale|cscale)\}}", text, re.M | re.I)
-    if len(found) != 1:
-        raise SystemExit(f"calramp has {len(found)} scaled elements {name}, not one")
-    number, unit, parameter = found[0]
-    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "k": 1e3}[unit.lower()]
-    return float(number) * scale * spicerun.corner_param(parameter.lower())
-
-
-def mirror_units(text, drain):
-    found = re.findall(rf"^N\w+\s+{drain}\s+IREF\s+VSS\s+VSS\s+nmos_lvt\s+nfin=2\s+l=40n", text, re.M)
-    if not found:
-        raise SystemExit(f"calramp has no IREF mirror on {drain}")
-    return len(found)
-
-
-def balance_code():
-    """The code where the ideal ramp Ic*T/(n*Ca) meets VR = Ivr*(RVR1 + RVR2), from the netlist."""
-    text = calramp_text()
-    capacitance = element_value(text, "CA")
-    if abs(element_value(text, "CB") - capacitance) > 1e-3 * capacitance:
-        raise SystemExit("calramp ramp capacitors differ")
-    resistance = element_value(text, "RVR1") + element_value(text, "RVR2")
-    ratio = mirror_units(text, "icn") / mirror_units(text, "ivn")
-    n_balance = PERIOD * ratio / (resistance * capacitance)
-    return 2 * n_balance - 28
-
-
-# DECKS
-
-def bench_common(chop_source):
-    # CLK rises as REF falls, 2 ns into the hold of the capacitor on VRAMP
-    return f"""
-VDD vdd 0 {{vdd}}
-VREFS refsrc 0 PULSE(0 {{vdd}} 0.5n 20p 20p 1.98n {PERIOD})
-RREFS refsrc refin 50
-NBRP ref refin vdd vdd pmos_lvt nfin=4 l=20n
-NBRN ref refin 0 0 nmos_lvt nfin=4 l=20n
-NBCP clk ref vdd vdd pmos_lvt nfin=4 l=20n
-NBCN clk ref 0 0 nmos_lvt nfin=4 l=20n
-VCHOP chop 0 {chop_source}
-CLOUT out 0 0.5f
-CW1 ref 0 {{cwire}}
-CW2 clk 0 {{cwire}}
-CW3 vramp 0 {{cwire}}
-CW4 vr 0 {{cwire}}
-CW5 out 0 {{cwire}}
-"""
-
-
-def code_deck(code):
-    # Control inputs go through 1 kohm as from logic, because at ss a bare source on CALSEL
-    # stopped a run with a time step too small.
-    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
-    sources = "".join(f"VCODE{4 - index} code{4 - index} 0 {{vdd*{bit}}}\nRCODE{4 - index} code{4 - index} ncode{4 - index} 1k\n"
-                      for index, bit in enumerate(bits))
-    chop = f"PWL(0 0 {CHOP_TIME} 0 {CHOP_TIME + 20e-12} {{vdd}})"
-    return (spicerun.header_text() + spicerun.netlist_text(["calramp", "sacomp"]) + bench_common(chop)
-            + sources + f"""
-IIREF vdd iref {{9u/rscale}}
-NBD iref iref 0 0 nmos_lvt nfin=2 l=40n
-CW6 iref 0 {{cwire}}
-VCAL cal 0 {{vdd}}
-RCAL cal calsel 1k
-XRAMP ref ncode4 ncode3 ncode2 ncode1 ncode0 iref calsel vramp vr vdd 0 calramp
-XCOMP clk chop vramp vr out vdd 0 sacomp
-.tran 1p {STOP_TIME} 0 1p
-""")
-
-
-def offset_deck(chop, start, stop, stop_time):
-    """Comparator alone: VR as calramp presents it, VRAMP a slow ramp on a 50 fF hold node."""
-    return (spicerun.header_text() + spicerun.netlist_text(["sacomp"]) + bench_common(f"{{vdd*{chop}}}") + f"""
-VVRS vrsrc 0 0.29
-RVRS vrsrc vr 32k
-CVRS vr 0 50f
-VRAMPS rampsrc 0 PWL(0 {0.29 + start} {stop_time} {0.29 + stop})
-RRAMPS rampsrc vramp 1k
-CRAMPS vramp 0 50f
-XCOMP clk chop vramp vr out vdd 0 sacomp
-.tran 1p {stop_time} 0 1p
-""")
+def corner_label():
+    temp = os.environ.get("SIGNOFF_TEMP")
+    return spicerun.corner_name() + (f" at {float(temp):g} C" if temp else "")
 
 
 # MEASUREMENTS
 
-def decisions(data, settle):
-    """OUT 1.5 ns after each CLK rise, with CHOP, VRAMP and VR just before the rise."""
-    time_axis = data["time"]
-    for name in ("v(out)", "v(chop)", "v(vramp)", "v(vr)"):
-        if np.shape(data[name]) != np.shape(time_axis) or not np.all(np.isfinite(data[name])):
-            raise measure.MeasureError(f"{name} is not a finite signal on the time axis")
+def worst_signed(values):
+    """The value farthest from zero, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no finite values to take the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def code_value(bits):
+    """A code from its bits, most significant first."""
+    bits = [bool(bit) for bit in bits]
+    if len(bits) != 5:
+        raise measure.MeasureError(f"a code has five bits, not {len(bits)}")
+    return sum(int(bit) << (4 - index) for index, bit in enumerate(bits))
+
+
+def logic_samples(data, vdd):
+    """The logic's outputs and the comparator output 50 ps before each rise of REF."""
+    time_axis = data.get("time")
+    if time_axis is None:
+        raise measure.MeasureError("no time axis")
+    rises = measure.edges(time_axis, data["v(ref)"], vdd / 2, "rise")
+    rises = rises[rises - 50e-12 > time_axis[0]]
+    if rises.size < 2:
+        raise measure.MeasureError("fewer than two REF rises")
+    samples = []
+    for rise in rises:
+        level = {}
+        for name in LOGIC_OUTPUTS + ["out"]:
+            wave = data.get(f"v({name})")
+            if wave is None or np.shape(wave) != np.shape(time_axis) or not np.all(np.isfinite(wave)):
+                raise measure.MeasureError(f"v({name}) is not a finite signal on the time axis")
+            value = float(np.interp(rise - 50e-12, time_axis, wave))
+            if 0.2 * vdd < value < 0.8 * vdd:
+                raise measure.MeasureError(f"v({name}) is {value:.3f} V at {rise * 1e9:.2f} ns, not a logic level")
+            level[name] = value > vdd / 2
+        samples.append({
+            "time": float(rise),
+            "ncode": code_value([level[f"ncode{bit}"] for bit in range(4, -1, -1)]),
+            "rcode": code_value([level[f"rcode{bit}"] for bit in range(4, -1, -1)]),
+            **{name: level[name] for name in ("calsel", "chop", "done", "fail", "out")},
+        })
+    return samples
+
+
+def outcome(samples):
+    """Reset code, final loop code and CAL_FAIL of one run; the run must end with DONE set."""
+    if not samples:
+        raise measure.MeasureError("no samples")
+    if samples[0]["done"]:
+        raise measure.MeasureError("DONE is set before the searches")
+    finished = [index for index, sample in enumerate(samples) if sample["done"]]
+    if not finished:
+        raise measure.MeasureError("the calibration did not finish")
+    first = finished[0]
+    if not all(sample["done"] for sample in samples[first:]):
+        raise measure.MeasureError("DONE fell after it rose")
+    last = samples[-1]
+    return {"reset_code": samples[0]["ncode"], "code": last["ncode"], "replica_code": last["rcode"],
+            "fail": bool(last["fail"]), "cycles": first}
+
+
+def rc_error_pct(r1, c1):
+    if not (r1 > 0 and c1 > 0):
+        raise measure.MeasureError("R1 and C1 must be positive")
+    return 100 * (r1 * c1 / TARGET - 1)
+
+
+# NETLISTS
+
+def seed_blocks(seed):
+    """The four blocks, flattened, with their own offsets for this seed (None is nominal)."""
+    text = cal_netlist.leaf_text(CELLS)
+    blocks, drawn = {}, 0
+    for number, cell in enumerate(CELLS):
+        stream = None if seed is None else (seed, number)
+        blocks[cell], offsets = cal_netlist.flat_cell(text, cell, stream)
+        drawn += offsets.size
+    return blocks, drawn
+
+
+def build_logic(folder):
+    """Compile the calibration logic and its adapter for d_cosim; the path of the image."""
+    for path in (RTL, WRAPPER):
+        if not path.exists():
+            raise BenchError(f"{path} is missing")
+    compiler = shutil.which("iverilog")
+    if not compiler:
+        raise BenchError("iverilog is not on PATH")
+    image = Path(folder) / "cal_cosim"
+    done = subprocess.run([compiler, "-g2012", "-s", "cal_cosim", "-o", str(image), str(WRAPPER), str(RTL)],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not image.exists():
+        raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:500]}")
+    return image
+
+
+# DECKS
+
+def cosim_deck(blocks, image, step=STEP, last_cycle=LAST_CYCLE):
+    # The run starts from zero (uic), because the operating point of calramp did not converge for
+    # two seeds at ss and -40 C. VR settles in 8 ns, and the first decision that counts is at 17 ns.
     vdd = spicerun.corner_param("vdd")
-    rises = measure.edges(time_axis, data["v(clk)"], vdd / 2, "rise")
-    rises = rises[(rises > settle) & (rises + 1.5e-9 < time_axis[-1])]
-    if rises.size == 0:
-        raise measure.MeasureError("no comparator clock edge after settling")
-    before = rises - 20e-12
-    return {
-        "time": rises,
-        "out": np.interp(rises + 1.5e-9, time_axis, data["v(out)"]) > vdd / 2,
-        "chop": np.interp(before, time_axis, data["v(chop)"]) > vdd / 2,
-        "vramp": np.interp(before, time_axis, data["v(vramp)"]),
-        "vr": np.interp(before, time_axis, data["v(vr)"]),
-    }
+    start = FIRST_REF_RISE + START_CYCLE * PERIOD + 0.3e-9
+    stop = FIRST_REF_RISE + last_cycle * PERIOD + 0.1e-9
+    outputs = " ".join(f"d{name}" for name in LOGIC_OUTPUTS)
+    drives = "".join(f"R{name} a{name} {name} 1k\n" for name in LOGIC_OUTPUTS)
+    return (header() + blocks["calramp"] + blocks["sacomp"] + f"""
+VDD vdd 0 {{vdd}}
+VREFS refsrc 0 PULSE(0 {{vdd}} 0.5n 20p 20p 1.98n {PERIOD})
+RREFS refsrc refin 50
+CREFIN refin 0 10f
+NBRP ref refin vdd vdd pmos_lvt nfin=4 l=20n
+NBRN ref refin 0 0 nmos_lvt nfin=4 l=20n
+IIREF vdd iref {{9u/rscale}}
+NBD iref iref 0 0 nmos_lvt nfin=2 l=40n
+XRAMP ref rcode4 rcode3 rcode2 rcode1 rcode0 iref calsel vramp vr vdd 0 calramp
+XCOMP cmpclk chop vramp vr out vdd 0 sacomp
+CLOUT out 0 0.5f
+CW1 ref 0 {{cwire}}
+CW2 vramp 0 {{cwire}}
+CW3 vr 0 {{cwire}}
+CW4 out 0 {{cwire}}
+CW5 iref 0 {{cwire}}
+CW6 refin 0 {{cwire}}
+
+* LOGIC
+VRSTN rstn 0 PWL(0 0 1n 0 1.02n {vdd})
+VSTART start 0 PWL(0 0 {start:.6g} 0 {start + 20e-12:.6g} {vdd} {start + PERIOD:.6g} {vdd} {start + PERIOD + 20e-12:.6g} 0)
+AIN [ref out rstn start] [dref dout drstn dstart] tologic
+.model tologic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p
+ALOGIC [dref dout drstn dstart] [{outputs}] callogic
+.model callogic d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12
+AOUT [{outputs}] [{" ".join(f"a{name}" for name in LOGIC_OUTPUTS)}] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=20p t_fall=20p
+{drives}.options method=trap
+.tran {step:.3g} {stop:.6g} 0 {step:.3g} uic
+""")
 
 
-def below_fraction(found, chop):
-    """Share of valid decisions that say the ramp is below VR (n too big), for one CHOP value.
-
-    The first decision after CHOP changes is dropped, because the swap disturbs VRAMP while it floats.
-    """
-    keep = found["chop"] == chop
-    if chop:
-        keep &= found["time"] > CHOP_TIME + PERIOD
-    out = found["out"][keep]
-    if out.dtype != bool:
-        raise measure.MeasureError("decisions must be booleans")
-    if out.size < 2:
-        raise measure.MeasureError(f"fewer than two decisions with CHOP = {int(chop)}")
-    below = ~out if not chop else out
-    return float(np.mean(below))
-
-
-def first_below(fractions):
-    """Lowest code whose decisions say below while every higher simulated code says below too."""
-    if not fractions or not all(0.0 <= value <= 1.0 for value in fractions.values()):
-        raise measure.MeasureError("fractions must be shares from 0 to 1, at least one")
-    codes = sorted(fractions)
-    below = [fractions[code] >= 0.5 for code in codes]
-    if all(below):
-        return codes[0], "low"
-    if not below[-1]:
-        return None, "high"
-    last_above = max(index for index, flag in enumerate(below) if not flag)
-    return codes[last_above + 1], ""
-
-
-def flip_voltage(found):
-    """VRAMP - VR where OUT changes on a slow ramp, halfway between the two decisions around it."""
-    difference = found["vramp"] - found["vr"]
-    out = found["out"].astype(int)
-    if out.shape != difference.shape or not np.all(np.isfinite(difference)):
-        raise measure.MeasureError("the offset ramp needs one finite VRAMP - VR a decision")
-    changes = np.nonzero(np.diff(out))[0]
-    if changes.size != 1:
-        raise measure.MeasureError(f"OUT changed {changes.size} times on the offset ramp")
-    index = changes[0]
-    return (difference[index] + difference[index + 1]) / 2
+def zero_deck(blocks, code):
+    """R1, CALSEL's switch and the vcm at one code, narrow mode, driven at VCTRL."""
+    return (header() + blocks["lpf"] + blocks["vcm"] + vcm.bench_lines(code, 1, 0)
+            + "XLPF VCTRL VX VMID 0 0 VDD 0 lpf\n"
+            + f"VMID VMID 0 {VMID}\nVC VCTRL 0 dc {VMID} ac 1\n.ac dec 20 10k 100meg\n")
 
 
 # RUNS
 
-def run_code(code):
-    folder = spicerun.work_folder("cal")
-    started = time.time()
-    _, data = spicerun.run_deck(code_deck(code), folder, f"code{code:02d}",
-                                signals=["v(clk)", "v(chop)", "v(out)", "v(vramp)", "v(vr)"])
-    found = decisions(data, FIRST_REF_RISE + 2.4 * PERIOD)
-    log(f"code {code}: {time.time() - started:.0f} s, direct out {found['out'][~found['chop']].astype(int)}, "
-        f"swapped out {found['out'][found['chop']].astype(int)}")
-    return found
+def decision_inputs(data, vdd):
+    """VRAMP - VR 10 ps before each rise of the comparator clock."""
+    rises = measure.edges(data["time"], data["v(cmpclk)"], vdd / 2, "rise")
+    if rises.size == 0:
+        raise measure.MeasureError("the comparator clock never rises")
+    before = rises - 10e-12
+    difference = data["v(vramp)"] - data["v(vr)"]
+    return rises, np.interp(before, data["time"], difference)
 
 
-def run_offset(chop):
-    folder = spicerun.work_folder("cal")
-    start, stop, stop_time = -6e-3, 6e-3, 49 * PERIOD
-    _, data = spicerun.run_deck(offset_deck(chop, start, stop, stop_time), folder, f"offset_chop{chop}",
-                                signals=["v(clk)", "v(chop)", "v(out)", "v(vramp)", "v(vr)"])
-    return flip_voltage(decisions(data, 2 * PERIOD))
+def step_check(cycles=10):
+    """The nominal case at 1 ps and at STEP over the first searches: the comparator's inputs must agree."""
+    image = build_logic(spicerun.work_folder("cal_logic"))
+    blocks, _ = seed_blocks(None)
+    signals = ["v(ref)", "v(cmpclk)", "v(vramp)", "v(vr)"]
+    found = {}
+    for step in (1e-12, STEP):
+        folder = spicerun.work_folder(f"cal_step{step * 1e12:g}ps")
+        _, data = spicerun.run_deck(cosim_deck(blocks, image, step, START_CYCLE + cycles), folder, "cosim",
+                                    signals=signals)
+        found[step] = decision_inputs(data, spicerun.corner_param("vdd"))
+        log(f"step {step * 1e12:g} ps: {found[step][0].size} decisions")
+    fine, coarse = found[1e-12], found[STEP]
+    if fine[0].size != coarse[0].size or np.max(np.abs(fine[0] - coarse[0])) > 5e-12:
+        raise measure.MeasureError("the two steps clock the comparator at different times")
+    worst = float(np.max(np.abs(fine[1] - coarse[1])))
+    signs = int(np.sum(np.sign(fine[1]) != np.sign(coarse[1])))
+    print(f"step_check_mv = {worst * 1e3:.4g}")
+    print(f"step_check_sign_changes = {signs}")
 
 
-def flip_codes(results, low, high):
-    flips = {}
-    for chop in (False, True):
-        fractions = {code: below_fraction(results[code], chop) for code in range(low, high + 1)}
-        flips[chop] = first_below(fractions)
-    return flips
+def cosim_run(seed, image, step=STEP, label=None):
+    label = label or ("nominal" if seed is None else f"seed{seed}")
+    blocks, drawn = seed_blocks(seed)
+    folder = spicerun.work_folder(f"cal_{label}")
+    signals = ["v(ref)", "v(out)", "v(vramp)", "v(vr)"] + [f"v({name})" for name in LOGIC_OUTPUTS]
+    begun = time.time()
+    try:
+        _, data = spicerun.run_deck(cosim_deck(blocks, image, step), folder, "cosim", signals=signals)
+    except spicerun.SimulationError as problem:
+        # A run that stops on the time step is repeated once at half the step, and says so.
+        if "Timestep too small" not in str(problem) or step <= RETRY_STEP:
+            raise
+        log(f"{label}: {problem}; repeated at {RETRY_STEP * 1e12:g} ps")
+        step = RETRY_STEP
+        _, data = spicerun.run_deck(cosim_deck(blocks, image, step), folder, "cosim_retry", signals=signals)
+    samples = logic_samples(data, spicerun.corner_param("vdd"))
+    result = outcome(samples)
+    trail = " ".join(f"{sample['rcode']}{'^' if sample['out'] != sample['chop'] else 'v'}"
+                     f"{'s' if sample['chop'] else ''}{'C' if sample['calsel'] else ''}" for sample in samples)
+    log(f"{label}: {drawn} offsets, step {step * 1e12:g} ps, {time.time() - begun:.0f} s wall; replica code and decision at each REF rise: {trail}")
+    log(f"{label}: reset code {result['reset_code']}, loop code {result['code']}, replica code "
+        f"{result['replica_code']}, CAL_FAIL {int(result['fail'])}, DONE after {result['cycles']} periods")
+    return result, blocks
+
+
+def zero_run(blocks, code, label):
+    folder = spicerun.work_folder(f"cal_{label}")
+    _, data = spicerun.run_deck(zero_deck(blocks, code), folder, f"zero{code:02d}",
+                                signals=["real(i(vc))", "imag(i(vc))"])
+    frequency = data["frequency"]
+    current = -(data["real(i(vc))"] + 1j * data["imag(i(vc))"])
+    current = current - 2j * np.pi * frequency * C2 * spicerun.corner_param("cscale")
+    resistance, capacitance = vcm.series_model(frequency, np.ones_like(current), current, 1e6)
+    return resistance, capacitance
+
+
+def seed_case(seed, image):
+    label = "nominal" if seed is None else f"seed{seed}"
+    result, blocks = cosim_run(seed, image)
+    r1 = R1 * spicerun.corner_param("rscale")
+    resistance, capacitance = zero_run(blocks, result["code"], label)
+    result.update(c1=capacitance, series=resistance - r1, rc=rc_error_pct(r1, capacitance),
+                  zero=rc_error_pct(resistance, capacitance))
+    log(f"{label}: C1 {capacitance * 1e12:.2f} pF at code {result['code']}, R1*C1 {result['rc']:+.2f} %, "
+        f"series resistance beyond R1 {result['series']:.0f} ohm, zero (R1 + series)*C1 {result['zero']:+.2f} %")
+    if seed is None:
+        resistance, capacitance = zero_run(blocks, result["reset_code"], label)
+        result.update(untrimmed=rc_error_pct(r1, capacitance), untrimmed_zero=rc_error_pct(resistance, capacitance))
+        log(f"{label}: C1 {capacitance * 1e12:.2f} pF at reset code {result['reset_code']}, "
+            f"R1*C1 {result['untrimmed']:+.2f} %, zero {result['untrimmed_zero']:+.2f} %")
+    return result
 
 
 def main():
     started = time.time()
-    balance = balance_code()
-    expected = min(max(math.ceil(balance), 0), 31)
-    log(f"corner {spicerun.corner_name()}: balance at code {balance:.3f}, expected flip code {expected}")
-
-    results = {}
-    low, high = max(expected - 2, 0), min(expected + 1, 31)
+    log(f"cal bench at {corner_label()}: calramp and sacomp with rtl/cal.sv in d_cosim (Icarus), "
+        f"nominal and seeds {', '.join(map(str, SEEDS))} with delvtrand of {cal_netlist.SIGMA * 1e3:g} mV "
+        "one sigma on every transistor instance")
+    log("the vcm's sense share has no route into calramp yet, so both searches trim the replica bank; "
+        "C1 is taken from the loop's own vcm at the final loop code")
+    image = build_logic(spicerun.work_folder("cal_logic"))
+    os.environ["SPICE_USERINIT_DIR"] = spicerun._environment()["SPICE_USERINIT_DIR"]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        offsets = [pool.submit(run_offset, chop) for chop in (0, 1)]
-        wanted = set(range(low, high + 1)) | {12}
-        while True:
-            todo = sorted(wanted - set(results))
-            if len(results) + len(todo) > SEARCH_LIMIT:
-                raise SystemExit("the flip was not bracketed within the run limit")
-            results.update(zip(todo, pool.map(run_code, todo)))
-            flips = flip_codes(results, low, high)
-            sides = {side for _, side in flips.values()}
-            if "low" in sides and low > 0:
-                low = max(low - 2, 0)
-            elif "high" in sides and high < 31:
-                high = min(high + 2, 31)
-            else:
-                break
-            wanted = set(range(low, high + 1))
-        direct_flip, swapped_flip = (future.result() for future in offsets)
+        results = list(pool.map(lambda seed: seed_case(seed, image), (None, *SEEDS)))
 
-    # 32 stands for a ramp still above VR at code 31
-    direct, swapped = (32 if flips[chop][0] is None else flips[chop][0] for chop in (False, True))
-    nominal = results[12]
-    log(f"wall time {time.time() - started:.0f} s for {len(results)} code runs and 2 offset runs")
-
-    print(f"flip_code_direct = {direct}")
-    print(f"flip_code_swapped = {swapped}")
-    print(f"flip_code_mean = {(direct + swapped) / 2}")
-    print(f"expected_code = {expected}")
-    print(f"balance_code = {balance:.3f}")
-    print(f"ramp_v = {np.mean(nominal['vramp']):.4f}")
-    print(f"vr_v = {np.mean(nominal['vr']):.4f}")
-    print(f"offset_mv = {round((direct_flip - swapped_flip) / 2 * 1e3, 3) + 0.0}")
-    print(f"common_offset_mv = {round((direct_flip + swapped_flip) / 2 * 1e3, 3) + 0.0}")
+    nominal = results[0]
+    figures = {
+        "rc_error_pct": worst_signed([result["rc"] for result in results]),
+        "rc_error_nominal_pct": nominal["rc"],
+        "untrimmed_pct": nominal["untrimmed"],
+        "cal_fail": sum(int(result["fail"]) for result in results),
+        "zero_error_pct": worst_signed([result["zero"] for result in results]),
+        "untrimmed_zero_pct": nominal["untrimmed_zero"],
+    }
+    log(f"cal bench at {corner_label()}: {time.time() - started:.0f} s wall")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (spicerun.SimulationError, measure.MeasureError) as problem:
+        if sys.argv[1:] == ["--step-check"]:
+            step_check()
+        else:
+            main()
+    except (spicerun.SimulationError, measure.MeasureError, cal_netlist.NetlistError, BenchError, ValueError) as problem:
         log(f"cal bench failed: {problem}")
         sys.exit(1)

@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import cal_netlist
 import spicerun
 from measure import MeasureError, _checked, worst_abs
 from spicerun import SimulationError, corner_param, header_text, netlist_text, run_deck, work_folder
@@ -25,6 +26,9 @@ RING_WINDOW = (2e-9, 10e-9)
 RING_PULSES = ((1e-9, 100e-12), (21e-9, 1e-9))
 RING_STOP = 41e-9
 CODE_BITS = ["NCODE4", "NCODE3", "NCODE2", "NCODE1", "NCODE0"]
+OFFSET_SEEDS = (1, 2, 3, 4, 5)
+OFFSET_CODES = (12, 31)
+SMALLEST_PUMP = 7 * 9e-6  # N = 14, before the 1/rscale of the replica
 
 
 def note(text):
@@ -97,8 +101,8 @@ def bench_lines(code, mult, calsel):
     return "\n".join(lines) + "\n"
 
 
-def ac_run(label, code, mult):
-    deck = (header_text() + netlist_text(["vcm"]) + bench_lines(code, mult, 0)
+def ac_run(label, code, mult, calsel=0):
+    deck = (header_text() + netlist_text(["vcm"]) + bench_lines(code, mult, calsel)
             + f"VX VX 0 dc {VMID} ac 1\n.ac dec 20 10k 100meg\n")
     _, data = run_deck(deck, work_folder(f"vcm_ac_{label}"), "ac",
                        signals=["real(i(vx))", "imag(i(vx))"])
@@ -114,6 +118,32 @@ def leak_run(label, mult):
     if data["v-sweep"].size != 41:
         raise SimulationError("the leak sweep is incomplete")
     return worst_abs(data["i(vx)"]), -float(np.interp(VMID, data["v-sweep"], data["i(vdd)"]))
+
+
+def operating_current(log, name):
+    """A current that ngspice printed as 'name = value'; missing or repeated is an error."""
+    found = [line for line in log.splitlines() if line.strip().lower().startswith(f"{name} = ")]
+    if len(found) != 1:
+        raise SimulationError(f"{name} was printed {len(found)} times, not once")
+    value = float(found[0].split("=", 1)[1])
+    if not np.isfinite(value):
+        raise SimulationError(f"{name} is not finite")
+    return value
+
+
+def static_offset(leak, pump):
+    """Phase offset that makes the pump supply the leak once a reference period."""
+    if not pump > 0:
+        raise ValueError("the pump current must be positive")
+    return leak * PERIOD / pump
+
+
+def seeded_leak_run(seed, code):
+    """Current that the vcm draws from VX at VMID in narrow mode, with the offsets of one seed."""
+    text, _ = cal_netlist.flat_cell(cal_netlist.leaf_text(["vcm"]), "vcm", (seed, 3))
+    deck = header_text() + text + bench_lines(code, 1, 0) + f"VX VX 0 {VMID}\n.op\n"
+    log, _ = run_deck(deck, work_folder(f"vcm_leak_seed{seed}_code{code}"), "op", commands=["print i(vx)"])
+    return -operating_current(log, "i(vx)")
 
 
 def r1_run():
@@ -194,8 +224,9 @@ def main():
         "leak": (leak_run, "mult1", 1), "leakm0": (leak_run, "mult0", 0),
         "r1": (r1_run,), "preset": (preset_run,),
         "step": (step_run, "pumped", True), "still": (step_run, "still", False),
-        "ring": (ring_run,),
+        "ring": (ring_run,), "accal": (ac_run, "calsel", 12, 0, 1),
     }
+    jobs.update({f"seed{seed}_{code}": (seeded_leak_run, seed, code) for seed in OFFSET_SEEDS for code in OFFSET_CODES})
     # Pin the init folder once, because run_deck rewrites it on every call and a parallel run can read it half written
     os.environ["SPICE_USERINIT_DIR"] = spicerun._environment()["SPICE_USERINIT_DIR"]
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -210,11 +241,20 @@ def main():
     moved = pumped - still
     errors = [(moved[1] - moved[0]) / expected - 1, (moved[1] - moved[2]) / expected - 1]
 
+    pump = SMALLEST_PUMP / corner_param("rscale")
+    offsets = []
+    for seed in OFFSET_SEEDS:
+        for code in OFFSET_CODES:
+            leak = results[f"seed{seed}_{code}"]
+            offsets.append(static_offset(leak, pump))
+            note(f"seed {seed}, code {code}: leak {leak * 1e9:+.0f} nA, static offset {offsets[-1] * 1e12:+.1f} ps at Ip {pump * 1e6:.1f} uA")
+
     figures = {
         "c1_pf_code0": results["ac0"]["capacitance"] * 1e12,
         "c1_pf_code12": c1 * 1e12,
         "c1_pf_code31": results["ac31"]["capacitance"] * 1e12,
         "c1_pf_mult0": results["acm0"]["capacitance"] * 1e12,
+        "n_calsel_mult0": results["accal"]["capacitance"] / ca,
         "n_code0": results["ac0"]["capacitance"] / ca,
         "n_code12": c1 / ca,
         "n_code31": results["ac31"]["capacitance"] / ca,
@@ -227,6 +267,7 @@ def main():
         "preset_settle_ns": results["preset"] * 1e9,
         "vx_ring_mv": results["ring"][0] * 1e3,
         "vx_settle_ns": results["ring"][1] * 1e9,
+        "vcm_offset_ps": offsets[int(np.argmax(np.abs(offsets)))] * 1e12,
     }
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -238,6 +279,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasureError, ValueError) as problem:
+    except (SimulationError, MeasureError, cal_netlist.NetlistError, ValueError) as problem:
         note(f"vcm bench failed: {problem}")
         sys.exit(1)

@@ -29,6 +29,9 @@ NMP1 a onb b VDD pmos_lvt nfin=2 l=20n $ latch pass gate, drives one inverter
 
 .subckt calramp REF NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 IREF CALSEL VRAMP VR VDD VSS
 
+* The ramp runs whatever CALSEL is, because the tracker uses it while the loop is locked.
+* CALSEL has no load here yet: the route of the vcm's sense share is not built.
+
 * CLOCK PHASES
 XIREF1 REF refb VDD VSS calramp_inv
 XIREF2 refb refi VDD VSS calramp_inv
@@ -63,7 +66,6 @@ XRA1 rsta0 rsta1 VDD VSS calramp_inv
 XRA2 rsta1 rsta VDD VSS calramp_inv
 XRB1 rstb0 rstb1 VDD VSS calramp_inv
 XRB2 rstb1 rstb VDD VSS calramp_inv
-XCAL CALSEL calselb VDD VSS calramp_inv
 
 * STEERING, BREAK BEFORE MAKE
 * An overlap of the two steering switches would share charge from the full capacitor into the
@@ -87,24 +89,26 @@ NMI5 icn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA at gm/ID 13
 NMI6 icn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA at gm/ID 13.5 (gmid.txt), Ic = 72 uA
 NMI7 icn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA at gm/ID 13.5 (gmid.txt), Ic = 72 uA
 NMI8 icn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA at gm/ID 13.5 (gmid.txt), Ic = 72 uA
-NMIE1 g CALSEL icn VSS nmos_lvt nfin=16 l=20n $ enable, 4.5 uA a fin as NMIE2 so icn and ivn sit together
-NMI9 ivn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA for VR
-NMIE2 gv CALSEL ivn VSS nmos_lvt nfin=2 l=20n $ enable, 4.5 uA a fin
+NMIE1 g VDD icn VSS nmos_lvt nfin=16 l=20n $ series device, 4.5 uA a fin as NMIE2 so icn and ivn sit together
+NMIV1 ivn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, eight for VR as for Ic
+NMIV2 ivn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, eight for VR as for Ic
+NMIV3 ivn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, eight for VR as for Ic
+NMIV4 ivn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, eight for VR as for Ic
+NMIV5 ivn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, eight for VR as for Ic
+NMIV6 ivn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, eight for VR as for Ic
+NMIV7 ivn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, eight for VR as for Ic
+NMIV8 ivn IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, eight for VR as for Ic
+NMIE2 gv VDD ivn VSS nmos_lvt nfin=16 l=20n $ series device, as NMIE1
 NMI10 icc IREF VSS VSS nmos_lvt nfin=2 l=40n $ bias unit device, 9 uA for the cascode gate
-NMIE3 gc CALSEL icc VSS nmos_lvt nfin=2 l=20n $ enable, as NMIE2
+NMIE3 gc VDD icc VSS nmos_lvt nfin=2 l=20n $ series device, as NMIE2
 
 * CASCODE GATE
 NMCB gc gc VDD VDD pmos_lvt nfin=1 l=80n $ VSG 0.54 V at 9 uA leaves the units 0.15 V of VSD (tt operating point)
 
-* POWER DOWN
-NMPU1 g CALSEL VDD VDD pmos_lvt nfin=1 l=20n $ pull-up only, holds the bank off
-NMPU2 gv CALSEL VDD VDD pmos_lvt nfin=1 l=20n $ pull-up only, holds the VR mirror off
-NMPU3 gc CALSEL VDD VDD pmos_lvt nfin=1 l=20n $ pull-up only, turns the cascodes off
-NMPD1 VRAMP calselb VSS VSS nmos_lvt nfin=1 l=20n $ pull-down only, parks VRAMP at VSS
 
 * RATIO BANK
-* 28 fixed units plus NCODE units carry Ic, so each unit carries Ic/(2n) and the two output
-* units give Ic/n. Each group has its own cascode at two units a fin, so the unit drains sit
+* 27 fixed units plus NCODE units carry Ic, so each unit carries Ic/(2n) with n = 13.5 + code/2
+* as in the vcm, and the eight output units give 4 Ic/n. Each group has its own cascode at two units a fin, so the unit drains sit
 * at one voltage whatever the code, and the code switches sit above the cascodes.
 NMBF1 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
 NMBF2 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
@@ -133,7 +137,6 @@ NMBF24 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid
 NMBF25 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
 NMBF26 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
 NMBF27 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF28 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
 
 NMB41 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
 NMB42 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
@@ -185,50 +188,59 @@ NMS1 e1 nc1 g VDD pmos_lvt nfin=1 l=20n $ code switch, one fin a cascode fin
 NMS0 e0 nc0 g VDD pmos_lvt nfin=1 l=20n $ code switch, one fin a cascode fin
 
 * RAMP SOURCE
-NMO1 do g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMO2 do g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMCO eo gc do VDD pmos_lvt nfin=1 l=40n $ cascode, two units a fin
-NMSO eo VSS ramp VDD pmos_lvt nfin=1 l=20n $ always on, as the code switches
-NMRA ramp steera capa VSS nmos_lvt nfin=2 l=20n $ steering, 0.4 V of VGS at the ramp top
-NMRB ramp steerb capb VSS nmos_lvt nfin=2 l=20n $ steering, 0.4 V of VGS at the ramp top
+NMO1 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
+NMO2 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
+NMO3 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
+NMO4 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
+NMO5 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
+NMO6 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
+NMO7 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
+NMO8 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
+NMCO eo gc do VDD pmos_lvt nfin=4 l=40n $ cascode, two units a fin
+NMSO eo VSS ramp VDD pmos_lvt nfin=4 l=20n $ always on, as the code switches
+NMRA ramp steera capa VSS nmos_lvt nfin=8 l=20n $ steering, 0.4 V of VGS at the ramp top
+NMRB ramp steerb capb VSS nmos_lvt nfin=8 l=20n $ steering, 0.4 V of VGS at the ramp top
 
 * RAMP CAPACITORS
-CA capa VSS {50f*cscale}
-CB capb VSS {50f*cscale}
-NMZA capa rsta VSS VSS nmos_lvt nfin=4 l=20n $ reset, tau 80 ps against 1.9 ns of reset
-NMZB capb rstb VSS VSS nmos_lvt nfin=4 l=20n $ reset, tau 80 ps against 1.9 ns of reset
-NMXA capa sela VRAMP VSS nmos_lvt nfin=4 l=20n $ hold switch, low enough to take the comparator kickback
-NMXB capb selb VRAMP VSS nmos_lvt nfin=4 l=20n $ hold switch, low enough to take the comparator kickback
+CA capa VSS {200f*cscale}
+CB capb VSS {200f*cscale}
+NMZA capa rsta VSS VSS nmos_lvt nfin=16 l=20n $ reset, tau 80 ps against 1.9 ns of reset
+NMZB capb rstb VSS VSS nmos_lvt nfin=16 l=20n $ reset, tau 80 ps against 1.9 ns of reset
+NMXA capa sela VRAMP VSS nmos_lvt nfin=16 l=20n $ hold switch, low enough to take the comparator kickback
+NMXB capb selb VRAMP VSS nmos_lvt nfin=16 l=20n $ hold switch, low enough to take the comparator kickback
 
 * VR REFERENCE
-NMV1 dv gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMV2 dv gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMV3 dv gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMV4 dv gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMV5 dv gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMCV ev gc dv VDD pmos_lvt nfin=2 l=40n $ cascode, 2.5 units a fin
-NMSV ev VSS gv VDD pmos_lvt nfin=2 l=20n $ always on, as the code switches
-NMW1 dw gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMW2 dw gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMW3 dw gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMW4 dw gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMW5 dw gv VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMCW ew gc dw VDD pmos_lvt nfin=2 l=40n $ cascode, as NMCV
-NMSW ew VSS vrc VDD pmos_lvt nfin=2 l=20n $ always on, as NMSV
+NMV1 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMV2 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMV3 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMV4 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMV5 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMV6 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMV7 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMV8 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMCV ev gc dv VDD pmos_lvt nfin=20 l=40n $ cascode, two unit fins a fin
+NMSV ev VSS gv VDD pmos_lvt nfin=20 l=20n $ always on, as the code switches
+NMW1 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMW2 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMW3 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMW4 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMW5 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMW6 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMW7 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMW8 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMCW ew gc dw VDD pmos_lvt nfin=20 l=40n $ cascode, as NMCV
+NMSW ew VSS vrc VDD pmos_lvt nfin=20 l=20n $ always on, as NMSV
 
-* VR = 9 uA * 32 kohm balances the ideal ramp at n = 20, on code 12. RVR2 raises VR so that
-* the decision flips halfway between codes 11 and 12 instead of on 12. Half a code would take
-* 1/79 of RVR1, but the junctions on capa and capb already make the ramp 0.6 % low, so RVR2 is
-* only 1/152 of RVR1.
-RVR1 vrc vrh {32k*rscale}
-RVR2 vrh VSS {210*rscale}
-CVR vrc VSS {50f*cscale}
+* VR = 72 uA * 4 kohm balances the ideal ramp at n = 19.9, between codes 12 and 13. RVR2 raises VR
+* by about half a code, less the 0.6 % that the junctions on capa and capb take off the ramp.
+RVR1 vrc vrh {4k*rscale}
+RVR2 vrh VSS {26*rscale}
+CVR vrc VSS {200f*cscale}
 
 * VR copies the source impedance of VRAMP, because the comparator kickback would otherwise
 * land harder on VRAMP and read as a ramp error of about 10 mV.
-NMXV1 vrc VDD VR VSS nmos_lvt nfin=4 l=20n $ dummy of the closed hold switch
-NMXV2 VR VSS VSS VSS nmos_lvt nfin=4 l=20n $ dummy of the open hold switch
-NMXV3 VR VSS VSS VSS nmos_lvt nfin=1 l=20n $ dummy of the VRAMP pull-down
+NMXV1 vrc VDD VR VSS nmos_lvt nfin=16 l=20n $ dummy of the closed hold switch
+NMXV2 VR VSS VSS VSS nmos_lvt nfin=16 l=20n $ dummy of the open hold switch
 
 * WIRE LOAD
 CW1 refb VSS {cwire}
@@ -252,7 +264,6 @@ CW18 rsta1 VSS {cwire}
 CW19 rsta VSS {cwire}
 CW20 rstb1 VSS {cwire}
 CW21 rstb VSS {cwire}
-CW22 calselb VSS {cwire}
 CW23 steera VSS {cwire}
 CW24 steerb VSS {cwire}
 CW25 nc4 VSS {cwire}

@@ -44,12 +44,14 @@ NBS0 SM G VSS VSS nmos_lvt nfin=2 l=80n $ sense leg, two units make weight 1
 NBS1 SM G VSS VSS nmos_lvt nfin=2 l=80n $ sense leg, two units make weight 1
 
 * CONTROL
-NL1 MULTB MULT VSS VSS nmos_lvt nfin=2 l=20n $ static logic, minimum size
-NL2 MULTB MULT VDD VDD pmos_lvt nfin=2 l=20n $ static logic, minimum size
-NL3 EN MULTB VSS VSS nmos_lvt nfin=2 l=20n $ static logic, minimum size
-NL4 EN CALSEL VSS VSS nmos_lvt nfin=2 l=20n $ static logic, minimum size
-NL5 EN CALSEL NOR1 VDD pmos_lvt nfin=2 l=20n $ static logic, minimum size
-NL6 NOR1 MULTB VDD VDD pmos_lvt nfin=2 l=20n $ static logic, minimum size
+* CALSEL turns the banks on whatever MULT is, because the start-up search must see the loop's
+* own ratio while the sequencer still holds MULT at 0.
+NL1 IDLE MULT VSS VSS nmos_lvt nfin=2 l=20n $ static logic, minimum size
+NL2 IDLE CALSEL VSS VSS nmos_lvt nfin=2 l=20n $ static logic, minimum size
+NL5 NOR1 MULT VDD VDD pmos_lvt nfin=2 l=20n $ static logic, minimum size
+NL6 IDLE CALSEL NOR1 VDD pmos_lvt nfin=2 l=20n $ static logic, minimum size
+NL3 EN IDLE VSS VSS nmos_lvt nfin=2 l=20n $ static logic, minimum size
+NL4 EN IDLE VDD VDD pmos_lvt nfin=2 l=20n $ static logic, minimum size
 NL7 ENB EN VSS VSS nmos_lvt nfin=2 l=20n $ static logic, minimum size
 NL8 ENB EN VDD VDD pmos_lvt nfin=2 l=20n $ static logic, minimum size
 NC41 ONB4 EN NAND4 VSS nmos_lvt nfin=2 l=20n $ static logic, minimum size
@@ -87,8 +89,11 @@ NC06 ON0 ONB0 VDD VDD pmos_lvt nfin=2 l=20n $ static logic, minimum size
 * Each unit is one l=80n device under a slvt cascode that its group shares at the same fin density.
 * The pair moves 1.3 % over VX 0.15 to 0.55 V, against 3.4 % for a stack of four l=80n devices and
 * 12 % for one l=320n device (DC sweep at 125 nA), so one matched instance a unit meets the leak budget.
-* weight 13, always on
-NTNF NDF G NDFM VSS nmos_slvt nfin=52 l=40n $ cascode of the group, 2 fins a unit like the sense leg
+* weight 12.5, always on
+* Half a unit below 13, so that n = 13.5 + code/2 and the reset code 12 leaves R1*C1 about 2 % under
+* T/(2K) at tt. The passive spread alone then carries the untrimmed figure at ss and ff, at both
+* temperature ends, where n rises 2.5 % hot.
+NTNF NDF G NDFM VSS nmos_slvt nfin=50 l=40n $ cascode of the group, 2 fins a unit like the sense leg
 NBNF0 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NBNF1 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NBNF2 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
@@ -114,8 +119,7 @@ NBNF21 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NBNF22 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NBNF23 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NBNF24 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF25 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NTPF PDF PB PDFM VDD pmos_slvt nfin=52 l=40n $ cascode of the group, 2 fins a unit like the reference
+NTPF PDF PB PDFM VDD pmos_slvt nfin=50 l=40n $ cascode of the group, 2 fins a unit like the reference
 NBPF0 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NBPF1 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NBPF2 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
@@ -141,7 +145,6 @@ NBPF21 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NBPF22 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NBPF23 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NBPF24 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF25 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NSNF1 NDF EN VX VSS nmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
 NSNF2 NDF ENB VX VDD pmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
 NSPF1 PDF EN VX VSS nmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
@@ -251,7 +254,7 @@ CW3 Y VSS {cwire}
 CW4 S VSS {cwire}
 CW5 VB1 VSS {cwire}
 CW6 SR VSS {cwire}
-CW7 MULTB VSS {cwire}
+CW7 IDLE VSS {cwire}
 CW8 EN VSS {cwire}
 CW9 ENB VSS {cwire}
 CW10 NOR1 VSS {cwire}

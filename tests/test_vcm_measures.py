@@ -105,3 +105,29 @@ def test_ripple_is_peak_to_peak_about_the_drift(amplitude):
 def test_ripple_rejects_bad_input(value, begin):
     with pytest.raises(ValueError):
         vcm.ripple(TIME, value, 2 * NS, begin, 12 * NS)
+
+
+# STATIC OFFSET
+
+@pytest.mark.parametrize("leak, pump, offset", [(1e-6, 72e-6, 55.556e-12), (-1e-6, 72e-6, -55.556e-12),
+                                                (0.36e-6, 36e-6, 40e-12)])
+def test_static_offset_of_a_leak(leak, pump, offset):
+    assert vcm.static_offset(leak, pump) == pytest.approx(offset, rel=1e-4)
+
+
+@pytest.mark.parametrize("pump", [0.0, -72e-6, np.nan])
+def test_static_offset_needs_a_pump_current(pump):
+    with pytest.raises(ValueError):
+        vcm.static_offset(1e-6, pump)
+
+
+def test_operating_current_reads_one_printed_value():
+    log = "Note: Starting dynamic gmin stepping\ni(vx) = -3.359559742e-07\n\nngspice-45 done\n"
+    assert vcm.operating_current(log, "i(vx)") == pytest.approx(-3.359559742e-07)
+
+
+@pytest.mark.parametrize("log", ["ngspice-45 done\n", "i(vx) = 1e-9\ni(vx) = 2e-9\n", "i(vx) = nan\n",
+                                 "i(vx) = garbled\n"])
+def test_operating_current_rejects_a_missing_or_garbled_value(log):
+    with pytest.raises((vcm.SimulationError, ValueError)):
+        vcm.operating_current(log, "i(vx)")
