@@ -1,19 +1,32 @@
 PYTHON ?= python3
 KV ?= 3.0
 
-.PHONY: all loop loop-behavioural ring cp pfd div vcm cal logic sizing loop-sizing plots test pytest signoff clean
+.PHONY: all loop loop-behavioural ring ring-long ringmm cp pfd div vcm cal cal-stepcheck blocks logic crossings sizing loop-sizing plots test pytest signoff clean
 
 all: loop
 
-# BENCHES AT TT
+# BENCHES AT TT (SIGNOFF_CORNER=ss or ff for another corner)
 loop:
 	$(PYTHON) benches/loop.py
 
 loop-behavioural:
 	$(PYTHON) benches/loop.py --behavioural all
 
-ring cp pfd div vcm cal logic:
+ring cp pfd div vcm cal blocks logic:
 	$(PYTHON) benches/$@.py
+
+ring-long:
+	$(PYTHON) benches/ring.py --long
+
+ringmm:
+	SIGNOFF_CORNER=ss $(PYTHON) benches/ringmm.py
+
+cal-stepcheck:
+	$(PYTHON) benches/cal.py --step-check
+
+# SHORTEST BENCHES AT THE CORNER CROSSINGS (results in doc/crossings.rst)
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # SIZING
 sizing:

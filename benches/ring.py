@@ -192,7 +192,7 @@ def deck(segments, windows, stuck=False, step=MAX_STEP, netlist=None, conditions
     bands = [band for band, _ in segments]
     vctrls = [vctrl for _, vctrl in segments]
     if netlist is None:
-        netlist = spicerun.netlist_text(["bias", "ring", "phbuf", "div2"])
+        netlist = spicerun.netlist_text(["bias", "ring", "phbuf", "div2", "div2load"])
     lines = [header() + netlist]
 
     lines.append("* SUPPLIES AND CONTROLS")

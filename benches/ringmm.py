@@ -15,7 +15,7 @@ import spicerun
 
 SEEDS = list(range(1, 21))
 SIGMA = 0.010  # one-sigma delvtrand of every transistor instance, V
-CELLS = ["bias", "ring", "phbuf", "div2"]
+CELLS = ["bias", "ring", "phbuf", "div2", "div2load"]
 TARGET_HZ = 4e9
 TOLERANCE = 0.01  # every seed runs within 1 % of the target
 SETTLE_PERIODS = 1.0  # after START_SETTLE, before the measured periods
