@@ -169,11 +169,17 @@ def bias_conditions(vctrl, folder, name, netlist=None, rename=None):
     if netlist is None:
         netlist = spicerun.netlist_text(["bias"])
     lines = [header() + netlist, f"VDD VDD 0 {vdd}", f"VCTRL VCTRL 0 {vctrl}",
-             "XBIAS VCTRL IREF IBV IRING VMID VDD 0 bias", *mirror_lines(), ".options klu"]
-    text = "\n".join(lines) + "\n.op\n"
+             "XBIAS VCTRL IREF IBV IRING VMID VDD 0 bias", *mirror_lines()]
+    text = "\n".join(lines) + "\n.options klu\n.op\n"
     if rename:
         text = rename(text)
-    log_text, _ = spicerun.run_deck(text, folder, name, commands=["print all"])
+    try:
+        log_text, _ = spicerun.run_deck(text, folder, name, commands=["print all"])
+    except spicerun.SimulationError:
+        # At ss and -40 C the bias's operating point stalls at VREF under KLU and converges with
+        # the default solver.
+        log(f"{name}: the bias operating point did not converge with KLU, so it is solved again without")
+        log_text, _ = spicerun.run_deck(text.replace(".options klu\n", ""), folder, name, commands=["print all"])
     found = {}
     for line in log_text.splitlines():
         match = re.match(r"^\s*(?:v\()?(xbias\.[\w.]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", line, re.IGNORECASE)

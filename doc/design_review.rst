@@ -43,8 +43,9 @@ Findings of the first review
      - Breaks cal_trimmed
      - The start-up search runs on the loop's own vcm through CALSEL, then on the replica, and
        the difference is kept.
-     - Not built yet. The vcm has no route of its sense share into the ramp, and the cal bench
-       with the logic does not exist.
+     - The cal bench (``benches/cal.py``) runs calramp, sacomp and the loop's vcm with the logic's
+       calibration in d_cosim, nominal and five seeds, and reads R1·C1 at VX. It fails under
+       mismatch, because the vcm's sense share has no route into the ramp yet (pending).
    * - M3
      - Same case as O2.
      - As O2
@@ -61,8 +62,9 @@ Findings of the first review
      - Breaks cal_trimmed
      - Two searches, direct and swapped, and NCODE is the mean of their end codes. VR carries a
        half-code offset.
-     - ``make cal`` prints the flip code of the direct and the swapped decisions at tt. The
-       seeded cal bench and the logic case are not built yet.
+     - The logic bench's case ``cal_offset`` puts +20 and -14 mV of offset on the model's
+       comparator, and the direct and swapped searches cancel it. The cal bench runs the two
+       searches of the logic on transistors, nominal and five seeds.
    * - M2
      - Same case as O3.
      - As O3
@@ -74,8 +76,9 @@ Findings of the first review
      - Breaks LOCK, risks cold_start and model_match
      - UP xor DN sampled τw after the first of UP and DN, τw 70 ps typical and 55 to 85 ps over
        corners, vcm leak at most 0.25 % of Ip, LOCK held 256 cycles after MULT rises.
-     - ``make pfd`` measures τw with FB leading and lagging and counts wrong decisions. LOCK in
-       run (a) needs the logic, which is not built yet.
+     - ``make pfd`` measures τw with FB leading and lagging and counts wrong decisions. The logic
+       bench checks the lock detector's rule around the model, and run (a) raises MULT by the same
+       rule from the transistor lockwin.
    * - M4
      - Same case as O4.
      - As O4
@@ -90,7 +93,8 @@ Findings of the first review
      - One instance a device gives 1 to 1.5 ps σ a spacing and a worst of 2.7 to 4.4 ps.
      - Risks phase_spacing
      - Ring, latch, starving and phbuf devices of four or more repeated instances.
-     - Built into ``spice/ring.sp`` and ``spice/phbuf.sp``. The ringmm bench is not built yet.
+     - Built into ``spice/ring.sp`` and ``spice/phbuf.sp``. The ringmm bench gives 4.37 ps worst
+       over 8 seeds at ss, so the row stands on the pending list.
    * - B5
      - Same case as O5.
      - As O5
@@ -107,7 +111,7 @@ Findings of the first review
      - Breaks CI
      - PWL-stepped ring runs, two alternating ramp capacitors, benches fanned out over the cores,
        a step above 1 ps only where a 1 ps run agrees.
-     - Wall times are recorded in ``doc/bench_times.rst``.
+     - Wall times and CPU-minutes are recorded in ``doc/bench_times.rst`` (see L6).
 
 Cases of the second reading
 ---------------------------
@@ -128,28 +132,104 @@ Cases of the second reading
      - Risks LOCK and bw_narrow
      - Lower the sense impedance by feedback, null the residual at start-up, and add a seeded
        run of the narrow-mode static offset.
-     - Still open. ``make vcm`` shows the nominal leak and series resistance. The seeded run is
-       not built yet.
+     - Still open. The vcm bench's seeded run prints vcm_offset_ps at ss and ff, held to 18 ps by
+       a row of the project's own (541 and 815 ps today).
    * - R2
      - The sequencer holds MULT at 0 while it calibrates the multiplier, so the sense leg carries
        all of Ic and the search ends at code 31.
      - Breaks cal_trimmed on silicon
      - CALSEL enables the vcm's mirror whatever MULT is, and the cal bench takes MULT, CALSEL and
        NCODE from the whole sequencer.
-     - Not built yet. The rule is kept in the vcm's description and on the pending list.
+     - CALSEL now runs the mirror whatever MULT is (n 19.81 at code 12 with MULT low, ``make vcm``),
+       and the logic drives NCODE, RCODE, CALSEL and CHOP in the cal bench. The bench still holds
+       MULT low itself.
    * - R3
      - Only P0 carries the divider's clock input, and the phase-spacing bench leaves it out, so P0
        shifts by more than the 0.6 ps left in the budget.
      - Risks phase_spacing
      - Load the other seven phases with copies of div2's clock input, and include div2 and the
        dummies in the ring benches.
-     - Still open and listed. The loop bench's oscillator path (ring, phase buffers and
-       dividers) runs 2.2 % slower at tt than the ring bench's ring without div2, and P0's load is
-       the main difference between the two.
+     - P1 to P7 carry copies of div2's clock input, and the ring and ringmm benches carry div2,
+       the dummies and the phase wire. The loads slow the ring 2 to 5 % at tt.
    * - R4
      - Comparator offset makes one search end at code 31 on a good part at the fast corner, so
        CAL_FAIL is set although the mean code is right.
      - Wrong status
      - Set CAL_FAIL only when both searches end outward at the same end, or the mean is out of
        range, and check the flag in the seeded cal runs.
-     - Not built yet. The rule is kept for the logic and the case is on the pending list.
+     - The logic sets CAL_FAIL when both searches of a bank end outward, at the same end or at
+       opposite ends (a stuck comparator gives opposite ends). The logic bench's case
+       ``cal_cannot_succeed`` checks it, and the cal bench prints cal_fail for every seed.
+
+Review of the first closed loop
+-------------------------------
+
+The first loop on transistors was reviewed as a design before the logic and the corners were
+built. The ids are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 12 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The ring's fixed 36 µA share is unfiltered, which gives L(1 MHz) of about -66 dBc/Hz from
+       the bias alone and about 15 ps rms through the narrow loop.
+     - Breaks jitter
+     - A bias with the fixed share behind a 4 kHz RC filter reached -85.5 dBc/Hz at 1 MHz at tt
+       (.noise, schematic), but the rest of that rework failed (see L2), so the present bias is
+       unchanged.
+     - Open. The bias rework's .noise deck and the noise bench are not in the project yet.
+   * - L2
+     - Kv follows RV's spread and a hot Vt (1.80 to 3.39 GHz/V), and VREF follows VDD, so the narrow
+       bandwidth falls near 4 MHz at hot ss.
+     - Breaks bw_narrow
+     - A threshold-step VREF and a tuning follower with a threshold copy gave Kv 2.35 to 3.76 GHz/V
+       and IREF within 2.5 %, but moved the ring 8 % over temperature at ss, stalled the ring bench
+       at ff and was never run in the loop, so it is not in the design.
+     - The blocks bench prints bw_narrow and peaking at every corner with Ip and Kv from
+       transistors (5.63 MHz at tt on the present bias). kv_spread and iref_accuracy stay pending.
+   * - L3
+     - The vcm's leak under 10 mV mismatch gives a static offset near 97 ps, so LOCK and MULT drop
+       after the hold and return in a limit cycle.
+     - Breaks lock holding
+     - Not fixed. Halving the bias gave 0.76 µA rms of leak but doubled the series resistance.
+     - The vcm bench prints vcm_offset_ps over five seeds at ss and ff, held to 18 ps by a row of
+       the project's own: 541 and 815 ps today.
+   * - L4
+     - VR's current comes from one instance against eight for the ramp, and the zero's series
+       impedance has no copy in the replica.
+     - Breaks cal_trimmed
+     - VR and the ramp output have eight units each. The series impedance copy and a wider code
+       range are not built.
+     - The cal bench, nominal and five seeds at every corner and temperature end.
+   * - L5
+     - Starving devices of four instances, div2 on P0 alone and a ring bench without the top's
+       loads.
+     - Breaks phase_spacing
+     - Dummies of div2's input on P1 to P7, and div2, the dummies and the phase wire in the ring
+       benches. 40-instance starving devices are part of the bias rework that is not in the design.
+     - The ringmm bench, 20 seeds at ss: 4.37 ps over 8 seeds on the present ring, 3.63 ps on the
+       rework.
+   * - L6
+     - CI took 101 of its 120 minutes for 7 rows.
+     - Breaks CI
+     - Faults aimed at the blocks and logic benches, one lock run in place of two, no free runs, a
+       ring bench of short windows (7.4 against 16.5 CPU-minutes at tt). A 5 ps step fails at the
+       ring's band loads.
+     - ``doc/bench_times.rst``. make test is still far over 200 CPU-minutes (pending).
+   * - L7
+     - Both lock runs moved -15 ps in their first cycle, and run (a) held MULT high, so it recovered
+       from a multiplier collapse instead of settling.
+     - Weakens the lock rows
+     - REF is placed with refbuf's measured delay, and one run starts at +25 ps and moves REF 50 ps
+       later after five cycles. Run (a) starts from FB low in acquisition and raises MULT by the
+       lock rule.
+     - The loop bench logs the first judged error (+24.8 ps at tt) and five judged cycles of each
+       sign. Run (a) shows that the loop does not settle in acquisition on transistors, because the
+       multiplier cannot carry the acquisition currents (pending).
+

@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first loop, with its cause and its fix.
+Each entry is a failure met while building the loop, with its cause and its fix. An entry marked
+open has no fix yet and stands on the pending list.
 
 Loop bench
 ----------
@@ -53,6 +54,23 @@ Loop bench
 - **Detector starts half set.** The operating point left both pfd latches at mid-rail, so the
   first edges asserted UP for 3 ns and could pair each REF edge with the wrong FB edge. The loop
   decks now start both latch outputs idle with ``.ic``. A missing node in an ``.ic`` is an error.
+- **Lock runs started 15 ps early.** REF was placed at the source, and refbuf's own delay of 17
+  to 25 ps was left out. The idle run now measures that delay from one REF edge and the lock run
+  places REF with it. The first judged error is +24.8 ps at tt and +25.0 ps at ss for +25 ps.
+- **No core operating point at ff.** With ``.nodeset`` the latches' Newton steps ran to NaN at
+  every node, and gmin, KLU, more steps and a larger ``rshunt`` did not help. The latches are now
+  held by ``.ic`` through the operating point of a 2 ps transient, which converges at every corner.
+- **No 5 ps step.** The top stops with "timestep too small" at 17 ps under ``uic`` or when the ring
+  starts, always after a singular-matrix warning at the inner drain node of a band-load MOS
+  capacitor whose drain and source share one node. Gear, tolerances, pivoting and breakpoints did
+  not help. The fix belongs in the ring's band loads (open), and the lock runs keep 2 ps.
+- **Acquisition does not settle on transistors (open).** Run (a) now starts in acquisition with
+  MULT low, as the logic runs it. The transistor loop keeps a limit cycle of -136 to +92 ps at tt
+  with a period of about 15 cycles, the period of a loop whose filter is C2 alone. With MULT low the
+  multiplier's sense node S carries 250 nA of bias, while VX moving 30 mV in 30 ns through Ca needs
+  about 20 µA, so S follows VX and Ca drops out. The behavioural loop settles.
+- **Behavioural multiplier stalled when MULT rose.** A current of ddt(VX) scaled by MULT stopped
+  the run at the MULT edge. It is now a switched capacitor that tracks VX while off.
 
 Charge pump
 -----------
@@ -87,6 +105,12 @@ Capacitance multiplier
   above the bank-gate pole. A 1.2 fF capacitor at the follower, an 8 µA follower and one device
   a unit under a shared cascode brought the ripple to 0.012 mV and the vcm from 620 to 223
   transistors.
+- **Leak under mismatch (open).** With 10 mV one-sigma offsets the leak is -0.7 to +3.5 µA for
+  four of five seeds and 4.8 to 16 µA for one whose gate node G sits 30 mV high, which is 541 ps of
+  static offset at ss and 815 ps at ff against 18 ps. Halving the bias gave 0.76 µA rms against
+  1.3 µA but doubled the series resistance, so it was not kept.
+- **n too high when hot.** n rises 2.5 % at 125 °C, and with a fixed weight of 13 the untrimmed
+  R1·C1 read +36.9 % at ss. The fixed weight is now 12.5, so n = 13.5 + code/2.
 
 Ring and bias
 -------------
@@ -104,6 +128,19 @@ Ring and bias
 - **Gate current stalls the step at ff.** At ff a 2 ps step stopped just after START fell. The
   same deck passes with ``igcmod=0``, so the kit's gate-current model is the cause. A ring bench
   run that fails this way is repeated at 1 ps.
+- **Band switch stalls at ff and -40 °C.** In the ring bench's stuck-start run one band switch
+  stopped the step even at 1 ps and with slower band edges. The run is repeated with its segments
+  in reverse order, which switches the bands from other states.
+- **START node rang.** A 200 Ω source on START had a time constant far under the step, so trap
+  rang on it until the step collapsed. START is now driven straight from its source.
+- **Divider load not in the ring bench.** The ring bench had no div2 on P0 and no wire on P0 to P7,
+  so its curve read 2 to 5 % fast and the lock band moved from 10 to 9 once they were added. P1 to
+  P7 now carry copies of div2's clock input, and the ring and ringmm benches carry the top's loads.
+- **Bias rework not taken (open).** A bias with a filtered fixed share (40 µs), a threshold-step
+  VREF and 40-instance starving devices met the bias's noise, Kv and IREF aims, but the ring moved
+  8 % over temperature at ss, so the temperature ramp lost lock, one seed ran -30 % off frequency
+  under mismatch, and the ring bench stalled at ff. Its filters also start at zero under ``uic``,
+  so every bench must start the bias from its own operating point.
 
 Detector and lock window
 ------------------------
@@ -135,9 +172,39 @@ Calibration ramp and comparator
   on the node. VR got the same source impedance as VRAMP.
 - **Ramp off 1/n at ss.** One shared cascode matched the banks only at n = 20. A cascode a bank
   group fixed most of it, and about one code of error remains at ss.
+- **d_cosim's default delay.** d_cosim delays its outputs by 1 ns unless told otherwise, so
+  CMPCLK rose after VRAMP was released and every search ended at code 2 or 3. The model and the
+  bridges now have a 1 ps delay.
+- **Ramp off while the replica was searched.** calramp powered down with CALSEL low, but the logic
+  searches the replica bank and runs the tracker with CALSEL low. The ramp now always runs.
+- **No operating point for two seeds at ss and -40 °C.** The calibration runs now start from zero
+  (``uic``). VR settles in 8 ns, and the first decision that counts comes at 17 ns.
+- **Calibration trims the wrong multiplier (open).** The vcm's sense share has no route into
+  calramp, so both searches trim the replica bank. Under mismatch the loop's own n is 8 to 47 %
+  above the replica's and R1·C1 reads +43 to +77 % after trim.
 
 Bench infrastructure
 --------------------
 
 - **Shared start-up file.** Parallel runs rewrote the same ``.spiceinit``, and one run read it half
   written and lost the OSDI model. The file is now written once, whole, and only when it differs.
+
+Control logic and model
+-----------------------
+
+- **Writes lost after reset.** Register writes right after reset release were dropped while the
+  two-flop reset synchroniser still held the registers. The logic bench waits three cycles after
+  release.
+- **Model and logic disagreed by a code.** The model placed VR half a code low and kept the last
+  code that read high, while calramp places VR half a code high and the logic ends on the first
+  code that reads low. On the model the logic landed one code high. The model now follows calramp
+  and the logic.
+- **Tracker toggled in the model.** A single test at the present code only confirms it, so NCODE
+  swung between two codes. The model's tracker alternates a test at the present code with one a
+  code down, and the logic probes two codes in each frame.
+- **FB counts doubled in the model.** One FB edge search left out the divide ratio. It now divides
+  there too.
+- **Ramp lost lock with the bias rework.** With the reworked bias the ring at ss ran 8 % slower at
+  125 °C than at -40 °C, so band 7, chosen cold, could not reach 4 GHz hot within 0.55 V. The rework
+  is not in the design.
+
