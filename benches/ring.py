@@ -390,7 +390,7 @@ def measure_all(folder=None):
     ends, starts_ns = {}, []
     for job, (data, windows, frequencies) in zip(jobs, run_groups(jobs, folder)):
         ends.update(zip(job["segments"], frequencies))
-        starts_ns.append(start_time(data, START_RELEASE + EDGE, windows[0][2]) * 1e9)
+        starts_ns.append(start_time(data, START_RELEASE + EDGE, min(close for _, _, close in windows)) * 1e9)
         log(f"start from {'stuck' if job['stuck'] else 'zero'} pattern: {starts_ns[-1]:.3f} ns")
     missing = [(band, vctrl) for band in range(BANDS) for vctrl in (VCTRL_LOW, VCTRL_HIGH) if (band, vctrl) not in ends]
     if missing:

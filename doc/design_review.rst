@@ -164,8 +164,8 @@ Cases of the second reading
 Review of the first closed loop
 -------------------------------
 
-The first loop on transistors was reviewed as a design before the logic and the corners were
-built. The ids are the review's.
+A review of the first loop on transistors, made before the logic and the corners were built,
+found the faults below. The ids are the review's, and each row says what covers the case now.
 
 .. list-table::
    :header-rows: 1
