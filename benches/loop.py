@@ -243,10 +243,11 @@ def settle(table, vlock, behavioural, folder, vdd):
         f"VCTRL {vctrl.min():.4f} to {vctrl.max():.4f} V over the run")
     worst = 100 * measure.worst_abs(errors[-10:]) / PERIOD
     if locked is None or locked > SETTLE_CYCLES - 10:
-        # the figure stands, so a loop that never reached narrow mode fails its row with it
-        log(f"run (a): MULT did not rise before the last ten cycles, so the loop has not settled; "
-            f"the last ten cycles reach {worst:.2f} % of T")
-        return worst, errors
+        # A limit cycle can pass through ten quiet cycles, so a loop that never reached narrow mode
+        # gives no settled figure and its row fails for want of one.
+        log(f"run (a): MULT did not rise before the last ten cycles, so the loop has not settled and "
+            f"settled_error_pct is not given; the last ten cycles reach {worst:.2f} % of T")
+        return None, errors
     after = time >= ref[locked]
     out = (at_edges["early"][locked:] > vdd / 2) | (at_edges["late"][locked:] > vdd / 2)
     log(f"run (a): MULT rose before REF edge {locked} ({ref[locked] * 1e9:.2f} ns) and stayed high "
@@ -552,7 +553,8 @@ def main():
         settled = pool.submit(settle, table, vlock, behavioural, folder, vdd)
         locked = pool.submit(lock, band, table, vlock, vdd, folder) if not behavioural else None
         settled_pct, settle_errors = settled.result()
-        print(f"settled_error_pct = {settled_pct:.4f}")
+        if settled_pct is not None:
+            print(f"settled_error_pct = {settled_pct:.4f}")
         params = model_params(band, table)
         log("model: " + ", ".join(f"{name} from the {where}" for name, where in params.sources.items()))
         worst = model_error(model_settle(params, band), settle_errors, SETTLE_START_ERROR)
