@@ -39,7 +39,7 @@ def transient(path, out):
     axes.axhspan(-90, 90, color="tab:green", alpha=0.1, label="±2.25 % of T")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("FB minus REF (ps)")
-    axes.set_title("Lock from a 0.25 T phase error, run (a)", fontsize=10)
+    axes.set_title("Run (a) from a 0.25 T phase error, acquisition", fontsize=10)
     axes.legend(loc="upper right", fontsize=8)
     figure.text(0.01, 0.01, STAMP.format("the loop bench, ring and dividers behavioural"), fontsize=6, color="gray")
     figure.tight_layout()
