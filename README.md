@@ -6,10 +6,12 @@ reference, for the quarter-rate samplers of four 16 Gb/s lanes. Its loop filter 
 with a capacitance multiplier (C1 = n·Ca) plus C2. A calibration sets n so that R1·C1 tracks the
 reference period, and the pump current follows a replica of R1, so damping and bandwidth follow
 the reference instead of the passive spread. During acquisition the multiplier is off (C1 = Ca).
+A SystemVerilog controller runs the start-up sequence, the band search, the lock detector, the
+calibration searches and the background tracker.
 
-The design is pre-layout, on the kit's predictive models. Every block is a hand-written SPICE
-subcircuit of ASAP7 transistors with ideal, corner-scaled R and C and an estimated wire load on
-every local net.
+The design is pre-layout, on the kit's predictive models. Every analog block is a hand-written
+SPICE subcircuit of ASAP7 transistors with ideal, corner-scaled R and C and an estimated wire load
+on every local net.
 
 ```
  REFIN -[refbuf]- REF -+------------------------------------------+-> calramp, logic
@@ -17,115 +19,174 @@ every local net.
                   +---------+ UP/UPB +----+ VCTRL +------+--------+  P0..P7  +-------+
                   |   pfd   |------->| cp |---+-->| bias |  ring  |--------->| phbuf |--> PH0..PH7
                   | lockwin |------->|    |   |   +------+--------+          +-------+
-                  +---------+ DN/DNB +----+  R1  C2            | P0
+                  +---------+ DN/DNB +----+  R1  C2            | P0 (P1..P7: div2load dummies)
                     ^    |  EARLY/LATE        |                v
                     |    +--> logic          VX -- vcm    +------+    +----------+
                     |                        (n·Ca)       | div2 |--->|   divn   |--+
                     +---------------------------------------------- FB (7, 8, 9) ---+
-   calramp (Ic·T/(n·Ca_rep) against K'·Ic·R1_rep) -> sacomp -> logic -> NCODE
+   calramp (Ic·T/(n·Ca_rep) against K'·Ic·R1_rep, code RCODE) -> sacomp -> CMPOUT -> logic
+   logic (rtl/): registers, sequencer, band search, lock detector, calibration and tracker
+          -> BAND, NCODE, RCODE, MULT, CALSEL, PRESET, EN, START, RSTN, NSEL, DIV, CMPCLK, CHOP
 ```
 
 ## Results
 
-Figures at the typical corner (tt, 0.7 V, 25 °C) unless stated. All are from schematic
-simulations in ngspice. The limits are the specification's.
+Every figure below is from a schematic simulation in ngspice, or from the model fed with
+schematic simulations where it says model. The limits are the specification's, and "plan" marks a
+figure of the design plan. Corner figures are from the sign-off run of `make test` on a clean clone
+(`bash .ci/run`) unless another run is named. A figure marked * is from the same bench run by hand
+(`SIGNOFF_CORNER=ss python3 benches/...`) after a fix to the ring bench's bias start at ss and
+-40 °C, which stopped that bench in the sign-off run.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Lowest output frequency, all bands | 2.235 GHz (2.62 GHz worst, ff at 125 °C) | at most 3.4 GHz | `make ring`, and ring bench in `make test`, schematic |
-| Highest output frequency, all bands | 6.154 GHz (5.02 GHz worst, ss at 125 °C) | at least 4.6 GHz | `make ring`, and ring bench in `make test`, schematic |
-| Smallest adjacent band overlap | 0.848 of a band (0.704 worst, ff at 125 °C) | at least 0.333 | `make ring`, and ring bench in `make test`, schematic |
-| Ring start after START falls | 0.165 ns | 2 ns (plan) | `make ring`, schematic |
-| Kv at the lock point (band 10, 4.0 GHz) | 2.77 GHz/V (1.80 to 3.39 over corners and temperature ends) | 3.0 GHz/V ±27 % (plan) | loop bench and ring bench in `make test`, schematic |
-| Settled phase error from a 0.25 T start | 0.52 % of T | at most 2.25 % of T | `make loop` at tt, run (a), behavioural ring and dividers, schematic |
-| Ring periods per reference period, minus 16 | 0 | 0 | `make loop` at tt, lock runs (b), schematic |
-| Cycles with pump charge of the wrong sign | 0 (6 judged in the −10 ps run, 2 in the +10 ps run, see below) | 0 | `make loop` at tt, lock runs (b), schematic |
-| Supply power, locked, eight phases loaded | 0.552 mW | at most 20 mW | `make loop` at tt, lock runs (b), schematic |
-| Power by block | bias 0.131, ring 0.156, phase buffers 0.055, div2 and divn 0.011, the rest of the top 0.200 mW | plan: about 9 mW in all | `make loop` at tt, free run free1 (one supply a block) and lock runs (b), schematic |
-| Pump current up and down at 0.35 V, N = 16 | 70.99 and 70.96 µA | 72 µA (plan) | `make cp`, schematic |
-| Pump UP/DN match, VCTRL 0.15 to 0.55 V | 0.74 % | at most 2 % (plan) | `make cp`, schematic |
-| Lock window τw | 68.4 ps (65.4 at ff, 78.1 at ss) | 55 to 85 ps (plan) | `make pfd`, schematic |
-| Detector dead zone, wrong lock-window decisions | 0 ps, 0 | 0, 0 | `make pfd`, schematic |
-| Multiplier ratio n at codes 0, 12, 31 | 14.22, 20.32, 29.97 | 14, 20, 29.5 (plan) | `make vcm`, schematic |
-| Multiplier quiescent leak | 76 nA | at most 180 nA (plan) | `make vcm`, schematic |
-| Multiplier series resistance at code 12 | 110 Ω | about 7 % of R1 (plan) | `make vcm`, schematic |
-| div2 and divn, highest working clock | above 22 GHz and 14.8 GHz | 1.2 times the ring (plan) | `make div`, schematic |
-| Calibration decision flip, direct and swapped | code 12 and 12 | code 12 at tt (plan) | `make cal`, schematic |
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Lowest output frequency, all bands (-40 / 125 °C) | 2.131 / 2.377 GHz | 1.980* / 2.117 GHz | 2.238 / 2.573 GHz | at most 3.4 GHz | ring bench, schematic |
+| Highest output frequency, all bands (-40 / 125 °C) | 5.968 / 5.920 GHz | 4.887* / 4.770 GHz | 7.286 / 7.253 GHz | at least 4.6 GHz | ring bench, schematic |
+| Smallest adjacent band overlap (-40 / 125 °C) | 0.876 / 0.783 | 0.898* / 0.826 | 0.837 / 0.718 | at least 0.333 of a band | ring bench, schematic |
+| Kv at the lock point (-40 / 125 °C) | 3.37 / 1.83 GHz/V | 3.42* / 1.89 GHz/V | 3.29 / 1.80 GHz/V | 3.0 GHz/V ±27 % (plan) | ring bench, schematic |
+| Narrow-mode bandwidth | 5.63 MHz | 4.10* MHz | 6.49 MHz | 4 to 9 MHz | blocks bench, model |
+| Narrow-mode peaking | 0.23 dB | 0.28* dB | 0.20 dB | at most 1.5 dB | blocks bench, model |
+| Acquisition bandwidth | 12.5 MHz | 13.1* MHz | 12.1 MHz | at most 25 MHz | blocks bench, model |
+| Acquisition phase margin | 61.8° | 51.8°* | 59.9° | at least 40° | blocks bench, model |
+| Cold start to within 2.25 % of T | 1.08 µs | 1.71* µs | 1.04 µs | at most 3 µs | blocks bench, model |
+| Control voltage through the temperature ramps, band changes, lock losses | | 0.248 to 0.400 V*, 0*, 0* | | 0.15 to 0.55 V, 0, 0 | blocks bench at ss, model with the ring at both temperature ends |
+| Pump current at the lock point, N = 16 | 68.9 µA | 57.0* µA | 91.1 µA | 72 µA/rscale (plan) | blocks bench, schematic |
+| Lock window τw | 68.9 ps | 80.1* ps | 66.3 ps | 55 to 85 ps (plan) | blocks bench, schematic |
+| R1·C1 after calibration, nominal part (-40 / 125 °C) | +0.99 / +3.38 % | +0.18 / -3.97 % | +1.62 / +3.80 % | within ±5 % | cal bench, schematic and logic |
+| R1·C1 after calibration, worst of nominal and 5 seeds (-40 / 125 °C) | +75.6 / +52.7 % | +76.8 / +43.2 % | +56.1 / +38.4 % | within ±5 % | cal bench, schematic and logic |
+| R1·C1 before trim (-40 / 125 °C) | -1.5 / +0.9 % | +30.2 / +33.5 % | -29.2 / -27.4 % | 25 to 35 % at ss, -35 to -25 % at ff | cal bench, schematic |
+| Narrow-mode static offset from the multiplier's leak, worst of 5 seeds | | 541 ps | bench stops at its AC operating point | within ±18 ps (own row) | vcm bench, schematic |
+| Worst adjacent phase-spacing error, 20 seeds | | 4.69 ps | | at most 2.5 ps | ringmm bench, schematic |
+| Settled phase error from a 0.25 T start, run (a) (worst of the last ten cycles, in brackets where MULT never rose) | not settled (3.03 %) | not settled (1.34 %) | not settled (2.64 %) | at most 2.25 % of T | loop bench, behavioural ring and dividers, schematic |
+| Ring periods per reference period, minus 16, lock run (b) | 0 | 0 | 0 | 0 | loop bench, schematic |
+| Cycles with pump charge of the wrong sign, lock run (b) | 0 (5 late, 5 early judged) | 0 (5 late, 5 early judged) | 0 (5 late, 5 early judged) | 0 | loop bench, schematic |
+| Supply power, locked, eight phases loaded | 0.726 mW | | | at most 20 mW | loop bench, lock run (b), schematic |
+| Model against the transistor loop, share of the step | 37.1 % (run (a)), 12.8 % (run (b)) | 32.5 % (run (a)), 20.9 % (run (b)) | 39.1 % (run (a)), 4.5 % (run (b)) | at most 20 % | loop bench, model and schematic |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus with the model |
+| Pump UP/DN match, VCTRL 0.15 to 0.55 V | 0.74 % | | | at most 2 % (plan) | `make cp`, schematic |
+| Multiplier ratio n at codes 0, 12, 31 | 13.72, 19.81, 29.46 | 14.04, 20.22, 30.03 | | 13.5 + code/2 | `make vcm` at tt, vcm bench at ss, schematic |
 
 The loop was closed on behavioural blocks first (`make loop-behavioural`), and each block was then
-put in on transistors one at a time with the loop kept locked. Run (a) uses a behavioural ring and
-dividers fitted to the ring's tuning curve at the corner, because the whole transistor loop would
-need hours for the settling run. Runs (b) are the whole analog top on transistors, started in lock
-at +10 ps and at −10 ps. In run (a) at tt the loop slips one cycle in its first 20 ns before it
-settles (lock transient below), which earlier runs with 32 cycles did not show. The whole top has
-no DC solution in ngspice, so runs (b) start from zero with the analog core's operating point as
-initial conditions, and the bench holds VCTRL and VX (test ports of the top) at their preset until
-just before the first FB edge. The loop's sizes follow the plan (Ip·R1 = 0.18 V, R1 = 2.5 kΩ, Ca =
-19.2 pF, C2 = Ca/15). With the measured Kv of 2.77 GHz/V the loop equations give a narrow-mode
-bandwidth of 5.6 MHz and an acquisition margin of 53° (model, nominal passives, `make loop-sizing
-KV=2.77`).
+put in on transistors one at a time. Run (a) uses a behavioural ring and dividers fitted to the
+ring's tuning curve at the corner, because the whole transistor loop would need hours for the
+settling run. It starts from the preset VCTRL with FB low and 0.25 T behind REF, in acquisition
+with MULT low, and a small XSPICE stand-in for the logic raises MULT after 16 cycles in a row with
+neither EARLY nor LATE from the transistor lockwin, as the logic does. On transistors the loop does
+not settle in acquisition. It keeps a limit cycle of -136 to +92 ps at tt with a period of about
+15 cycles, which is the period of a loop whose filter is C2 alone. With MULT low the multiplier's
+sense node carries only 250 nA of bias, while the acquisition currents through Ca are tens of µA,
+so the node follows VX and Ca drops out of the filter. The same run with the behavioural
+multiplier settles, and MULT rises at the 57th edge, as the model predicts (0.60 % of T). The
+settling rows therefore stand on the pending list with this cause. The figure of 0.52 % that
+earlier versions of this page gave came from a run with MULT held high, which started with a
+collapse of the multiplier.
 
-The lock runs place their first REF edge 10 ps before or after the first FB edge of an idle run
-of the same top (REF low, VCTRL and VX held), and judge the ten cycles after it. Until 1.9 ns the
-bench holds VCTRL, VX, IREF and the pump's replica and dummy nodes at their operating point:
-under uic the devices' inner nodes start at zero, and without that hold the pump's replica loop
-left its UP sources nearly off for about 8 ns, so that its pulses carried up to 2.8 fC more or
-less than the phase error asked for, decaying over five cycles (Design failures, Loop bench). With the hold a
-check run gave pulse charges within 0.1 fC of 72 µA times the error. The pump charge that is
-judged is that of the pulse window (0.25 ns before REF to 0.5 ns after), net of the steady
-current of the rest of its cycle.
+Run (b) is the whole analog top on transistors, started in lock: its first judged cycle is placed
+25 ps late, and after five cycles REF's edges move 50 ps later, so the run shows five judged
+cycles of each sign. REF is placed with refbuf's own delay (20 ps at tt), which the idle run of the
+same top measures. The whole top has no DC solution in ngspice, so the run starts from zero
+(`uic`) with the operating point of detector, pump, filter, multiplier and bias as initial
+conditions, and the bench holds VCTRL, VX, IREF and the pump's replica and dummy nodes at their
+operating point until 1.6 ns. The pump charge that is judged is that of the pulse window, net of
+the steady current of the rest of its cycle, and cycles within 5 ps are not judged for sign.
 
-In `make loop` at tt (40 minutes) both runs still moved about −15 ps in their first, unjudged
-cycle, which the pump's first pulse alone (about 1 ps) does not explain; the idle run keeps its
-hold and the lock runs release it, so the two differ in that cycle. The run started at −10 ps
-reached its first judged cycle at −24.1 ps and fell to +0.3 ps, with negative pump charge in the
-six cycles beyond 5 ps; the run started at +10 ps reached it at −6.0 ps (charge −0.06 fC) and
-rose to +5.0 ps. Within 5 ps cycles are not judged for sign: there the detector's offset of
-about 1 ps and the pump's steady imbalance (about +0.3 fC a cycle here) can outweigh the error's
-own charge. The start offset is on the pending list.
-
-Power is far below the plan's budget of about 9 mW: the ring draws 0.22 mA and each phase buffer
-drives a sampler-sized inverter with a few fF. The loads run from a supply of their own, so the
-figure is the IP's. The jitter row, which the ring's current sets, is not measured yet.
+`make ring` at tt and 25 °C gives 2.185 to 5.861 GHz over all bands, an overlap of at least 0.855
+and Kv 2.74 GHz/V in band 9, the lock band (schematic). The ring bench includes div2 on P0, its dummies on P1 to P7 and the wire on every phase, as in
+the top. These loads slow the ring by 2 to 5 % at tt against the first ring bench. Power is far
+below the plan's budget of about 9 mW, because the ring draws about 0.5 mA and each phase buffer
+drives one sampler-sized inverter with a few fF. The jitter row is not measured yet.
 
 The table of every row over corners, as the sign-off tool judged it, is left in
 `build/signoff/enntau/spec/table.md` by `make test`. What is not met yet, and why, is listed in
-`signoff/pending`.
+`signoff/pending`, and the crossings of the corners are in the crossings note (doc/).
 
 ![Ring tuning curves at tt](doc/ring_tuning_tt.png)
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
+## Control logic
+
+The logic in `rtl/` runs on REF with an asynchronous reset that is released synchronously. Its
+registers are written through REG_WE, REG_ADDR[1:0] and REG_WDATA[7:0] and read on REG_RDATA[7:0].
+
+| Address | Bits | Field | Reset | Use |
+|---|---|---|---|---|
+| 0 | 1:0 | DIV | 01 | 00 gives N = 14, 01 gives 16, 10 gives 18. 11 is refused: REG_ERR is set and the old value kept. An accepted write clears MULT and LOCK at once and restarts the sequence. |
+| 1 | 5, 4:0 | BAND_OVR_EN, BAND_OVR | 0 | a fixed band in place of the band search |
+| 2 | 0 | TRACK_EN | 1 | background tracker |
+| 3 | 4:0 | REG_ERR, BAND_FAIL, CAL_FAIL, CAL_DONE, LOCK | | status, read only |
+
+After reset or a DIV write the pump is off, VCTRL is preset to VMID, MULT is low and START is
+pulsed. The calibration then searches NCODE on the loop's own multiplier (CALSEL high) and RCODE on
+the replica bank (CALSEL low), each twice, on the direct and on the swapped (CHOP) comparator
+decisions, and takes the mean of the two end codes, which cancels the comparator's offset to half a
+code. In parallel the band search takes five binary steps on the FB count over 32 reference
+cycles. Acquisition follows with MULT low. After 16 cycles in a row with neither EARLY nor LATE,
+LOCK and MULT rise; LOCK is held for 256 cycles, and afterwards four out-of-window cycles in a row
+drop LOCK and MULT together. While locked and with TRACK_EN set, the tracker compares the replica
+in frames of 512 cycles and moves NCODE by at most one code a frame, keeping the difference between
+the two banks' codes. CAL_FAIL is set when both searches of a bank end at an end code still
+pointing outward, and the loop still locks on the end codes. FB is counted in a Gray counter in
+its own domain and read through a two-flop synchroniser.
+
+The logic bench (`make logic`) runs the RTL in Icarus under cocotb around the time-domain model,
+one reference period a step: FB edges, EARLY and LATE and the comparator's decisions come from the
+model. Its 15 cases cover a cold start at each divide ratio, the band override, a DIV write while
+locked, the refused DIV value, the tracker on and off and following a slow drift of n, a loss of
+lock, a comparator offset and a calibration that can't succeed. A reset test starts every flop of
+the RTL from unknown and from eight random states and counts unknown outputs after reset.
+
+## Model
+
+The model in `model/` is a phase-domain loop. `params.py` holds what the blocks bench measured at
+a corner (band tuning tables, Ip up and down against VCTRL, the multiplier's n and leak, R1, Ca, C2,
+τw). `timedomain.py` steps the loop at reference edges with the pump charge, the filter, the
+multiplier's switch, the ring's bands and the divider, and runs the logic's rules in Python for
+cold starts and temperature ramps. `loop.py` gives the small-signal figures. The blocks bench
+(`make blocks`) measures the parameters on transistors at its corner and then runs the model.
+
 ## Commands
 
-| command | what it does |
+| Command | What it does |
 |---|---|
 | `make` | runs the loop bench at tt and prints its figures |
 | `make test` | runs everything CI runs: the pytest cases, then `signoff run signoff/enntau.toml` |
 
-Other targets run one bench at tt (`make ring`, `make cp`, `make pfd`, `make div`, `make vcm`,
-`make cal`), rebuild the sizing tables (`make sizing`), print the loop sizes for a measured Kv
-(`make loop-sizing KV=3.0`), run the loop on behavioural blocks (`make loop-behavioural`) and
-redraw the plots (`make plots`). `SIGNOFF_CORNER=ss` or `ff` runs a bench at another corner.
+Other targets run one bench at tt: `make ring`, `make ringmm` (at ss), `make cp`, `make pfd`,
+`make div`, `make vcm`, `make cal`, `make blocks` and `make logic`. `SIGNOFF_CORNER=ss` or `ff`
+runs a bench at another corner, and `SIGNOFF_TEMP` sets its temperature. `make crossings` runs
+each block's shortest bench at the crossings of the corners (hours), `make ring-long` repeats the
+ring bench with its first, longer windows, and `make cal-stepcheck` compares the cal bench's step
+with 1 ps. `make sizing` rebuilds the sizing tables, `make loop-sizing KV=3.0` prints the loop
+sizes for a measured Kv, `make loop-behavioural` runs the loop on behavioural blocks and
+`make plots` redraws the plots.
 
 ## Sign-off
 
 The project needs the `signoff` tool, which is installed on the machine and judges the benches
-against the specification's rows in `signoff/enntau.limits.toml`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list.
+against the specification's rows in `signoff/enntau.limits.toml` and the project's own rows in
+`signoff/enntau.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the pending list.
 
-The tool also needs ngspice 45 with the BSIM-CMG OSDI model, the ASAP7 kit under `$PDK_ROOT`, and
-Python 3 with NumPy, SciPy, Matplotlib and pytest (`.ci/run` installs the Python packages).
+Three faults in `tests/faults/`, each a patch that the tool applies to a copy, must fail their
+row: the pump with UP and DN swapped (cold_start, whose model run takes the pump's sign from the
+transistors), the pump's unit cell with its mirror device doubled (bw_narrow in the model) and the
+tracker stepping two codes (logic_bench). The layout fault has nothing to act on, because no
+analog block is drawn on ASAP7.
+
+The tool also needs ngspice 45 with the BSIM-CMG OSDI model and d_cosim, Icarus Verilog, the
+ASAP7 kit under `$PDK_ROOT`, and Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb
+(`.ci/run` installs the Python packages).
 
 ## Layout of the repository
 
-| folder | contents |
+| Folder | Contents |
 |---|---|
 | `spice/` | one block a file, and `enntau.sp`, the analog top |
+| `rtl/` | the control logic in SystemVerilog, one module a file |
 | `benches/` | the benches, the measurement code and the behavioural blocks of the loop bench |
-| `model/` | the phase-domain loop equations |
+| `model/` | the loop model: parameters, time-domain plant and controller, small-signal figures |
 | `sizing/` | the gm/ID and inverter-delay tables with their generators, and the loop sizing |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the fault patches |
-| `doc/` | design review, design failures, bench wall times and plots |
+| `doc/` | design review, design failures, crossings, bench times and plots |
