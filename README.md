@@ -36,7 +36,9 @@ schematic simulations where it says model. The limits are the specification's, a
 figure of the design plan. Corner figures are from the sign-off run of `make test` on a clean clone
 (`bash .ci/run`) unless another run is named. A figure marked * is from the same bench run by hand
 (`SIGNOFF_CORNER=ss python3 benches/...`) after a fix to the ring bench's bias start at ss and
--40 °C, which stopped that bench in the sign-off run.
+-40 °C, which stopped that bench in the sign-off run. The cal figures at ff and -40 °C were
+printed by a run that the sign-off tool voided, because the bench echoed ngspice's words from a
+repeated seed run; the bench no longer does.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
