@@ -20,9 +20,13 @@ KV_STEP = 0.05  # central difference around VCTRL_MID
 TARGET_HZ = 4e9
 EDGE = 20e-12
 MAX_STEP = "2p"  # agrees with 1p within 0.05 % in frequency and 0.4 % in Kv at tt
+STATISTICS = "rusage time totiter tranpoints"
 POWER_UP = 60e-12
 START_RELEASE = 0.6e-9  # the bias settled by 0.5 ns at tt even from zero
 PROCESSES = int(os.environ.get("RING_PROCESSES", 2))
+CONTROLS = ["VCTRL", "START"] + [f"BAND{bit}" for bit in range(5)]
+BLEED_OHMS = 1e3
+BLEED_RAIL = -0.5
 
 # SEGMENT TIMING
 # Settling after a step, from tt runs with the period traced edge by edge: the first whole period
@@ -52,12 +56,91 @@ LONG_SETTLE = 0.3e-9
 LONG_WINDOW = 1.0e-9
 
 
+CELLS = ["bias", "ring", "phbuf", "div2", "div2load"]
+
+
 class ShortWindow(measure.MeasureError):
     pass
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
+
+
+# NETLIST
+
+def netlist_source(cells):
+    """Text of the leaf blocks that spicerun would include, with any .include in it read in."""
+    told = os.environ.get("SIGNOFF_NETLIST")
+    paths = [Path(told)] if told else [spicerun.ROOT / "spice" / f"{cell}.sp" for cell in cells]
+    text = []
+    for path in paths:
+        if not path.exists():
+            raise spicerun.SimulationError(f"{path} does not exist")
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".include":
+                included = Path(words[1].strip("'\""))
+                included = included if included.is_absolute() else path.parent / included
+                if not included.exists():
+                    raise spicerun.SimulationError(f"{included} does not exist")
+                text.append(included.read_text())
+            else:
+                text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def merge_parallel(text):
+    """The netlist with the identical transistors of each subcircuit as one instance with m.
+
+    Transistors are identical when every node, the model and every parameter match. Returns the
+    text and the number of transistors before and after.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise spicerun.SimulationError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    out, group, before = [], None, 0
+    for line in lines:
+        words = line.split("$", 1)[0].split()
+        keyword = words[0].lower() if words else ""
+        if keyword[:1] == "n":
+            if len(words) < 6:
+                raise spicerun.SimulationError(f"{words[0]} is not a four-terminal transistor")
+            before += 1
+            if not any(word.lower().startswith("m=") for word in words):
+                if group is None:
+                    group = {}
+                    out.append(group)
+                group.setdefault(tuple(word.lower() for word in words[1:]), [words, 0])[1] += 1
+                continue
+        elif keyword in (".subckt", ".ends"):
+            group = None
+        out.append(line)
+    text = []
+    for item in out:
+        if isinstance(item, dict):
+            text += [" ".join(words + ([f"m={count}"] if count > 1 else [])) for words, count in item.values()]
+        else:
+            text.append(item)
+    after = sum(1 for line in text if line.split("$", 1)[0].strip()[:1].lower() == "n")
+    return "\n".join(text) + "\n", before, after
+
+
+def netlist_text(cells):
+    """The leaf blocks for a deck, parallel copies of a transistor merged."""
+    # Each cell repeats its unit transistors rather than giving m (kit notes), which costs a
+    # model evaluation per copy. The OSDI model takes m on a transistor exactly: the same deck
+    # with the copies merged gave the same time points and edges within 0.001 ps at 2.4 times
+    # less CPU. m on a subcircuit instance stays out, since ngspice can drop it.
+    text, before, after = merge_parallel(netlist_source(cells))
+    if after == 0 or after > before:
+        raise spicerun.SimulationError(f"the merged netlist holds {after} transistors for {before}")
+    return text
 
 
 # BENCH DECK
@@ -150,12 +233,20 @@ def bench_lines(vdd, stuck=False):
     return lines
 
 
-def mirror_lines():
-    lines = ["VMIRROR MIRROR 0 0.35"]
-    for k in range(9):
-        lines.append(f"NREF{k} MIRROR IREF 0 0 nmos_lvt nfin=2 l=40n")
-    lines.append("NBV MIRROR IBV 0 0 nmos_lvt nfin=2 l=40n")
+def bleed_lines():
+    """A resistor from every control to a rail below ground."""
+    # The controls drive gates alone, so the branch current of their sources is gate charge only,
+    # and Newton's check on it (reltol of a few fA) failed at ss and ff at -40 C once the step
+    # shrank after a breakpoint, until the step collapsed. About 1 mA through each source makes
+    # that check ordinary. The sources are ideal, so no node of the ring moves.
+    lines = ["* CONTROL BLEED", f"VBLEED BLEED 0 {BLEED_RAIL}"]
+    lines += [f"RBLEED{node} {node} BLEED {BLEED_OHMS:g}" for node in CONTROLS]
     return lines
+
+
+def mirror_lines():
+    return ["VMIRROR MIRROR 0 0.35", "NREF MIRROR IREF 0 0 nmos_lvt nfin=2 l=40n m=9",
+            "NBV MIRROR IBV 0 0 nmos_lvt nfin=2 l=40n"]
 
 
 def bias_conditions(vctrl, folder, name, netlist=None, rename=None):
@@ -167,7 +258,7 @@ def bias_conditions(vctrl, folder, name, netlist=None, rename=None):
     """
     vdd = spicerun.corner_param("vdd")
     if netlist is None:
-        netlist = spicerun.netlist_text(["bias"])
+        netlist = netlist_text(["bias"])
     lines = [header() + netlist, f"VDD VDD 0 {vdd}", f"VCTRL VCTRL 0 {vctrl}",
              "XBIAS VCTRL IREF IBV IRING VMID VDD 0 bias", *mirror_lines()]
     text = "\n".join(lines) + "\n.options klu\n.op\n"
@@ -198,7 +289,7 @@ def deck(segments, windows, stuck=False, step=MAX_STEP, netlist=None, conditions
     bands = [band for band, _ in segments]
     vctrls = [vctrl for _, vctrl in segments]
     if netlist is None:
-        netlist = spicerun.netlist_text(["bias", "ring", "phbuf", "div2", "div2load"])
+        netlist = netlist_text(CELLS)
     lines = [header() + netlist]
 
     lines.append("* SUPPLIES AND CONTROLS")
@@ -211,6 +302,7 @@ def deck(segments, windows, stuck=False, step=MAX_STEP, netlist=None, conditions
     # START comes straight from the source: behind a series resistor its node has a time constant
     # far under the step, and trap rang on it until the step collapsed.
     lines.append(f"VSTART START 0 {pwl([(0, vdd), (START_RELEASE, vdd), (START_RELEASE + EDGE, 0)])}")
+    lines += bleed_lines()
     lines += bench_lines(vdd, stuck)
     lines.append(conditions.rstrip())
 
@@ -301,6 +393,25 @@ def gray(count=BANDS):
     return [k ^ (k >> 1) for k in range(count)]
 
 
+def run_statistics(text):
+    """(seconds, time points, iterations) from the rusage lines of an ngspice log."""
+    patterns = {"seconds": r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+                "points": r"Transient timepoints = (\d+)", "iterations": r"Total iterations = (\d+)"}
+    found = {}
+    for key, pattern in patterns.items():
+        match = re.search(pattern, text)
+        if not match:
+            raise measure.MeasureError(f"the run's log holds no '{pattern.split(' =')[0]}' line")
+        found[key] = float(match[1])
+    return found["seconds"], int(found["points"]), int(found["iterations"])
+
+
+def collapse_time(problem):
+    """Simulated time of a collapsed step in a SimulationError, in s, or None."""
+    match = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", str(problem))
+    return float(match[1]) if match else None
+
+
 def simulate(segments, folder, name, stuck=False, periods=WINDOW_PERIODS, first_periods=0.0, netlist=None):
     """One transient: (data, windows, frequencies in Hz), windows and frequencies in the order of segments."""
     tic = time.time()
@@ -311,30 +422,35 @@ def simulate(segments, folder, name, stuck=False, periods=WINDOW_PERIODS, first_
         windows = plan(ordered, periods, scale, first_periods)
         try:
             text = deck(ordered, windows, stuck, step, netlist, conditions)
-            _, data = spicerun.run_deck(text, folder, name, signals=signals)
+            log_text, data = spicerun.run_deck(text, folder, name, signals=signals, commands=[STATISTICS])
             frequencies = segment_frequencies(data, windows)
             break
         except spicerun.SimulationError as problem:
-            if "Timestep too small" not in str(problem) or ordered != list(segments) and step != MAX_STEP:
+            stop = collapse_time(problem)
+            if stop is None or ordered != list(segments) and step != MAX_STEP:
                 raise
             # ngspice's own words in this log would void the bench under the sign-off tool
             if step == MAX_STEP:
-                # The kit's gate-current model (igcmod = 1) can stop Newton at a 2 ps step while a
-                # device with VDS near zero switches. Retry at 1 ps.
-                log(f"{name}: the step collapsed at {MAX_STEP}, so it runs again at 1 ps")
+                # At ff and -40 C the first edges of the phase buffers after START falls are a step
+                # or two long at 2 ps, and Newton leaves for tens of volts on the sampler load's
+                # output. The retry starts from that point, so no shorter step recovers. Run
+                # again at 1 ps.
+                log(f"{name}: the step collapsed at {MAX_STEP} ({stop * 1e9:.3f} ns), so it runs again at 1 ps")
                 step = "1p"
             else:
-                # At ff and -40 C one band switch of the stuck-start run stalls even at 1 ps, where a
-                # band load's MOS capacitor, drain and source on one node, goes singular. The same
-                # points in reverse order switch the bands from other states.
-                log(f"{name}: the step collapsed at 1 ps too, so the segments run again in reverse order")
+                # At ff and -40 C one band switch of the stuck-start run stalled even at 1 ps. The
+                # same points in reverse order switch the bands from other states.
+                log(f"{name}: the step collapsed at 1 ps too ({stop * 1e9:.3f} ns), "
+                    "so the segments run again in reverse order")
                 ordered = list(segments)[::-1]
         except ShortWindow as problem:
             if scale > 1.0:
                 raise
             log(f"{name}: {problem}, so it runs again with windows {RETRY_SCALE} times longer")
             scale = RETRY_SCALE
-    log(f"{name}: {len(segments)} segments, {windows[-1][2] * 1e9:.2f} ns simulated, {time.time() - tic:.0f} s")
+    seconds, points, iterations = run_statistics(log_text)
+    log(f"{name}: {len(segments)} segments, {windows[-1][2] * 1e9:.2f} ns simulated at {step}, {points} steps, "
+        f"{iterations} iterations, {seconds:.0f} s in ngspice, {time.time() - tic:.0f} s with retries")
     if ordered != list(segments):
         windows, frequencies = windows[::-1], frequencies[::-1]
     return data, windows, frequencies

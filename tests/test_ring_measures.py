@@ -155,3 +155,99 @@ def test_segment_power_over_whole_periods():
     assert ring.segment_power(data, window) == pytest.approx(25e-6 * 0.7, rel=2e-3)
     data["i(vdd)"] = -data["i(vdd)"]
     assert ring.segment_power(data, window) == pytest.approx(-25e-6 * 0.7, rel=2e-3)
+
+
+# MERGED NETLIST
+
+CELL = """.subckt inv A Y VDD VSS
+* PULL-UP
+NP1 Y A VDD VDD pmos_lvt nfin=2 l=20n $ one of four
+NP2 Y A VDD VDD pmos_lvt nfin=2 l=20n $ one of four
+NP3 Y A VDD VDD pmos_lvt nfin=2 l=20n
++ $ continued
+NP4 Y A VDD VDD pmos_lvt
++ nfin=2 l=20n
+NN1 Y A VSS VSS nmos_lvt nfin=2 l=20n
+NN2 Y A VSS VSS nmos_lvt nfin=3 l=20n
+NK1 Y A VSS VSS nmos_lvt nfin=2 l=20n m=2
+CW1 Y VSS 1f
+.ends inv
+.subckt buf A Y VDD VSS
+NN1 Y A VSS VSS nmos_lvt nfin=2 l=20n
+.ends buf
+"""
+
+
+def test_merge_parallel_counts_each_subcircuit_apart():
+    text, before, after = ring.merge_parallel(CELL)
+    assert (before, after) == (8, 5)
+    lines = text.splitlines()
+    assert "NP1 Y A VDD VDD pmos_lvt nfin=2 l=20n m=4" in lines
+    assert "NN1 Y A VSS VSS nmos_lvt nfin=2 l=20n" in lines
+    assert "NN2 Y A VSS VSS nmos_lvt nfin=3 l=20n" in lines
+    assert "NK1 Y A VSS VSS nmos_lvt nfin=2 l=20n m=2" in lines
+    # the same device in another subcircuit stays there, alone
+    assert lines.index("NN1 Y A VSS VSS nmos_lvt nfin=2 l=20n", lines.index(".subckt buf A Y VDD VSS")) > 0
+    assert sum(line.startswith("NN1") for line in lines) == 2
+    assert "CW1 Y VSS 1f" in lines
+
+
+def test_merge_parallel_keeps_a_swapped_node_apart():
+    swapped = ".subckt s A B\nN1 A B 0 0 nmos_lvt nfin=1 l=20n\nN2 B A 0 0 nmos_lvt nfin=1 l=20n\n.ends s\n"
+    text, before, after = ring.merge_parallel(swapped)
+    assert (before, after) == (2, 2)
+    assert "m=" not in text
+
+
+def test_merge_parallel_refuses_a_garbled_netlist():
+    with pytest.raises(ring.spicerun.SimulationError):
+        ring.merge_parallel("+ nfin=2\nN1 A B 0 0 nmos_lvt\n")
+    with pytest.raises(ring.spicerun.SimulationError):
+        ring.merge_parallel(".subckt s A\nN1 A B nmos_lvt\n.ends s\n")
+
+
+def test_netlist_text_of_the_ring_cells_merges_copies(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    text = ring.netlist_text(ring.CELLS)
+    assert ".subckt ring_stage" in text.lower() and "m=4" in text
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/nonexistent/netlist.sp")
+    with pytest.raises(ring.spicerun.SimulationError):
+        ring.netlist_text(ring.CELLS)
+
+
+# RUN STATISTICS AND STEP COLLAPSE
+
+RUSAGE = """No. of Data Rows : 9967
+Total analysis time (seconds) = 101.081
+Total iterations = 37010
+Transient timepoints = 9968
+ngspice-45 done
+"""
+
+
+def test_run_statistics_from_rusage():
+    assert ring.run_statistics(RUSAGE) == (pytest.approx(101.081), 9968, 37010)
+
+
+def test_run_statistics_refuses_a_missing_or_garbled_line():
+    with pytest.raises(measure.MeasureError):
+        ring.run_statistics(RUSAGE.replace("Total iterations = 37010\n", ""))
+    with pytest.raises(measure.MeasureError):
+        ring.run_statistics(RUSAGE.replace("Transient timepoints = 9968", "Transient timepoints = many"))
+
+
+def test_collapse_time_from_the_error():
+    problem = ring.spicerun.SimulationError(
+        "ends1.log: doAnalyses: TRAN:  Timestep too small; time = 1.73109e-08, timestep = 2.5e-24: "
+        "trouble with node \"vstart#branch\"; run simulation(s) aborted")
+    assert ring.collapse_time(problem) == pytest.approx(17.3109e-9)
+    assert ring.collapse_time(ring.spicerun.SimulationError("ends1.log: Error: unknown subckt")) is None
+
+
+def test_bleed_reaches_every_control_from_below_ground():
+    lines = ring.bleed_lines()
+    rail = [line for line in lines if line.startswith("VBLEED")]
+    assert rail == [f"VBLEED BLEED 0 {ring.BLEED_RAIL}"] and ring.BLEED_RAIL < 0
+    resistors = {line.split()[1] for line in lines if line.startswith("RBLEED")}
+    assert resistors == {"VCTRL", "START", "BAND0", "BAND1", "BAND2", "BAND3", "BAND4"}
+    assert all(line.split()[2] == "BLEED" for line in lines if line.startswith("RBLEED"))
