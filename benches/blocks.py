@@ -37,7 +37,7 @@ COLD, HOT = -40.0, 125.0
 COLDSTART_CYCLES = 2000                    # 8 us
 COLDSTART_PHASES = [0.0, 1e-9, -1e-9, 1.9e-9]   # FB after REF at reset release, s
 RAMP_TIME = 0.5e-3                         # each way, so the round trip takes 1 ms
-WORKERS = 2
+WORKERS = int(os.environ.get("BLOCKS_WORKERS", 2))
 
 
 def log(text):

@@ -24,6 +24,7 @@ STATISTICS = "rusage time totiter tranpoints"
 POWER_UP = 60e-12
 START_RELEASE = 0.6e-9  # the bias settled by 0.5 ns at tt even from zero
 PROCESSES = int(os.environ.get("RING_PROCESSES", 2))
+CELLS = ["bias", "ring", "phbuf", "div2", "div2load"]
 CONTROLS = ["VCTRL", "START"] + [f"BAND{bit}" for bit in range(5)]
 BLEED_OHMS = 1e3
 BLEED_RAIL = -0.5
@@ -54,9 +55,6 @@ MARGIN = 1.15
 LONG = "--long" in sys.argv[1:]
 LONG_SETTLE = 0.3e-9
 LONG_WINDOW = 1.0e-9
-
-
-CELLS = ["bias", "ring", "phbuf", "div2", "div2load"]
 
 
 class ShortWindow(measure.MeasureError):
@@ -235,10 +233,10 @@ def bench_lines(vdd, stuck=False):
 
 def bleed_lines():
     """A resistor from every control to a rail below ground."""
-    # The controls drive gates alone, so the branch current of their sources is gate charge only,
-    # and Newton's check on it (reltol of a few fA) failed at ss and ff at -40 C once the step
-    # shrank after a breakpoint, until the step collapsed. About 1 mA through each source makes
-    # that check ordinary. The sources are ideal, so no node of the ring moves.
+    # The controls drive gates alone, so their sources carry gate charge only, and Newton's
+    # relative check on that tiny current failed after a breakpoint at ss and -40 C until the step
+    # collapsed. The resistors put about 1 mA through each source. The sources are ideal, so no
+    # node of the ring moves.
     lines = ["* CONTROL BLEED", f"VBLEED BLEED 0 {BLEED_RAIL}"]
     lines += [f"RBLEED{node} {node} BLEED {BLEED_OHMS:g}" for node in CONTROLS]
     return lines
@@ -431,10 +429,9 @@ def simulate(segments, folder, name, stuck=False, periods=WINDOW_PERIODS, first_
                 raise
             # ngspice's own words in this log would void the bench under the sign-off tool
             if step == MAX_STEP:
-                # At ff and -40 C the first edges of the phase buffers after START falls are a step
-                # or two long at 2 ps, and Newton leaves for tens of volts on the sampler load's
-                # output. The retry starts from that point, so no shorter step recovers. Run
-                # again at 1 ps.
+                # At ff and -40 C the first edges of the phase buffers after START falls take a
+                # step or two at 2 ps, and Newton left for tens of volts on a sampler load's output.
+                # No shorter step recovered from there, so the whole run goes again at 1 ps.
                 log(f"{name}: the step collapsed at {MAX_STEP} ({stop * 1e9:.3f} ns), so it runs again at 1 ps")
                 step = "1p"
             else:
@@ -497,6 +494,8 @@ def measure_all(folder=None):
         f"{os.environ.get('SIGNOFF_TEMP') or spicerun.corner_param('temp')} C, "
         f"header {os.environ.get('SIGNOFF_HEADER') or 'from the limits file'}"
         + (", windows of the first bench (--long)" if LONG else ""))
+    _, before, after = merge_parallel(netlist_source(CELLS))
+    log(f"netlist: {before} transistors in the cells, {after} once identical parallel copies are one instance with m")
 
     # band ends: one run from all-zero over the bands without bit 4, one from the stuck pattern
     order = gray()

@@ -37,6 +37,16 @@ def test_pump_tables_refuse_unequal_sweeps():
         blocks.pump_tables((VCTRL, np.ones_like(VCTRL)), (VCTRL[:-1], np.ones(14)), (VCTRL, np.zeros_like(VCTRL)))
 
 
+def test_pump_deck_holds_the_cells_with_parallel_copies_merged(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    deck = blocks.pump_deck(True, False)
+    assert ".subckt cp" in deck.lower() and ".subckt bias" in deck.lower()
+    assert "m=" in deck and "spice/cp.sp" not in deck
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/nonexistent/netlist.sp")
+    with pytest.raises(blocks.spicerun.SimulationError):
+        blocks.pump_deck(True, False)
+
+
 # MULTIPLIER
 
 def test_series_rc_of_a_known_impedance():
@@ -53,6 +63,13 @@ def test_series_rc_refuses_an_inductive_or_short_sweep():
         blocks.series_rc(frequency, 1 / (10 + 2j * np.pi * frequency * 1e-6))
     with pytest.raises(measure.MeasureError):
         blocks.series_rc(frequency[:5], 1 / (1 / (2j * np.pi * frequency[:5] * 1e-12)))
+
+
+def test_vcm_deck_merges_the_bank_legs(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    deck = blocks.vcm_deck(12, True, ".op\n")
+    merged = [line for line in deck.splitlines() if line[:1].upper() == "N" and "m=" in line]
+    assert merged and ".subckt vcm" in deck.lower()
 
 
 def test_bank_legs_add():
