@@ -20,6 +20,7 @@ KV_STEP = 0.05  # central difference around VCTRL_MID
 TARGET_HZ = 4e9
 EDGE = 20e-12
 MAX_STEP = "2p"  # agrees with 1p within 0.05 % in frequency and 0.4 % in Kv at tt
+FINER_STEPS = ["1.5p", "1p"]  # where MAX_STEP collapses, in this order
 STATISTICS = "rusage time totiter tranpoints"
 POWER_UP = 60e-12
 START_RELEASE = 0.6e-9  # the bias settled by 0.5 ns at tt even from zero
@@ -414,7 +415,8 @@ def simulate(segments, folder, name, stuck=False, periods=WINDOW_PERIODS, first_
     """One transient: (data, windows, frequencies in Hz), windows and frequencies in the order of segments."""
     tic = time.time()
     signals = [f"v(p{k})" for k in range(PHASES)] + ["i(vdd)"]
-    scale, step, ordered = 1.0, MAX_STEP, list(segments)
+    steps = [MAX_STEP] + FINER_STEPS
+    scale, step, ordered = 1.0, steps[0], list(segments)
     while True:
         conditions = bias_conditions(ordered[0][1], folder, f"{name}_bias", netlist)
         windows = plan(ordered, periods, scale, first_periods)
@@ -425,21 +427,26 @@ def simulate(segments, folder, name, stuck=False, periods=WINDOW_PERIODS, first_
             break
         except spicerun.SimulationError as problem:
             stop = collapse_time(problem)
-            if stop is None or ordered != list(segments) and step != MAX_STEP:
+            if stop is None:
                 raise
             # ngspice's own words in this log would void the bench under the sign-off tool
-            if step == MAX_STEP:
+            if step != steps[-1]:
                 # At ff and -40 C the first edges of the phase buffers after START falls take a
                 # step or two at 2 ps, and Newton left for tens of volts on a sampler load's output.
-                # No shorter step recovered from there, so the whole run goes again at 1 ps.
-                log(f"{name}: the step collapsed at {MAX_STEP} ({stop * 1e9:.3f} ns), so it runs again at 1 ps")
-                step = "1p"
-            else:
+                # No shorter step recovered from there, so the whole run goes again with a finer
+                # one. 1.5 ps passed that start and gave every figure of the bench within 0.06 %
+                # of 1 ps; 1.75 ps did not pass.
+                finer = steps[steps.index(step) + 1]
+                log(f"{name}: the step collapsed at {step} ({stop * 1e9:.3f} ns), so it runs again at {finer}")
+                step = finer
+            elif ordered == list(segments):
                 # At ff and -40 C one band switch of the stuck-start run stalled even at 1 ps. The
                 # same points in reverse order switch the bands from other states.
-                log(f"{name}: the step collapsed at 1 ps too ({stop * 1e9:.3f} ns), "
+                log(f"{name}: the step collapsed at {step} too ({stop * 1e9:.3f} ns), "
                     "so the segments run again in reverse order")
                 ordered = list(segments)[::-1]
+            else:
+                raise
         except ShortWindow as problem:
             if scale > 1.0:
                 raise

@@ -251,3 +251,59 @@ def test_bleed_reaches_every_control_from_below_ground():
     resistors = {line.split()[1] for line in lines if line.startswith("RBLEED")}
     assert resistors == {"VCTRL", "START", "BAND0", "BAND1", "BAND2", "BAND3", "BAND4"}
     assert all(line.split()[2] == "BLEED" for line in lines if line.startswith("RBLEED"))
+
+
+# STEP COLLAPSE RETRIES
+
+def collapsing_runs(monkeypatch, collapses):
+    """simulate() against a fake ngspice that collapses the first runs; returns the (step, first point) tried."""
+    tried = []
+    monkeypatch.setattr(ring, "bias_conditions", lambda *args, **kwargs: "")
+    monkeypatch.setattr(ring, "deck", lambda segments, windows, stuck, step, *rest: (step, segments[0]))
+    monkeypatch.setattr(ring, "segment_frequencies", lambda data, windows: [4e9 + k for k in range(len(windows))])
+
+    def run(text, folder, name, signals=(), commands=()):
+        tried.append(text)
+        if len(tried) <= collapses:
+            raise ring.spicerun.SimulationError(
+                f"{name}.log: doAnalyses: TRAN:  Timestep too small; time = 7.69e-10, timestep = 2.5e-24")
+        return RUSAGE, {}
+
+    monkeypatch.setattr(ring.spicerun, "run_deck", run)
+    return tried
+
+
+def test_a_collapsed_step_goes_finer_then_reverses(monkeypatch, tmp_path):
+    segments = [(0, 0.55), (0, 0.15), (1, 0.15)]
+    tried = collapsing_runs(monkeypatch, 3)
+    _, windows, frequencies = ring.simulate(segments, tmp_path, "ends")
+    assert tried == [("2p", (0, 0.55)), ("1.5p", (0, 0.55)), ("1p", (0, 0.55)), ("1p", (1, 0.15))]
+    # the reversed run's results come back in the order of segments
+    assert frequencies == [4e9 + 2, 4e9 + 1, 4e9]
+    assert windows[0][1] > windows[-1][1]
+
+
+def test_a_run_that_collapses_every_way_fails(monkeypatch, tmp_path):
+    collapsing_runs(monkeypatch, 4)
+    with pytest.raises(ring.spicerun.SimulationError):
+        ring.simulate([(0, 0.55), (1, 0.55)], tmp_path, "ends")
+
+
+def test_a_run_that_collapses_once_stays_in_order(monkeypatch, tmp_path):
+    tried = collapsing_runs(monkeypatch, 1)
+    _, _, frequencies = ring.simulate([(0, 0.55), (1, 0.55)], tmp_path, "kv")
+    assert tried == [("2p", (0, 0.55)), ("1.5p", (0, 0.55))]
+    assert frequencies == [4e9, 4e9 + 1]
+
+
+def test_another_simulation_error_is_not_retried(monkeypatch, tmp_path):
+    tried = collapsing_runs(monkeypatch, 0)
+
+    def broken(text, folder, name, signals=(), commands=()):
+        tried.append(text)
+        raise ring.spicerun.SimulationError(f"{name}.log: Error: unknown subckt: ring")
+
+    monkeypatch.setattr(ring.spicerun, "run_deck", broken)
+    with pytest.raises(ring.spicerun.SimulationError):
+        ring.simulate([(0, 0.55)], tmp_path, "ends")
+    assert len(tried) == 1
