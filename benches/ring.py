@@ -132,10 +132,10 @@ def merge_parallel(text):
 
 def netlist_text(cells):
     """The leaf blocks for a deck, parallel copies of a transistor merged."""
-    # Each cell repeats its unit transistors rather than giving m (kit notes), which costs a
-    # model evaluation per copy. The OSDI model takes m on a transistor exactly: the same deck
-    # with the copies merged gave the same time points and edges within 0.001 ps at 2.4 times
-    # less CPU. m on a subcircuit instance stays out, since ngspice can drop it.
+    # Each cell repeats its unit transistors rather than giving m, which costs a model
+    # evaluation per copy. The OSDI model takes m on a transistor exactly: the same deck with the
+    # copies merged gave the same time points and edges within 0.001 ps at 2.4 times less CPU.
+    # m on a subcircuit instance stays out, since ngspice can drop it.
     text, before, after = merge_parallel(netlist_source(cells))
     if after == 0 or after > before:
         raise spicerun.SimulationError(f"the merged netlist holds {after} transistors for {before}")
