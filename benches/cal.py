@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import os
+import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -23,17 +25,26 @@ CA = 19.2e-12
 VMID = 0.35
 SEEDS = (1, 2, 3, 4, 5)
 WORKERS = 2
-STEP = 4e-12  # 5 ps stopped once with a time step too small, 8 ps at the REF receiver
+FIRST_EDGE = 0.5e-9  # of the reference source, then one every 2 ns
+STEP = 4e-12  # after every source edge and at the start
+COARSE_STEP = 100e-12  # between the edges' activity
+EDGE_SPAN = 0.25e-9
+EDGE_LEAD = 20e-12
+SETTLE_SPAN = 0.3e-9
 RETRY_STEP = 2e-12
 FIRST_REF_RISE = 2.52e-9  # the source falls at 0.5 ns + 2 ns, and the receiver turns it over
 START_CYCLE = 2  # START is high for the REF period after this rise
 LAST_CYCLE = 52  # four searches of at most 12 decisions, two periods a step
 CELLS = ("calramp", "sacomp", "lpf", "vcm")
-LOGIC_OUTPUTS = ["ncode4", "ncode3", "ncode2", "ncode1", "ncode0",
+LOGIC_OUTPUTS = ["finished", "ncode4", "ncode3", "ncode2", "ncode1", "ncode0",
                  "rcode4", "rcode3", "rcode2", "rcode1", "rcode0",
                  "calsel", "chop", "cmpclk", "done", "fail"]
 RTL = spicerun.ROOT / "rtl" / "cal.sv"
 WRAPPER = Path(__file__).resolve().parent / "cal_cosim.sv"
+COSIM_SIGNALS = ["v(ref)", "v(out)", "v(vramp)", "v(vr)"] + [f"v({name})" for name in LOGIC_OUTPUTS]
+STEP_MODEL = Path(__file__).resolve().parent / "cal_step.va"
+RUN_PROBLEM = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open"
+                         r"|doAnalyses|IC on non-existent node|interrupted")
 
 
 class BenchError(RuntimeError):
@@ -156,11 +167,41 @@ def build_logic(folder):
     return image
 
 
+def build_step_model(folder):
+    """Compile the time-step bound with OpenVAF; the path of the OSDI file."""
+    if not STEP_MODEL.exists():
+        raise BenchError(f"{STEP_MODEL} is missing")
+    compiler = shutil.which("openvaf")
+    if not compiler:
+        raise BenchError("openvaf is not on PATH")
+    library = Path(folder) / "cal_step.osdi"
+    done = subprocess.run([compiler, str(STEP_MODEL), "-o", str(library)], capture_output=True, text=True)
+    if done.returncode != 0 or not library.exists():
+        raise BenchError(f"openvaf failed: {(done.stdout + done.stderr).strip()[:500]}")
+    return library
+
+
+def prepare():
+    """The logic image, and a start-up file that also loads the step bound, set for every run."""
+    folder = spicerun.work_folder("cal_logic")
+    image = build_logic(folder)
+    library = build_step_model(folder)
+    base = Path(spicerun._environment()["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    if not base.exists():
+        raise BenchError(f"{base} is missing")
+    init = spicerun.work_folder("cal_init")
+    (init / ".spiceinit").write_text(base.read_text().rstrip() + f"\nosdi {library}\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    return image
+
+
 # DECKS
 
-def cosim_deck(blocks, image, step=STEP, last_cycle=LAST_CYCLE):
+def cosim_deck(blocks, image, step=STEP, coarse=COARSE_STEP, last_cycle=LAST_CYCLE):
     # The run starts from zero (uic), because the operating point of calramp did not converge for
     # two seeds at ss and -40 C. VR settles in 8 ns, and the first decision that counts is at 17 ns.
+    # A larger step must stay away from the source edges: once Newton fails near an edge with a
+    # larger step, every shorter retry fails too and the run stops with the time step too small.
     vdd = spicerun.corner_param("vdd")
     start = FIRST_REF_RISE + START_CYCLE * PERIOD + 0.3e-9
     stop = FIRST_REF_RISE + last_cycle * PERIOD + 0.1e-9
@@ -194,8 +235,14 @@ ALOGIC [dref dout drstn dstart] [{outputs}] callogic
 .model callogic d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12
 AOUT [{outputs}] [{" ".join(f"a{name}" for name in LOGIC_OUTPUTS)}] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=20p t_fall=20p
-{drives}.options method=trap
-.tran {step:.3g} {stop:.6g} 0 {step:.3g} uic
+{drives}
+* TIME STEP
+.model calstep cal_step first_edge={FIRST_EDGE:.4g} spacing={PERIOD / 2:.4g} span={EDGE_SPAN:.4g} lead={EDGE_LEAD:.4g}
++ settle={SETTLE_SPAN:.4g} fine={step:.4g} coarse={coarse:.4g}
+NSTEP stepbound 0 calstep
+.options method=trap
+.save {" ".join(COSIM_SIGNALS)}
+.tran {step:.3g} {stop:.6g} 0 {max(step, coarse):.3g} uic
 """)
 
 
@@ -208,6 +255,37 @@ def zero_deck(blocks, code):
 
 # RUNS
 
+def run_problems(log):
+    """ngspice's error lines in a co-simulation log; the pause when FINISHED rises is the normal end."""
+    lines = [line.strip() for line in log.splitlines()]
+    paused = any(re.search(r"condition met: stop\s+when v\(finished\)", line) for line in lines)
+    expected = ("doAnalyses: pause requested", "run simulation interrupted") if paused else ()
+    return [line for line in lines if RUN_PROBLEM.search(line) and line not in expected]
+
+
+def run_cosim(deck, folder):
+    """Run a co-simulation until FINISHED rises or the deck ends; its signals and ngspice's CPU seconds."""
+    folder = Path(folder)
+    vdd = spicerun.corner_param("vdd")
+    text = ("* cosim\n" + deck.rstrip() + "\n"
+            + f".control\nstop when v(finished) > {vdd / 2:.4g}\n.endc\n"
+            + ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            + f"wrdata cosim.dat {' '.join(COSIM_SIGNALS)}\nquit\n.endc\n.end\n")
+    for name in ("cosim.dat", "cosim.log"):
+        (folder / name).unlink(missing_ok=True)
+    (folder / "cosim.sp").write_text(text)
+    with open(folder / "cosim.log", "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", "cosim.sp"], cwd=folder, env=spicerun._environment(),
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    problems = run_problems((folder / "cosim.log").read_text())
+    if process.returncode != 0 or problems:
+        raise spicerun.SimulationError(f"{folder / 'cosim.log'}: "
+                                       + ("; ".join(problems[:3]) or f"exit {process.returncode}"))
+    return spicerun.read_wrdata(folder / "cosim.dat"), usage.ru_utime + usage.ru_stime
+
+
 def decision_inputs(data, vdd):
     """VRAMP - VR 10 ps before each rise of the comparator clock."""
     rises = measure.edges(data["time"], data["v(cmpclk)"], vdd / 2, "rise")
@@ -218,49 +296,60 @@ def decision_inputs(data, vdd):
     return rises, np.interp(before, data["time"], difference)
 
 
+def step_label(step, coarse):
+    if coarse <= step:
+        return f"fixed step {step * 1e12:g} ps"
+    return f"step {step * 1e12:g} ps after each source edge and at most {coarse * 1e12:g} ps between"
+
+
 def step_check(cycles=10):
-    """The nominal case at 1 ps and at STEP over the first searches: the comparator's inputs must agree."""
-    image = build_logic(spicerun.work_folder("cal_logic"))
+    """The nominal case with the bench's steps against fixed steps of 1 ps and 4 ps over the first searches."""
+    image = prepare()
     blocks, _ = seed_blocks(None)
-    signals = ["v(ref)", "v(cmpclk)", "v(vramp)", "v(vr)"]
+    vdd = spicerun.corner_param("vdd")
+    runs = {"bench": (STEP, COARSE_STEP), "1ps": (1e-12, 1e-12), "4ps": (4e-12, 4e-12)}
     found = {}
-    for step in (1e-12, STEP):
-        folder = spicerun.work_folder(f"cal_step{step * 1e12:g}ps")
-        _, data = spicerun.run_deck(cosim_deck(blocks, image, step, START_CYCLE + cycles), folder, "cosim",
-                                    signals=signals)
-        found[step] = decision_inputs(data, spicerun.corner_param("vdd"))
-        log(f"step {step * 1e12:g} ps: {found[step][0].size} decisions")
-    fine, coarse = found[1e-12], found[STEP]
-    if fine[0].size != coarse[0].size or np.max(np.abs(fine[0] - coarse[0])) > 5e-12:
-        raise measure.MeasureError("the two steps clock the comparator at different times")
-    worst = float(np.max(np.abs(fine[1] - coarse[1])))
-    signs = int(np.sum(np.sign(fine[1]) != np.sign(coarse[1])))
-    print(f"step_check_mv = {worst * 1e3:.4g}")
-    print(f"step_check_sign_changes = {signs}")
+    for name, (step, coarse) in runs.items():
+        folder = spicerun.work_folder(f"cal_step_{name}")
+        data, cpu = run_cosim(cosim_deck(blocks, image, step, coarse, START_CYCLE + cycles), folder)
+        found[name] = decision_inputs(data, vdd)
+        log(f"{step_label(step, coarse)}: {found[name][0].size} decisions, {data['time'].size} time points, "
+            f"{cpu:.0f} CPU-s")
+    bench = found["bench"]
+    for name in ("1ps", "4ps"):
+        other = found[name]
+        if other[0].size != bench[0].size or np.max(np.abs(other[0] - bench[0])) > 5e-12:
+            raise measure.MeasureError(f"the bench's steps and the fixed {name} step clock the comparator "
+                                       "at different times")
+        print(f"step_check_{name}_mv = {float(np.max(np.abs(other[1] - bench[1]))) * 1e3:.4g}")
+        print(f"step_check_{name}_sign_changes = {int(np.sum(np.sign(other[1]) != np.sign(bench[1])))}")
 
 
-def cosim_run(seed, image, step=STEP, label=None):
+def cosim_run(seed, image, label=None):
     label = label or ("nominal" if seed is None else f"seed{seed}")
     blocks, drawn = seed_blocks(seed)
     folder = spicerun.work_folder(f"cal_{label}")
-    signals = ["v(ref)", "v(out)", "v(vramp)", "v(vr)"] + [f"v({name})" for name in LOGIC_OUTPUTS]
+    step, coarse = STEP, COARSE_STEP
     begun = time.time()
     try:
-        _, data = spicerun.run_deck(cosim_deck(blocks, image, step), folder, "cosim", signals=signals)
+        data, cpu = run_cosim(cosim_deck(blocks, image, step, coarse), folder)
     except spicerun.SimulationError as problem:
-        # A run that stops on the time step is repeated once at half the step, and says so.
-        if "Timestep too small" not in str(problem) or step <= RETRY_STEP:
-            raise
+        # A run that stops on the time step is repeated once at a fixed step of 2 ps, and says so.
         # ngspice's own words in the bench's output would void the run under the sign-off tool,
-        # and the repeat writes over the failed run's log
-        log(f"{label}: the time step collapsed at {step * 1e12:g} ps, so the run is repeated at {RETRY_STEP * 1e12:g} ps")
-        step = RETRY_STEP
-        _, data = spicerun.run_deck(cosim_deck(blocks, image, step), folder, "cosim", signals=signals)
+        # and the repeat writes over the failed run's log.
+        if "Timestep too small" not in str(problem):
+            raise
+        log(f"{label}: the time step collapsed with the {step_label(step, coarse)}, so the run is repeated "
+            f"at a fixed step of {RETRY_STEP * 1e12:g} ps")
+        step = coarse = RETRY_STEP
+        data, cpu = run_cosim(cosim_deck(blocks, image, step, coarse), folder)
     samples = logic_samples(data, spicerun.corner_param("vdd"))
     result = outcome(samples)
     trail = " ".join(f"{sample['rcode']}{'^' if sample['out'] != sample['chop'] else 'v'}"
                      f"{'s' if sample['chop'] else ''}{'C' if sample['calsel'] else ''}" for sample in samples)
-    log(f"{label}: {drawn} offsets, step {step * 1e12:g} ps, {time.time() - begun:.0f} s wall; replica code and decision at each REF rise: {trail}")
+    log(f"{label}: {drawn} offsets, {step_label(step, coarse)}, {data['time'].size} time points to "
+        f"{data['time'][-1] * 1e9:.1f} ns, {cpu:.0f} CPU-s, {time.time() - begun:.0f} s wall; "
+        f"replica code and decision at each REF rise: {trail}")
     log(f"{label}: reset code {result['reset_code']}, loop code {result['code']}, replica code "
         f"{result['replica_code']}, CAL_FAIL {int(result['fail'])}, DONE after {result['cycles']} periods")
     return result, blocks
@@ -301,8 +390,7 @@ def main():
         "one sigma on every transistor instance")
     log("the vcm's sense share has no route into calramp yet, so both searches trim the replica bank; "
         "C1 is taken from the loop's own vcm at the final loop code")
-    image = build_logic(spicerun.work_folder("cal_logic"))
-    os.environ["SPICE_USERINIT_DIR"] = spicerun._environment()["SPICE_USERINIT_DIR"]
+    image = prepare()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda seed: seed_case(seed, image), (None, *SEEDS)))
 
@@ -315,7 +403,10 @@ def main():
         "zero_error_pct": worst_signed([result["zero"] for result in results]),
         "untrimmed_zero_pct": nominal["untrimmed_zero"],
     }
-    log(f"cal bench at {corner_label()}: {time.time() - started:.0f} s wall")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    log(f"cal bench at {corner_label()}: {time.time() - started:.0f} s wall, {cpu / 60:.1f} CPU-minutes "
+        "(user plus system of the bench, ngspice, the logic and the compilers)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

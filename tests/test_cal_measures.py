@@ -16,7 +16,7 @@ VDD = 0.7
 TIME = np.arange(0, 20001) * PS  # 0 to 20 ns
 
 
-def logic_run(codes=(12, 15, 7), rcodes=(11, 15, 7), done=(0, 0, 1), fail=(0, 0, 1), out=(1, 0, 1)):
+def logic_run(codes=(12, 15, 7), rcodes=(11, 15, 7), done=(0, 0, 1), fail=(0, 0, 1), out=(1, 0, 1), finished=(0, 0, 0)):
     """REF rising at 2, 6, 10 ns and so on; each output changes 20 ps after the rises at 2, 6 and 10 ns."""
     ref = np.zeros(TIME.size)
     for rise in np.arange(2, 20, 4):
@@ -35,6 +35,7 @@ def logic_run(codes=(12, 15, 7), rcodes=(11, 15, 7), done=(0, 0, 1), fail=(0, 0,
         data[f"v(rcode{bit})"] = stepped([(code >> bit) & 1 for code in rcodes])
     data["v(done)"] = stepped(done)
     data["v(fail)"] = stepped(fail)
+    data["v(finished)"] = stepped(finished)
     data["v(out)"] = stepped(out)
     for name in ("calsel", "chop", "cmpclk"):
         data[f"v({name})"] = stepped((0, 1, 0))
@@ -201,3 +202,158 @@ def test_decision_inputs_need_a_clock():
     data["v(vramp)"] = data["v(vr)"] = np.zeros(TIME.size)
     with pytest.raises(MeasureError):
         cal.decision_inputs(data, VDD)
+
+
+# RUN LOGS
+
+PAUSED = """Initial Transient Solution
+1 : condition met: stop  when v(finished) > 0.35
+doAnalyses: pause requested
+run simulation interrupted
+ngspice-45 done
+"""
+
+
+def test_run_problems_accept_the_pause_at_finished():
+    assert cal.run_problems(PAUSED) == []
+    assert cal.run_problems("Initial Transient Solution\nngspice-45 done\n") == []
+
+
+@pytest.mark.parametrize("log", [
+    PAUSED.replace("v(finished)", "v(done)"),
+    PAUSED.replace("1 : condition met: stop  when v(finished) > 0.35\n", ""),
+    PAUSED + "doAnalyses: TRAN:  Timestep too small; time = 5.1e-10, timestep = 1e-23: cause unrecorded.\n",
+    "Error on line 379 or its substitute:\n  nstep gov 0 calstep\n",
+    "run simulation(s) aborted\n",
+])
+def test_run_problems_report_errors_and_a_pause_on_another_signal(log):
+    assert cal.run_problems(log)
+
+
+# STEP LABELS
+
+def test_step_label_names_fixed_and_bounded_steps():
+    assert cal.step_label(2e-12, 2e-12) == "fixed step 2 ps"
+    assert cal.step_label(4e-12, 100e-12) == "step 4 ps after each source edge and at most 100 ps between"
+
+
+# FAILED RUNS
+
+def test_build_step_model_fails_without_its_source(tmp_path, monkeypatch):
+    monkeypatch.setattr(cal, "STEP_MODEL", tmp_path / "missing.va")
+    with pytest.raises(cal.BenchError):
+        cal.build_step_model(tmp_path)
+
+
+def test_build_step_model_fails_without_openvaf(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(cal.BenchError):
+        cal.build_step_model(tmp_path)
+
+
+def fake_ngspice(folder, text, code=0, table=None):
+    """An ngspice stand-in that prints text, may write a table, and exits with code."""
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir()
+    script = f"#!/bin/sh\ncat <<'LOG'\n{text}LOG\n"
+    if table is not None:
+        script += f"cat > cosim.dat <<'DAT'\n{table}DAT\n"
+    tool.write_text(script + f"exit {code}\n")
+    tool.chmod(0o755)
+    return f"{tool.parent}:/usr/bin:/bin"
+
+
+TABLE = " time v(finished)\n 0 0\n 1e-9 0.7\n"
+
+
+@pytest.mark.parametrize("text, code, table", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 5e-10\n", 0, TABLE),
+    ("ngspice-45 done\n", 1, TABLE),
+    (PAUSED, 0, None),
+    (PAUSED, 0, " time v(finished)\n garbled\n"),
+])
+def test_run_cosim_fails_on_a_run_that_did_not_run(tmp_path, monkeypatch, text, code, table):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, text, code, table))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "cosim.dat").write_text(TABLE)
+    with pytest.raises(Exception) as caught:
+        cal.run_cosim("V1 a 0 0\n", run)
+    assert isinstance(caught.value, (cal.spicerun.SimulationError, ValueError))
+
+
+def test_run_cosim_reads_a_run_that_paused_at_finished(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, PAUSED, 0, TABLE))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    run = tmp_path / "run"
+    run.mkdir()
+    data, cpu = cal.run_cosim("V1 a 0 0\n", run)
+    assert data["v(finished)"] == pytest.approx([0.0, 0.7]) and cpu >= 0
+    assert "stop when v(finished) > 0.35" in (run / "cosim.sp").read_text()
+
+
+# TIME-STEP BOUND
+
+def test_step_bound_is_fine_after_each_source_edge_and_coarse_between(tmp_path, monkeypatch):
+    library = cal.build_step_model(tmp_path)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {library}\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    deck = (f"VSRC a 0 PULSE(0 0.7 {cal.FIRST_EDGE} 20p 20p 1.98n {cal.PERIOD})\nR1 a b 1k\nC1 b 0 10f\n"
+            f".model calstep cal_step first_edge={cal.FIRST_EDGE} spacing={cal.PERIOD / 2} span={cal.EDGE_SPAN} "
+            f"lead={cal.EDGE_LEAD} settle={cal.SETTLE_SPAN} fine={cal.STEP} coarse={cal.COARSE_STEP}\n"
+            f"NSTEP stepbound 0 calstep\n.tran {cal.STEP} 8.5n 0 {cal.COARSE_STEP}\n")
+    _, data = cal.spicerun.run_deck(deck, tmp_path, "bound", signals=["v(b)"])
+    time_axis = data["time"]
+    steps = np.diff(time_axis)
+    phase = (time_axis[:-1] - cal.FIRST_EDGE) % (cal.PERIOD / 2)
+    fine = (phase < cal.EDGE_SPAN - 1 * PS) | (phase > cal.PERIOD / 2 - cal.EDGE_LEAD + 1 * PS)
+    assert fine.sum() > 200 and np.all(steps[fine] <= cal.STEP * 1.001)
+    assert np.max(steps[~fine]) > 5 * cal.STEP
+    assert np.all(steps <= cal.COARSE_STEP * 1.001)
+    # four edges after the start, each with its own fine stretch
+    assert np.sum(np.diff(fine.astype(int)) == 1) >= 4
+
+
+# FINISHED OUTPUT
+
+FINISHED_BENCH = """`timescale 1ps/1ps
+module finished_bench;
+    logic [3:0] in;
+    wire [15:0] out;
+    integer rise, done_rise, finished_rise;
+    cal_cosim dut (.in(in), .out(out));
+    initial begin
+        in = 4'b0000;
+        done_rise = -1;
+        finished_rise = -1;
+        #1000 in[1] = 1'b1;
+        for (rise = 0; rise < 70; rise = rise + 1) begin
+            in[0] = (rise == 2);
+            in[2] = rise[0] ^ rise[2];
+            #2000 in[3] = 1'b1;
+            #1;
+            if (out[1] && done_rise < 0) done_rise = rise;
+            if (out[15] && finished_rise < 0) finished_rise = rise;
+            if (out[15] && !out[1]) $display("FINISHED without DONE");
+            #1999 in[3] = 1'b0;
+        end
+        $display("DONE %0d FINISHED %0d", done_rise, finished_rise);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_finished_rises_on_the_second_ref_rise_after_done(tmp_path):
+    bench = tmp_path / "finished_bench.sv"
+    bench.write_text(FINISHED_BENCH)
+    image = tmp_path / "finished_bench"
+    compiled = cal.subprocess.run(["iverilog", "-g2012", "-s", "finished_bench", "-o", str(image), str(bench),
+                                   str(cal.WRAPPER), str(cal.RTL)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = cal.subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    words = ran.stdout.split()
+    assert "without" not in words and "DONE" in words
+    done, finished = int(words[words.index("DONE") + 1]), int(words[words.index("FINISHED") + 1])
+    assert 30 < done < 60 and finished == done + 2
