@@ -26,12 +26,13 @@ VMID = 0.35
 SEEDS = (1, 2, 3, 4, 5)
 WORKERS = 2
 FIRST_EDGE = 0.5e-9  # of the reference source, then one every 2 ns
-STEP = 4e-12  # after every source edge and at the start
+STEP = 2e-12  # after every source edge and at the start
 COARSE_STEP = 100e-12  # between the edges' activity
 EDGE_SPAN = 0.25e-9
 EDGE_LEAD = 20e-12
 SETTLE_SPAN = 0.3e-9
-RETRY_STEP = 2e-12
+RETRY_STEP = 1e-12
+OLD_STEP = 4e-12  # fixed, before the step bound
 FIRST_REF_RISE = 2.52e-9  # the source falls at 0.5 ns + 2 ns, and the receiver turns it over
 START_CYCLE = 2  # START is high for the REF period after this rise
 LAST_CYCLE = 52  # four searches of at most 12 decisions, two periods a step
@@ -202,6 +203,8 @@ def cosim_deck(blocks, image, step=STEP, coarse=COARSE_STEP, last_cycle=LAST_CYC
     # two seeds at ss and -40 C. VR settles in 8 ns, and the first decision that counts is at 17 ns.
     # A larger step must stay away from the source edges: once Newton fails near an edge with a
     # larger step, every shorter retry fails too and the run stops with the time step too small.
+    # At ff and -40 C a fixed 4 ps step failed so while the comparator fired, and two marginal
+    # decisions followed a 2 ps step and not 4 ps, so the edges get 2 ps.
     vdd = spicerun.corner_param("vdd")
     start = FIRST_REF_RISE + START_CYCLE * PERIOD + 0.3e-9
     stop = FIRST_REF_RISE + last_cycle * PERIOD + 0.1e-9
@@ -307,7 +310,7 @@ def step_check(cycles=10):
     image = prepare()
     blocks, _ = seed_blocks(None)
     vdd = spicerun.corner_param("vdd")
-    runs = {"bench": (STEP, COARSE_STEP), "1ps": (1e-12, 1e-12), "4ps": (4e-12, 4e-12)}
+    runs = {"bench": (STEP, COARSE_STEP), "1ps": (1e-12, 1e-12), "4ps": (OLD_STEP, OLD_STEP)}
     found = {}
     for name, (step, coarse) in runs.items():
         folder = spicerun.work_folder(f"cal_step_{name}")
@@ -334,14 +337,15 @@ def cosim_run(seed, image, label=None):
     try:
         data, cpu = run_cosim(cosim_deck(blocks, image, step, coarse), folder)
     except spicerun.SimulationError as problem:
-        # A run that stops on the time step is repeated once at a fixed step of 2 ps, and says so.
-        # ngspice's own words in the bench's output would void the run under the sign-off tool,
-        # and the repeat writes over the failed run's log.
+        # A run that stops on the time step is repeated once with 1 ps after the edges, and says so.
+        # ngspice's own words in the bench's output would void the run under the sign-off tool, so
+        # the failed run's log is kept beside the repeat's instead.
         if "Timestep too small" not in str(problem):
             raise
+        (folder / "cosim.log").replace(folder / "cosim_collapsed.log")
         log(f"{label}: the time step collapsed with the {step_label(step, coarse)}, so the run is repeated "
-            f"at a fixed step of {RETRY_STEP * 1e12:g} ps")
-        step = coarse = RETRY_STEP
+            f"with {RETRY_STEP * 1e12:g} ps after the edges")
+        step = RETRY_STEP
         data, cpu = run_cosim(cosim_deck(blocks, image, step, coarse), folder)
     samples = logic_samples(data, spicerun.corner_param("vdd"))
     result = outcome(samples)
