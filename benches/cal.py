@@ -32,7 +32,6 @@ EDGE_SPAN = 0.25e-9
 EDGE_LEAD = 20e-12
 SETTLE_SPAN = 0.3e-9
 RETRY_STEP = 1e-12
-OLD_STEP = 4e-12  # fixed, before the step bound
 FIRST_REF_RISE = 2.52e-9  # the source falls at 0.5 ns + 2 ns, and the receiver turns it over
 START_CYCLE = 2  # START is high for the REF period after this rise
 LAST_CYCLE = 52  # four searches of at most 12 decisions, two periods a step
@@ -203,8 +202,8 @@ def cosim_deck(blocks, image, step=STEP, coarse=COARSE_STEP, last_cycle=LAST_CYC
     # two seeds at ss and -40 C. VR settles in 8 ns, and the first decision that counts is at 17 ns.
     # A larger step must stay away from the source edges: once Newton fails near an edge with a
     # larger step, every shorter retry fails too and the run stops with the time step too small.
-    # At ff and -40 C a fixed 4 ps step failed so while the comparator fired, and two marginal
-    # decisions followed a 2 ps step and not 4 ps, so the edges get 2 ps.
+    # A fixed 4 ps step also stopped so at ff and -40 C while the comparator fired, and a marginal
+    # decision there came out differently at 4 ps than at 1 ps or 2 ps, so the edges get 2 ps.
     vdd = spicerun.corner_param("vdd")
     start = FIRST_REF_RISE + START_CYCLE * PERIOD + 0.3e-9
     stop = FIRST_REF_RISE + last_cycle * PERIOD + 0.1e-9
@@ -310,7 +309,7 @@ def step_check(cycles=10):
     image = prepare()
     blocks, _ = seed_blocks(None)
     vdd = spicerun.corner_param("vdd")
-    runs = {"bench": (STEP, COARSE_STEP), "1ps": (1e-12, 1e-12), "4ps": (OLD_STEP, OLD_STEP)}
+    runs = {"bench": (STEP, COARSE_STEP), "1ps": (1e-12, 1e-12), "4ps": (4e-12, 4e-12)}
     found = {}
     for name, (step, coarse) in runs.items():
         folder = spicerun.work_folder(f"cal_step_{name}")
