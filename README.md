@@ -176,9 +176,10 @@ transistors), the pump's unit cell with its mirror device doubled (bw_narrow in 
 tracker stepping two codes (logic_bench). The layout fault has nothing to act on, because no
 analog block is drawn on ASAP7.
 
-The tool also needs ngspice 45 with the BSIM-CMG OSDI model and d_cosim, Icarus Verilog, the
-ASAP7 kit under `$PDK_ROOT`, and Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb
-(`.ci/run` installs the Python packages).
+The tool also needs ngspice 45 with the BSIM-CMG OSDI model and d_cosim, Icarus Verilog,
+OpenVAF (the cal bench compiles its step bound with it), the ASAP7 kit under `$PDK_ROOT`, and
+Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb (`.ci/run` installs the Python
+packages).
 
 ## Layout of the repository
 
