@@ -55,14 +55,6 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def header():
-    text = spicerun.header_text()
-    temp = os.environ.get("SIGNOFF_TEMP")
-    if temp:
-        text += f".temp {float(temp)}\n"
-    return text
-
-
 def corner_label():
     temp = os.environ.get("SIGNOFF_TEMP")
     return spicerun.corner_name() + (f" at {float(temp):g} C" if temp else "")
@@ -209,7 +201,7 @@ def cosim_deck(blocks, image, step=STEP, coarse=COARSE_STEP, last_cycle=LAST_CYC
     stop = FIRST_REF_RISE + last_cycle * PERIOD + 0.1e-9
     outputs = " ".join(f"d{name}" for name in LOGIC_OUTPUTS)
     drives = "".join(f"R{name} a{name} {name} 1k\n" for name in LOGIC_OUTPUTS)
-    return (header() + blocks["calramp"] + blocks["sacomp"] + f"""
+    return (spicerun.header_at_temperature() + blocks["calramp"] + blocks["sacomp"] + f"""
 VDD vdd 0 {{vdd}}
 VREFS refsrc 0 PULSE(0 {{vdd}} 0.5n 20p 20p 1.98n {PERIOD})
 RREFS refsrc refin 50
@@ -250,7 +242,7 @@ NSTEP stepbound 0 calstep
 
 def zero_deck(blocks, code):
     """R1, CALSEL's switch and the vcm at one code, narrow mode, driven at VCTRL."""
-    return (header() + blocks["lpf"] + blocks["vcm"] + vcm.bench_lines(code, 1, 0)
+    return (spicerun.header_at_temperature() + blocks["lpf"] + blocks["vcm"] + vcm.bench_lines(code, 1, 0)
             + "XLPF VCTRL VX VMID 0 0 VDD 0 lpf\n"
             + f"VMID VMID 0 {VMID}\nVC VCTRL 0 dc {VMID} ac 1\n.ac dec 20 10k 100meg\n")
 

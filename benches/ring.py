@@ -144,14 +144,6 @@ def netlist_text(cells):
 
 # BENCH DECK
 
-def header():
-    text = spicerun.header_text()
-    temp = os.environ.get("SIGNOFF_TEMP")
-    if temp:
-        text += f".temp {float(temp)}\n"
-    return text
-
-
 def pwl(points):
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
@@ -258,7 +250,7 @@ def bias_conditions(vctrl, folder, name, netlist=None, rename=None):
     vdd = spicerun.corner_param("vdd")
     if netlist is None:
         netlist = netlist_text(["bias"])
-    lines = [header() + netlist, f"VDD VDD 0 {vdd}", f"VCTRL VCTRL 0 {vctrl}",
+    lines = [spicerun.header_at_temperature() + netlist, f"VDD VDD 0 {vdd}", f"VCTRL VCTRL 0 {vctrl}",
              "XBIAS VCTRL IREF IBV IRING VMID VDD 0 bias", *mirror_lines()]
     text = "\n".join(lines) + "\n.options klu\n.op\n"
     if rename:
@@ -289,7 +281,7 @@ def deck(segments, windows, stuck=False, step=MAX_STEP, netlist=None, conditions
     vctrls = [vctrl for _, vctrl in segments]
     if netlist is None:
         netlist = netlist_text(CELLS)
-    lines = [header() + netlist]
+    lines = [spicerun.header_at_temperature() + netlist]
 
     lines.append("* SUPPLIES AND CONTROLS")
     lines.append(f"VDD VDD 0 {pwl([(0, 0), (POWER_UP, vdd)])}")

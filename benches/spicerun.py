@@ -50,6 +50,15 @@ def header_text():
     return "\n".join(lines) + "\n"
 
 
+def header_at_temperature():
+    """The header, with $SIGNOFF_TEMP's temperature where a row runs the bench at a temperature end."""
+    text = header_text()
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp:
+        text += f".temp {float(temp)}\n"
+    return text
+
+
 def netlist_text(cells=LEAF_CELLS):
     """The leaf blocks: $SIGNOFF_NETLIST when signoff runs us, else the files in spice/."""
     if os.environ.get("SIGNOFF_NETLIST"):
