@@ -25,7 +25,11 @@ LOCK_MOVE = 50e-12                   # REF's edges move this much later after LO
 LOCK_BEFORE = 5
 LOCK_AFTER = 5
 LOCK_COUNT = 16                      # in-window cycles in a row before MULT rises
-MAX_STEP = "5p"                      # run (a); the pfd fails to converge at 10 ps and above
+LOCK_TAIL = 0.15e-9                  # run (b) ends this long after the edge that closes its last cycle
+# Run (a) at tt stalls at 15 ps and above, within five cycles. A run that stalls at MAX_STEP runs
+# again at SETTLE_SAFE_STEP.
+MAX_STEP = "10p"                     # run (a)
+SETTLE_SAFE_STEP = "5p"
 TOP_MAX_STEP = "2p"                  # run (b) and the idle runs
 # Cycles within 5 ps are not judged for sign: there the pump's leak over a period (about 0.2 fC
 # at ss) and the detector's static offset (about 1 ps) can outweigh the error's own charge.
@@ -42,6 +46,10 @@ SETTLE_METHOD = ".options method=gear"
 # The default charge tolerance is above every node charge here, which hides edges from the step
 # control and ends in 'timestep too small'. rshunt gives the pump's parked amplifier nodes a path.
 TOLERANCES = ".options abstol=1e-13 chgtol=1e-18 rshunt=1e12"
+# Run (a) at 10 ps with these and KLU took 4.3 times less CPU at tt than at 5 ps with TOLERANCES.
+# Its errors at the REF edges moved by less than 1 ps over the first 30 cycles and by 3.7 ps at
+# most over all 80, where the limit cycle has drifted a little in phase.
+SETTLE_TOLERANCES = ".options klu abstol=1e-13 reltol=3e-3 chgtol=1e-16 rshunt=1e12"
 # The runs with the transistor ring take 2.3 times fewer points with these, for a ring frequency
 # 100 ppm lower than at reltol=1e-3 and chgtol=1e-18.
 TOP_TOLERANCES = ".options klu abstol=1e-13 reltol=3e-3 chgtol=1e-16 rshunt=1e12"
@@ -54,6 +62,8 @@ BLOCKS = ["refbuf", "pfd", "lockwin", "cp", "lpf", "vcm", "bias"]
 ALWAYS_TRANSISTOR = {"lockwin"}
 TRIM_PPM = 300                       # ring frequency error of the idle run that is left untrimmed
 TRIM_RUNS = 2
+FIRST_BAND = 9                       # lock band at tt; other corners start from it too
+PERIOD_PER_BAND = 0.039              # ring period growth a band code, of the band-0 period
 
 
 def log(text):
@@ -101,9 +111,14 @@ def ring_table(behavioural, folder):
     return band, curve
 
 
-def band_search(ring, folder):
-    """Binary search of the band whose frequency at VMID is nearest the target; a higher code is slower."""
-    low, high, seen = 0, ring.BANDS - 1, {}
+def band_search(ring, folder, first=FIRST_BAND):
+    """The band whose frequency at VMID is nearest the target; a higher code is slower.
+
+    The ring period grows nearly in proportion to the code, so each probe is placed where the
+    period through the nearest probes reaches the target's, and the search ends at two
+    neighbouring bands on either side of it.
+    """
+    seen = {}
 
     def frequency(band):
         if band not in seen:
@@ -111,13 +126,40 @@ def band_search(ring, folder):
             log(f"band search: band {band} runs at {seen[band] / 1e9:.4f} GHz at {ring.VCTRL_MID} V")
         return seen[band]
 
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle) > TARGET_HZ:
-            low = middle
-        else:
-            high = middle
-    return min((low, high), key=lambda band: abs(frequency(band) - TARGET_HZ))
+    band = min(max(first, 0), ring.BANDS - 1)
+    for _ in range(ring.BANDS):
+        frequency(band)
+        fast = [known for known in seen if seen[known] > TARGET_HZ]
+        slow = [known for known in seen if seen[known] <= TARGET_HZ]
+        low = max(fast, default=-1)
+        high = min(slow, default=ring.BANDS)
+        if high - low <= 1:
+            break
+        band = next_probe(seen, low, high, ring.BANDS)
+    else:
+        raise SystemExit("band search: no two neighbouring bands bracket the target")
+    ends = [known for known in (low, high) if 0 <= known < ring.BANDS]
+    return min(ends, key=lambda known: abs(frequency(known) - TARGET_HZ))
+
+
+def next_probe(seen, low, high, bands):
+    """The next band to run, strictly between low and high, from the periods of the nearest probes.
+
+    With one probe the period is taken to grow by PERIOD_PER_BAND of its band-0 value a code.
+    """
+    near = sorted(seen, key=lambda known: min(abs(known - low), abs(known - high)))[:2]
+    periods = {known: 1 / seen[known] for known in near}
+    if len(near) == 2 and near[0] != near[1]:
+        (a, pa), (b, pb) = sorted(periods.items())
+        per_band = (pb - pa) / (b - a)
+    else:
+        known = near[0]
+        per_band = periods[known] * PERIOD_PER_BAND / (1 + PERIOD_PER_BAND * known)
+    anchor = low if low in seen else high
+    guess = anchor + (1 / TARGET_HZ - 1 / seen[anchor]) / per_band if per_band > 0 else (low + high) / 2
+    if not np.isfinite(guess):
+        guess = (low + high) / 2
+    return int(min(max(round(guess), low + 1, 0), high - 1, bands - 1))
 
 
 def lock_voltage(table, hz=TARGET_HZ):
@@ -216,13 +258,20 @@ def settle(table, vlock, behavioural, folder, vdd):
     phase = 1 - (SETTLE_FIRST_REF + SETTLE_START_ERROR) * TARGET_HZ / DIVIDE
     edges = SETTLE_FIRST_REF + PERIOD * np.arange(SETTLE_CYCLES)
     stop = edges[-1] + PERIOD / 2
+    signals = ["v(REF)", "v(FB)", "v(VCTRL)", "v(VX)", "v(MULT)", "v(EARLY)", "v(LATE)"]
     deck = netlist(behavioural) + "\n".join(loop_core(behavioural, vdd, mult="MULT") + behavioural_ring(table, vlock, phase)
                                             + lock_detector(vdd) + [
         f"vsrc src 0 {ref_source(edges, vdd)}", "rsrc src REFIN 50",
         f"ven EN 0 {vdd}",
         f".ic v(VCTRL)={vlock:.5f} v(VX)={vlock:.5f} v(DEV)=0 v(MULT)=0 v(MULT_DRIVE)=0" + idle_detector("", behavioural, vdd),
-        SETTLE_METHOD, TOLERANCES, f".tran 5p {stop:.6e} 0 {MAX_STEP}"])
-    _, data = spicerun.run_deck(deck, folder, "settle", ["v(REF)", "v(FB)", "v(VCTRL)", "v(VX)", "v(MULT)", "v(EARLY)", "v(LATE)"])
+        saved(signals), SETTLE_METHOD, SETTLE_TOLERANCES, f".tran 5p {stop:.6e} 0 {MAX_STEP}"])
+    try:
+        _, data = spicerun.run_deck(deck, folder, "settle", signals)
+    except spicerun.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        log(f"run (a): the step collapsed at {MAX_STEP}, so it runs again at {SETTLE_SAFE_STEP}")
+        _, data = spicerun.run_deck(deck.replace(f" 0 {MAX_STEP}", f" 0 {SETTLE_SAFE_STEP}"), folder, "settle", signals)
     time = data["time"]
     ref = measure.edges(time, data["v(ref)"], vdd / 2)
     if ref.size != SETTLE_CYCLES:
@@ -254,6 +303,13 @@ def settle(table, vlock, behavioural, folder, vdd):
         f"({data['v(mult)'][after].min():.3f} V at least); {int(out.sum())} out-of-window decisions after it; "
         f"VCTRL {vctrl[after].min():.4f} to {vctrl[after].max():.4f} V in narrow mode")
     return worst, errors
+
+
+def saved(signals):
+    """A .save of the vectors that are written out, so the run keeps no other node in memory."""
+    if not signals:
+        raise SystemExit("a run must save at least one vector")
+    return ".save " + " ".join(signals)
 
 
 def multiplier_rise(ref, mult, vdd):
@@ -306,7 +362,7 @@ def operating_point(data, vctrl, least_nodes=50):
     return state
 
 
-def top_deck(band, state, vdd, ref, stop):
+def top_deck(band, state, vdd, ref, stop, signals):
     """The analog top with sampler loads on its phases, codes held, the pump on, and REF as given."""
     controls = [codes("BAND", band, 5, vdd), codes("NCODE", NCODE, 5, vdd), codes("RCODE", NCODE, 5, vdd),
                 f"vmult MULT 0 {vdd}", "vcalsel CALSEL 0 0", "vpreset PRESET 0 0", f"ven EN 0 {vdd}",
@@ -330,7 +386,7 @@ def top_deck(band, state, vdd, ref, stop):
     lines += [".ic " + " ".join(f"v(x1.{node})={volts:.6g}" for node, volts in sorted(state.items())
                                 if node not in PORTS_OF_TOP)
               + f" v(VCTRL)={state['vctrl']:.6f} v(VX)={state['vx']:.6f}",
-              TOP_TOLERANCES, f".tran 2p {stop:.6e} 0 {TOP_MAX_STEP} uic"]
+              saved(signals), TOP_TOLERANCES, f".tran 2p {stop:.6e} 0 {TOP_MAX_STEP} uic"]
     return spicerun.header_text() + spicerun.netlist_text() + spicerun.top_text() + "\n".join(lines)
 
 
@@ -392,8 +448,8 @@ def idle_run(band, state, vdd, folder, name):
     until run (b)'s first REF edge.
     """
     stop = IDLE_REF + 0.2e-9
-    _, data = run_top(top_deck(band, state, vdd, ref_source([IDLE_REF], vdd), stop), folder, name,
-                      ["v(x1.FB)", "v(x1.REF)", "v(x1.P0)"])
+    signals = ["v(x1.FB)", "v(x1.REF)", "v(x1.P0)"]
+    _, data = run_top(top_deck(band, state, vdd, ref_source([IDLE_REF], vdd), stop, signals), folder, name, signals)
     time = data["time"]
     fb = measure.edges(time, data["v(x1.fb)"], vdd / 2)
     # FB can glitch while the supplies settle at the start, before the divider leaves reset
@@ -417,9 +473,9 @@ def lock_run(band, state, fb0, delay, vdd, folder, name="lock"):
     ref = lock_edges(fb0 - LOCK_START - delay)
     if ref[0] - CHARGE_LEAD < HOLD_RELEASE + EDGE:
         raise SystemExit(f"{name}: the first pulse window opens before the hold is released")
-    stop = ref[-1] + PERIOD / 4
-    _, data = run_top(top_deck(band, state, vdd, ref_source(ref, vdd), stop), folder, name,
-                      ["v(x1.REF)", "v(x1.FB)", "v(x1.P0)", "v(VCTRL)", "v(VX)", "i(vdd)"])
+    stop = ref[-1] + LOCK_TAIL
+    signals = ["v(x1.REF)", "v(x1.FB)", "v(x1.P0)", "v(VCTRL)", "v(VX)", "i(vdd)"]
+    _, data = run_top(top_deck(band, state, vdd, ref_source(ref, vdd), stop, signals), folder, name, signals)
     time = data["time"]
     judged = measure.edges(time, data["v(x1.ref)"], vdd / 2)
     if judged.size != ref.size:

@@ -105,6 +105,33 @@ def test_band_search_picks_the_nearest_band(tmp_path, band0_hz, band):
     assert len(ring.asked) == len(set(ring.asked)) <= 7
 
 
+class PeriodRing(FakeRing):
+    """Bands whose period grows by a fixed share of band 0's a code, as the transistor ring's does."""
+
+    def __init__(self, band0_hz, growth):
+        super().__init__(band0_hz)
+        self.growth = growth
+
+    def tuning_curve(self, bands, vctrls, folder):
+        self.asked += bands
+        return {band: [(v, self.band0_hz / (1 + self.growth * band) + 3 * GHZ * (v - self.VCTRL_MID)) for v in vctrls]
+                for band in bands}
+
+
+@pytest.mark.parametrize("band0_hz, growth, band", [
+    (5.35 * GHZ, 0.039, 9),     # band 8 runs at 4.08 GHz, band 9 at 3.96 GHz
+    (5.27 * GHZ, 0.039, 8),     # band 8 at 4.02 GHz, band 9 at 3.90 GHz
+    (4.60 * GHZ, 0.039, 4),     # the slow corner's kind of band
+    (6.10 * GHZ, 0.039, 13),
+    (5.35 * GHZ, 0.020, 17),    # half the growth a code that the search assumes
+    (5.35 * GHZ, 0.080, 4),     # twice that growth
+])
+def test_band_search_needs_few_runs(tmp_path, band0_hz, growth, band):
+    ring = PeriodRing(band0_hz, growth)
+    assert loop.band_search(ring, tmp_path) == band
+    assert len(ring.asked) == len(set(ring.asked)) <= 4
+
+
 def test_band_search_rejects_a_missing_band(tmp_path):
     class Broken(FakeRing):
         def tuning_curve(self, bands, vctrls, folder):
@@ -112,6 +139,17 @@ def test_band_search_rejects_a_missing_band(tmp_path):
 
     with pytest.raises(KeyError):
         loop.band_search(Broken(4.61 * GHZ), tmp_path)
+
+
+# SAVED VECTORS
+
+def test_saved_lists_every_written_vector():
+    assert loop.saved(["v(x1.REF)", "i(vdd)"]) == ".save v(x1.REF) i(vdd)"
+
+
+def test_saved_refuses_no_vector():
+    with pytest.raises(SystemExit):
+        loop.saved([])
 
 
 # CONTROL SOURCES
