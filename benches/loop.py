@@ -123,6 +123,8 @@ def band_search(ring, folder, first=FIRST_BAND):
     def frequency(band):
         if band not in seen:
             seen[band] = ring.tuning_curve([band], [ring.VCTRL_MID], folder)[band][0][1]
+            if not np.isfinite(seen[band]) or seen[band] <= 0:
+                raise SystemExit(f"band search: band {band} gave no frequency")
             log(f"band search: band {band} runs at {seen[band] / 1e9:.4f} GHz at {ring.VCTRL_MID} V")
         return seen[band]
 
@@ -135,31 +137,27 @@ def band_search(ring, folder, first=FIRST_BAND):
         high = min(slow, default=ring.BANDS)
         if high - low <= 1:
             break
-        band = next_probe(seen, low, high, ring.BANDS)
+        band = next_probe(seen, low, high)
     else:
         raise SystemExit("band search: no two neighbouring bands bracket the target")
     ends = [known for known in (low, high) if 0 <= known < ring.BANDS]
     return min(ends, key=lambda known: abs(frequency(known) - TARGET_HZ))
 
 
-def next_probe(seen, low, high, bands):
+def next_probe(seen, low, high):
     """The next band to run, strictly between low and high, from the periods of the nearest probes.
 
     With one probe the period is taken to grow by PERIOD_PER_BAND of its band-0 value a code.
     """
     near = sorted(seen, key=lambda known: min(abs(known - low), abs(known - high)))[:2]
-    periods = {known: 1 / seen[known] for known in near}
-    if len(near) == 2 and near[0] != near[1]:
-        (a, pa), (b, pb) = sorted(periods.items())
-        per_band = (pb - pa) / (b - a)
+    if len(near) == 2:
+        first, second = sorted(near)
+        per_band = (1 / seen[second] - 1 / seen[first]) / (second - first)
     else:
-        known = near[0]
-        per_band = periods[known] * PERIOD_PER_BAND / (1 + PERIOD_PER_BAND * known)
+        per_band = PERIOD_PER_BAND / seen[near[0]] / (1 + PERIOD_PER_BAND * near[0])
     anchor = low if low in seen else high
     guess = anchor + (1 / TARGET_HZ - 1 / seen[anchor]) / per_band if per_band > 0 else (low + high) / 2
-    if not np.isfinite(guess):
-        guess = (low + high) / 2
-    return int(min(max(round(guess), low + 1, 0), high - 1, bands - 1))
+    return int(min(max(round(guess), low + 1), high - 1))
 
 
 def lock_voltage(table, hz=TARGET_HZ):

@@ -132,6 +132,16 @@ def test_band_search_needs_few_runs(tmp_path, band0_hz, growth, band):
     assert len(ring.asked) == len(set(ring.asked)) <= 4
 
 
+def test_band_search_rejects_a_band_without_frequency(tmp_path):
+    class Stopped(PeriodRing):
+        def tuning_curve(self, bands, vctrls, folder):
+            curve = super().tuning_curve(bands, vctrls, folder)
+            return {band: [(v, np.nan) for v, _ in points] if band == 8 else points for band, points in curve.items()}
+
+    with pytest.raises(SystemExit):
+        loop.band_search(Stopped(5.35 * GHZ, 0.039), tmp_path)
+
+
 def test_band_search_rejects_a_missing_band(tmp_path):
     class Broken(FakeRing):
         def tuning_curve(self, bands, vctrls, folder):
