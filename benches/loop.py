@@ -26,7 +26,7 @@ LOCK_BEFORE = 5
 LOCK_AFTER = 5
 LOCK_COUNT = 16                      # in-window cycles in a row before MULT rises
 LOCK_TAIL = 0.15e-9                  # run (b) ends this long after the edge that closes its last cycle
-# Run (a) at tt stalls at 15 ps and above, within five cycles. A run that stalls at MAX_STEP runs
+# Run (a) stalls at 15 ps and above at tt, and at 10 ps at ff. A run that stalls at MAX_STEP runs
 # again at SETTLE_SAFE_STEP.
 MAX_STEP = "10p"                     # run (a)
 SETTLE_SAFE_STEP = "5p"
