@@ -29,6 +29,17 @@ CODE_BITS = ["NCODE4", "NCODE3", "NCODE2", "NCODE1", "NCODE0"]
 OFFSET_SEEDS = (1, 2, 3, 4, 5)
 OFFSET_CODES = (12, 31)
 SMALLEST_PUMP = 7 * 9e-6  # N = 14, before the 1/rscale of the replica
+# Acquisition runs with MULT low carry the current through R1 after a 1 ns phase error
+HOLD_CURRENT = 20e-6
+HOLD_STEPS = ((10e-9, 50e-9, 1), (110e-9, 150e-9, -1))
+HOLD_STEP_STOP = 210e-9
+HOLD_SETTLE = 20e-9                  # the current into VX settles with R1*C2, about 4 ns at ss
+HOLD_RAMPS = ((10e-9, 210e-9, 1), (260e-9, 460e-9, -1))
+HOLD_RAMP_STOP = 510e-9
+SWITCH_TIMES = (20e-9, 120e-9)       # MULT rises, then falls
+SWITCH_STOP = 160e-9
+SWITCH_WINDOW = 5e-9
+SWITCH_SETTLE = 25e-9
 
 
 def note(text):
@@ -87,14 +98,57 @@ def window_mean(time_points, value, begin, end):
     return float(np.mean(value[inside]))
 
 
+def pwl_charge(points, time_points):
+    """Charge a PWL current of (time, amps) points has delivered at each of time_points."""
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 2 or not np.all(np.isfinite(points)):
+        raise ValueError("the current needs two (time, amps) points or more")
+    knots, amps = points.T
+    if np.any(np.diff(knots) <= 0):
+        raise ValueError("the current's times must rise")
+    delivered = np.concatenate([[0.0], np.cumsum(np.diff(knots) * (amps[1:] + amps[:-1]) / 2)])
+    time_points = np.asarray(time_points, dtype=float)
+    index = np.clip(np.searchsorted(knots, time_points, side="right") - 1, 0, knots.size - 2)
+    step = np.clip(time_points - knots[index], 0.0, None)
+    slope = (amps[index + 1] - amps[index]) / (knots[index + 1] - knots[index])
+    inside = np.where(time_points < knots[0], 0.0, delivered[index] + step * (amps[index] + slope * step / 2))
+    return np.where(time_points > knots[-1], delivered[-1] + (time_points - knots[-1]) * amps[-1], inside)
+
+
+def seen_capacitance(time_points, vx, vctrl, charge, c2, begin, end):
+    """Capacitance at VX between begin and end: the charge into VCTRL less C2's share, over the move of VX."""
+    time_points, vx = _checked(time_points, vx)
+    _, vctrl = _checked(time_points, vctrl)
+    _, charge = _checked(time_points, charge)
+    if not time_points[0] <= begin < end <= time_points[-1]:
+        raise ValueError(f"{begin:g} to {end:g} s lies outside the run")
+    if not c2 >= 0:
+        raise ValueError("C2 must not be negative")
+    at = np.array([begin, end])
+    moved = np.diff(np.interp(at, time_points, vx))[0]
+    into_vx = np.diff(np.interp(at, time_points, charge))[0] - c2 * np.diff(np.interp(at, time_points, vctrl))[0]
+    if moved == 0 or into_vx == 0:
+        raise ValueError("VX or its charge did not move")
+    return into_vx / moved
+
+
+def switch_step(time_points, vx, at, settle, window):
+    """Move of VX at a switch: its mean from settle after at, less its mean over the window before at."""
+    time_points, vx = _checked(time_points, vx)
+    if at - window < time_points[0] or at + settle + window > time_points[-1]:
+        raise ValueError(f"the windows around {at:g} s run off the waveform")
+    after = window_mean(time_points, vx, at + settle, at + settle + window)
+    return after - window_mean(time_points, vx, at - window, at)
+
+
 # DECKS
 
-def bench_lines(code, mult, calsel):
+def bench_lines(code, mult, calsel, mult_wave=None):
     bits = [(code >> (4 - index)) & 1 for index in range(5)]
     lines = ["VDD VDD 0 {vdd}",
              "IBV 0 IBV 2u",
              "NBIAS IBV IBV 0 0 nmos_lvt nfin=2 l=40n",
-             f"VMULT MULT 0 {{vdd*{mult}}}",
+             f"VMULT MULT 0 {mult_wave or f'{{vdd*{mult}}}'}",
              f"VCALSEL CALSEL 0 {{vdd*{calsel}}}"]
     lines += [f"V{name} {name} 0 {{vdd*{bit}}}" for name, bit in zip(CODE_BITS, bits)]
     lines.append("XVCM VX " + " ".join(CODE_BITS) + " MULT CALSEL IBV VDD 0 vcm")
@@ -213,6 +267,58 @@ def ring_run():
     return max(rings), max(settles)
 
 
+def hold_deck(points, stop):
+    """The vcm at code 12 with MULT low, behind R1 and C2, with a PWL current into VCTRL."""
+    wave = " ".join(f"{time:.6e} {amps:.6e}" for time, amps in points)
+    return (header_text() + netlist_text(["vcm", "lpf"]) + bench_lines(12, 0, 0)
+            + "XLPF VCTRL VX VCTRL 0 0 VDD 0 lpf\n" + f"IDRIVE 0 VCTRL pwl({wave})\n"
+            + f".ic v(vctrl)={VMID} v(vx)={VMID}\n.options abstol=1e-13 chgtol=1e-18\n"
+            + f".tran 2p {stop:.6e} 0 20p\n")
+
+
+def pulse_points(pulses, top):
+    """PWL of (start, end, sign) pulses: steps with EDGE when top is False, triangles when True."""
+    points = [(0.0, 0.0)]
+    for start, end, sign in pulses:
+        amps = sign * HOLD_CURRENT
+        if top:
+            points += [(start, 0.0), ((start + end) / 2, amps), (end, 0.0)]
+        else:
+            points += [(start, 0.0), (start + EDGE, amps), (end, amps), (end + EDGE, 0.0)]
+    return points
+
+
+def hold_run(label, pulses, top, stop, windows):
+    """Capacitance at VX with MULT low over each window, and the worst move of the sense node S."""
+    points = pulse_points(pulses, top)
+    _, data = run_deck(hold_deck(points, stop), work_folder(f"vcm_hold_{label}"), "tran",
+                       signals=["v(vx)", "v(vctrl)", "v(xvcm.s)"])
+    t = data["time"]
+    if t[-1] < stop * 0.999:
+        raise SimulationError(f"the {label} run stopped early")
+    charge = pwl_charge(points, t)
+    c2 = C2 * corner_param("cscale")
+    found = [seen_capacitance(t, data["v(vx)"], data["v(vctrl)"], charge, c2, begin, end) for begin, end in windows]
+    first = pulses[0][0]
+    rest = window_mean(t, data["v(xvcm.s)"], first - 5e-9, first)
+    return found, worst_abs(data["v(xvcm.s)"] - rest)
+
+
+def switch_run():
+    """VX with no current while MULT rises and falls: the step that each switch leaves."""
+    rise, fall = SWITCH_TIMES
+    wave = f"pwl(0 0 {rise:.6e} 0 {rise + EDGE:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + EDGE:.6e} 0)"
+    deck = (header_text() + netlist_text(["vcm", "lpf"]) + bench_lines(12, 0, 0, mult_wave=wave)
+            + "XLPF VCTRL VX VCTRL 0 0 VDD 0 lpf\n"
+            + f".ic v(vctrl)={VMID} v(vx)={VMID}\n.options abstol=1e-13 chgtol=1e-18\n"
+            + f".tran 2p {SWITCH_STOP:.6e} 0 20p\n")
+    _, data = run_deck(deck, work_folder("vcm_switch"), "tran", signals=["v(vx)"])
+    t = data["time"]
+    if t[-1] < SWITCH_STOP * 0.999:
+        raise SimulationError("the switch run stopped early")
+    return [switch_step(t, data["v(vx)"], at, SWITCH_SETTLE, SWITCH_WINDOW) for at in SWITCH_TIMES]
+
+
 # BENCH
 
 def main():
@@ -225,6 +331,11 @@ def main():
         "r1": (r1_run,), "preset": (preset_run,),
         "step": (step_run, "pumped", True), "still": (step_run, "still", False),
         "ring": (ring_run,), "accal": (ac_run, "calsel", 12, 0, 1),
+        "holdstep": (hold_run, "step", HOLD_STEPS, False, HOLD_STEP_STOP,
+                     [(end - HOLD_SETTLE, end) for _, end, _ in HOLD_STEPS]
+                     + [(start, end) for start, end, _ in HOLD_STEPS]),
+        "holdramp": (hold_run, "ramp", HOLD_RAMPS, True, HOLD_RAMP_STOP, [(start, end) for start, end, _ in HOLD_RAMPS]),
+        "switch": (switch_run,),
     }
     jobs.update({f"seed{seed}_{code}": (seeded_leak_run, seed, code) for seed in OFFSET_SEEDS for code in OFFSET_CODES})
     # Pin the init folder once, because run_deck rewrites it on every call and a parallel run can read it half written
@@ -248,6 +359,19 @@ def main():
             leak = results[f"seed{seed}_{code}"]
             offsets.append(static_offset(leak, pump))
             note(f"seed {seed}, code {code}: leak {leak * 1e9:+.0f} nA, static offset {offsets[-1] * 1e12:+.1f} ps at Ip {pump * 1e6:.1f} uA")
+
+    steps, step_swing = results["holdstep"]
+    ramps, ramp_swing = results["holdramp"]
+    note(f"acquisition at code 12 against Ca {ca * 1e12:.2f} pF: {HOLD_CURRENT * 1e6:.0f} uA steps "
+         f"{steps[0] * 1e12:.2f} pF up and {steps[1] * 1e12:.2f} pF down over their last {HOLD_SETTLE * 1e9:.0f} ns, "
+         f"{steps[2] * 1e12:.2f} and {steps[3] * 1e12:.2f} pF over the whole step, S within {step_swing * 1e3:.1f} mV; "
+         f"triangles to {HOLD_CURRENT * 1e6:.0f} uA {ramps[0] * 1e12:.2f} pF up and {ramps[1] * 1e12:.2f} pF down, "
+         f"S within {ramp_swing * 1e3:.1f} mV")
+    errors = 100 * (np.array(steps[:2] + ramps) / ca - 1)
+    note(f"acquisition capacitance error, worst of the steps' ends and the triangles: "
+         f"{errors[np.argmax(np.abs(errors))]:+.2f} % of Ca")
+    switched = results["switch"]
+    note(f"VX step at the mode switch: {switched[0] * 1e3:+.3f} mV as MULT rises, {switched[1] * 1e3:+.3f} mV as it falls")
 
     figures = {
         "c1_pf_code0": results["ac0"]["capacitance"] * 1e12,

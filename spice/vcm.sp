@@ -43,6 +43,19 @@ NTS S G SM VSS nmos_slvt nfin=4 l=40n $ cascode of the group, 2 fins a unit like
 NBS0 SM G VSS VSS nmos_lvt nfin=2 l=80n $ sense leg, two units make weight 1
 NBS1 SM G VSS VSS nmos_lvt nfin=2 l=80n $ sense leg, two units make weight 1
 
+* ACQUISITION HOLD
+* With MULT and CALSEL low the banks are off, and S alone must carry the current through Ca, up
+* to 20 uA after a 1 ns phase error, where the Y bias gives 250 nA. A push-pull pair from Y and G
+* holds S then. In narrow mode the source device's gate is parked high and its rail SA is low, so
+* it is reverse biased and loads neither S nor Y, and the sink is cut off by an sram switch at S.
+NAS1 SA EN VDD VDD pmos_lvt nfin=8 l=20n $ rail switch, 28 mV drop at 20 uA (ss)
+NAS2 SA EN VSS VSS nmos_lvt nfin=2 l=20n $ static logic, minimum size
+NAG1 YA ENB Y VSS nmos_slvt nfin=4 l=20n $ pass gate, strongest as Y falls, when the source must act
+NAG2 YA ENB VDD VDD pmos_lvt nfin=2 l=20n $ parks the source device's gate, minimum size
+NAS3 S YA SA VDD pmos_lvt nfin=8 l=20n $ source, 20 uA before NM1 leaves saturation (ss)
+NAK1 S ENB KA VSS nmos_sram nfin=8 l=20n $ sink switch, leaks 0.2 nA into S in narrow mode (3 nA at VX, ss)
+NAK2 KA G VSS VSS nmos_lvt nfin=8 l=20n $ sink, takes 20 uA beside the sense leg with G at 0.31 V (ss)
+
 * CONTROL
 * CALSEL turns the banks on whatever MULT is, because the start-up search must see the loop's
 * own ratio while the sequencer still holds MULT at 0.
@@ -301,5 +314,8 @@ CW50 ND1M VSS {cwire}
 CW51 PD1M VSS {cwire}
 CW52 ND0M VSS {cwire}
 CW53 PD0M VSS {cwire}
+CW54 SA VSS {cwire}
+CW55 KA VSS {cwire}
+CW56 YA VSS {cwire}
 
 .ends vcm

@@ -131,3 +131,92 @@ def test_operating_current_reads_one_printed_value():
 def test_operating_current_rejects_a_missing_or_garbled_value(log):
     with pytest.raises((vcm.SimulationError, ValueError)):
         vcm.operating_current(log, "i(vx)")
+
+
+# ACQUISITION CHARGE
+
+STEP = [(0.0, 0.0), (2 * NS, 0.0), (2.02 * NS, 20e-6), (12 * NS, 20e-6), (12.02 * NS, 0.0)]
+TRIANGLE = [(0.0, 0.0), (2 * NS, 0.0), (7 * NS, -20e-6), (12 * NS, 0.0)]
+
+
+def test_pwl_charge_of_a_step():
+    charge = vcm.pwl_charge(STEP, np.array([1, 2, 7.01, 12.01, 15]) * NS)
+    # each 20 ps edge carries 0.2 fC, and 10 ps into the falling edge 0.15 fC
+    assert charge == pytest.approx([0.0, 0.0, 100.0e-15, 199.95e-15, 200.0e-15], abs=1e-19)
+
+
+def test_pwl_charge_of_a_triangle():
+    charge = vcm.pwl_charge(TRIANGLE, np.array([4.5, 7, 12, 20]) * NS)
+    assert charge == pytest.approx([-12.5e-15, -50e-15, -100e-15, -100e-15], rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [STEP[:1], [(0.0, 0.0), (0.0, 1e-6)], [(1 * NS, 0.0), (0.0, 1e-6)],
+                                    [(0.0, 0.0), (1 * NS, np.nan)], [0.0, 1 * NS]])
+def test_pwl_charge_rejects_bad_points(points):
+    with pytest.raises(ValueError):
+        vcm.pwl_charge(points, TIME)
+
+
+def hold_waves(sign=1):
+    """VX and VCTRL with Ca = 19.2 pF and C2 = 1.28 pF, and the charge that they hold."""
+    current = sign * np.interp(TIME, [p[0] for p in STEP], [p[1] for p in STEP])
+    vx = 0.35 + sign * 5 * MV * np.clip(TIME - 2 * NS, 0, 10 * NS) / NS
+    vctrl = vx + 2.5e3 * current * (1 - np.exp(-np.clip(TIME - 2 * NS, 0, None) / (3 * NS)))
+    return vx, vctrl, 19.2e-12 * (vx - 0.35) + 1.28e-12 * (vctrl - 0.35)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("begin, end", [(2 * NS, 12 * NS), (8 * NS, 12 * NS), (1 * NS, 19 * NS)])
+def test_seen_capacitance_takes_c2_out(sign, begin, end):
+    vx, vctrl, charge = hold_waves(sign)
+    assert vcm.seen_capacitance(TIME, vx, vctrl, charge, 1.28e-12, begin, end) == pytest.approx(19.2e-12, rel=1e-6)
+
+
+def test_seen_capacitance_sees_a_moving_sense_node():
+    # S rising by 0.5 mV a ns adds to VX's move, so Ca looks 10 % smaller
+    vx, vctrl, charge = hold_waves()
+    drift = 0.5 * MV * np.clip(TIME - 2 * NS, 0, 10 * NS) / NS
+    found = vcm.seen_capacitance(TIME, vx + drift, vctrl + drift, charge + 1.28e-12 * drift, 1.28e-12, 2 * NS, 12 * NS)
+    assert found == pytest.approx(19.2e-12 / 1.1, rel=1e-6)
+
+
+def test_seen_capacitance_does_not_swap_vx_and_vctrl():
+    vx, vctrl, charge = hold_waves()
+    found = vcm.seen_capacitance(TIME, vctrl, vx, charge, 1.28e-12, 8 * NS, 12 * NS)
+    assert abs(found / 19.2e-12 - 1) > 0.01
+
+
+@pytest.mark.parametrize("change, begin, end", [
+    ("flat", 2 * NS, 12 * NS), ("nan", 2 * NS, 12 * NS), ("short", 2 * NS, 12 * NS),
+    ("none", 12 * NS, 2 * NS), ("none", 2 * NS, 25 * NS), ("c2", 2 * NS, 12 * NS)])
+def test_seen_capacitance_rejects_bad_input(change, begin, end):
+    vx, vctrl, charge = hold_waves()
+    c2 = -1e-12 if change == "c2" else 1.28e-12
+    if change == "flat":
+        vx = np.full(TIME.size, 0.35)
+    elif change == "nan":
+        vctrl = np.where(TIME > 5 * NS, np.nan, vctrl)
+    elif change == "short":
+        charge = charge[:-1]
+    with pytest.raises(ValueError):
+        vcm.seen_capacitance(TIME, vx, vctrl, charge, c2, begin, end)
+
+
+# MODE SWITCH
+
+@pytest.mark.parametrize("step", [2 * MV, -0.5 * MV])
+def test_switch_step_of_a_settling_jump(step):
+    # a jump at 5 ns that settles with 1 ns, on a hold that drifts 0.1 mV a ns from 5 ns on
+    value = 0.35 + np.where(TIME > 5 * NS, step * (1 - np.exp(-(TIME - 5 * NS) / NS)), 0.0)
+    assert vcm.switch_step(TIME, value, 5 * NS, 10 * NS, 2 * NS) == pytest.approx(step, rel=1e-3)
+
+
+@pytest.mark.parametrize("value, at", [
+    (np.full(TIME.size, 0.35), 1 * NS),
+    (np.full(TIME.size, 0.35), 15 * NS),
+    (np.where(TIME > 16 * NS, np.nan, 0.35), 5 * NS),
+    (np.full(TIME.size - 1, 0.35), 5 * NS),
+])
+def test_switch_step_rejects_bad_input(value, at):
+    with pytest.raises(ValueError):
+        vcm.switch_step(TIME, value, at, 10 * NS, 2 * NS)
