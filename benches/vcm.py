@@ -145,9 +145,12 @@ def switch_step(time_points, vx, at, settle, window):
 
 def bench_lines(code, mult, calsel, mult_wave=None):
     bits = [(code >> (4 - index)) & 1 for index in range(5)]
+    # The bias diode starts near its operating point, because with MULT low at ff gmin stepping
+    # otherwise ends in "trouble with node ibv".
     lines = ["VDD VDD 0 {vdd}",
              "IBV 0 IBV 2u",
              "NBIAS IBV IBV 0 0 nmos_lvt nfin=2 l=40n",
+             ".nodeset v(IBV)=0.3",
              f"VMULT MULT 0 {mult_wave or f'{{vdd*{mult}}}'}",
              f"VCALSEL CALSEL 0 {{vdd*{calsel}}}"]
     lines += [f"V{name} {name} 0 {{vdd*{bit}}}" for name, bit in zip(CODE_BITS, bits)]

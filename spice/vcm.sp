@@ -52,9 +52,9 @@ NAS1 SA EN VDD VDD pmos_lvt nfin=8 l=20n $ rail switch, 28 mV drop at 20 uA (ss)
 NAS2 SA EN VSS VSS nmos_lvt nfin=2 l=20n $ static logic, minimum size
 NAG1 YA ENB Y VSS nmos_slvt nfin=4 l=20n $ pass gate, strongest as Y falls, when the source must act
 NAG2 YA ENB VDD VDD pmos_lvt nfin=2 l=20n $ parks the source device's gate, minimum size
-NAS3 S YA SA VDD pmos_lvt nfin=8 l=20n $ source, 20 uA before NM1 leaves saturation (ss)
-NAK1 S ENB KA VSS nmos_sram nfin=8 l=20n $ sink switch, leaks 0.2 nA into S in narrow mode (3 nA at VX, ss)
-NAK2 KA G VSS VSS nmos_lvt nfin=8 l=20n $ sink, takes 20 uA beside the sense leg with G at 0.31 V (ss)
+NAS3 S YA SA VDD pmos_lvt nfin=8 l=20n $ source, 20 uA with Y still 0.14 V above S (ss)
+NAK1 S ENB KA VSS nmos_sram nfin=8 l=20n $ sink switch, 54 mV drop at 20 uA, 0.2 nA into S in narrow mode (ss)
+NAK2 KA G VSS VSS nmos_lvt nfin=8 l=20n $ sink, takes 20 uA beside the sense leg with G at 0.30 V (ss)
 
 * CONTROL
 * CALSEL turns the banks on whatever MULT is, because the start-up search must see the loop's
