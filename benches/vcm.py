@@ -145,12 +145,9 @@ def switch_step(time_points, vx, at, settle, window):
 
 def bench_lines(code, mult, calsel, mult_wave=None):
     bits = [(code >> (4 - index)) & 1 for index in range(5)]
-    # The bias diode starts near its operating point, because with MULT low at ff gmin stepping
-    # otherwise ends in "trouble with node ibv".
     lines = ["VDD VDD 0 {vdd}",
              "IBV 0 IBV 2u",
              "NBIAS IBV IBV 0 0 nmos_lvt nfin=2 l=40n",
-             ".nodeset v(IBV)=0.3",
              f"VMULT MULT 0 {mult_wave or f'{{vdd*{mult}}}'}",
              f"VCALSEL CALSEL 0 {{vdd*{calsel}}}"]
     lines += [f"V{name} {name} 0 {{vdd*{bit}}}" for name, bit in zip(CODE_BITS, bits)]
@@ -159,8 +156,11 @@ def bench_lines(code, mult, calsel, mult_wave=None):
 
 
 def ac_run(label, code, mult, calsel=0):
+    # The bias diode starts near its operating point, because with MULT low at ff gmin stepping
+    # otherwise ends in "trouble with node ibv". The transient runs go without it, because it moves
+    # the operating point of their floating filter nodes.
     deck = (header_text() + netlist_text(["vcm"]) + bench_lines(code, mult, calsel)
-            + f"VX VX 0 dc {VMID} ac 1\n.ac dec 20 10k 100meg\n")
+            + f".nodeset v(IBV)=0.3\nVX VX 0 dc {VMID} ac 1\n.ac dec 20 10k 100meg\n")
     _, data = run_deck(deck, work_folder(f"vcm_ac_{label}"), "ac",
                        signals=["real(i(vx))", "imag(i(vx))"])
     current = -(data["real(i(vx))"] + 1j * data["imag(i(vx))"])
@@ -370,9 +370,9 @@ def main():
          f"{steps[2] * 1e12:.2f} and {steps[3] * 1e12:.2f} pF over the whole step, S within {step_swing * 1e3:.1f} mV; "
          f"triangles to {HOLD_CURRENT * 1e6:.0f} uA {ramps[0] * 1e12:.2f} pF up and {ramps[1] * 1e12:.2f} pF down, "
          f"S within {ramp_swing * 1e3:.1f} mV")
-    errors = 100 * (np.array(steps[:2] + ramps) / ca - 1)
+    hold_errors = 100 * (np.array(steps[:2] + ramps) / ca - 1)
     note(f"acquisition capacitance error, worst of the steps' ends and the triangles: "
-         f"{errors[np.argmax(np.abs(errors))]:+.2f} % of Ca")
+         f"{hold_errors[np.argmax(np.abs(hold_errors))]:+.2f} % of Ca")
     switched = results["switch"]
     note(f"VX step at the mode switch: {switched[0] * 1e3:+.3f} mV as MULT rises, {switched[1] * 1e3:+.3f} mV as it falls")
 
