@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import ring  # noqa: E402
 import spicerun  # noqa: E402
 
 PERIOD = 4e-9
@@ -31,6 +32,7 @@ LOCK_TAIL = 0.15e-9                  # run (b) ends this long after the edge tha
 MAX_STEP = "10p"                     # run (a)
 SETTLE_SAFE_STEP = "5p"
 TOP_MAX_STEP = "2p"                  # run (b) and the idle runs
+RETRY_STEPS = ("1.5p", "1p")
 # Cycles within 5 ps are not judged for sign: there the pump's leak over a period (about 0.2 fC
 # at ss) and the detector's static offset (about 1 ps) can outweigh the error's own charge.
 LEAST_ERROR = 5e-12
@@ -104,7 +106,6 @@ def ring_table(behavioural, folder):
         table = [(0.15, 3.4e9), (0.35, 4.0e9), (0.55, 4.6e9)]
         log("ring: behavioural nominal table, Kv 3 GHz/V, band 0")
         return 0, table
-    import ring
     band = band_search(ring, folder / "bands")
     curve = ring.tuning_curve([band], [0.15, 0.25, 0.3, 0.35, 0.4, 0.45, 0.55], folder / "tuning")[band]
     log(f"ring: band {band}, tuning " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in curve))
@@ -179,7 +180,7 @@ def slope(table, volts):
 
 def netlist(behavioural):
     transistor = [block for block in BLOCKS if block not in behavioural]
-    text = spicerun.header_text() + spicerun.netlist_text(transistor)
+    text = spicerun.header_text() + ring.netlist_text(transistor)
     return text + f'.include "{BEHAVIOURAL}"\n'
 
 
@@ -385,22 +386,25 @@ def top_deck(band, state, vdd, ref, stop, signals):
                                 if node not in PORTS_OF_TOP)
               + f" v(VCTRL)={state['vctrl']:.6f} v(VX)={state['vx']:.6f}",
               saved(signals), TOP_TOLERANCES, f".tran 2p {stop:.6e} 0 {TOP_MAX_STEP} uic"]
-    return spicerun.header_text() + spicerun.netlist_text() + spicerun.top_text() + "\n".join(lines)
+    return spicerun.header_text() + ring.netlist_text(spicerun.LEAF_CELLS) + spicerun.top_text() + "\n".join(lines)
 
 
 def run_top(deck, folder, name, signals):
-    """Run a deck with the transistor ring at TOP_MAX_STEP, and again at 1 ps if the step collapses.
+    """Run a deck with the transistor ring at TOP_MAX_STEP, then at each RETRY_STEPS step while the step collapses.
 
-    At ff the kit's gate-current model can stall the step when the ring starts; the same deck
-    runs at 1 ps.
+    At ff the kit's gate-current model can stall the step when the ring starts; the ring bench
+    found 1.5 ps enough there, and 1 ps is the last resort.
     """
-    try:
-        return spicerun.run_deck(deck, folder, name, signals)
-    except spicerun.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        log(f"{name}: the step collapsed at {TOP_MAX_STEP}, so it runs again at 1 ps")
-        return spicerun.run_deck(deck.replace(f"0 {TOP_MAX_STEP} uic", "0 1p uic"), folder, name, signals)
+    step = TOP_MAX_STEP
+    for retry in [None, *RETRY_STEPS]:
+        if retry is not None:
+            log(f"{name}: the step collapsed at {step}, so it runs again at {retry}")
+            deck, step = deck.replace(f"0 {step} uic", f"0 {retry} uic"), retry
+        try:
+            return spicerun.run_deck(deck, folder, name, signals)
+        except spicerun.SimulationError as error:
+            if "Timestep too small" not in str(error) or retry == RETRY_STEPS[-1]:
+                raise
 
 
 def driven(sources):

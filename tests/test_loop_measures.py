@@ -307,3 +307,46 @@ def test_operating_point_input_must_be_whole():
         loop.spicerun.read_wrdata(CASES / "loop_core_op_ragged.dat")
     with pytest.raises(loop.spicerun.SimulationError):
         loop.spicerun.read_wrdata(CASES / "loop_missing.dat")
+
+
+# STEP RETRIES
+
+def fake_runs(monkeypatch, collapsing, error="Timestep too small"):
+    """Record each deck's largest step; decks whose step is in collapsing fail with error."""
+    steps = []
+
+    def run_deck(deck, folder, name, signals):
+        step = deck.split(" uic")[0].split()[-1]
+        steps.append(step)
+        if step in collapsing:
+            raise loop.spicerun.SimulationError(f"{name}: {error}")
+        return "log", {"time": np.zeros(1)}
+
+    monkeypatch.setattr(loop.spicerun, "run_deck", run_deck)
+    return steps
+
+
+def test_run_top_retries_finer_steps_in_order(monkeypatch):
+    steps = fake_runs(monkeypatch, {"2p", "1.5p"})
+    loop.run_top(".tran 2p 10n 0 2p uic", ".", "idle", [])
+    assert steps == ["2p", "1.5p", "1p"]
+
+
+def test_run_top_stops_at_the_first_step_that_runs(monkeypatch):
+    steps = fake_runs(monkeypatch, {"2p"})
+    loop.run_top(".tran 2p 10n 0 2p uic", ".", "idle", [])
+    assert steps == ["2p", "1.5p"]
+
+
+def test_run_top_fails_when_every_step_collapses(monkeypatch):
+    steps = fake_runs(monkeypatch, {"2p", "1.5p", "1p"})
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.run_top(".tran 2p 10n 0 2p uic", ".", "idle", [])
+    assert steps == ["2p", "1.5p", "1p"]
+
+
+def test_run_top_does_not_retry_other_errors(monkeypatch):
+    steps = fake_runs(monkeypatch, {"2p"}, error="singular matrix")
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.run_top(".tran 2p 10n 0 2p uic", ".", "idle", [])
+    assert steps == ["2p"]
