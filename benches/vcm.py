@@ -395,6 +395,8 @@ def main():
         "vx_ring_mv": results["ring"][0] * 1e3,
         "vx_settle_ns": results["ring"][1] * 1e9,
         "vcm_offset_ps": offsets[int(np.argmax(np.abs(offsets)))] * 1e12,
+        "acq_c_err_pct": hold_errors[np.argmax(np.abs(hold_errors))],
+        "switch_step_mv": max(switched, key=abs) * 1e3,
     }
     for name, value in figures.items():
         if not np.isfinite(value):

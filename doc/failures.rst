@@ -60,15 +60,20 @@ Loop bench
 - **No core operating point at ff.** With ``.nodeset`` the latches' Newton steps ran to NaN at
   every node, and gmin, KLU, more steps and a larger ``rshunt`` did not help. The latches are now
   held by ``.ic`` through the operating point of a 2 ps transient, which converges at every corner.
-- **No 5 ps step.** The top stops with "timestep too small" at 17 ps under ``uic`` or when the ring
-  starts, always after a singular-matrix warning at the inner drain node of a band-load MOS
-  capacitor whose drain and source share one node. Gear, tolerances, pivoting and breakpoints did
-  not help. The fix belongs in the ring's band loads (open), and the lock runs keep 2 ps.
-- **Acquisition does not settle on transistors (open).** Run (a) now starts in acquisition with
-  MULT low, as the logic runs it. The transistor loop keeps a limit cycle of -136 to +92 ps at tt
-  with a period of about 15 cycles, the period of a loop whose filter is C2 alone. With MULT low the
-  multiplier's sense node S carries 250 nA of bias, while VX moving 30 mV in 30 ns through Ca needs
-  about 20 µA, so S follows VX and Ca drops out. The behavioural loop settles.
+- **No 5 ps step (open).** The top stops with "timestep too small" at 17 ps under ``uic`` or when
+  the ring starts, after a singular-matrix warning at the inner drain node of a MOS capacitor
+  whose drain and source share one node (div2load's first, then the ring's band loads). Runs on
+  copies of the model showed the cause is the kit's gate-to-channel current. With it off in every
+  device the 5 ps run completes, while off in those capacitors alone the run still stalls when
+  START falls. Breakpoints every picosecond over the first 30 ps cure only the stall at the start.
+  The lock runs keep 2 ps. At ff and -40 °C even 2 ps collapses just after START falls, so a
+  collapsed top run is repeated at 1.5 ps and then 1 ps.
+- **Acquisition did not settle on transistors.** With run (a) started in acquisition (MULT low) as
+  the logic runs it, the transistor loop kept a limit cycle of -136 to +92 ps at tt with a period of
+  about 15 cycles, the period of a loop whose filter is C2 alone. With MULT low the multiplier's
+  sense node S carried 250 nA of bias, while VX moving 30 mV in 30 ns through Ca needs about
+  20 µA, so S followed VX and Ca dropped out. The multiplier now holds S with a push-pull pair while
+  MULT and CALSEL are both low (see the multiplier's entries).
 - **Behavioural multiplier stalled when MULT rose.** A current of ddt(VX) scaled by MULT stopped
   the run at the MULT edge. It is now a switched capacitor that tracks VX while off.
 
@@ -108,7 +113,26 @@ Capacitance multiplier
 - **Leak under mismatch (open).** With 10 mV one-sigma offsets the leak is -0.7 to +3.5 µA for
   four of five seeds and 4.8 to 16 µA for one whose gate node G sits 30 mV high, which is 541 ps of
   static offset at ss and 815 ps at ff against 18 ps. Halving the bias gave 0.76 µA rms against
-  1.3 µA but doubled the series resistance, so it was not kept.
+  1.3 µA but doubled the series resistance, so it was not kept. With the acquisition pair the
+  seeds draw other offsets (the instances changed), and the worst is 436 ps at ss and 687 ps at ff.
+- **S not held in acquisition.** With MULT low, Ca's current had only the 250 nA of Y's bias to
+  source it, and at ss the capacitance seen at VX read 9.9 pF charging and 0.3 pF discharging
+  against 21.1 pF, with S moving 484 mV. A source device on S driven from Y, parked while MULT or
+  CALSEL is high, fixed the discharging side. The sense leg could not then sink 20 µA at ss (S rose
+  41 mV and the charging step read 4.7 pF), so a sink driven from G was added beside it. The vcm
+  bench now reads 20.8 and 21.6 pF at ss and 17.3 pF both ways at ff, with S within 4.1 mV.
+- **Source gate loaded Y.** With the source device's gate tied straight to Y, n rose 0.65 % at ss,
+  the narrow-mode step error went from -4.1 to -7.9 % and the ripple at VX doubled. Its gate now
+  passes through a switch and is parked at VDD in narrow mode.
+- **Enable devices leaked.** lvt series enables on the acquisition pair added 14 nA of narrow-mode
+  leak at ss. The source device's rail is now switched low with its gate parked high, so it is
+  reverse biased, and the sink's switch is an sram device (0.2 nA into S).
+- **No AC operating point at ff.** The vcm bench's AC run with MULT low stopped at its operating
+  point ("trouble with node ibv"). A node set on IBV in the AC runs fixes it.
+- **Idle bank gates leak in acquisition (open).** With MULT low the banks' transmission gates
+  leak 363 to 520 nA into VX at ss, about 27 ps of static offset in acquisition, so at ss run (a)
+  sits near -30 ps for many cycles and MULT rises late. Parking the bank gates while idle is the
+  likely cure.
 - **n too high when hot.** n rises 2.5 % at 125 °C, and with a fixed weight of 13 the untrimmed
   R1·C1 read +36.9 % at ss. The fixed weight is now 12.5, so n = 13.5 + code/2.
 
@@ -183,11 +207,34 @@ Calibration ramp and comparator
   calramp, so both searches trim the replica bank. Under mismatch the loop's own n is 8 to 47 %
   above the replica's and R1·C1 reads +43 to +77 % after trim.
 
+- **Timestep too small at a larger step.** With a largest step of 8 to 20 ps the cal deck stopped
+  within 14 ps of power-on or 13 ps into a REF edge, with or without the logic, with an ideal REF,
+  and with gear, more iterations or tighter tolerances. A Newton failure near a sharp edge was
+  never recovered by shorter steps there. The bench now bounds the step to 2 ps from 20 ps before
+  to 250 ps after each source edge and lets it grow to 100 ps between, through a small Verilog-A
+  device that calls ``$bound_step``. The 20 ps lead matters, because without it one seed at tt and
+  125 °C ended a code apart from a fixed-step run.
+- **4 ps after the edges collapsed at ff.** At ff and -40 °C the nominal run stopped 32 ps after a
+  source edge while the comparator fired, and one seed's decision at code 31 (4.1 mV input) read
+  the other way. With 2 ps after the edges, as the fixed 1 ps and 2 ps runs read, neither happens.
+
 Bench infrastructure
 --------------------
 
 - **Shared start-up file.** Parallel runs rewrote the same ``.spiceinit``, and one run read it half
   written and lost the OSDI model. The file is now written once, whole, and only when it differs.
+- **One model evaluation a copy.** The cells repeat identical unit transistors rather than give
+  ``m``, as mismatch needs, and each copy costs a model evaluation. The ring, blocks and loop
+  benches now merge identical parallel transistors of a nominal deck into one instance with ``m``,
+  which the OSDI model takes exactly (the same time points, edges within 0.001 ps). A seeded deck
+  has no identical copies, so nothing merges there.
+- **Ring runs collapsed at ss.** At ss a 2 ps ring run collapsed at a VCTRL step, blamed first on
+  START and then on BAND4. These ideal sources drive gates only, and ngspice's convergence test on
+  their tiny currents failed. Each control source now has a 1 kΩ bleed to a -0.5 V rail, which
+  moves no node of the ring.
+- **Ring start at ff and -40 °C.** Every 2 ps run collapses within 0.3 ns of START falling, with
+  Newton diverging to 14 V on a sampler load's output. No tolerance, gear, KLU or bleed helped, and
+  1.75 ps also fails. The ring bench retries at 1.5 ps, which runs.
 
 Control logic and model
 -----------------------
