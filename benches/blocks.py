@@ -313,18 +313,9 @@ def small_blocks():
     return found
 
 
-def measure_blocks():
-    """Every block's share of the model's parameters at this corner, on transistors."""
+def core_params(found):
+    """The model's parameters from the short block runs, without bands; runs the leak at the calibrated code."""
     rscale, cscale = spicerun.corner_param("rscale"), spicerun.corner_param("cscale")
-    temperature = float(os.environ.get("SIGNOFF_TEMP") or spicerun.corner_param("temp"))
-    os.environ["SPICE_USERINIT_DIR"] = spicerun._environment()["SPICE_USERINIT_DIR"]
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        # the probe sets SIGNOFF_TEMP to the corner's own temperature, which the other decks ignore
-        probe = pool.submit(timed, "ring probe", ring_probe, temperature)
-        small = pool.submit(timed, "pump, multiplier, filter and lock window", small_blocks)
-        probe_table = probe.result()
-        found = small.result()
     ip_up, ip_dn, idle = found["pump"]
     single, ca, r1, lag, lead = found["single"], found["ca"], found["r1"], found["lag"], found["lead"]
     rseries_acq = found["rseries_acq"]
@@ -343,11 +334,7 @@ def measure_blocks():
     code = base.calibrated_code()
     leak = timed("multiplier leak", vcm_leak, code) + idle
     base.leak = leak
-
-    tables, visited, chosen = tune_for_search(base, temperature, "corner", probe_table)
-    params = with_bands(base, tables)
-    params.sources = {
-        "bands": f"ring, bias and phase buffers on transistors at {temperature:g} C (bands {sorted(tables)})",
+    base.sources = {
         "ip_up, ip_dn": "bias and pump on transistors, N = 16, DC sweep of VCTRL, idle current taken off",
         "leak": "multiplier at the calibrated code with VX at VMID, plus the idle pump, on transistors",
         "n_of_code, ca": "multiplier AC at 1 MHz on transistors: MULT 0 for Ca, codes 0 and one bit each, legs added",
@@ -356,15 +343,36 @@ def measure_blocks():
         "tau_w": "detector and lock window on transistors, one cycle a 10 ps step of error each side",
         "c2, rc_target, vmid, ip_scale, comparator_offset": "plan",
     }
-    log(f"pump at {VMID} V: up {params.pump_up(VMID) * 1e6:.2f} uA, down {params.pump_down(VMID) * 1e6:.2f} uA, "
+    log(f"pump at {VMID} V: up {base.pump_up(VMID) * 1e6:.2f} uA, down {base.pump_down(VMID) * 1e6:.2f} uA, "
         f"idle {idle * 1e9:.2f} nA")
     log(f"Ca {ca * 1e12:.3f} pF, n at codes 0, 12, 31: "
         f"{n_of_code[0]:.3f}, {n_of_code[12]:.3f}, {n_of_code[31]:.3f}; calibrated code {code}")
     log(f"R1 {r1:.0f} ohm plus {rseries:.0f} ohm of multiplier at code 12 ({rseries_acq:.0f} ohm with MULT 0), "
         f"R1 of the calibration {R1 * rscale:.0f} ohm; leak {leak * 1e9:.2f} nA; "
         f"tau_w {lag * 1e12:.1f} ps lagging, {lead * 1e12:.1f} ps leading")
-    log(f"band search visits {visited}, ends on {chosen}; plan values: C2 {C2 * cscale * 1e12:.3f} pF, "
-        f"R1 C1 target {RC_TARGET * 1e9:.0f} ns, comparator offset 0 V, Ip at N = 14 and 18 scaled by N/16")
+    log(f"plan values: C2 {C2 * cscale * 1e12:.3f} pF, R1 C1 target {RC_TARGET * 1e9:.0f} ns, comparator offset 0 V, "
+        "Ip at N = 14 and 18 scaled by N/16")
+    return base
+
+
+def measure_blocks():
+    """Every block's share of the model's parameters at this corner, on transistors."""
+    temperature = float(os.environ.get("SIGNOFF_TEMP") or spicerun.corner_param("temp"))
+    os.environ["SPICE_USERINIT_DIR"] = spicerun._environment()["SPICE_USERINIT_DIR"]
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # the probe sets SIGNOFF_TEMP to the corner's own temperature, which the other decks ignore
+        probe = pool.submit(timed, "ring probe", ring_probe, temperature)
+        small = pool.submit(timed, "pump, multiplier, filter and lock window", small_blocks)
+        probe_table = probe.result()
+        found = small.result()
+    base = core_params(found)
+
+    tables, visited, chosen = tune_for_search(base, temperature, "corner", probe_table)
+    params = with_bands(base, tables)
+    params.sources = {"bands": f"ring, bias and phase buffers on transistors at {temperature:g} C (bands {sorted(tables)})",
+                      **base.sources}
+    log(f"band search visits {visited}, ends on {chosen}")
     return params.check(), tables, visited, chosen, temperature
 
 

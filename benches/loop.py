@@ -20,7 +20,7 @@ TARGET_HZ = DIVIDE / PERIOD
 EDGE = 20e-12
 SETTLE_START_ERROR = 0.25 * PERIOD   # FB lags REF at the start of run (a)
 SETTLE_FIRST_REF = 0.6e-9            # FB rises 0.25 T later and falls 0.4 ns before time 0, so it starts low
-SETTLE_CYCLES = 80                   # the model raises MULT near cycle 57 at tt; ten cycles are judged after it
+SETTLE_CYCLES = 100                  # MULT rises near cycle 58 at tt and 77 at ss, where Kv is lowest
 LOCK_START = 25e-12                  # FB minus REF at the first edge of run (b)
 LOCK_MOVE = 50e-12                   # REF's edges move this much later after LOCK_BEFORE cycles
 LOCK_BEFORE = 5
@@ -534,15 +534,18 @@ def lock(band, table, vlock, vdd, folder):
 
 # THE MODEL ON THE SAME STARTS AND STEPS
 
-def model_params(band, table):
-    """The model's loop with this corner's ring table and the plan's pump, filter and multiplier at the corner's passives."""
-    sys.path.insert(0, str(spicerun.ROOT))
-    from model.params import NCODES, Params
-    rscale, cscale = spicerun.corner_param("rscale"), spicerun.corner_param("cscale")
-    pump = [(0.0, 72e-6 / rscale), (0.7, 72e-6 / rscale)]
-    return Params(bands={band: sorted(table)}, ip_up=pump, ip_dn=list(pump), n_of_code=[13.5 + code / 2 for code in range(NCODES)],
-                  r1=2.5e3 * rscale, ca=19.2e-12 * cscale, c2=1.28e-12 * cscale,
-                  sources={"bands": "ring bench at this corner", "rest": "plan, scaled by the corner's passives"}).check()
+def block_params():
+    """The model's parameters but the bands, from the blocks bench's transistor runs of pump, multiplier, filter and window."""
+    import blocks
+    return blocks.timed("block runs for the model", lambda: blocks.core_params(blocks.small_blocks()))
+
+
+def model_params(band, table, base):
+    """base with this corner's ring table as the only band."""
+    import blocks
+    params = blocks.with_bands(base, {band: sorted(table)})
+    params.sources = {"bands": "ring bench at this corner", **base.sources}
+    return params.check()
 
 
 def model_settle(params, band):
@@ -610,10 +613,11 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         settled = pool.submit(settle, table, vlock, behavioural, folder, vdd)
         locked = pool.submit(lock, band, table, vlock, vdd, folder) if not behavioural else None
+        base = block_params()
         settled_pct, settle_errors = settled.result()
         if settled_pct is not None:
             print(f"settled_error_pct = {settled_pct:.4f}")
-        params = model_params(band, table)
+        params = model_params(band, table, base)
         log("model: " + ", ".join(f"{name} from the {where}" for name, where in params.sources.items()))
         worst = model_error(model_settle(params, band), settle_errors, SETTLE_START_ERROR)
         log(f"model against run (a): {worst:.2f} % of its {SETTLE_START_ERROR * 1e12:.0f} ps step")

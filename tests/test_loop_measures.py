@@ -5,8 +5,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop  # noqa: E402
 import measure  # noqa: E402
+from model.params import nominal  # noqa: E402
 
 GHZ = 1e9
 NS = 1e-9
@@ -273,7 +275,7 @@ def test_model_error_refuses_bad_input(model, measured, step):
 
 def test_model_lock_starts_placed_and_falls_by_the_move():
     table = [(0.15, 3.4 * GHZ), (0.35, 4.0 * GHZ), (0.55, 4.6 * GHZ)]
-    errors = loop.model_lock(loop.model_params(10, table), 10)
+    errors = loop.model_lock(loop.model_params(10, table, nominal()), 10)
     assert errors.size == loop.LOCK_BEFORE + loop.LOCK_AFTER
     assert errors[0] == pytest.approx(loop.LOCK_START, abs=0.5 * PS)
     # the loop pulls a late FB in before the move and an early one after it
