@@ -228,8 +228,12 @@ found the faults below. The ids are the review's, and each row says what covers 
      - Weakens the lock rows
      - REF is placed with refbuf's measured delay, and one run starts at +25 ps and moves REF 50 ps
        later after five cycles. Run (a) starts from FB low in acquisition and raises MULT by the
-       lock rule.
+       lock rule. A source device on S driven from Y and a sink beside the sense leg, parked while
+       MULT or CALSEL is high, keep C1 = Ca in acquisition.
      - The loop bench logs the first judged error (+24.8 ps at tt) and five judged cycles of each
-       sign. Run (a) shows that the loop does not settle in acquisition on transistors, because the
-       multiplier cannot carry the acquisition currents (pending).
+       sign. With MULT low the multiplier now holds its sense node with a push-pull pair, and run
+       (a) settles from its 0.25 T start with MULT rising by the lock rule (0.61 % of T at tt and
+       0.36 % at ss, hand runs of the loop bench, behavioural ring and dividers, schematic). The
+       vcm bench holds the capacitance seen in acquisition and the step at the mode switch by two
+       rows of the project's own.
 

@@ -73,15 +73,12 @@ put in on transistors one at a time. Run (a) uses a behavioural ring and divider
 ring's tuning curve at the corner, because the whole transistor loop would need hours for the
 settling run. It starts from the preset VCTRL with FB low and 0.25 T behind REF, in acquisition
 with MULT low, and a small XSPICE stand-in for the logic raises MULT after 16 cycles in a row with
-neither EARLY nor LATE from the transistor lockwin, as the logic does. On transistors the loop does
-not settle in acquisition. It keeps a limit cycle of -136 to +92 ps at tt with a period of about
-15 cycles, which is the period of a loop whose filter is C2 alone. With MULT low the multiplier's
-sense node carries only 250 nA of bias, while the acquisition currents through Ca are tens of µA,
-so the node follows VX and Ca drops out of the filter. The same run with the behavioural
-multiplier settles, and MULT rises at the 57th edge, as the model predicts (0.60 % of T). The
-settling rows therefore stand on the pending list with this cause. The figure of 0.52 % that
-earlier versions of this page gave came from a run with MULT held high, which started with a
-collapse of the multiplier.
+neither EARLY nor LATE from the transistor lockwin, as the logic does. The run lasts 100 cycles,
+and MULT rises at the 58th REF edge at tt and the 78th at ss, where Kv is lowest. While MULT and
+CALSEL are low, the multiplier holds its sense node with a push-pull pair, so Ca stays in the
+filter in large signal (an acquisition current of 20 µA either way is seen as Ca within 4 % at ss).
+Before that pair was added the sense node had only 250 nA of bias, Ca dropped out, and the loop
+kept a limit cycle of -136 to +92 ps at tt.
 
 Run (b) is the whole analog top on transistors, started in lock: its first judged cycle is placed
 25 ps late, and after five cycles REF's edges move 50 ps later, so the run shows five judged
@@ -145,7 +142,9 @@ a corner (band tuning tables, Ip up and down against VCTRL, the multiplier's n a
 τw). `timedomain.py` steps the loop at reference edges with the pump charge, the filter, the
 multiplier's switch, the ring's bands and the divider, and runs the logic's rules in Python for
 cold starts and temperature ramps. `loop.py` gives the small-signal figures. The blocks bench
-(`make blocks`) measures the parameters on transistors at its corner and then runs the model.
+(`make blocks`) measures the parameters on transistors at its corner and then runs the model. The
+loop bench builds its model from the same short block runs and its own ring table, and compares it
+with runs (a) and (b) at the reference edges.
 
 ## Commands
 
