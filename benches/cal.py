@@ -143,34 +143,31 @@ def seed_blocks(seed):
     return blocks, drawn
 
 
-def build_logic(folder):
-    """Compile the calibration logic and its adapter for d_cosim; the path of the image."""
-    for path in (RTL, WRAPPER):
+def compiled(tool, sources, output, arguments):
+    """Run a compiler on sources that must exist; output is the file it must leave."""
+    for path in sources:
         if not path.exists():
             raise BenchError(f"{path} is missing")
-    compiler = shutil.which("iverilog")
+    compiler = shutil.which(tool)
     if not compiler:
-        raise BenchError("iverilog is not on PATH")
+        raise BenchError(f"{tool} is not on PATH")
+    done = subprocess.run([compiler, *arguments], capture_output=True, text=True)
+    if done.returncode != 0 or not output.exists():
+        raise BenchError(f"{tool} failed: {(done.stdout + done.stderr).strip()[:500]}")
+    return output
+
+
+def build_logic(folder):
+    """Compile the calibration logic and its adapter for d_cosim; the path of the image."""
     image = Path(folder) / "cal_cosim"
-    done = subprocess.run([compiler, "-g2012", "-s", "cal_cosim", "-o", str(image), str(WRAPPER), str(RTL)],
-                          capture_output=True, text=True)
-    if done.returncode != 0 or not image.exists():
-        raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:500]}")
-    return image
+    return compiled("iverilog", (RTL, WRAPPER), image,
+                    ["-g2012", "-s", "cal_cosim", "-o", str(image), str(WRAPPER), str(RTL)])
 
 
 def build_step_model(folder):
     """Compile the time-step bound with OpenVAF; the path of the OSDI file."""
-    if not STEP_MODEL.exists():
-        raise BenchError(f"{STEP_MODEL} is missing")
-    compiler = shutil.which("openvaf")
-    if not compiler:
-        raise BenchError("openvaf is not on PATH")
     library = Path(folder) / "cal_step.osdi"
-    done = subprocess.run([compiler, str(STEP_MODEL), "-o", str(library)], capture_output=True, text=True)
-    if done.returncode != 0 or not library.exists():
-        raise BenchError(f"openvaf failed: {(done.stdout + done.stderr).strip()[:500]}")
-    return library
+    return compiled("openvaf", (STEP_MODEL,), library, [str(STEP_MODEL), "-o", str(library)])
 
 
 def prepare():
