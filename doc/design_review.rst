@@ -197,9 +197,11 @@ found the faults below. The ids are the review's, and each row says what covers 
      - The vcm's leak under 10 mV mismatch gives a static offset near 97 ps, so LOCK and MULT drop
        after the hold and return in a limit cycle.
      - Breaks lock holding
-     - Not fixed. Halving the bias gave 0.76 µA rms of leak but doubled the series resistance.
+     - Not fixed after two attempts. Halving the bias gave 0.76 µA rms of leak but doubled the
+       series resistance. A sense leg and Y bias of 32 instances each gave 118 ps at ss and 113 ps
+       at ff but moved n and the nominal leak, so neither is in the design.
      - The vcm bench prints vcm_offset_ps over five seeds at ss and ff, held to 18 ps by a row of
-       the project's own: 541 and 815 ps today.
+       the project's own: 436 and 687 ps on the present design (hand runs, schematic).
    * - L4
      - VR's current comes from one instance against eight for the ramp, and the zero's series
        impedance has no copy in the replica.

@@ -115,6 +115,17 @@ Capacitance multiplier
   static offset at ss and 815 ps at ff against 18 ps. Halving the bias gave 0.76 µA rms against
   1.3 µA but doubled the series resistance, so it was not kept. With the acquisition pair the
   seeds draw other offsets (the instances changed), and the worst is 436 ps at ss and 687 ps at ff.
+  A second attempt rebuilt the sense leg and the Y bias each as eight parallel strings of four
+  series units (32 instances at the same strength). Over the five seeds the offset fell to 118 ps
+  at ss and 113 ps at ff, still six times the limit, because units at a gm/ID near 30 spread about
+  30 % each and averaging alone cannot go much further. The strings also moved n by -0.75 % at ss,
+  raised the nominal leak to 413 nA at ss and 201 nA at ff and the step error at ff to 4.2 %, so
+  the attempt was not kept. Units at a gm/ID of 15 or less, or a leak trim at start-up, remain.
+- **Parked idle banks stopped the ff operating point.** Taking the bank units' gates off G and PB
+  and tying them to their rails while EN is low cut the acquisition leak at ss from 520 to 66 nA,
+  but the vcm bench's AC run with MULT low found no operating point at ff with any parked state,
+  with or without node sets and rshunt. It also raised the ripple at VX from 0.057 to 0.089 mV,
+  through the gate switches in series with G. It was not kept.
 - **S not held in acquisition.** With MULT low, Ca's current had only the 250 nA of Y's bias to
   source it, and at ss the capacitance seen at VX read 9.9 pF charging and 0.3 pF discharging
   against 21.1 pF, with S moving 484 mV. A source device on S driven from Y, parked while MULT or
@@ -130,9 +141,9 @@ Capacitance multiplier
 - **No AC operating point at ff.** The vcm bench's AC run with MULT low stopped at its operating
   point ("trouble with node ibv"). A node set on IBV in the AC runs fixes it.
 - **Idle bank gates leak in acquisition (open).** With MULT low the banks' transmission gates
-  leak 363 to 520 nA into VX at ss, about 27 ps of static offset in acquisition, so at ss run (a)
-  sits near -30 ps for many cycles and MULT rises late. Parking the bank gates while idle is the
-  likely cure.
+  leak 363 to 520 nA into VX at ss, about 27 ps of static offset in acquisition, which lengthens
+  acquisition at ss. Parking the banks while idle is the likely cure, but the first attempt broke
+  the ff operating point (below).
 - **n too high when hot.** n rises 2.5 % at 125 °C, and with a fixed weight of 13 the untrimmed
   R1·C1 read +36.9 % at ss. The fixed weight is now 12.5, so n = 13.5 + code/2.
 
