@@ -3,10 +3,10 @@ Bench times
 
 The sign-off run of ``make test`` runs every bench at its corners, several benches at once. The
 CPU-minutes below are user plus system time of ngspice and the bench's own Python, as the benches
-log them, from the sign-off run of ``bash .ci/run`` on a clean clone on this machine (8 cores,
-shared with two hand runs of the ring and blocks benches for part of the time) unless another run
-is named. A machine with 2 cores must fit the whole run into 120 minutes of wall time, which is
-why the target for ``make test`` is 200 CPU-minutes.
+log them, from the sign-off run of ``bash .ci/run`` on a clean clone of commit 2414f3d on this
+machine (8 cores, nothing else running) unless another run is named. A machine with 2 cores must
+fit the whole run into 120 minutes of wall time, which is why the target for ``make test`` is 200
+CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -17,69 +17,79 @@ why the target for ``make test`` is 200 CPU-minutes.
      - Notes
    * - ring
      - tt, ss and ff at -40 and 125 °C
-     - 6.3 to 7.2 (tt, ff at 125 °C), 13.2 to 16.1 (ss, ff at -40 °C)
-     - one run in two transients for the band ends and one for Kv, two ngspice processes; the slow
-       ones fall back to a 1 ps step, and ff at -40 °C also reruns its stuck-start run in reverse
-       order (ss at -40 °C from the hand run, because the sign-off run stopped at the bias's
-       operating point)
+     - 1.6 to 2.1 (ngspice)
+     - two transients for the band ends and one for Kv, two ngspice processes; the deck merges
+       identical parallel transistors into one instance with ``m``; ff at -40 °C runs at 1.5 ps
+       because 2 ps collapses just after START falls
    * - ringmm
      - ss
-     - 10.5
-     - 20 seeds, two ngspice processes
+     - 5.4 (ngspice)
+     - 20 seeds, two ngspice processes; seeded decks have no identical copies to merge
    * - cal
      - tt, ss and ff at -40 and 125 °C
-     - about 55 (about 570 s a seed run, six runs)
-     - nominal and five seeds, each a 4 ps co-simulation with the logic, two ngspice processes;
-       the largest share of the whole run
+     - 5.3 to 5.8
+     - nominal and five seeds, each a co-simulation with the logic that stops two periods after
+       DONE; the step is bounded to 2 ps around each reference source edge and may grow to
+       100 ps between
    * - vcm
      - ss and ff
-     - about 3 (85 s of wall time at ss; the ff run stopped at its AC operating point)
-     - seeded leak runs and the nominal figures
+     - about 2.7 (hand runs; the sign-off run logs 136 to 141 s of wall time)
+     - AC, leak, step and ripple runs, the acquisition hold and mode switch, and five seeded leak
+       runs
    * - blocks
      - tt, ss and ff
-     - 2.8 (tt), 5.9 (ss, hand run), 4.3 (ff)
+     - 0.9 (tt), 2.1 (ss), 1.3 (ff)
      - short pump, multiplier, filter and lock-window runs, a ring probe, then the model; ss adds
        the ring at both temperature ends for the ramp
    * - loop
      - tt, ss and ff
-     - 66.9 (tt), 58.3 (ss), 91.0 (ff)
-     - band search and tuning, one idle run, the lock run (b) and run (a) side by side
+     - 17.0 (tt), 16.5 (ss), 22.8 (ff)
+     - band search from the ring period, tuning curve, one or two idle runs, the lock run (b) at
+       2 ps (1.5 ps at ff), run (a) over 100 cycles at 10 ps (5 ps at ff), and the block runs for
+       the model
    * - logic
      - once
      - 0.2
      - cocotb around the model in Icarus, and the reset test
    * - faults
      - blocks at tt, ss and ff twice, logic once
-     - about 30 in all
+     - about 9 in all (108 s of wall time)
      - the swapped pump and the doubled unit cell on the blocks bench, the tracker on the logic
        bench
 
 Whole run
 ---------
 
-``bash .ci/run`` ran once, whole, on a clean clone of commit 3fa938c with an empty HOME and a
-copy of the shared documents beside it. ``make test`` took 5,649 s of wall time and 484
-CPU-minutes (user 28,862 s, system 163 s), against the target of 200 CPU-minutes: the spec check
-took 5,357 s and the fault check 284 s. About 110 CPU-minutes of crossings and hand runs shared
-the machine during it.
+``bash .ci/run`` ran once, whole, on a clean clone of commit 2414f3d with an empty HOME and a
+copy of the shared documents beside it. ``make test`` took 1,218 s of wall time and 124.6
+CPU-minutes (user 7,450 s, system 24 s), within the target of 200. The spec check took 1,104 s and
+the fault check 108 s. It ended in SIGNOFF OPEN with exit 0: 26 of 34 spec items passed, every
+failure is on the pending list, and the three faults failed their rows.
 
-That run ended in SIGNOFF FAIL. The ring bench at ss and -40 °C and the blocks bench at ss stopped
-at the bias's operating point under KLU, and the cal bench at ff and -40 °C printed ngspice's own
-words from a repeated run, which voids the run; with those rows unmet, the faults on the blocks
-bench had nothing to catch. The ring bench now solves the bias again without KLU, and the cal
-bench repeats a run without echoing the error. The ring bench at ss and -40 °C and the blocks bench
-at ss were rerun by hand afterwards and met every row, but the whole run was not repeated.
+The loop and cal benches make up about two thirds of the CPU. The previous sign-off run, of
+commit 3fa938c, took 484 CPU-minutes. These changes brought it down:
 
-The loop benches started only after the ring and cal runs in that run, because the sign-off tool
-starts bench runs in the configuration's order, as many at a time as there are cores. The loop and
-cal benches now come first.
+- The ring, blocks and loop decks merge identical parallel transistors into one instance with
+  ``m``, which the OSDI model takes exactly (the same time points, edges within 0.001 ps). The cells
+  repeat unit transistors for mismatch, and each copy cost a model evaluation. This gave 2.4 times
+  less CPU in the ring bench.
+- The ring bench's control sources have bleed resistors, so ss no longer falls back to 1 ps.
+- The cal bench bounds its step only around the source edges and stops after DONE (14 to 19
+  CPU-minutes a corner-end before, in hand runs, and about 55 in the previous sign-off run).
+- The loop bench's band search places each probe from the ring period (two to four probes for
+  five), run (a) runs at 10 ps with KLU, and every run saves only the vectors it reads.
 
 Other runs
 ----------
 
-- ``make ring`` at tt and 25 °C took 7.4 CPU-minutes with the short windows, against 16.5 with the
-  first bench's windows (``make ring-long``), and the figures agreed within 0.08 %.
-- ``make crossings`` ran 15 of its 24 runs in 76 CPU-minutes before it was stopped; the ring and
-  cal benches take 12 to 30 minutes each a crossing, so a whole run needs 3 to 4 hours.
-- The loop bench's idle run at tt took 96 CPU-seconds at a 2 ps step and 175 at 1 ps; the two gave
-  the first FB edge within 1.1 ps and the ring frequency within 406 ppm.
+- Hand runs of the ring bench with the first change gave every figure within 0.06 % of the
+  previous bench at all six corner-ends, and the same code at a 1 ps step at ff and -40 °C agreed
+  within 0.02 %.
+- Hand runs of the cal bench at tt and 125 °C, ss and 125 °C and ff and -40 °C gave the same final
+  codes in all 18 runs as the fixed 4 ps bench. ``make cal-stepcheck`` compares the bench's steps
+  with fixed 1 ps and 4 ps runs over ten cycles: within 0.014 mV of 1 ps.
+- The loop bench's run (b) at tt with merged decks gave the same first judged error (+24.83 ps),
+  judged cycles and power (0.7260 mW) as with unmerged ones, and run (a) at 10 ps agreed with 5 ps
+  within 0.9 ps a cycle over its first 30 cycles (hand runs before the acquisition hold).
+- ``make crossings`` ran 15 of its 24 runs in 76 CPU-minutes on the benches before these
+  changes, before it was stopped.

@@ -221,9 +221,12 @@ found the faults below. The ids are the review's, and each row says what covers 
      - CI took 101 of its 120 minutes for 7 rows.
      - Breaks CI
      - Faults aimed at the blocks and logic benches, one lock run in place of two, no free runs, a
-       ring bench of short windows (7.4 against 16.5 CPU-minutes at tt). A 5 ps step fails at the
-       ring's band loads.
-     - ``doc/bench_times.rst``. make test is still far over 200 CPU-minutes (pending).
+       ring bench of short windows. Nominal decks merge identical parallel transistors into one
+       instance with ``m``, the cal bench bounds its step only around the reference edges and
+       stops after DONE, and the loop bench's band search takes two to four probes. A 5 ps step
+       still fails, because of the kit's gate-to-channel current (pending).
+     - ``doc/bench_times.rst``: the sign-off run of commit 2414f3d took 124.6 CPU-minutes and
+       1,218 s of wall time for ``make test``, against 484 before.
    * - L7
      - Both lock runs moved -15 ps in their first cycle, and run (a) held MULT high, so it recovered
        from a multiplier collapse instead of settling.

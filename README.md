@@ -32,41 +32,41 @@ on every local net.
 ## Results
 
 Every figure below is from a schematic simulation in ngspice, or from the model fed with
-schematic simulations where it says model. The limits are the specification's, and "plan" marks a
-figure of the design plan. Corner figures are from the sign-off run of `make test` on a clean clone
-(`bash .ci/run`) unless another run is named. A figure marked * is from the same bench run by hand
-(`SIGNOFF_CORNER=ss python3 benches/...`) after a fix to the ring bench's bias start at ss and
--40 °C, which stopped that bench in the sign-off run. The cal figures at ff and -40 °C were
-printed by a run that the sign-off tool voided, because the bench echoed ngspice's words from a
-repeated seed run; the bench no longer does.
+schematic simulations where it says model. The limits are the specification's, "own row" marks a
+row of the project's own configuration and "plan" a figure of the design plan. Corner figures are
+from the sign-off run of `make test` on a clean clone of commit 2414f3d (`bash .ci/run`) unless
+another run is named.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest output frequency, all bands (-40 / 125 °C) | 2.131 / 2.377 GHz | 1.980* / 2.117 GHz | 2.238 / 2.573 GHz | at most 3.4 GHz | ring bench, schematic |
-| Highest output frequency, all bands (-40 / 125 °C) | 5.968 / 5.920 GHz | 4.887* / 4.770 GHz | 7.286 / 7.253 GHz | at least 4.6 GHz | ring bench, schematic |
-| Smallest adjacent band overlap (-40 / 125 °C) | 0.876 / 0.783 | 0.898* / 0.826 | 0.837 / 0.718 | at least 0.333 of a band | ring bench, schematic |
-| Kv at the lock point (-40 / 125 °C) | 3.37 / 1.83 GHz/V | 3.42* / 1.89 GHz/V | 3.29 / 1.80 GHz/V | 3.0 GHz/V ±27 % (plan) | ring bench, schematic |
-| Narrow-mode bandwidth | 5.63 MHz | 4.10* MHz | 6.49 MHz | 4 to 9 MHz | blocks bench, model |
-| Narrow-mode peaking | 0.23 dB | 0.28* dB | 0.20 dB | at most 1.5 dB | blocks bench, model |
-| Acquisition bandwidth | 12.5 MHz | 13.1* MHz | 12.1 MHz | at most 25 MHz | blocks bench, model |
-| Acquisition phase margin | 61.8° | 51.8°* | 59.9° | at least 40° | blocks bench, model |
-| Cold start to within 2.25 % of T | 1.08 µs | 1.71* µs | 1.04 µs | at most 3 µs | blocks bench, model |
-| Control voltage through the temperature ramps, band changes, lock losses | | 0.248 to 0.400 V*, 0*, 0* | | 0.15 to 0.55 V, 0, 0 | blocks bench at ss, model with the ring at both temperature ends |
-| Pump current at the lock point, N = 16 | 68.9 µA | 57.0* µA | 91.1 µA | 72 µA/rscale (plan) | blocks bench, schematic |
-| Lock window τw | 68.9 ps | 80.1* ps | 66.3 ps | 55 to 85 ps (plan) | blocks bench, schematic |
-| R1·C1 after calibration, nominal part (-40 / 125 °C) | +0.99 / +3.38 % | +0.18 / -3.97 % | +1.62 / +3.80 % | within ±5 % | cal bench, schematic and logic |
-| R1·C1 after calibration, worst of nominal and 5 seeds (-40 / 125 °C) | +75.6 / +52.7 % | +76.8 / +43.2 % | +56.1 / +38.4 % | within ±5 % | cal bench, schematic and logic |
-| R1·C1 before trim (-40 / 125 °C) | -1.5 / +0.9 % | +30.2 / +33.5 % | -29.2 / -27.4 % | 25 to 35 % at ss, -35 to -25 % at ff | cal bench, schematic |
-| Narrow-mode static offset from the multiplier's leak, worst of 5 seeds | | 541 ps | bench stops at its AC operating point | within ±18 ps (own row) | vcm bench, schematic |
-| Worst adjacent phase-spacing error, 20 seeds | | 4.69 ps | | at most 2.5 ps | ringmm bench, schematic |
-| Settled phase error from a 0.25 T start, run (a) (worst of the last ten cycles, in brackets where MULT never rose) | not settled (3.03 %) | not settled (1.34 %) | not settled (2.64 %) | at most 2.25 % of T | loop bench, behavioural ring and dividers, schematic |
+| Lowest output frequency, all bands (-40 / 125 °C) | 2.131 / 2.377 GHz | 1.980 / 2.117 GHz | 2.238 / 2.573 GHz | at most 3.4 GHz | ring bench, schematic |
+| Highest output frequency, all bands (-40 / 125 °C) | 5.968 / 5.920 GHz | 4.887 / 4.770 GHz | 7.283 / 7.253 GHz | at least 4.6 GHz | ring bench, schematic |
+| Smallest adjacent band overlap (-40 / 125 °C) | 0.876 / 0.783 | 0.898 / 0.826 | 0.837 / 0.718 | at least 0.333 of a band | ring bench, schematic |
+| Kv at the lock point (-40 / 125 °C) | 3.37 / 1.83 GHz/V | 3.42 / 1.89 GHz/V | 3.29 / 1.80 GHz/V | 3.0 GHz/V ±27 % (plan) | ring bench, schematic |
+| Narrow-mode bandwidth | 5.63 MHz | 4.10 MHz | 6.49 MHz | 4 to 9 MHz | blocks bench, model |
+| Narrow-mode peaking | 0.23 dB | 0.28 dB | 0.20 dB | at most 1.5 dB | blocks bench, model |
+| Acquisition bandwidth | 7.83 MHz | 5.44 MHz | 9.75 MHz | at most 25 MHz | blocks bench, model |
+| Acquisition phase margin | 53.1° | 51.7° | 50.6° | at least 40° | blocks bench, model |
+| Cold start to within 2.25 % of T | 1.15 µs | 1.26 µs | 1.11 µs | at most 3 µs | blocks bench, model |
+| Control voltage through the temperature ramps, band changes, lock losses | | 0.248 to 0.400 V, 0, 0 | | 0.15 to 0.55 V, 0, 0 | blocks bench at ss, model with the ring at both temperature ends |
+| Pump current at the lock point, N = 16 | 68.9 µA | 57.0 µA | 91.1 µA | 72 µA/rscale (plan) | blocks bench, schematic |
+| Lock window τw | 68.9 ps | 80.1 ps | 66.3 ps | 55 to 85 ps (plan) | blocks bench, schematic |
+| R1·C1 after calibration, nominal part (-40 / 125 °C) | +1.02 / +3.45 % | +0.21 / -3.90 % | +1.64 / +3.84 % | within ±5 % | cal bench, schematic and logic |
+| R1·C1 after calibration, worst of nominal and 5 seeds (-40 / 125 °C) | +77.6 / +51.5 % | +68.9 / +41.9 % | +54.2 / +36.0 % | within ±5 % | cal bench, schematic and logic |
+| R1·C1 before trim (-40 / 125 °C) | -1.5 / +1.0 % | +30.3 / +33.6 % | -29.2 / -27.3 % | 25 to 35 % at ss, -35 to -25 % at ff | cal bench, schematic |
+| Calibration runs ending with CAL_FAIL, of 6 (-40 / 125 °C) | 0 / 0 | 0 / 0 | 1 / 1 | 0 (own row) | cal bench, schematic and logic |
+| Capacitance at VX in acquisition against Ca, 20 µA either way | | +3.87 % | +0.15 % | within ±10 % (own row) | vcm bench, schematic |
+| Step of VX at the mode switch | | +1.06 mV | -0.30 mV | within ±5 mV (own row) | vcm bench, schematic |
+| Narrow-mode static offset from the multiplier's leak, worst of 5 seeds | | 436 ps | 687 ps | within ±18 ps (own row) | vcm bench, schematic |
+| Worst adjacent phase-spacing error, 20 seeds | | 4.68 ps | | at most 2.5 ps | ringmm bench, schematic |
+| Settled phase error from a 0.25 T start, run (a), worst of the last ten cycles | 0.61 % | 0.36 % | 0.27 % | at most 2.25 % of T | loop bench, behavioural ring and dividers, schematic |
 | Ring periods per reference period, minus 16, lock run (b) | 0 | 0 | 0 | 0 | loop bench, schematic |
 | Cycles with pump charge of the wrong sign, lock run (b) | 0 (5 late, 5 early judged) | 0 (5 late, 5 early judged) | 0 (5 late, 5 early judged) | 0 | loop bench, schematic |
-| Supply power, locked, eight phases loaded | 0.726 mW | | | at most 20 mW | loop bench, lock run (b), schematic |
-| Model against the transistor loop, share of the step | 37.1 % (run (a)), 12.8 % (run (b)) | 32.5 % (run (a)), 20.9 % (run (b)) | 39.1 % (run (a)), 4.5 % (run (b)) | at most 20 % | loop bench, model and schematic |
+| Supply power, locked, eight phases loaded | 0.726 mW | 0.568 mW | 0.994 mW | at most 20 mW (tt) | loop bench, lock run (b), schematic |
+| Model against the transistor loop, share of the step | 14.1 % (run (a)), 7.4 % (run (b)) | 12.2 % (run (a)), 16.7 % (run (b)) | 15.2 % (run (a)), 3.4 % (run (b)) | at most 20 % | loop bench, model and schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus with the model |
 | Pump UP/DN match, VCTRL 0.15 to 0.55 V | 0.74 % | | | at most 2 % (plan) | `make cp`, schematic |
-| Multiplier ratio n at codes 0, 12, 31 | 13.72, 19.81, 29.46 | 14.04, 20.22, 30.03 | | 13.5 + code/2 | `make vcm` at tt, vcm bench at ss, schematic |
+| Multiplier ratio n at codes 0, 12, 31 | 13.72, 19.82, 29.48 | 14.05, 20.23, 30.05 | 13.61, 19.66, 29.24 | 13.5 + code/2 | `make vcm` at tt, vcm bench at ss and ff, schematic |
 
 The loop was closed on behavioural blocks first (`make loop-behavioural`), and each block was then
 put in on transistors one at a time. Run (a) uses a behavioural ring and dividers fitted to the
