@@ -156,9 +156,9 @@ with runs (a) and (b) at the reference edges.
 Other targets run one bench at tt: `make ring`, `make ringmm` (at ss), `make cp`, `make pfd`,
 `make div`, `make vcm`, `make cal`, `make blocks` and `make logic`. `SIGNOFF_CORNER=ss` or `ff`
 runs a bench at another corner, and `SIGNOFF_TEMP` sets its temperature. `make crossings` runs
-each block's shortest bench at the crossings of the corners (hours), `make ring-long` repeats the
-ring bench with its first, longer windows, and `make cal-stepcheck` compares the cal bench's step
-with 1 ps. `make sizing` rebuilds the sizing tables, `make loop-sizing KV=3.0` prints the loop
+each block's shortest bench at the crossings of the corners, `make ring-long` repeats the ring
+bench with its first, longer windows, and `make cal-stepcheck` compares the cal bench's bounded
+step with fixed 1 ps and 4 ps steps. `make sizing` rebuilds the sizing tables, `make loop-sizing KV=3.0` prints the loop
 sizes for a measured Kv, `make loop-behavioural` runs the loop on behavioural blocks and
 `make plots` redraws the plots.
 
