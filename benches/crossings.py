@@ -423,9 +423,12 @@ def report(results, rows=None):
                       [[literal(state["describe"]), literal(state["spice_hash"]),
                         ", ".join(literal(path) for path in state["spice_changed"]) or "none"]
                        for state in states.values()])
-    if len(states) > 1:
+    if len({state["spice_hash"] for state in states.values()}) > 1:
         out += ["", "Note that the circuits changed while the crossings ran, so the runs do not all "
                 "share one netlist."]
+    elif len(states) > 1:
+        out += ["", "The commit moved while the crossings ran, but the contents of spice/ were the same "
+                "in every run."]
 
     out += ["", "Runs", "----", ""]
     ran = {(result["crossing"], result["bench"]): result for result in results}

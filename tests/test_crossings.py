@@ -205,3 +205,24 @@ def test_rows_bound_to_other_corners_cannot_judge():
                          "source": "project row"}}
     with pytest.raises(CrossingError):
         crossings.limit("pfd", "tau_w_ps", "slow_cold", rows=rows)
+
+
+def same_spice(case, describes):
+    for result, describe in zip(case, describes):
+        result["circuits"] = {"describe": describe, "spice_changed": [], "spice_hash": "cccccccccccc"}
+        result.pop("circuits_after", None)
+    return case
+
+
+def test_report_says_the_circuits_held_when_only_the_commit_moved():
+    case = results()
+    page = crossings.report(same_spice(case, ["1111111", "2222222"] + ["2222222"] * (len(case) - 2)))
+    assert "Note that the circuits changed" not in page
+    assert "the contents of spice/ were the same in every run" in page
+
+
+def test_report_says_nothing_of_changes_with_one_state():
+    case = results()
+    page = crossings.report(same_spice(case, ["1111111"] * len(case)))
+    assert "Note that the circuits changed" not in page
+    assert "were the same in every run" not in page
