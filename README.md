@@ -158,9 +158,9 @@ Other targets run one bench at tt: `make ring`, `make ringmm` (at ss), `make cp`
 runs a bench at another corner, and `SIGNOFF_TEMP` sets its temperature. `make crossings` runs
 each block's shortest bench at the crossings of the corners, `make ring-long` repeats the ring
 bench with its first, longer windows, and `make cal-stepcheck` compares the cal bench's bounded
-step with fixed 1 ps and 4 ps steps. `make sizing` rebuilds the sizing tables, `make loop-sizing KV=3.0` prints the loop
-sizes for a measured Kv, `make loop-behavioural` runs the loop on behavioural blocks and
-`make plots` redraws the plots.
+step with fixed 1 ps and 4 ps steps. `make sizing` rebuilds the sizing tables,
+`make loop-sizing KV=3.0` prints the loop sizes for a measured Kv, `make loop-behavioural` runs
+the loop on behavioural blocks and `make plots` redraws the plots.
 
 ## Sign-off
 
