@@ -264,13 +264,7 @@ def settle(table, vlock, behavioural, folder, vdd):
         f"ven EN 0 {vdd}",
         f".ic v(VCTRL)={vlock:.5f} v(VX)={vlock:.5f} v(DEV)=0 v(MULT)=0 v(MULT_DRIVE)=0" + idle_detector("", behavioural, vdd),
         saved(signals), SETTLE_METHOD, SETTLE_TOLERANCES, f".tran 5p {stop:.6e} 0 {MAX_STEP}"])
-    try:
-        _, data = spicerun.run_deck(deck, folder, "settle", signals)
-    except spicerun.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        log(f"run (a): the step collapsed at {MAX_STEP}, so it runs again at {SETTLE_SAFE_STEP}")
-        _, data = spicerun.run_deck(deck.replace(f" 0 {MAX_STEP}", f" 0 {SETTLE_SAFE_STEP}"), folder, "settle", signals)
+    _, data = run_stepped(deck, folder, "settle", signals, (MAX_STEP, SETTLE_SAFE_STEP), "run (a)")
     time = data["time"]
     ref = measure.edges(time, data["v(ref)"], vdd / 2)
     if ref.size != SETTLE_CYCLES:
@@ -395,15 +389,26 @@ def run_top(deck, folder, name, signals):
     At ff the kit's gate-current model can stall the step when the ring starts; the ring bench
     found 1.5 ps enough there, and 1 ps is the last resort.
     """
-    step = TOP_MAX_STEP
-    for retry in [None, *RETRY_STEPS]:
-        if retry is not None:
-            log(f"{name}: the step collapsed at {step}, so it runs again at {retry}")
-            deck, step = deck.replace(f"0 {step} uic", f"0 {retry} uic"), retry
+    return run_stepped(deck, folder, name, signals, (TOP_MAX_STEP, *RETRY_STEPS))
+
+
+def run_stepped(deck, folder, name, signals, steps, label=None):
+    """Run a deck at the first of steps as its largest step, and at each next one while the step collapses.
+
+    Only the largest step of the deck's .tran line is rewritten.
+    """
+    lines = deck.split("\n")
+    tran = max((index for index, line in enumerate(lines) if line.lower().startswith(".tran")), default=None)
+    if tran is None or f" 0 {steps[0]}" not in lines[tran]:
+        raise SystemExit(f"{name}: the deck has no .tran line with a largest step of {steps[0]}")
+    for previous, step in zip((None, *steps), steps):
+        if previous is not None:
+            log(f"{label or name}: the step collapsed at {previous}, so it runs again at {step}")
+            lines[tran] = lines[tran].replace(f" 0 {previous}", f" 0 {step}")
         try:
-            return spicerun.run_deck(deck, folder, name, signals)
+            return spicerun.run_deck("\n".join(lines), folder, name, signals)
         except spicerun.SimulationError as error:
-            if "Timestep too small" not in str(error) or retry == RETRY_STEPS[-1]:
+            if "Timestep too small" not in str(error) or step == steps[-1]:
                 raise
 
 

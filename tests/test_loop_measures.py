@@ -352,3 +352,25 @@ def test_run_top_does_not_retry_other_errors(monkeypatch):
     with pytest.raises(loop.spicerun.SimulationError):
         loop.run_top(".tran 2p 10n 0 2p uic", ".", "idle", [])
     assert steps == ["2p"]
+
+
+def test_run_stepped_rewrites_only_the_tran_line(monkeypatch):
+    decks = []
+
+    def run_deck(deck, folder, name, signals):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise loop.spicerun.SimulationError(f"{name}: Timestep too small")
+        return "log", {"time": np.zeros(1)}
+
+    monkeypatch.setattr(loop.spicerun, "run_deck", run_deck)
+    deck = "cload X 0 10p\n.tran 5p 4e-07 0 10p"
+    loop.run_stepped(deck, ".", "settle", [], ("10p", "5p"))
+    assert decks == [deck, "cload X 0 10p\n.tran 5p 4e-07 0 5p"]
+
+
+@pytest.mark.parametrize("deck", ["cload X 0 10p", ".tran 5p 4e-07 0 20p"])
+def test_run_stepped_needs_a_tran_line_with_the_first_step(monkeypatch, deck):
+    fake_runs(monkeypatch, set())
+    with pytest.raises(SystemExit):
+        loop.run_stepped(deck, ".", "settle", [], ("10p", "5p"))
