@@ -270,13 +270,18 @@ def ring_run():
     return max(rings), max(settles)
 
 
+def filter_deck(stop, drive="", mult_wave=None):
+    """The vcm at code 12 behind R1 and C2, MULT low unless mult_wave is given, with drive's lines."""
+    return (header_text() + netlist_text(["vcm", "lpf"]) + bench_lines(12, 0, 0, mult_wave=mult_wave)
+            + "XLPF VCTRL VX VCTRL 0 0 VDD 0 lpf\n" + drive
+            + f".ic v(vctrl)={VMID} v(vx)={VMID}\n.options abstol=1e-13 chgtol=1e-18\n"
+            + f".tran 2p {stop:.6e} 0 20p\n")
+
+
 def hold_deck(points, stop):
     """The vcm at code 12 with MULT low, behind R1 and C2, with a PWL current into VCTRL."""
     wave = " ".join(f"{time:.6e} {amps:.6e}" for time, amps in points)
-    return (header_text() + netlist_text(["vcm", "lpf"]) + bench_lines(12, 0, 0)
-            + "XLPF VCTRL VX VCTRL 0 0 VDD 0 lpf\n" + f"IDRIVE 0 VCTRL pwl({wave})\n"
-            + f".ic v(vctrl)={VMID} v(vx)={VMID}\n.options abstol=1e-13 chgtol=1e-18\n"
-            + f".tran 2p {stop:.6e} 0 20p\n")
+    return filter_deck(stop, drive=f"IDRIVE 0 VCTRL pwl({wave})\n")
 
 
 def pulse_points(pulses, top):
@@ -311,11 +316,7 @@ def switch_run():
     """VX with no current while MULT rises and falls: the step that each switch leaves."""
     rise, fall = SWITCH_TIMES
     wave = f"pwl(0 0 {rise:.6e} 0 {rise + EDGE:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + EDGE:.6e} 0)"
-    deck = (header_text() + netlist_text(["vcm", "lpf"]) + bench_lines(12, 0, 0, mult_wave=wave)
-            + "XLPF VCTRL VX VCTRL 0 0 VDD 0 lpf\n"
-            + f".ic v(vctrl)={VMID} v(vx)={VMID}\n.options abstol=1e-13 chgtol=1e-18\n"
-            + f".tran 2p {SWITCH_STOP:.6e} 0 20p\n")
-    _, data = run_deck(deck, work_folder("vcm_switch"), "tran", signals=["v(vx)"])
+    _, data = run_deck(filter_deck(SWITCH_STOP, mult_wave=wave), work_folder("vcm_switch"), "tran", signals=["v(vx)"])
     t = data["time"]
     if t[-1] < SWITCH_STOP * 0.999:
         raise SimulationError("the switch run stopped early")
