@@ -1,7 +1,7 @@
 PYTHON ?= python3
 KV ?= 3.0
 
-.PHONY: all loop loop-behavioural ring ring-long ringmm cp pfd div vcm cal cal-stepcheck blocks logic crossings sizing loop-sizing plots test pytest signoff clean
+.PHONY: all loop loop-behavioural ring ring-long ringmm biasnoise cp pfd div vcm cal cal-stepcheck blocks logic crossings sizing loop-sizing plots test pytest signoff clean
 
 all: loop
 
@@ -20,6 +20,9 @@ ring-long:
 
 ringmm:
 	SIGNOFF_CORNER=ss $(PYTHON) benches/ringmm.py
+
+biasnoise:
+	$(PYTHON) benches/biasnoise.py
 
 cal-stepcheck:
 	$(PYTHON) benches/cal.py --step-check

@@ -62,7 +62,7 @@ def timed(name, function, *args):
 # PUMP FROM THE BIAS BLOCK
 
 def pump_deck(up, down):
-    return (spicerun.header_text() + ring.netlist_text(["bias", "cp"])
+    return (spicerun.header_at_temperature() + ring.netlist_text(["bias", "cp"])
             + "VDD vdd 0 {vdd}\n"
             + f"VCTRL vctrl 0 {VMID}\n"
             + "VM out vctrl 0\n"
@@ -109,7 +109,7 @@ def code_lines(code, mult):
 
 
 def vcm_deck(code, mult, analysis):
-    return (spicerun.header_text() + ring.netlist_text(["bias", "vcm"])
+    return (spicerun.header_at_temperature() + ring.netlist_text(["bias", "vcm"])
             + "VDD vdd 0 {vdd}\n"
             + f"VCTRL vctrl 0 {VMID}\n"
             + "XBIAS vctrl iref ibv iring vmid vdd 0 bias\n"
@@ -157,7 +157,7 @@ def superposed_ratios(single, ca):
 
 def r1_effective():
     """R1 with the calibration switch in series, from 10 mV across the filter."""
-    deck = (spicerun.header_text() + spicerun.netlist_text(["lpf"]) + "VDD vdd 0 {vdd}\n"
+    deck = (spicerun.header_at_temperature() + spicerun.netlist_text(["lpf"]) + "VDD vdd 0 {vdd}\n"
             + "XLPF vctrl vx vmid 0 0 vdd 0 lpf\n"
             + f"VMID vmid 0 {VMID}\nVC vctrl 0 {VMID + 0.005}\nVX vx 0 {VMID - 0.005}\n"
             + f".dc VC {VMID + 0.005} {VMID + 0.006} 0.001\n")
