@@ -29,10 +29,10 @@ def log(text):
 
 # DC SWEEP
 
-def bias_lines():
+def bias_lines(control):
+    """Supply and the bias block, whose IREF feeds the pump; control drives its VCTRL input."""
     return ("VDD vdd 0 {vdd}\n"
-            "IREF vdd iref {9u/rscale}\n"
-            "NREF iref iref 0 0 nmos_lvt nfin=2 l=40n\n")
+            f"XBIAS {control} iref ibv iring vmid vdd 0 bias\n")
 
 
 def level(bit):
@@ -44,7 +44,7 @@ def dc_deck(case):
     select = " ".join(level(bit) for bit in SELECT[n])
     # With EN low the amplifier nodes float, and the operating point failed at ff without rshunt.
     # Its 1 Tohm adds at most 0.7 pA at VCTRL.
-    return (bias_lines() + "VCTRL vctrl 0 0.35\n" + "VM out vctrl 0\n"
+    return (bias_lines("vctrl") + "VCTRL vctrl 0 0.35\n" + "VM out vctrl 0\n"
             f"XCP {level(up)} {level(not up)} {level(dn)} {level(not dn)} iref {select} {level(en)} out vdd 0 cp\n"
             ".option rshunt=1e12\n"
             f".dc VCTRL 0 {{vdd}} {STEP}\n")
@@ -53,7 +53,7 @@ def dc_deck(case):
 def dc_sweep(folder, case):
     """Output current (A, positive into VCTRL) against the swept VCTRL for case = (n, up, dn, en)."""
     name = "dc_n{}_up{}_dn{}_en{}".format(*case)
-    deck = spicerun.header_text() + spicerun.netlist_text(["cp"]) + dc_deck(case)
+    deck = spicerun.header_text() + spicerun.netlist_text(["bias", "cp"]) + dc_deck(case)
     _, data = spicerun.run_deck(deck, folder, name, signals=["v(vctrl)", "i(vm)"])
     vctrl, current = data["v(vctrl)"], data.get("i(vm)")
     if vctrl.size < 3 or vctrl[-1] < spicerun.corner_param("vdd") - STEP - 1e-6:
@@ -127,7 +127,7 @@ def transient_deck(hold=LOCK_POINT):
     stop = DN_PULSES[-1] + PERIOD
     # The drivers invert, so the raw complement makes UP and DN.
     return "".join([
-        bias_lines(),
+        bias_lines("hold"),
         pulse_source("VUPRAW", "upraw", UP_PULSES, invert=True),
         pulse_source("VUPBRAW", "upbraw", UP_PULSES, invert=False),
         pulse_source("VDNRAW", "dnraw", DN_PULSES, invert=True),
@@ -144,7 +144,7 @@ def transient_deck(hold=LOCK_POINT):
 
 def pulse_charges(folder):
     """Charge of the last UP and the last DN pulse (C, both positive)."""
-    deck = spicerun.header_text() + spicerun.netlist_text(["cp"]) + transient_deck()
+    deck = spicerun.header_text() + spicerun.netlist_text(["bias", "cp"]) + transient_deck()
     _, data = spicerun.run_deck(deck, folder, "pulses", signals=["i(vm)", "v(up)", "v(dn)"])
     t, current = data["time"], data["i(vm)"]
     half = spicerun.corner_param("vdd") / 2

@@ -87,7 +87,7 @@ NNV3 W VCTRL XV VSS nmos_slvt nfin=4 l=40n $ slvt conducts from VCTRL 0.15 V
 NNV4 W VCTRL XV VSS nmos_slvt nfin=4 l=40n $ slvt conducts from VCTRL 0.15 V
 NNV5 W VCTRL XV VSS nmos_slvt nfin=4 l=40n $ slvt conducts from VCTRL 0.15 V
 NNV6 W VCTRL XV VSS nmos_slvt nfin=4 l=40n $ slvt conducts from VCTRL 0.15 V
-RV XV VSS {833*rscale}
+RV XV VSS {750*rscale}
 NPW1 W W VDD VDD pmos_lvt nfin=8 l=40n $ tuning diode
 NPW2 W W VDD VDD pmos_lvt nfin=8 l=40n $ tuning diode
 NPW3 W W VDD VDD pmos_lvt nfin=8 l=40n $ tuning diode
