@@ -15,7 +15,8 @@ import spicerun  # noqa: E402
 TARGET_HZ = 4e9
 OFFSET_HZ = 1e6
 FIRST_BAND = 8                      # lock band at tt
-BAND_TRIES = 3
+BAND_TRIES = 8
+CENTRE = (0.25, 0.45)               # VCTRL span where the lock point is taken
 VCTRLS = [0.15, 0.25, 0.35, 0.45, 0.55]
 DC_STEP = 0.005
 AC_START, AC_STOP = 1e4, 1e11
@@ -54,13 +55,36 @@ def lock_point(table, target=TARGET_HZ):
     return vlock, slope
 
 
-def next_band(band, low_hz, high_hz, target=TARGET_HZ):
-    """The neighbouring band towards target; a higher band code runs slower."""
+def next_band(band, table, target=TARGET_HZ):
+    """The band to try after this one: towards target, then towards a lock point inside CENTRE.
+
+    A higher band code runs slower, so it locks at a higher VCTRL.
+    """
+    points = sorted(table)
+    low_hz, high_hz = points[0][1], points[-1][1]
     if low_hz > target:
         return band + 1
     if high_hz < target:
         return band - 1
+    vlock, _ = lock_point(points, target)
+    if vlock < CENTRE[0]:
+        return band + 1
+    if vlock > CENTRE[1]:
+        return band - 1
     return band
+
+
+def best_band(tables, target=TARGET_HZ):
+    """Of the measured bands that reach target, the one that locks nearest the middle of CENTRE."""
+    middle = sum(CENTRE) / 2
+    found = {}
+    for band, table in tables.items():
+        freqs = [f for _, f in table]
+        if min(freqs) <= target <= max(freqs):
+            found[band] = abs(lock_point(table, target)[0] - middle)
+    if not found:
+        raise measure.MeasureError(f"no measured band reaches {target / 1e9:.3f} GHz")
+    return min(found, key=found.get)
 
 
 def centred_slope(x, y, at):
@@ -164,15 +188,15 @@ def node_noise(vlock, folder):
 
 def ring_lock(folder):
     """(band, VCTRL at TARGET_HZ, Kv in Hz/V) from the ring with its bias at this corner."""
-    band = FIRST_BAND
+    tables, band = {}, FIRST_BAND
     for _ in range(BAND_TRIES):
-        table = ring.tuning_curve([band], VCTRLS, folder / f"ring_band{band}")[band]
-        log(f"band {band}: " + ", ".join(f"{f / 1e9:.4f} GHz at {v:.2f} V" for v, f in table))
-        other = next_band(band, table[0][1], table[-1][1])
-        if other == band:
-            return (band, *lock_point(table))
-        band = other
-    raise measure.MeasureError(f"no band within {BAND_TRIES} tries reaches {TARGET_HZ / 1e9:.3f} GHz")
+        tables[band] = ring.tuning_curve([band], VCTRLS, folder / f"ring_band{band}")[band]
+        log(f"band {band}: " + ", ".join(f"{f / 1e9:.4f} GHz at {v:.2f} V" for v, f in tables[band]))
+        band = next_band(band, tables[band])
+        if band in tables or not 0 <= band < ring.BANDS:
+            break
+    chosen = best_band(tables)
+    return (chosen, *lock_point(tables[chosen]))
 
 
 # BENCH

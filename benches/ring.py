@@ -243,9 +243,8 @@ def mirror_lines():
 def bias_conditions(vctrl, folder, name, netlist=None, rename=None):
     """.ic of every node inside the bias block at its operating point for vctrl.
 
-    The bias filters its fixed share and threshold replica over tens of microseconds, and under
-    uic those nodes would start at zero. The bias alone has an operating point, so the runs start
-    its nodes there.
+    The bias filters the ring's fixed share over tens of microseconds, and under uic that node
+    would start at zero. The bias alone has an operating point, so the runs start its nodes there.
     """
     vdd = spicerun.corner_param("vdd")
     if netlist is None:

@@ -15,10 +15,14 @@ NPP3 Y Y VDD VDD pmos_lvt nfin=3 l=80n $ reference diode, 1 uA a fin
 NPA1 A Y VDD VDD pmos_lvt nfin=3 l=80n $ sram diode current, 1:1
 NPA2 A Y VDD VDD pmos_lvt nfin=3 l=80n $ sram diode current, 1:1
 NPA3 A Y VDD VDD pmos_lvt nfin=3 l=80n $ sram diode current, 1:1
-NNRA1 A A VSS VSS nmos_sram nfin=4 l=40n $ sram diode
-NNRA2 A A VSS VSS nmos_sram nfin=4 l=40n $ sram diode
-NNRF1 Y A VREF VSS nmos_slvt nfin=4 l=40n $ slvt follower, density of the sram diode
-NNRF2 Y A VREF VSS nmos_slvt nfin=4 l=40n $ slvt follower, density of the sram diode
+NNRA1 A A VSS VSS nmos_sram nfin=2 l=40n $ sram diode, four instances against mismatch
+NNRA2 A A VSS VSS nmos_sram nfin=2 l=40n $ sram diode, four instances against mismatch
+NNRA3 A A VSS VSS nmos_sram nfin=2 l=40n $ sram diode, four instances against mismatch
+NNRA4 A A VSS VSS nmos_sram nfin=2 l=40n $ sram diode, four instances against mismatch
+NNRF1 Y A VREF VSS nmos_slvt nfin=2 l=40n $ slvt follower, density of the sram diode
+NNRF2 Y A VREF VSS nmos_slvt nfin=2 l=40n $ slvt follower, density of the sram diode
+NNRF3 Y A VREF VSS nmos_slvt nfin=2 l=40n $ slvt follower, density of the sram diode
+NNRF4 Y A VREF VSS nmos_slvt nfin=2 l=40n $ slvt follower, density of the sram diode
 RREP VREF VSS {23.2k*rscale}
 CW1 Y VSS {cwire}
 CW2 A VSS {cwire}

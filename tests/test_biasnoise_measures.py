@@ -74,10 +74,26 @@ def test_lock_point_needs_the_target_inside_the_band():
         biasnoise.lock_point([(0.15, 3.9e9), (0.35, np.nan), (0.55, 4.2e9)])
 
 
-def test_next_band_moves_towards_the_target():
-    assert biasnoise.next_band(8, 4.1e9, 4.9e9) == 9
-    assert biasnoise.next_band(8, 3.1e9, 3.9e9) == 7
-    assert biasnoise.next_band(8, 3.7e9, 4.5e9) == 8
+def band_at(offset):
+    return [(v, f + offset) for v, f in linear_band()]
+
+
+def test_next_band_moves_towards_the_target_and_the_middle():
+    assert biasnoise.next_band(8, band_at(1e9)) == 9        # 4.4 to 5.4 GHz, too fast
+    assert biasnoise.next_band(8, band_at(-1.5e9)) == 7     # 1.9 to 2.9 GHz, too slow
+    assert biasnoise.next_band(8, band_at(0.4e9)) == 9      # locks at 0.24 V
+    assert biasnoise.next_band(8, band_at(-0.2e9)) == 7     # locks at 0.48 V
+    assert biasnoise.next_band(8, band_at(0.0)) == 8        # locks at 0.40 V
+
+
+def test_best_band_is_the_one_locking_nearest_the_middle():
+    tables = {7: band_at(-0.2e9), 8: band_at(0.0), 9: band_at(0.4e9)}
+    assert biasnoise.best_band(tables) == 8
+    tables = {8: band_at(0.2e9), 7: band_at(0.0)}         # 0.32 V against 0.40 V
+    assert biasnoise.best_band(tables) == 8
+    assert biasnoise.best_band(dict(reversed(list(tables.items())))) == 8
+    with pytest.raises(MeasureError):
+        biasnoise.best_band({9: band_at(1e9), 7: band_at(-1.5e9)})
 
 
 # SLOPES AND POLES
