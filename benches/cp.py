@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Charge pump bench: DC output current against VCTRL for every cell count, leakage, and the charge of short pulses."""
 
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,6 +22,7 @@ PULSE = 100e-12
 UP_PULSES = [2e-9, 6e-9, 10e-9]
 DN_PULSES = [14e-9, 18e-9, 22e-9]
 WORKERS = 2
+IREF_NOMINAL = 9e-6  # times 1/rscale
 
 
 def log(text):
@@ -61,6 +63,26 @@ def dc_sweep(folder, case):
     if current is None or not np.all(np.isfinite(current)):
         raise spicerun.SimulationError(f"{folder}/{name}: no output current")
     return vctrl, current
+
+
+def reference_current(folder):
+    """IREF from the bias block (A), through a 1:1 copy of its reference diode with the drain at the lock point."""
+    deck = (spicerun.header_text() + spicerun.netlist_text(["bias"]) + bias_lines("vctrl")
+            + f"VCTRL vctrl 0 {LOCK_POINT}\n"
+            + "NCOPY copy iref 0 0 nmos_lvt nfin=2 l=40n\n"
+            + f"VCOPY copy 0 {LOCK_POINT}\n.op\n")
+    text, _ = spicerun.run_deck(deck, folder, "iref", commands=["print i(vcopy)"])
+    match = re.search(r"^\s*i\(vcopy\)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise spicerun.SimulationError(f"{folder}/iref: the log holds no i(vcopy)")
+    return -float(match[1])
+
+
+def reference_error(current, rscale):
+    """IREF against 9 uA/rscale, in %."""
+    if not (np.isfinite(current) and current > 0 and np.isfinite(rscale) and rscale > 0):
+        raise measure.MeasureError("the reference current and rscale must be positive")
+    return 100 * (current * rscale / IREF_NOMINAL - 1)
 
 
 def write_curve(folder, vctrl, iup, idn):
@@ -170,6 +192,7 @@ def main():
     # One deck a case: a single deck holding every case failed to converge with EN low.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         pulses = pool.submit(pulse_charges, folder)
+        reference = pool.submit(reference_current, folder)
         sweeps = {case: pool.submit(dc_sweep, folder, case) for case in cases}
         currents = {case: job.result()[1] for case, job in sweeps.items()}
         vctrl = sweeps[cases[0]].result()[0]
@@ -196,6 +219,7 @@ def main():
         "q_up_fc": q_up * 1e15,
         "q_dn_fc": q_dn * 1e15,
         "q_mismatch_pct": 100 * (q_up - q_dn) / ((q_up + q_dn) / 2),
+        "iref_error_pct": reference_error(reference.result(), spicerun.corner_param("rscale")),
     }
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -65,3 +65,18 @@ def test_at_point_rejects_bad_input():
         cp.at_point(np.where(VCTRL < 0.1, np.nan, VCTRL), flat())
     with pytest.raises(ValueError):
         cp.at_point(np.array([]), np.array([]))
+
+
+# REFERENCE
+
+def test_reference_error_against_9_ua_over_rscale():
+    assert cp.reference_error(9e-6, 1.0) == pytest.approx(0.0, abs=1e-9)
+    assert cp.reference_error(7.5e-6, 1.2) == pytest.approx(0.0, abs=1e-9)
+    assert cp.reference_error(9.9e-6, 1.0) == pytest.approx(10.0)
+    assert cp.reference_error(8.1e-6, 0.8) == pytest.approx(-28.0)
+
+
+@pytest.mark.parametrize("current, rscale", [(0.0, 1.0), (-9e-6, 1.0), (np.nan, 1.0), (9e-6, 0.0)])
+def test_reference_error_refuses_a_bad_input(current, rscale):
+    with pytest.raises(MeasureError):
+        cp.reference_error(current, rscale)
