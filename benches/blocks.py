@@ -38,6 +38,9 @@ COLDSTART_CYCLES = 2000                    # 8 us
 COLDSTART_PHASES = [0.0, 1e-9, -1e-9, 1.9e-9]   # FB after REF at reset release, s
 RAMP_TIME = 0.5e-3                         # each way, so the round trip takes 1 ms
 WORKERS = int(os.environ.get("BLOCKS_WORKERS", 2))
+# The bias's self-biased reference loop ran out of Newton steps at single corners and codes
+# (vcm leak at tt and -40 C, node xbias.y), and converged with more.
+BIAS_ITERATIONS = ".options itl1=500 itl2=200\n"
 
 
 def log(text):
@@ -70,6 +73,7 @@ def pump_deck(up, down):
             + f"XCP {'vdd' if up else '0'} {'0' if up else 'vdd'} {'vdd' if down else '0'} {'0' if down else 'vdd'}"
             + f" iref {SELECT_16} vdd out vdd 0 cp\n"
             + ".option rshunt=1e12\n"
+            + BIAS_ITERATIONS
             + f".dc VCTRL 0 {{vdd}} {PUMP_STEP}\n")
 
 
@@ -116,6 +120,7 @@ def vcm_deck(code, mult, analysis):
             + code_lines(code, mult)
             + "VCALSEL calsel 0 0\n"
             + "XVCM vx nc4 nc3 nc2 nc1 nc0 mult calsel ibv vdd 0 vcm\n"
+            + BIAS_ITERATIONS
             + analysis)
 
 

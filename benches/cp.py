@@ -45,10 +45,12 @@ def dc_deck(case):
     n, up, dn, en = case
     select = " ".join(level(bit) for bit in SELECT[n])
     # With EN low the amplifier nodes float, and the operating point failed at ff without rshunt.
-    # Its 1 Tohm adds at most 0.7 pA at VCTRL.
+    # Its 1 Tohm adds at most 0.7 pA at VCTRL. At ff the sweeps with EN low also ran out of
+    # Newton steps at single points on the bias's reference loop (xbias.y), so itl2 is raised.
     return (bias_lines("vctrl") + "VCTRL vctrl 0 0.35\n" + "VM out vctrl 0\n"
             f"XCP {level(up)} {level(not up)} {level(dn)} {level(not dn)} iref {select} {level(en)} out vdd 0 cp\n"
             ".option rshunt=1e12\n"
+            ".options itl1=500 itl2=200\n"
             f".dc VCTRL 0 {{vdd}} {STEP}\n")
 
 
