@@ -135,7 +135,7 @@ def deck(fb_edges, stop):
     lines += [".ic v(xpfd.xup.x)={vdd} v(xpfd.upy)={vdd} v(xpfd.xdn.x)={vdd} v(xpfd.dny)={vdd}"
               " v(xlockwin.anyb)={vdd}",
               ".options abstol=1e-13 chgtol=1e-18", f".tran 0.5p {stop:.6e} 0 {MAX_STEP}"]
-    return (spicerun.header_text() + spicerun.netlist_text(["refbuf", "pfd", "lockwin"])
+    return (spicerun.header_at_temperature() + spicerun.netlist_text(["refbuf", "pfd", "lockwin"])
             + "\n".join(lines) + "\n")
 
 

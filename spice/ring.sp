@@ -5,10 +5,10 @@ NPS1 TOP VBP VDD VDD pmos_lvt nfin=10 l=40n $ stage current, 10:16 of the VBP di
 NPS2 TOP VBP VDD VDD pmos_lvt nfin=10 l=40n $ stage current, 10:16 of the VBP diode
 NPS3 TOP VBP VDD VDD pmos_lvt nfin=10 l=40n $ stage current, 10:16 of the VBP diode
 NPS4 TOP VBP VDD VDD pmos_lvt nfin=10 l=40n $ stage current, 10:16 of the VBP diode
-NNS1 BOT VBN VSS VSS nmos_lvt nfin=10 l=40n $ stage current, 10:16 of the IRING diode
-NNS2 BOT VBN VSS VSS nmos_lvt nfin=10 l=40n $ stage current, 10:16 of the IRING diode
-NNS3 BOT VBN VSS VSS nmos_lvt nfin=10 l=40n $ stage current, 10:16 of the IRING diode
-NNS4 BOT VBN VSS VSS nmos_lvt nfin=10 l=40n $ stage current, 10:16 of the IRING diode
+NNS1 BOT VBN VSS VSS nmos_lvt nfin=10 l=40n $ stage current, 10 fins against a 16-fin unit of the IRING diode
+NNS2 BOT VBN VSS VSS nmos_lvt nfin=10 l=40n $ stage current, 10 fins against a 16-fin unit of the IRING diode
+NNS3 BOT VBN VSS VSS nmos_lvt nfin=10 l=40n $ stage current, 10 fins against a 16-fin unit of the IRING diode
+NNS4 BOT VBN VSS VSS nmos_lvt nfin=10 l=40n $ stage current, 10 fins against a 16-fin unit of the IRING diode
 
 * INVERTERS
 NPIP1 OUTP INP TOP VDD pmos_lvt nfin=2 l=20n $ stage delay for 4 GHz at mid band
@@ -94,10 +94,10 @@ CW2 BOT VSS {cwire}
 .subckt ring IRING BAND4 BAND3 BAND2 BAND1 BAND0 START P0 P1 P2 P3 P4 P5 P6 P7 VDD VSS
 
 * PMOS STARVING BIAS
-NNB1 VBP IRING VSS VSS nmos_lvt nfin=4 l=40n $ 1:1 copy of the IRING diode
-NNB2 VBP IRING VSS VSS nmos_lvt nfin=4 l=40n $ 1:1 copy of the IRING diode
-NNB3 VBP IRING VSS VSS nmos_lvt nfin=4 l=40n $ 1:1 copy of the IRING diode
-NNB4 VBP IRING VSS VSS nmos_lvt nfin=4 l=40n $ 1:1 copy of the IRING diode
+NNB1 VBP IRING VSS VSS nmos_lvt nfin=4 l=40n $ four make one 16-fin unit of the IRING diode
+NNB2 VBP IRING VSS VSS nmos_lvt nfin=4 l=40n $ four make one 16-fin unit of the IRING diode
+NNB3 VBP IRING VSS VSS nmos_lvt nfin=4 l=40n $ four make one 16-fin unit of the IRING diode
+NNB4 VBP IRING VSS VSS nmos_lvt nfin=4 l=40n $ four make one 16-fin unit of the IRING diode
 NPB1 VBP VBP VDD VDD pmos_lvt nfin=4 l=40n $ VBP diode for the top starving devices
 NPB2 VBP VBP VDD VDD pmos_lvt nfin=4 l=40n $ VBP diode for the top starving devices
 NPB3 VBP VBP VDD VDD pmos_lvt nfin=4 l=40n $ VBP diode for the top starving devices
