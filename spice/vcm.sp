@@ -102,159 +102,177 @@ NC06 ON0 ONB0 VDD VDD pmos_lvt nfin=2 l=20n $ static logic, minimum size
 * Each unit is one l=80n device under a slvt cascode that its group shares at the same fin density.
 * The pair moves 1.3 % over VX 0.15 to 0.55 V, against 3.4 % for a stack of four l=80n devices and
 * 12 % for one l=320n device (DC sweep at 125 nA), so one matched instance a unit meets the leak budget.
-* weight 12.5, always on
-* Half a unit below 13, so that n = 13.5 + code/2 and the reset code 12 leaves R1*C1 about 2 % under
-* T/(2K) at tt. The passive spread alone then carries the untrimmed figure at ss and ff, at both
-* temperature ends, where n rises 2.5 % hot.
-NTNF NDF G NDFM VSS nmos_slvt nfin=50 l=40n $ cascode of the group, 2 fins a unit like the sense leg
-NBNF0 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF1 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF2 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF3 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF4 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF5 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF6 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF7 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF8 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF9 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF10 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF11 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF12 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF13 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF14 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF15 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF16 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF17 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF18 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF19 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF20 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF21 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF22 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF23 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBNF24 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NTPF PDF PB PDFM VDD pmos_slvt nfin=50 l=40n $ cascode of the group, 2 fins a unit like the reference
-NBPF0 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF1 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF2 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF3 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF4 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF5 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF6 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF7 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF8 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF9 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF10 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF11 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF12 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF13 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF14 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF15 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF16 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF17 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF18 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF19 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF20 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF21 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF22 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF23 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBPF24 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+* weight 9.5, always on
+* n = 10.5 + 0.75*code, so the reset code 12 still gives 19.5 and leaves R1*C1 about 2 % under
+* T/(2K) at tt. The range, 10.5 to 33.75, covers the passives at ss and ff (about 0.76 and 1.39
+* times the nominal n) with room for the ratio's mismatch.
+NTNF NDF G NDFM VSS nmos_slvt nfin=38 l=40n $ cascode of the group, 2 fins a unit like the sense leg
+NBNF_0 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_1 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_2 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_3 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_4 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_5 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_6 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_7 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_8 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_9 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_10 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_11 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_12 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_13 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_14 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_15 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_16 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_17 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBNF_18 NDFM G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NTPF PDF PB PDFM VDD pmos_slvt nfin=38 l=40n $ cascode of the group, 2 fins a unit like the reference
+NBPF_0 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_1 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_2 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_3 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_4 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_5 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_6 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_7 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_8 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_9 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_10 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_11 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_12 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_13 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_14 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_15 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_16 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_17 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBPF_18 PDFM PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NSNF1 NDF EN VX VSS nmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
 NSNF2 NDF ENB VX VDD pmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
 NSPF1 PDF EN VX VSS nmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
 NSPF2 PDF ENB VX VDD pmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-* weight 8 (NCODE4)
-NTN4 ND4 G ND4M VSS nmos_slvt nfin=32 l=40n $ cascode of the group, 2 fins a unit like the sense leg
-NBN40 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN41 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN42 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN43 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN44 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN45 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN46 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN47 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN48 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN49 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN410 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN411 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN412 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN413 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN414 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN415 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NTP4 PD4 PB PD4M VDD pmos_slvt nfin=32 l=40n $ cascode of the group, 2 fins a unit like the reference
-NBP40 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP41 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP42 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP43 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP44 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP45 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP46 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP47 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP48 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP49 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP410 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP411 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP412 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP413 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP414 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP415 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NSN41 ND4 ON4 VX VSS nmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-NSN42 ND4 ONB4 VX VDD pmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-NSP41 PD4 ON4 VX VSS nmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-NSP42 PD4 ONB4 VX VDD pmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-* weight 4 (NCODE3)
-NTN3 ND3 G ND3M VSS nmos_slvt nfin=16 l=40n $ cascode of the group, 2 fins a unit like the sense leg
-NBN30 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN31 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN32 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN33 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN34 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN35 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN36 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN37 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NTP3 PD3 PB PD3M VDD pmos_slvt nfin=16 l=40n $ cascode of the group, 2 fins a unit like the reference
-NBP30 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP31 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP32 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP33 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP34 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP35 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP36 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP37 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+* weight 12 (NCODE4)
+NTN4 ND4 G ND4M VSS nmos_slvt nfin=48 l=40n $ cascode of the group, 2 fins a unit like the sense leg
+NBN4_0 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_1 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_2 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_3 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_4 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_5 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_6 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_7 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_8 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_9 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_10 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_11 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_12 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_13 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_14 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_15 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_16 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_17 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_18 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_19 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_20 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_21 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_22 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN4_23 ND4M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NTP4 PD4 PB PD4M VDD pmos_slvt nfin=48 l=40n $ cascode of the group, 2 fins a unit like the reference
+NBP4_0 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_1 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_2 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_3 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_4 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_5 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_6 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_7 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_8 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_9 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_10 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_11 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_12 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_13 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_14 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_15 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_16 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_17 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_18 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_19 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_20 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_21 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_22 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP4_23 PD4M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NSN41 ND4 ON4 VX VSS nmos_slvt nfin=12 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
+NSN42 ND4 ONB4 VX VDD pmos_slvt nfin=12 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
+NSP41 PD4 ON4 VX VSS nmos_slvt nfin=12 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
+NSP42 PD4 ONB4 VX VDD pmos_slvt nfin=12 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
+* weight 6 (NCODE3)
+NTN3 ND3 G ND3M VSS nmos_slvt nfin=24 l=40n $ cascode of the group, 2 fins a unit like the sense leg
+NBN3_0 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN3_1 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN3_2 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN3_3 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN3_4 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN3_5 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN3_6 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN3_7 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN3_8 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN3_9 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN3_10 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN3_11 ND3M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NTP3 PD3 PB PD3M VDD pmos_slvt nfin=24 l=40n $ cascode of the group, 2 fins a unit like the reference
+NBP3_0 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP3_1 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP3_2 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP3_3 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP3_4 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP3_5 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP3_6 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP3_7 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP3_8 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP3_9 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP3_10 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP3_11 PD3M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
 NSN31 ND3 ON3 VX VSS nmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
 NSN32 ND3 ONB3 VX VDD pmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
 NSP31 PD3 ON3 VX VSS nmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
 NSP32 PD3 ONB3 VX VDD pmos_slvt nfin=8 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-* weight 2 (NCODE2)
-NTN2 ND2 G ND2M VSS nmos_slvt nfin=8 l=40n $ cascode of the group, 2 fins a unit like the sense leg
-NBN20 ND2M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN21 ND2M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN22 ND2M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN23 ND2M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NTP2 PD2 PB PD2M VDD pmos_slvt nfin=8 l=40n $ cascode of the group, 2 fins a unit like the reference
-NBP20 PD2M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP21 PD2M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP22 PD2M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP23 PD2M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NSN21 ND2 ON2 VX VSS nmos_slvt nfin=4 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-NSN22 ND2 ONB2 VX VDD pmos_slvt nfin=4 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-NSP21 PD2 ON2 VX VSS nmos_slvt nfin=4 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-NSP22 PD2 ONB2 VX VDD pmos_slvt nfin=4 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-* weight 1 (NCODE1)
-NTN1 ND1 G ND1M VSS nmos_slvt nfin=4 l=40n $ cascode of the group, 2 fins a unit like the sense leg
-NBN10 ND1M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBN11 ND1M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NTP1 PD1 PB PD1M VDD pmos_slvt nfin=4 l=40n $ cascode of the group, 2 fins a unit like the reference
-NBP10 PD1M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NBP11 PD1M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NSN11 ND1 ON1 VX VSS nmos_slvt nfin=2 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-NSN12 ND1 ONB1 VX VDD pmos_slvt nfin=2 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-NSP11 PD1 ON1 VX VSS nmos_slvt nfin=2 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-NSP12 PD1 ONB1 VX VDD pmos_slvt nfin=2 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
-* weight 1/2 (NCODE0)
-NTN0 ND0 G ND0M VSS nmos_slvt nfin=2 l=40n $ cascode of the group, 2 fins a unit like the sense leg
-NBN00 ND0M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
-NTP0 PD0 PB PD0M VDD pmos_slvt nfin=2 l=40n $ cascode of the group, 2 fins a unit like the reference
-NBP00 PD0M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+* weight 3 (NCODE2)
+NTN2 ND2 G ND2M VSS nmos_slvt nfin=12 l=40n $ cascode of the group, 2 fins a unit like the sense leg
+NBN2_0 ND2M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN2_1 ND2M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN2_2 ND2M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN2_3 ND2M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN2_4 ND2M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN2_5 ND2M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NTP2 PD2 PB PD2M VDD pmos_slvt nfin=12 l=40n $ cascode of the group, 2 fins a unit like the reference
+NBP2_0 PD2M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP2_1 PD2M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP2_2 PD2M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP2_3 PD2M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP2_4 PD2M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP2_5 PD2M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NSN21 ND2 ON2 VX VSS nmos_slvt nfin=6 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
+NSN22 ND2 ONB2 VX VDD pmos_slvt nfin=6 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
+NSP21 PD2 ON2 VX VSS nmos_slvt nfin=6 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
+NSP22 PD2 ONB2 VX VDD pmos_slvt nfin=6 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
+* weight 1.5 (NCODE1)
+NTN1 ND1 G ND1M VSS nmos_slvt nfin=6 l=40n $ cascode of the group, 2 fins a unit like the sense leg
+NBN1_0 ND1M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN1_1 ND1M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBN1_2 ND1M G VSS VSS nmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NTP1 PD1 PB PD1M VDD pmos_slvt nfin=6 l=40n $ cascode of the group, 2 fins a unit like the reference
+NBP1_0 PD1M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP1_1 PD1M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NBP1_2 PD1M PB VDD VDD pmos_lvt nfin=2 l=80n $ bank unit, 125 nA
+NSN11 ND1 ON1 VX VSS nmos_slvt nfin=3 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
+NSN12 ND1 ONB1 VX VDD pmos_slvt nfin=3 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
+NSP11 PD1 ON1 VX VSS nmos_slvt nfin=3 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
+NSP12 PD1 ONB1 VX VDD pmos_slvt nfin=3 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
+* weight 0.75 (NCODE0)
+NTN0 ND0 G ND0M VSS nmos_slvt nfin=3 l=40n $ cascode of the group, 2 fins a unit like the sense leg
+NBN0_0 ND0M G VSS VSS nmos_lvt nfin=3 l=80n $ three-quarter weight, 188 nA
+NTP0 PD0 PB PD0M VDD pmos_slvt nfin=3 l=40n $ cascode of the group, 2 fins a unit like the reference
+NBP0_0 PD0M PB VDD VDD pmos_lvt nfin=3 l=80n $ three-quarter weight, 188 nA
 NSN01 ND0 ON0 VX VSS nmos_slvt nfin=2 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
 NSN02 ND0 ONB0 VX VDD pmos_slvt nfin=2 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
 NSP01 PD0 ON0 VX VSS nmos_slvt nfin=2 l=20n $ transmission gate, under 5 mV drop at VX 0.15 to 0.55 V
