@@ -124,6 +124,16 @@ def outcome(samples):
             "fail": bool(last["fail"]), "cycles": first}
 
 
+def code_margin(codes, top=31):
+    """Fewest codes between any of the codes and either end of the range."""
+    values = np.asarray(codes)
+    if values.ndim != 1 or values.size == 0 or not np.issubdtype(values.dtype, np.integer):
+        raise measure.MeasureError("no whole codes to take the margin of")
+    if np.any(values < 0) or np.any(values > top):
+        raise measure.MeasureError(f"a code lies outside 0 to {top}")
+    return int(np.min(np.minimum(values, top - values)))
+
+
 def rc_error_pct(r1, c1):
     if not (r1 > 0 and c1 > 0):
         raise measure.MeasureError("R1 and C1 must be positive")
@@ -392,6 +402,7 @@ def main():
         "rc_error_nominal_pct": nominal["rc"],
         "untrimmed_pct": nominal["untrimmed"],
         "cal_fail": sum(int(result["fail"]) for result in results),
+        "code_margin": code_margin([result[name] for result in results for name in ("code", "replica_code")]),
         "zero_error_pct": worst_signed([result["zero"] for result in results]),
         "untrimmed_zero_pct": nominal["untrimmed_zero"],
     }

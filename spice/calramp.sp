@@ -107,97 +107,183 @@ NMCB gc gc VDD VDD pmos_lvt nfin=1 l=80n $ VSG 0.54 V at 9 uA leaves the units 0
 
 
 * RATIO BANK
-* 27 fixed units plus NCODE units carry Ic, so each unit carries Ic/(2n) with n = 13.5 + code/2
-* as in the vcm, and the eight output units give 4 Ic/n. Each group has its own cascode at two units a fin, so the unit drains sit
-* at one voltage whatever the code, and the code switches sit above the cascodes.
-NMBF1 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF2 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF3 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF4 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF5 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF6 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF7 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF8 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF9 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF10 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF11 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF12 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF13 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF14 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF15 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF16 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF17 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF18 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF19 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF20 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF21 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF22 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF23 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF24 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF25 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF26 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMBF27 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+* 42 fixed units plus 3*NCODE units carry Ic, so each unit carries Ic/(4n) with n = 10.5 + 0.75*code
+* (19.5 at the reset code, as in the vcm), and the sixteen output units give 4 Ic/n. Each group has
+* its own cascode at two units a fin (the LSB's three units share two fins), so the unit drains sit at
+* one voltage whatever the code, and the code switches sit above the cascodes.
+NMBF1 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF2 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF3 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF4 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF5 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF6 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF7 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF8 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF9 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF10 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF11 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF12 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF13 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF14 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF15 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF16 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF17 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF18 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF19 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF20 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF21 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF22 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF23 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF24 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF25 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF26 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF27 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF28 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF29 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF30 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF31 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF32 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF33 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF34 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF35 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF36 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF37 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF38 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF39 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF40 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF41 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMBF42 df g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
 
-NMB41 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB42 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB43 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB44 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB45 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB46 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB47 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB48 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB49 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB410 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB411 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB412 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB413 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB414 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB415 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB416 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB4_1 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_2 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_3 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_4 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_5 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_6 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_7 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_8 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_9 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_10 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_11 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_12 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_13 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_14 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_15 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_16 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_17 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_18 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_19 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_20 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_21 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_22 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_23 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_24 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_25 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_26 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_27 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_28 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_29 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_30 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_31 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_32 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_33 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_34 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_35 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_36 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_37 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_38 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_39 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_40 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_41 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_42 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_43 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_44 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_45 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_46 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_47 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB4_48 d4 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
 
-NMB31 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB32 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB33 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB34 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB35 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB36 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB37 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB38 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB3_1 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_2 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_3 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_4 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_5 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_6 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_7 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_8 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_9 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_10 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_11 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_12 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_13 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_14 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_15 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_16 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_17 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_18 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_19 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_20 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_21 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_22 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_23 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB3_24 d3 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
 
-NMB21 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB22 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB23 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB24 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB2_1 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB2_2 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB2_3 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB2_4 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB2_5 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB2_6 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB2_7 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB2_8 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB2_9 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB2_10 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB2_11 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB2_12 d2 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
 
-NMB11 d1 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
-NMB12 d1 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB1_1 d1 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB1_2 d1 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB1_3 d1 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB1_4 d1 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB1_5 d1 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB1_6 d1 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
 
-NMB01 d0 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 1.8 uA at gm/ID 12 (gmid.txt)
+NMB0_1 d0 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB0_2 d0 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
+NMB0_3 d0 g VDD VDD pmos_lvt nfin=1 l=80n $ ratio unit, 0.9 uA at n = 20, gm/ID 16 (gmid.txt)
 
-NMCF ef gc df VDD pmos_lvt nfin=14 l=40n $ cascode, two units a fin
-NMC4 e4 gc d4 VDD pmos_lvt nfin=8 l=40n $ cascode, two units a fin
-NMC3 e3 gc d3 VDD pmos_lvt nfin=4 l=40n $ cascode, two units a fin
-NMC2 e2 gc d2 VDD pmos_lvt nfin=2 l=40n $ cascode, two units a fin
-NMC1 e1 gc d1 VDD pmos_lvt nfin=1 l=40n $ cascode, two units a fin
-NMC0 e0 gc d0 VDD pmos_lvt nfin=1 l=40n $ cascode, LSB alone, half the density
-NMSF ef VSS g VDD pmos_lvt nfin=14 l=20n $ always on, as the code switches
-NMS4 e4 nc4 g VDD pmos_lvt nfin=8 l=20n $ code switch, one fin a cascode fin
-NMS3 e3 nc3 g VDD pmos_lvt nfin=4 l=20n $ code switch, one fin a cascode fin
-NMS2 e2 nc2 g VDD pmos_lvt nfin=2 l=20n $ code switch, one fin a cascode fin
-NMS1 e1 nc1 g VDD pmos_lvt nfin=1 l=20n $ code switch, one fin a cascode fin
-NMS0 e0 nc0 g VDD pmos_lvt nfin=1 l=20n $ code switch, one fin a cascode fin
+NMCF ef gc df VDD pmos_lvt nfin=21 l=40n $ cascode, two units a fin
+NMC4 e4 gc d4 VDD pmos_lvt nfin=24 l=40n $ cascode, two units a fin
+NMC3 e3 gc d3 VDD pmos_lvt nfin=12 l=40n $ cascode, two units a fin
+NMC2 e2 gc d2 VDD pmos_lvt nfin=6 l=40n $ cascode, two units a fin
+NMC1 e1 gc d1 VDD pmos_lvt nfin=3 l=40n $ cascode, two units a fin
+NMC0 e0 gc d0 VDD pmos_lvt nfin=2 l=40n $ cascode, three units on two fins
+NMSF ef VSS g VDD pmos_lvt nfin=21 l=20n $ always on, as the code switches
+NMS4 e4 nc4 g VDD pmos_lvt nfin=24 l=20n $ code switch, one fin a cascode fin
+NMS3 e3 nc3 g VDD pmos_lvt nfin=12 l=20n $ code switch, one fin a cascode fin
+NMS2 e2 nc2 g VDD pmos_lvt nfin=6 l=20n $ code switch, one fin a cascode fin
+NMS1 e1 nc1 g VDD pmos_lvt nfin=3 l=20n $ code switch, one fin a cascode fin
+NMS0 e0 nc0 g VDD pmos_lvt nfin=2 l=20n $ code switch, one fin a cascode fin
 
 * RAMP SOURCE
-NMO1 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
-NMO2 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
-NMO3 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
-NMO4 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
-NMO5 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
-NMO6 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
-NMO7 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
-NMO8 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, eight so that the ramp matches as well as VR
-NMCO eo gc do VDD pmos_lvt nfin=4 l=40n $ cascode, two units a fin
-NMSO eo VSS ramp VDD pmos_lvt nfin=4 l=20n $ always on, as the code switches
+NMO1 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO2 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO3 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO4 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO5 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO6 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO7 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO8 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO9 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO10 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO11 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO12 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO13 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO14 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO15 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMO16 do g VDD VDD pmos_lvt nfin=1 l=80n $ output unit, sixteen at Ic/(4n) make 4 Ic/n
+NMCO eo gc do VDD pmos_lvt nfin=8 l=40n $ cascode, two units a fin
+NMSO eo VSS ramp VDD pmos_lvt nfin=8 l=20n $ always on, as the code switches
 NMRA ramp steera capa VSS nmos_lvt nfin=8 l=20n $ steering, 0.4 V of VGS at the ramp top
 NMRB ramp steerb capb VSS nmos_lvt nfin=8 l=20n $ steering, 0.4 V of VGS at the ramp top
 
@@ -231,10 +317,17 @@ NMW8 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8
 NMCW ew gc dw VDD pmos_lvt nfin=20 l=40n $ cascode, as NMCV
 NMSW ew VSS vrc VDD pmos_lvt nfin=20 l=20n $ always on, as NMSV
 
-* VR = 72 uA * 4 kohm balances the ideal ramp at n = 19.9, between codes 12 and 13. RVR2 raises VR
-* by about half a code, less the 0.6 % that the junctions on capa and capb take off the ramp.
-RVR1 vrc vrh {4k*rscale}
-RVR2 vrh VSS {26*rscale}
+* VR = 72 uA * 4 kohm balances the ideal ramp at n = 19.9, near code 12. RVR2 lifts VR by 3.3 %, set
+* on code sweeps and nominal calibration runs at every corner and temperature end: half a code (1.9 %
+* at n = 20, less 0.6 % that the junctions on capa and capb take off the ramp), so that the first code
+* that reads low is the nearest, and 2 % that centres R1*C1 between -40 and 125 C, where the vcm's n
+* gains 2.6 % and the replica's does not.
+* The loop's R1 reaches VX through CALSEL's switch in the filter, 2.9 to 4.2 % of R1 over the corners
+* (AC at 1 MHz), so VR's resistor has a copy of that switch at 1/1.6 of its width.
+NMQN vrc VDD vrs VSS nmos_slvt nfin=40 l=20n $ copy of the filter's CALSEL switch, closed
+NMQP vrc VSS vrs VDD pmos_slvt nfin=40 l=20n $ copy of the filter's CALSEL switch, closed
+RVR1 vrs vrh {4k*rscale}
+RVR2 vrh VSS {132*rscale}
 CVR vrc VSS {200f*cscale}
 
 * VR copies the source impedance of VRAMP, because the comparator kickback would otherwise
@@ -300,4 +393,5 @@ CW55 dw VSS {cwire}
 CW56 ew VSS {cwire}
 CW57 vrc VSS {cwire}
 CW58 vrh VSS {cwire}
+CW59 vrs VSS {cwire}
 .ends calramp

@@ -119,6 +119,21 @@ def test_outcome_needs_samples():
         cal.outcome([])
 
 
+# CODE MARGIN
+
+@pytest.mark.parametrize("codes, margin", [
+    ([12, 20, 5], 5), ([5, 20, 12], 5), ([12, 27], 4), ([27, 12], 4), ([0, 15], 0), ([15, 31], 0), ([15], 15),
+])
+def test_code_margin_takes_the_nearest_end(codes, margin):
+    assert cal.code_margin(codes) == margin
+
+
+@pytest.mark.parametrize("codes", [[], [12, 32], [-1, 12], [12.5, 3], [[12, 3]]])
+def test_code_margin_rejects_bad_codes(codes):
+    with pytest.raises(MeasureError):
+        cal.code_margin(codes)
+
+
 # TIME CONSTANT
 
 @pytest.mark.parametrize("r1, c1, error", [(2.5e3, 384e-12, 0.0), (2.5e3, 768e-12, 100.0),
