@@ -296,32 +296,32 @@ NMXA capa sela VRAMP VSS nmos_lvt nfin=16 l=20n $ hold switch, low enough to tak
 NMXB capb selb VRAMP VSS nmos_lvt nfin=16 l=20n $ hold switch, low enough to take the comparator kickback
 
 * VR REFERENCE
-NMV1 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMV2 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMV3 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMV4 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMV5 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMV6 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMV7 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMV8 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMV1 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMV2 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMV3 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMV4 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMV5 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMV6 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMV7 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMV8 dv gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
 NMCV ev gc dv VDD pmos_lvt nfin=20 l=40n $ cascode, two unit fins a fin
 NMSV ev VSS gv VDD pmos_lvt nfin=20 l=20n $ always on, as the code switches
-NMW1 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMW2 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMW3 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMW4 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMW5 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMW6 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMW7 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
-NMW8 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, the ratio units' 1.8 uA a fin
+NMW1 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMW2 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMW3 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMW4 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMW5 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMW6 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMW7 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
+NMW8 dw gv VDD VDD pmos_lvt nfin=5 l=80n $ VR unit at 9 uA, 1.8 uA a fin
 NMCW ew gc dw VDD pmos_lvt nfin=20 l=40n $ cascode, as NMCV
 NMSW ew VSS vrc VDD pmos_lvt nfin=20 l=20n $ always on, as NMSV
 
 * VR = 72 uA * 4 kohm balances the ideal ramp at n = 19.9, near code 12. RVR2 lifts VR by 3.3 %, set
 * on code sweeps and nominal calibration runs at every corner and temperature end: half a code (1.9 %
 * at n = 20, less 0.6 % that the junctions on capa and capb take off the ramp), so that the first code
-* that reads low is the nearest, and 2 % that centres R1*C1 between -40 and 125 C, where the vcm's n
-* gains 2.6 % and the replica's does not.
+* that reads low is the nearest, and 2 % that centres R1*C1 between the temperature ends, because at a
+* given code the vcm's n gains 2.6 % from -40 to 125 C and the replica's ratio does not.
 * The loop's R1 reaches VX through CALSEL's switch in the filter, 2.9 to 4.2 % of R1 over the corners
 * (AC at 1 MHz), so VR's resistor has a copy of that switch at 1/1.6 of its width.
 NMQN vrc VDD vrs VSS nmos_slvt nfin=40 l=20n $ copy of the filter's CALSEL switch, closed
