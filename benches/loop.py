@@ -41,7 +41,7 @@ CHARGE_LEAD = 0.25e-9
 PULSE_SPAN = 0.5e-9
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural.sp"
 NCODE = 12
-N_OF_CODE = 13.5 + NCODE / 2
+N_OF_CODE = 10.5 + 0.75 * NCODE
 # Trap rings at the sharp edges of the behavioural blocks and stops with a tiny step, and run (a)
 # holds no transistor oscillator for gear to damp.
 SETTLE_METHOD = ".options method=gear"
