@@ -551,7 +551,7 @@ async def cal_stuck_low(dut):
 @cocotb.test()
 async def cal_offset(dut):
     await clock(dut)
-    for offset in (0.020, -0.014):
+    for offset in (0.030, -0.021):
         params = model_params.nominal()
         clean = Plant(params).comparator
         clean_code, _, _ = reference.calibrated(clean, True)

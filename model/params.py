@@ -183,7 +183,7 @@ def nominal():
         bands[band] = [(v, centre + gain * (v - 0.35)) for v in volts]
     pump = [(0.0, 72e-6), (0.7, 72e-6)]
     return Params(bands=bands, ip_up=list(pump), ip_dn=list(pump), leak=0.0,
-                  n_of_code=[10.5 + 0.75 * code for code in range(NCODES)],
+                  n_of_code=[11 + 0.75 * code for code in range(NCODES)],
                   sources={"all": "plan"}).check()
 
 

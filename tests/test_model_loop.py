@@ -39,10 +39,10 @@ def test_kv_is_taken_at_the_lock_point_of_the_band():
 def test_narrow_capacitance_follows_the_calibrated_code():
     params = nominal()
     assert loop_from_params(params, 10).c1 == pytest.approx(20 * 19.2e-12)
-    assert loop_from_params(params, 10, ncode=0).c1 == pytest.approx(14 * 19.2e-12)
+    assert loop_from_params(params, 10, ncode=0).c1 == pytest.approx(11 * 19.2e-12)
     assert loop_from_params(params, 10, narrow=False).c1 == pytest.approx(19.2e-12)
-    params.r1_replica = 2.5e3 * 20 / 16
-    assert loop_from_params(params, 10).c1 == pytest.approx(16 * 19.2e-12)
+    params.r1_replica = 2.5e3 * 20 / 17
+    assert loop_from_params(params, 10).c1 == pytest.approx(17 * 19.2e-12)
 
 
 def test_acquisition_takes_its_own_series_resistance():

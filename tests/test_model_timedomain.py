@@ -118,7 +118,7 @@ def test_calibration_finds_the_code():
     controller = Controller(Plant(params), band_override=10)
     for _ in range(25):
         controller.step()
-    assert controller.controls.ncode == 8
+    assert controller.controls.ncode == 10
 
 
 def test_calibration_offset_cancels_to_a_code():
