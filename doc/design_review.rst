@@ -62,8 +62,9 @@ Findings of the first review
      - Breaks cal_trimmed
      - Two searches, direct and swapped, and NCODE is the mean of their end codes. VR carries a
        half-code offset.
-     - The logic bench's case ``cal_offset`` puts +20 and -14 mV of offset on the model's
-       comparator, and the direct and swapped searches cancel it. The cal bench runs the two
+     - The logic bench's case ``cal_offset`` puts +30 and -21 mV of offset on the model's
+       comparator, each worth two codes or more on one search, and the direct and swapped
+       searches cancel it. The cal bench runs the two
        searches of the logic on transistors, nominal and five seeds.
    * - M2
      - Same case as O3.
@@ -180,35 +181,52 @@ found the faults below. The ids are the review's, and each row says what covers 
      - The ring's fixed 36 µA share is unfiltered, which gives L(1 MHz) of about -66 dBc/Hz from
        the bias alone and about 15 ps rms through the narrow loop.
      - Breaks jitter
-     - A bias with the fixed share behind a 4 kHz RC filter reached -85.5 dBc/Hz at 1 MHz at tt
-       (.noise, schematic), but the rest of that rework failed (see L2), so the present bias is
-       unchanged.
-     - Open. The bias rework's .noise deck and the noise bench are not in the project yet.
+     - The fixed share is mirrored through a 1 MΩ and 40 pF filter (4 kHz), and the ring
+       reference diode and both shares run at twelve times the ring's unit current, so their
+       noise falls 11 dB against the ring's current. The tuning path's pole is at 27 to 29 GHz.
+       The inverters stay at minimum length, because twice the length gave fmax 3.48 GHz at ss
+       and 125 °C against 4.6 GHz.
+     - ``make biasnoise`` (.noise of the bias and V-to-I at the lock point, schematic):
+       L(1 MHz) from the bias alone is -86.4 dBc/Hz at tt, -88.6 at ss and -86.5 at ff, against
+       -66.7 on the earlier bias (hand runs). The noise bench (rj_ps) is not built.
    * - L2
      - Kv follows RV's spread and a hot Vt (1.80 to 3.39 GHz/V), and VREF follows VDD, so the narrow
        bandwidth falls near 4 MHz at hot ss.
      - Breaks bw_narrow
-     - A threshold-step VREF and a tuning follower with a threshold copy gave Kv 2.35 to 3.76 GHz/V
-       and IREF within 2.5 %, but moved the ring 8 % over temperature at ss, stalled the ring bench
-       at ff and was never run in the loop, so it is not in the design.
-     - The blocks bench prints bw_narrow and peaking at every corner with Ip and Kv from
-       transistors (5.63 MHz at tt on the present bias). kv_spread and iref_accuracy stay pending.
+     - VREF is a threshold step (an sram diode and an slvt follower at equal density) across
+       RREP, so IREF holds within -4.1 to +4.5 % over the corners, the supply and the temperature
+       ends (it was -10 to +17 %). The V-to-I runs at twelve times the current with RV 750 Ω,
+       which centres the bandwidth and keeps the slvt threshold's hot compensation. The resistor
+       spread no longer reaches Kv (3.15 to 3.65 GHz/V at -40 °C), but Kv still falls about 35 %
+       from -40 to 125 °C. The cp bench takes IREF from the bias block.
+     - The blocks bench prints bw_narrow at every corner and, by a row of the project's own, at
+       both temperature ends: 4.48 to 7.71 MHz in hand runs (model with Ip and Kv from the
+       transistors). A pump scale set from a Kv measured during band search is not built, so
+       kv_spread stays pending.
    * - L3
      - The vcm's leak under 10 mV mismatch gives a static offset near 97 ps, so LOCK and MULT drop
        after the hold and return in a limit cycle.
      - Breaks lock holding
-     - Not fixed after two attempts. Halving the bias gave 0.76 µA rms of leak but doubled the
-       series resistance. A sense leg and Y bias of 32 instances each gave 118 ps at ss and 113 ps
-       at ff but moved n and the nominal leak, so neither is in the design.
+     - Not fixed after three attempts, none kept. Halving the bias gave 0.76 µA rms of leak but
+       doubled the series resistance. A sense leg and Y bias of 32 instances gave 118 ps at ss
+       and 113 ps at ff but moved n and the nominal leak. Of 16 instances at 15.6 nA a fin they
+       gave 74 to 179 ps by variant, and the best variant's operating point at ss and code 31
+       stalled. The sense leg and Y bias carry 96 % of the leak's variance, and gm/ID of 15 at
+       that current would need about 10 µm of length. A start-up trim of the PMOS bank's gate
+       (7 bits signed, 0.5 mV a step, read across R1 with VCTRL preset) is designed but not built.
      - The vcm bench prints vcm_offset_ps over five seeds at ss and ff, held to 18 ps by a row of
-       the project's own: 436 and 687 ps on the present design (hand runs, schematic).
+       the project's own: 657 and 997 ps with the wider code range (hand runs, schematic).
    * - L4
      - VR's current comes from one instance against eight for the ramp, and the zero's series
        impedance has no copy in the replica.
      - Breaks cal_trimmed
-     - VR and the ramp output have eight units each. The series impedance copy and a wider code
-       range are not built.
-     - The cal bench, nominal and five seeds at every corner and temperature end.
+     - VR and the ramp output have matched units (sixteen output units), a copy of the filter's
+       CALSEL switch sits in series with the VR replica's resistor, and the code range is
+       n = 10.5 + 0.75·code (10.5 to 33.75) in the vcm and the replica alike. The sense path's
+       share of the zero (99 to 1038 Ω under mismatch) has no copy.
+     - The cal bench, nominal and five seeds at every corner and temperature end: nominal runs
+       within -2.0 to +2.9 %, no CAL_FAIL in 36 runs and at least four codes of margin (hand
+       runs, schematic and logic). Under mismatch R1·C1 still misses (cal_trimmed, review O2).
    * - L5
      - Starving devices of four instances, div2 on P0 alone and a ring bench without the top's
        loads.

@@ -147,6 +147,18 @@ Capacitance multiplier
 - **n too high when hot.** n rises 2.5 % at 125 °C, and with a fixed weight of 13 the untrimmed
   R1·C1 read +36.9 % at ss. The fixed weight is now 12.5, so n = 13.5 + code/2.
 
+- **Leak attempt 3, 16-instance sense leg (not kept).** At 15.6 nA a fin G sat lower, so an slvt
+  gate buffer left the common-gate device 90 mV and the series resistance doubled to 649 Ω at ss.
+  An lvt buffer brought it to 235 Ω. Four times the gate area on G rang 4.6 mV at ss until the
+  buffer ran 32 µA. The loop bench's ``uic`` start then kicked PB to 1.16 V, and the 2 µA reference
+  could not pull the larger PB gate back within the 1.6 ns hold, so the lock run collapsed. A 16 µA
+  reference fixed that but model_error reached 21.6 %, and the variant that passed the loop (an
+  8-fin buffer) stalled at the ss operating point at code 31. The netlist went back to the
+  two-instance sense leg.
+- **Wider code range in the 16-instance design.** A 192-fin bank left off (codes 8 and 12) failed
+  gmin and source stepping and fell back to a 5 to 7 minute transient operating point. The wider
+  range went in on the two-instance sense leg, where its operating points converge.
+
 Ring and bias
 -------------
 
@@ -171,11 +183,26 @@ Ring and bias
 - **Divider load not in the ring bench.** The ring bench had no div2 on P0 and no wire on P0 to P7,
   so its curve read 2 to 5 % fast and the lock band moved from 10 to 9 once they were added. P1 to
   P7 now carry copies of div2's clock input, and the ring and ringmm benches carry the top's loads.
-- **Bias rework not taken (open).** A bias with a filtered fixed share (40 µs), a threshold-step
-  VREF and 40-instance starving devices met the bias's noise, Kv and IREF aims, but the ring moved
-  8 % over temperature at ss, so the temperature ramp lost lock, one seed ran -30 % off frequency
-  under mismatch, and the ring bench stalled at ff. Its filters also start at zero under ``uic``,
-  so every bench must start the bias from its own operating point.
+- **First bias rework not taken.** A bias with a filtered fixed share (40 µs), a threshold-step
+  VREF, a threshold-copy V-to-I and 40-instance starving devices met the bias's noise, Kv and IREF
+  aims, but the ring moved 8 % over temperature at ss, so the temperature ramp lost lock, one seed
+  ran -30 % off frequency under mismatch, and the ring bench stalled at ff. The V-to-I had lost the
+  slvt threshold's hot compensation. The bias now in the design keeps the plain slvt V-to-I.
+- **Threshold-step VREF followed VDD.** The follower's current came from a resistor, so VREF moved
+  0.224 to 0.240 V with supply and temperature. An NMOS sink mirror now sets it.
+- **V/R amplifier offset.** The old amplifier's offset reached 7 to 22 mV hot, from low gain and
+  unequal output and load-diode voltages that grow with VDD, and IREF reached +11 %. Longer devices
+  did not help. The self-biased threshold-step loop replaced it.
+- **Filter capacitor to VDD.** The ring did not start in the ring bench, because the filtered gate
+  rose with the VDD ramp under ``uic`` and turned the fixed share off. The capacitor goes to VSS.
+- **Noise floor of the filtered bias.** The RC filter alone reached about -75 dBc/Hz, because the
+  ring reference diode and the fixed share's output devices set the floor. Running them at 8 times
+  the ring's unit current gave -83.4 dBc/Hz, and 12 times with l = 80n output devices -86.4.
+- **Reference off at DC.** The self-biased reference failed one deck in 63 to 180 in stress runs of
+  its operating point. A 4 MΩ trickle into the sram diode removes the off state, and the cp and
+  blocks decks allow more Newton steps (itl1 500, itl2 200).
+- **Longer inverters.** Inverters of l = 40n gave fmax 3.48 GHz at ss and 125 °C, and 3.79 GHz with
+  1.5 times the current, against 4.6 GHz. They are not in the design (ring_inverters, pending).
 
 Detector and lock window
 ------------------------
@@ -228,6 +255,16 @@ Calibration ramp and comparator
 - **4 ps after the edges collapsed at ff.** At ff and -40 °C the nominal run stopped 32 ps after a
   source edge while the comparator fired, and one seed's decision at code 31 (4.1 mV input) read
   the other way. With 2 ps after the edges, as the fixed 1 ps and 2 ps runs read, neither happens.
+
+- **Replica and multiplier on different code maps.** The replica's wider range alone read +10 % at
+  ss and -9 % at ff, because the search trims the replica while R1·C1 is read on the multiplier.
+  The vcm and the replica now share n = 10.5 + 0.75·code.
+- **VR centred one code low at ff.** With RVR2 at 144 Ω the fast corner at -40 °C sat 0.2 code from a
+  boundary and ended at -4.71 %. RVR2 is 132 Ω, which centres the nominal part between the
+  temperature ends.
+- **Sense route oscillated.** Taking Ca off S for a route of the sense share into calramp left the
+  sense loop unstable (0.22 to 0.73 V). A 2 pF capacitor at S steadied it, but under mismatch the
+  route read 4 to 16 % low or erratic, so the route is not built.
 
 Bench infrastructure
 --------------------
