@@ -3,7 +3,7 @@ Bench times
 
 The sign-off run of ``make test`` runs every bench at its corners, several benches at once. The
 CPU-minutes below are user plus system time of ngspice and the bench's own Python, as the benches
-log them, from the sign-off run of ``bash .ci/run`` on a clean clone of commit 2414f3d on this
+log them, from the sign-off run of ``bash .ci/run`` on a clean clone of commit 975c34c on this
 machine (8 cores, nothing else running) unless another run is named. A machine with 2 cores must
 fit the whole run into 120 minutes of wall time, which is why the target for ``make test`` is 200
 CPU-minutes.
@@ -17,7 +17,7 @@ CPU-minutes.
      - Notes
    * - ring
      - tt, ss and ff at -40 and 125 °C
-     - 1.6 to 2.1 (ngspice)
+     - 1.3 to 2.8 (ngspice)
      - two transients for the band ends and one for Kv, two ngspice processes; the deck merges
        identical parallel transistors into one instance with ``m``; ff at -40 °C runs at 1.5 ps
        because 2 ps collapses just after START falls
@@ -27,7 +27,7 @@ CPU-minutes.
      - 20 seeds, two ngspice processes; seeded decks have no identical copies to merge
    * - cal
      - tt, ss and ff at -40 and 125 °C
-     - 5.3 to 5.8
+     - 6.4 to 7.0
      - nominal and five seeds, each a co-simulation with the logic that stops two periods after
        DONE; the step is bounded to 2 ps around each reference source edge and may grow to
        100 ps between
@@ -37,34 +37,36 @@ CPU-minutes.
      - AC, leak, step and ripple runs, the acquisition hold and mode switch, and five seeded leak
        runs
    * - blocks
-     - tt, ss and ff
-     - 0.9 (tt), 2.1 (ss), 1.3 (ff)
+     - tt, ss and ff, and each at -40 and 125 °C
+     - 0.8 to 1.9 (ngspice and Python)
      - short pump, multiplier, filter and lock-window runs, a ring probe, then the model; ss adds
        the ring at both temperature ends for the ramp
    * - loop
      - tt, ss and ff
-     - 17.0 (tt), 16.5 (ss), 22.8 (ff)
+     - 14.4 (tt), 14.0 (ss), 21.1 (ff)
      - band search from the ring period, tuning curve, one or two idle runs, the lock run (b) at
        2 ps (1.5 ps at ff), run (a) over 100 cycles at 10 ps (5 ps at ff), and the block runs for
        the model
    * - logic
      - once
-     - 0.2
+     - 0.15
      - cocotb around the model in Icarus, and the reset test
    * - faults
      - blocks at tt, ss and ff twice, logic once
-     - about 9 in all (108 s of wall time)
+     - about 12 in all (142 s of wall time)
      - the swapped pump and the doubled unit cell on the blocks bench, the tracker on the logic
        bench
 
 Whole run
 ---------
 
-``bash .ci/run`` ran once, whole, on a clean clone of commit 2414f3d with an empty HOME and a
-copy of the shared documents beside it. ``make test`` took 1,218 s of wall time and 124.6
-CPU-minutes (user 7,450 s, system 24 s), within the target of 200. The spec check took 1,104 s and
-the fault check 108 s. It ended in SIGNOFF OPEN with exit 0: 26 of 34 spec items passed, every
-failure is on the pending list, and the three faults failed their rows.
+``bash .ci/run`` ran once, whole, on a clean clone of commit 975c34c with an empty HOME and a
+copy of the shared documents beside it. ``make test`` took 1,301 s of wall time and 132.3
+CPU-minutes (user 7,915 s, system 25 s), within the target of 200. The spec check took 1,155 s and
+the fault check 142 s. It ended in SIGNOFF OPEN: 28 of 35 spec items passed, every failure is on
+the pending list, and the three faults failed their rows. Against the run of commit 2414f3d (124.6
+CPU-minutes) the blocks bench now also runs at both temperature ends of every corner, and the cal
+bench's ramp bank has more units.
 
 The loop and cal benches make up about two thirds of the CPU. The previous sign-off run, of
 commit 3fa938c, took 484 CPU-minutes. These changes brought it down:

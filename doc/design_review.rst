@@ -94,8 +94,8 @@ Findings of the first review
      - One instance a device gives 1 to 1.5 ps σ a spacing and a worst of 2.7 to 4.4 ps.
      - Risks phase_spacing
      - Ring, latch, starving and phbuf devices of four or more repeated instances.
-     - Built into ``spice/ring.sp`` and ``spice/phbuf.sp``. The ringmm bench gives 4.37 ps worst
-       over 8 seeds at ss, so the row stands on the pending list.
+     - Built into ``spice/ring.sp`` and ``spice/phbuf.sp``. The ringmm bench gives 6.00 ps worst
+       over 20 seeds at ss, so the row stands on the pending list.
    * - B5
      - Same case as O5.
      - As O5
@@ -134,7 +134,7 @@ Cases of the second reading
      - Lower the sense impedance by feedback, null the residual at start-up, and add a seeded
        run of the narrow-mode static offset.
      - Still open. The vcm bench's seeded run prints vcm_offset_ps at ss and ff, held to 18 ps by
-       a row of the project's own (541 and 815 ps today).
+       a row of the project's own (657 and 997 ps today).
    * - R2
      - The sequencer holds MULT at 0 while it calibrates the multiplier, so the sense leg carries
        all of Ic and the search ends at code 31.
@@ -200,8 +200,8 @@ found the faults below. The ids are the review's, and each row says what covers 
        spread no longer reaches Kv (3.15 to 3.65 GHz/V at -40 °C), but Kv still falls about 35 %
        from -40 to 125 °C. The cp bench takes IREF from the bias block.
      - The blocks bench prints bw_narrow at every corner and, by a row of the project's own, at
-       both temperature ends: 4.48 to 7.71 MHz in hand runs (model with Ip and Kv from the
-       transistors). A pump scale set from a Kv measured during band search is not built, so
+       both temperature ends: 4.48 to 7.71 MHz in the sign-off run of commit 975c34c (model with
+       Ip and Kv from the transistors). A pump scale set from a Kv measured during band search is not built, so
        kv_spread stays pending.
    * - L3
      - The vcm's leak under 10 mV mismatch gives a static offset near 97 ps, so LOCK and MULT drop
@@ -215,7 +215,8 @@ found the faults below. The ids are the review's, and each row says what covers 
        that current would need about 10 µm of length. A start-up trim of the PMOS bank's gate
        (7 bits signed, 0.5 mV a step, read across R1 with VCTRL preset) is designed but not built.
      - The vcm bench prints vcm_offset_ps over five seeds at ss and ff, held to 18 ps by a row of
-       the project's own: 657 and 997 ps with the wider code range (hand runs, schematic).
+       the project's own: 657 and 997 ps with the wider code range (sign-off run of commit 975c34c,
+       schematic).
    * - L4
      - VR's current comes from one instance against eight for the ramp, and the zero's series
        impedance has no copy in the replica.
@@ -225,16 +226,16 @@ found the faults below. The ids are the review's, and each row says what covers 
        n = 10.5 + 0.75·code (10.5 to 33.75) in the vcm and the replica alike. The sense path's
        share of the zero (99 to 1038 Ω under mismatch) has no copy.
      - The cal bench, nominal and five seeds at every corner and temperature end: nominal runs
-       within -2.0 to +2.9 %, no CAL_FAIL in 36 runs and at least four codes of margin (hand
-       runs, schematic and logic). Under mismatch R1·C1 still misses (cal_trimmed, review O2).
+       within -2.0 to +2.9 %, no CAL_FAIL in 36 runs and at least four codes of margin (sign-off
+       run of commit 975c34c, schematic and logic). Under mismatch R1·C1 still misses (cal_trimmed, review O2).
    * - L5
      - Starving devices of four instances, div2 on P0 alone and a ring bench without the top's
        loads.
      - Breaks phase_spacing
      - Dummies of div2's input on P1 to P7, and div2, the dummies and the phase wire in the ring
-       benches. 40-instance starving devices are part of the bias rework that is not in the design.
-     - The ringmm bench, 20 seeds at ss: 4.37 ps over 8 seeds on the present ring, 3.63 ps on the
-       rework.
+       benches. 40-instance starving devices were part of the first bias rework and are not in the design.
+     - The ringmm bench, 20 seeds at ss: 6.00 ps on the present ring (rms 1.90 ps), 3.63 ps over 19
+       seeds with 40-instance starving devices in the first bias rework.
    * - L6
      - CI took 101 of its 120 minutes for 7 rows.
      - Breaks CI
@@ -243,8 +244,8 @@ found the faults below. The ids are the review's, and each row says what covers 
        instance with ``m``, the cal bench bounds its step only around the reference edges and
        stops after DONE, and the loop bench's band search takes two to four probes. A 5 ps step
        still fails, because of the kit's gate-to-channel current (pending).
-     - ``doc/bench_times.rst``: the sign-off run of commit 2414f3d took 124.6 CPU-minutes and
-       1,218 s of wall time for ``make test``, against 484 before.
+     - ``doc/bench_times.rst``: the sign-off run of commit 975c34c took 132.3 CPU-minutes and
+       1,301 s of wall time for ``make test``, against 484 before.
    * - L7
      - Both lock runs moved -15 ps in their first cycle, and run (a) held MULT high, so it recovered
        from a multiplier collapse instead of settling.
@@ -255,8 +256,8 @@ found the faults below. The ids are the review's, and each row says what covers 
        MULT or CALSEL is high, keep C1 = Ca in acquisition.
      - The loop bench logs the first judged error (+24.8 ps at tt) and five judged cycles of each
        sign. With MULT low the multiplier now holds its sense node with a push-pull pair, and run
-       (a) settles from its 0.25 T start with MULT rising by the lock rule (0.61 % of T at tt and
-       0.36 % at ss, hand runs of the loop bench, behavioural ring and dividers, schematic). The
+       (a) settles from its 0.25 T start with MULT rising by the lock rule (0.49 % of T at tt and
+       0.05 % at ss, sign-off run of commit 975c34c, behavioural ring and dividers, schematic). The
        vcm bench holds the capacitance seen in acquisition and the step at the mode switch by two
        rows of the project's own.
 

@@ -34,39 +34,42 @@ on every local net.
 Every figure below is from a schematic simulation in ngspice, or from the model fed with
 schematic simulations where it says model. The limits are the specification's, "own row" marks a
 row of the project's own configuration and "plan" a figure of the design plan. Corner figures are
-from the sign-off run of `make test` on a clean clone of commit 2414f3d (`bash .ci/run`) unless
+from the sign-off run of `make test` on a clean clone of commit 975c34c (`bash .ci/run`) unless
 another run is named.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest output frequency, all bands (-40 / 125 °C) | 2.131 / 2.377 GHz | 1.980 / 2.117 GHz | 2.238 / 2.573 GHz | at most 3.4 GHz | ring bench, schematic |
-| Highest output frequency, all bands (-40 / 125 °C) | 5.968 / 5.920 GHz | 4.887 / 4.770 GHz | 7.283 / 7.253 GHz | at least 4.6 GHz | ring bench, schematic |
-| Smallest adjacent band overlap (-40 / 125 °C) | 0.876 / 0.783 | 0.898 / 0.826 | 0.837 / 0.718 | at least 0.333 of a band | ring bench, schematic |
-| Kv at the lock point (-40 / 125 °C) | 3.37 / 1.83 GHz/V | 3.42 / 1.89 GHz/V | 3.29 / 1.80 GHz/V | 3.0 GHz/V ±27 % (plan) | ring bench, schematic |
-| Narrow-mode bandwidth | 5.63 MHz | 4.10 MHz | 6.49 MHz | 4 to 9 MHz | blocks bench, model |
-| Narrow-mode peaking | 0.23 dB | 0.28 dB | 0.20 dB | at most 1.5 dB | blocks bench, model |
-| Acquisition bandwidth | 7.83 MHz | 5.44 MHz | 9.75 MHz | at most 25 MHz | blocks bench, model |
-| Acquisition phase margin | 53.1° | 51.7° | 50.6° | at least 40° | blocks bench, model |
-| Cold start to within 2.25 % of T | 1.15 µs | 1.26 µs | 1.11 µs | at most 3 µs | blocks bench, model |
-| Control voltage through the temperature ramps, band changes, lock losses | | 0.248 to 0.400 V, 0, 0 | | 0.15 to 0.55 V, 0, 0 | blocks bench at ss, model with the ring at both temperature ends |
-| Pump current at the lock point, N = 16 | 68.9 µA | 57.0 µA | 91.1 µA | 72 µA/rscale (plan) | blocks bench, schematic |
+| Lowest output frequency, all bands (-40 / 125 °C) | 2.118 / 2.272 GHz | 2.033 / 2.104 GHz | 2.142 / 2.371 GHz | at most 3.4 GHz | ring bench, schematic |
+| Highest output frequency, all bands (-40 / 125 °C) | 6.026 / 5.824 GHz | 5.013 / 4.786 GHz | 7.218 / 7.005 GHz | at least 4.6 GHz | ring bench, schematic |
+| Smallest adjacent band overlap (-40 / 125 °C) | 0.883 / 0.817 | 0.898 / 0.836 | 0.857 / 0.781 | at least 0.333 of a band | ring bench, schematic |
+| Kv at the lock point (-40 / 125 °C) | 3.31 / 2.16 GHz/V | 3.15 / 1.88 GHz/V | 3.65 / 2.24 GHz/V | 3.0 GHz/V ±27 % (plan) | blocks bench, ring on transistors |
+| Narrow-mode bandwidth | 6.17 MHz | 4.48 MHz | 7.71 MHz | 4 to 9 MHz | blocks bench, model |
+| Narrow-mode bandwidth (-40 / 125 °C) | 7.47 / 5.19 MHz | 6.78 / 4.48 MHz | 7.71 / 5.39 MHz | 4 to 9 MHz (own row) | blocks bench, model |
+| Narrow-mode peaking | 0.21 dB | 0.27 dB | 0.17 dB | at most 1.5 dB | blocks bench, model |
+| Acquisition bandwidth | 8.36 MHz | 5.82 MHz | 10.99 MHz | at most 25 MHz | blocks bench, model |
+| Acquisition phase margin | 54.3° | 53.2° | 53.1° | at least 40° | blocks bench, model |
+| Cold start to within 2.25 % of T | 1.06 µs | 1.22 µs | 1.09 µs | at most 3 µs | blocks bench, model |
+| Control voltage through the temperature ramps, band changes, lock losses | | 0.308 to 0.368 V, 0, 0 | | 0.15 to 0.55 V, 0, 0 | blocks bench at ss, model with the ring at both temperature ends |
+| Pump current at the lock point, N = 16 | 70.1 µA | 59.1 µA | 88.9 µA | 72 µA/rscale (plan) | blocks bench, bias and pump on transistors |
 | Lock window τw | 68.9 ps | 80.1 ps | 66.3 ps | 55 to 85 ps (plan) | blocks bench, schematic |
-| R1·C1 after calibration, nominal part (-40 / 125 °C) | +1.02 / +3.45 % | +0.21 / -3.90 % | +1.64 / +3.84 % | within ±5 % | cal bench, schematic and logic |
-| R1·C1 after calibration, worst of nominal and 5 seeds (-40 / 125 °C) | +77.6 / +51.5 % | +68.9 / +41.9 % | +54.2 / +36.0 % | within ±5 % | cal bench, schematic and logic |
-| R1·C1 before trim (-40 / 125 °C) | -1.5 / +1.0 % | +30.3 / +33.6 % | -29.2 / -27.3 % | 25 to 35 % at ss, -35 to -25 % at ff | cal bench, schematic |
-| Calibration runs ending with CAL_FAIL, of 6 (-40 / 125 °C) | 0 / 0 | 0 / 0 | 1 / 1 | 0 (own row) | cal bench, schematic and logic |
-| Capacitance at VX in acquisition against Ca, 20 µA either way | | +3.87 % | +0.15 % | within ±10 % (own row) | vcm bench, schematic |
-| Step of VX at the mode switch | | +1.06 mV | -0.30 mV | within ±5 mV (own row) | vcm bench, schematic |
-| Narrow-mode static offset from the multiplier's leak, worst of 5 seeds | | 436 ps | 687 ps | within ±18 ps (own row) | vcm bench, schematic |
-| Worst adjacent phase-spacing error, 20 seeds | | 4.68 ps | | at most 2.5 ps | ringmm bench, schematic |
-| Settled phase error from a 0.25 T start, run (a), worst of the last ten cycles | 0.61 % | 0.36 % | 0.27 % | at most 2.25 % of T | loop bench, behavioural ring and dividers, schematic |
+| R1·C1 after calibration, nominal part (-40 / 125 °C) | -1.50 / +1.07 % | +0.21 / +2.89 % | -1.99 / +0.42 % | within ±5 % | cal bench, schematic and logic |
+| R1·C1 after calibration, worst of nominal and 5 seeds (-40 / 125 °C) | +80.0 / +47.2 % | +77.6 / +55.7 % | +77.7 / +47.5 % | within ±5 % | cal bench, schematic and logic |
+| R1·C1 before trim (-40 / 125 °C) | -1.5 / +1.1 % | +30.3 / +33.6 % | -29.2 / -27.2 % | 25 to 35 % at ss, -35 to -25 % at ff | cal bench, schematic |
+| Calibration runs ending with CAL_FAIL, of 6 (-40 / 125 °C) | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own row) | cal bench, schematic and logic |
+| Codes left between the nominal part's code and the end of the range (-40 / 125 °C) | 10 / 11 | 4 / 5 | 4 / 6 | | cal bench, schematic and logic |
+| Capacitance at VX in acquisition against Ca, 20 µA either way | | +4.81 % | +0.15 % | within ±10 % (own row) | vcm bench, schematic |
+| Step of VX at the mode switch | | +1.16 mV | -0.30 mV | within ±5 mV (own row) | vcm bench, schematic |
+| Narrow-mode static offset from the multiplier's leak, worst of 5 seeds | | 657 ps | 997 ps | within ±18 ps (own row) | vcm bench, schematic |
+| Worst adjacent phase-spacing error, 20 seeds | | 6.00 ps | | at most 2.5 ps | ringmm bench, schematic |
+| Settled phase error from a 0.25 T start, run (a), worst of the last ten cycles | 0.49 % | 0.05 % | 0.17 % | at most 2.25 % of T | loop bench, behavioural ring and dividers, schematic |
 | Ring periods per reference period, minus 16, lock run (b) | 0 | 0 | 0 | 0 | loop bench, schematic |
 | Cycles with pump charge of the wrong sign, lock run (b) | 0 (5 late, 5 early judged) | 0 (5 late, 5 early judged) | 0 (5 late, 5 early judged) | 0 | loop bench, schematic |
-| Supply power, locked, eight phases loaded | 0.726 mW | 0.568 mW | 0.994 mW | at most 20 mW (tt) | loop bench, lock run (b), schematic |
-| Model against the transistor loop, share of the step | 14.1 % (run (a)), 7.4 % (run (b)) | 12.2 % (run (a)), 16.7 % (run (b)) | 15.2 % (run (a)), 3.4 % (run (b)) | at most 20 % | loop bench, model and schematic |
+| Supply power, locked, eight phases loaded | 1.111 mW | 0.881 mW | 1.482 mW | at most 20 mW (tt) | loop bench, lock run (b), schematic |
+| Model against the transistor loop, share of the step | 14.5 % (run (a)), 10.2 % (run (b)) | 12.5 % (run (a)), 17.5 % (run (b)) | 15.9 % (run (a)), 6.8 % (run (b)) | at most 20 % | loop bench, model and schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus with the model |
-| Pump UP/DN match, VCTRL 0.15 to 0.55 V | 0.74 % | | | at most 2 % (plan) | `make cp`, schematic |
-| Multiplier ratio n at codes 0, 12, 31 | 13.72, 19.82, 29.48 | 14.05, 20.23, 30.05 | 13.61, 19.66, 29.24 | 13.5 + code/2 | `make vcm` at tt, vcm bench at ss and ff, schematic |
+| Pump UP/DN match, VCTRL 0.15 to 0.55 V, IREF from the bias | 0.74 % | 0.83 % | 0.30 % | at most 2 % (plan) | cp bench by hand, schematic |
+| Bias noise at the lock point, L(1 MHz) from the bias alone | -86.4 dBc/Hz | -88.6 dBc/Hz | -86.5 dBc/Hz | at most -85 dBc/Hz (review L1) | `make biasnoise` by hand, schematic |
+| Multiplier ratio n at codes 0, 12, 31 | 10.66, 19.80, 34.27 | 10.95, 20.24, 34.98 | 10.59, 19.66, 34.03 | 10.5 + 0.75·code | blocks bench at tt, vcm bench at ss and ff, schematic |
 
 The loop was closed on behavioural blocks first (`make loop-behavioural`), and each block was then
 put in on transistors one at a time. Run (a) uses a behavioural ring and dividers fitted to the
@@ -74,9 +77,9 @@ ring's tuning curve at the corner, because the whole transistor loop would need 
 settling run. It starts from the preset VCTRL with FB low and 0.25 T behind REF, in acquisition
 with MULT low, and a small XSPICE stand-in for the logic raises MULT after 16 cycles in a row with
 neither EARLY nor LATE from the transistor lockwin, as the logic does. The run lasts 100 cycles,
-and MULT rises at the 58th REF edge at tt and the 78th at ss, where Kv is lowest. While MULT and
+and MULT rises at the 56th REF edge at tt and the 76th at ss, where Kv is lowest. While MULT and
 CALSEL are low, the multiplier holds its sense node with a push-pull pair, so Ca stays in the
-filter in large signal (an acquisition current of 20 µA either way is seen as Ca within 4 % at ss).
+filter in large signal (an acquisition current of 20 µA either way is seen as Ca within 5 % at ss).
 Before that pair was added the sense node had only 250 nA of bias, Ca dropped out, and the loop
 kept a limit cycle of -136 to +92 ps at tt.
 
@@ -89,11 +92,14 @@ conditions, and the bench holds VCTRL, VX, IREF and the pump's replica and dummy
 operating point until 1.6 ns. The pump charge that is judged is that of the pulse window, net of
 the steady current of the rest of its cycle, and cycles within 5 ps are not judged for sign.
 
-`make ring` at tt and 25 °C gives 2.185 to 5.861 GHz over all bands, an overlap of at least 0.855
-and Kv 2.74 GHz/V in band 9, the lock band (schematic). The ring bench includes div2 on P0, its dummies on P1 to P7 and the wire on every phase, as in
-the top. These loads slow the ring by 2 to 5 % at tt against the first ring bench. Power is far
-below the plan's budget of about 9 mW, because the ring draws about 0.5 mA and each phase buffer
-drives one sampler-sized inverter with a few fF. The jitter row is not measured yet.
+`make ring` at tt and 25 °C gives 2.164 to 5.892 GHz over all bands, an overlap of at least 0.864
+and Kv 2.93 GHz/V in band 9, the lock band (schematic, run on commit 975c34c). The ring bench
+includes div2 on P0, its dummies on P1 to P7 and the wire on every phase, as in the top. These
+loads slow the ring by 2 to 5 % at tt against the first ring bench. The ring's bias takes its
+current from a threshold-step reference, and its fixed share is filtered at 4 kHz, so the bias
+alone gives L(1 MHz) of -86.4 dBc/Hz at tt (`make biasnoise`, schematic). Power is far below the
+plan's budget of about 9 mW, because the whole loop draws about 1.6 mA at tt and each phase
+buffer drives one sampler-sized inverter with a few fF. The jitter row is not measured yet.
 
 The table of every row over corners, as the sign-off tool judged it, is left in
 `build/signoff/enntau/spec/table.md` by `make test`. What is not met yet, and why, is listed in
@@ -158,7 +164,8 @@ Other targets run one bench at tt: `make ring`, `make ringmm` (at ss), `make cp`
 runs a bench at another corner, and `SIGNOFF_TEMP` sets its temperature. `make crossings` runs
 each block's shortest bench at the crossings of the corners, `make ring-long` repeats the ring
 bench with its first, longer windows, and `make cal-stepcheck` compares the cal bench's bounded
-step with fixed 1 ps and 4 ps steps. `make sizing` rebuilds the sizing tables,
+step with fixed 1 ps and 4 ps steps. `make biasnoise` runs a .noise of the bias and the ring's V-to-I at
+the lock point and prints L(1 MHz) from the bias alone. `make sizing` rebuilds the sizing tables,
 `make loop-sizing KV=3.0` prints the loop sizes for a measured Kv, `make loop-behavioural` runs
 the loop on behavioural blocks and `make plots` redraws the plots.
 
