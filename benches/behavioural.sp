@@ -42,7 +42,7 @@ btrack CM VSS i=(v(CM)-v(VX))*(1-min(max(v(MULT)/{vdd},0),1))
 .ends vcm_beh
 
 * BIAS
-.subckt bias_beh VCTRL IREF IBV IRING VMID VDD VSS
+.subckt bias_beh VCTRL RSTN IREF IBV IRING VMID VDD VSS
 iref VDD IREF {9u/rscale}
 nref IREF IREF VSS VSS nmos_lvt nfin=2 l=40n
 ibv VDD IBV 2u

@@ -155,7 +155,7 @@ def bias_deck(vctrl, analysis):
     return (spicerun.header_at_temperature() + ring.netlist_text(["bias"])
             + f"VDD VDD 0 {spicerun.corner_param('vdd')}\n"
             + f"VCTRL VCTRL 0 dc {vctrl:.6f} ac 1\n"
-            + "XBIAS VCTRL IREF IBV IRING VMID VDD 0 bias\n"
+            + "XBIAS VCTRL VDD IREF IBV IRING VMID VDD 0 bias\n"
             + "CWIRING IRING 0 {cwire}\n"
             + "\n".join(ring.mirror_lines() + RING_LOAD + SENSE) + "\n"
             + analysis)

@@ -69,7 +69,7 @@ def pump_deck(up, down):
             + "VDD vdd 0 {vdd}\n"
             + f"VCTRL vctrl 0 {VMID}\n"
             + "VM out vctrl 0\n"
-            + "XBIAS vctrl iref ibv iring vmid vdd 0 bias\n"
+            + "XBIAS vctrl vdd iref ibv iring vmid vdd 0 bias\n"
             + f"XCP {'vdd' if up else '0'} {'0' if up else 'vdd'} {'vdd' if down else '0'} {'0' if down else 'vdd'}"
             + f" iref {SELECT_16} vdd out vdd 0 cp\n"
             + ".option rshunt=1e12\n"
@@ -116,7 +116,7 @@ def vcm_deck(code, mult, analysis):
     return (spicerun.header_at_temperature() + ring.netlist_text(["bias", "vcm"])
             + "VDD vdd 0 {vdd}\n"
             + f"VCTRL vctrl 0 {VMID}\n"
-            + "XBIAS vctrl iref ibv iring vmid vdd 0 bias\n"
+            + "XBIAS vctrl vdd iref ibv iring vmid vdd 0 bias\n"
             + code_lines(code, mult)
             + "VCALSEL calsel 0 0\n"
             + "XVCM vx nc4 nc3 nc2 nc1 nc0 mult calsel ibv vdd 0 vcm\n"

@@ -34,7 +34,7 @@ def log(text):
 def bias_lines(control):
     """Supply and the bias block, whose IREF feeds the pump; control drives its VCTRL input."""
     return ("VDD vdd 0 {vdd}\n"
-            f"XBIAS {control} iref ibv iring vmid vdd 0 bias\n")
+            f"XBIAS {control} vdd iref ibv iring vmid vdd 0 bias\n")
 
 
 def level(bit):

@@ -198,7 +198,7 @@ def loop_core(behavioural, vdd, mult="VDD"):
         instance("lpf", behavioural, "VCTRL VX VMID 0 0 VDD 0"),
         instance("vcm", behavioural, f"VX NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 {mult} 0 IBV VDD 0")
         + (f" n={N_OF_CODE}" if "vcm" in behavioural else ""),
-        instance("bias", behavioural, "VCTRL IREF IBV IRING VMID VDD 0"),
+        instance("bias", behavioural, "VCTRL VDD IREF IBV IRING VMID VDD 0"),
         "xlockwin UP DN EARLY LATE VDD 0 lockwin",
         codes("NCODE", NCODE, 5, vdd),
     ]

@@ -13,7 +13,7 @@ xpfd REF FB UP UPB DN DNB VDD 0 pfd_beh
 xcp UP UPB DN DNB IREF 0 VDD 0 VDD VCTRL VDD 0 cp_beh
 xlpf VCTRL VX VMID 0 0 VDD 0 lpf_beh
 xvcm VX 0 VDD VDD 0 0 VDD 0 IBV VDD 0 vcm_beh n=20
-xbias VCTRL IREF IBV IRING VMID VDD 0 bias_beh
+xbias VCTRL VDD IREF IBV IRING VMID VDD 0 bias_beh
 xosc VCTRL FB VDD 0 ringdiv_beh phase=0
 
 .ic v(VCTRL)={vlock} v(VX)={vlock}

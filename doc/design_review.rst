@@ -185,7 +185,9 @@ found the faults below. The ids are the review's, and each row says what covers 
        reference diode and both shares run at twelve times the ring's unit current, so their
        noise falls 11 dB against the ring's current. The tuning path's pole is at 27 to 29 GHz.
        The inverters stay at minimum length, because twice the length gave fmax 3.48 GHz at ss
-       and 125 °C against 4.6 GHz.
+       and 125 °C against 4.6 GHz.  A transmission gate shorts the filter resistor while RSTN is low, so the
+       share settles within 1 % 0.82 µs after the supply rises, against 228 µs without it (bias
+       alone at tt, hand runs).
      - ``make biasnoise`` (.noise of the bias and V-to-I at the lock point, schematic):
        L(1 MHz) from the bias alone is -86.4 dBc/Hz at tt, -88.6 at ss and -86.5 at ff, against
        -66.7 on the earlier bias (hand runs). The noise bench (rj_ps) is not built.

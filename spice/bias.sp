@@ -1,4 +1,4 @@
-.subckt bias VCTRL IREF IBV IRING VMID VDD VSS
+.subckt bias VCTRL RSTN IREF IBV IRING VMID VDD VSS
 
 * VMID DIVIDER
 RDA VDD VMID {10k*rscale}
@@ -58,6 +58,15 @@ NPO1 VI0 VI0 VDD VDD pmos_lvt nfin=8 l=80n $ fixed share diode
 NPO2 VI0 VI0 VDD VDD pmos_lvt nfin=8 l=80n $ fixed share diode
 RF VI0 VIF {1meg*rscale}
 CF VIF VSS {40p*cscale}
+
+* FAST START
+* While RSTN is low a transmission gate shorts RF, so CF follows the diode within a microsecond of
+* power-up instead of 0.2 to 0.3 ms. Both devices are off in operation and add no noise.
+NFI1 RSTB RSTN VSS VSS nmos_lvt nfin=2 l=20n $ static logic, minimum size
+NFI2 RSTB RSTN VDD VDD pmos_lvt nfin=2 l=20n $ static logic, minimum size
+NFSN VI0 RSTB VIF VSS nmos_slvt nfin=4 l=20n $ bypass of RF during reset
+NFSP VI0 RSTN VIF VDD pmos_slvt nfin=4 l=20n $ bypass of RF during reset
+CW12 RSTB VSS {cwire}
 NPO3 IRING VIF VDD VDD pmos_lvt nfin=8 l=80n $ fixed share, 1:12 from the diode
 NPO4 IRING VIF VDD VDD pmos_lvt nfin=8 l=80n $ fixed share, 1:12 from the diode
 NPO5 IRING VIF VDD VDD pmos_lvt nfin=8 l=80n $ fixed share, 1:12 from the diode

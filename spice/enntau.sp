@@ -12,7 +12,7 @@ xlockwin UP DN EARLY LATE VDD VSS lockwin
 xcp UP UPB DN DNB IREF NSEL2 NSEL1 NSEL0 EN VCTRL VDD VSS cp
 xlpf VCTRL VX VMID PRESET CALSEL VDD VSS lpf
 xvcm VX NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 MULT CALSEL IBV VDD VSS vcm
-xbias VCTRL IREF IBV IRING VMID VDD VSS bias
+xbias VCTRL RSTN IREF IBV IRING VMID VDD VSS bias
 
 * OSCILLATOR AND PHASE BUFFERS
 xring IRING BAND4 BAND3 BAND2 BAND1 BAND0 START P0 P1 P2 P3 P4 P5 P6 P7 VDD VSS ring

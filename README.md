@@ -97,7 +97,8 @@ and Kv 2.93 GHz/V in band 9, the lock band (schematic, run on commit 975c34c). T
 includes div2 on P0, its dummies on P1 to P7 and the wire on every phase, as in the top. These
 loads slow the ring by 2 to 5 % at tt against the first ring bench. The ring's bias takes its
 current from a threshold-step reference, and its fixed share is filtered at 4 kHz, so the bias
-alone gives L(1 MHz) of -86.4 dBc/Hz at tt (`make biasnoise`, schematic). Power is far below the
+alone gives L(1 MHz) of -86.4 dBc/Hz at tt (`make biasnoise`, schematic). The filter is bypassed while
+RSTN is low, so RSTN must be held low for at least 1 µs after the supply rises. Power is far below the
 plan's budget of about 9 mW, because the whole loop draws about 1.6 mA at tt and each phase
 buffer drives one sampler-sized inverter with a few fF. The jitter row is not measured yet.
 
