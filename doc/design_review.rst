@@ -94,7 +94,7 @@ Findings of the first review
      - One instance a device gives 1 to 1.5 ps σ a spacing and a worst of 2.7 to 4.4 ps.
      - Risks phase_spacing
      - Ring, latch, starving and phbuf devices of four or more repeated instances.
-     - Built into ``spice/ring.sp`` and ``spice/phbuf.sp``. The ringmm bench gives 6.00 ps worst
+     - Built into ``spice/ring.sp`` and ``spice/phbuf.sp``. The ringmm bench gives 4.83 ps worst
        over 20 seeds at ss, so the row stands on the pending list.
    * - B5
      - Same case as O5.
@@ -202,7 +202,7 @@ found the faults below. The ids are the review's, and each row says what covers 
        spread no longer reaches Kv (3.15 to 3.65 GHz/V at -40 °C), but Kv still falls about 35 %
        from -40 to 125 °C. The cp bench takes IREF from the bias block.
      - The blocks bench prints bw_narrow at every corner and, by a row of the project's own, at
-       both temperature ends: 4.48 to 7.71 MHz in the sign-off run of commit 975c34c (model with
+       both temperature ends: 4.48 to 7.71 MHz in the sign-off run of commit b51b0f7 (model with
        Ip and Kv from the transistors). A pump scale set from a Kv measured during band search is not built, so
        kv_spread stays pending.
    * - L3
@@ -217,7 +217,7 @@ found the faults below. The ids are the review's, and each row says what covers 
        that current would need about 10 µm of length. A start-up trim of the PMOS bank's gate
        (7 bits signed, 0.5 mV a step, read across R1 with VCTRL preset) is designed but not built.
      - The vcm bench prints vcm_offset_ps over five seeds at ss and ff, held to 18 ps by a row of
-       the project's own: 657 and 997 ps with the wider code range (sign-off run of commit 975c34c,
+       the project's own: 657 and 997 ps with the wider code range (sign-off run of commit b51b0f7,
        schematic).
    * - L4
      - VR's current comes from one instance against eight for the ramp, and the zero's series
@@ -229,14 +229,14 @@ found the faults below. The ids are the review's, and each row says what covers 
        share of the zero (99 to 1038 Ω under mismatch) has no copy.
      - The cal bench, nominal and five seeds at every corner and temperature end: nominal runs
        within -2.0 to +2.9 %, no CAL_FAIL in 36 runs and at least four codes of margin (sign-off
-       run of commit 975c34c, schematic and logic). Under mismatch R1·C1 still misses (cal_trimmed, review O2).
+       run of commit b51b0f7, schematic and logic). Under mismatch R1·C1 still misses (cal_trimmed, review O2).
    * - L5
      - Starving devices of four instances, div2 on P0 alone and a ring bench without the top's
        loads.
      - Breaks phase_spacing
      - Dummies of div2's input on P1 to P7, and div2, the dummies and the phase wire in the ring
        benches. 40-instance starving devices were part of the first bias rework and are not in the design.
-     - The ringmm bench, 20 seeds at ss: 6.00 ps on the present ring (rms 1.90 ps), 3.63 ps over 19
+     - The ringmm bench, 20 seeds at ss: 4.83 ps on the present ring (rms 1.75 ps), 3.63 ps over 19
        seeds with 40-instance starving devices in the first bias rework.
    * - L6
      - CI took 101 of its 120 minutes for 7 rows.
@@ -247,7 +247,8 @@ found the faults below. The ids are the review's, and each row says what covers 
        stops after DONE, and the loop bench's band search takes two to four probes. A 5 ps step
        still fails, because of the kit's gate-to-channel current (pending).
      - ``doc/bench_times.rst``: the sign-off run of commit 975c34c took 132.3 CPU-minutes and
-       1,301 s of wall time for ``make test``, against 484 before.
+       1,301 s of wall time for ``make test``, against 484 before. The run of b51b0f7 took 186.0
+       CPU-minutes, with every bench slower by about the same factor (see there).
    * - L7
      - Both lock runs moved -15 ps in their first cycle, and run (a) held MULT high, so it recovered
        from a multiplier collapse instead of settling.
@@ -259,7 +260,7 @@ found the faults below. The ids are the review's, and each row says what covers 
      - The loop bench logs the first judged error (+24.8 ps at tt) and five judged cycles of each
        sign. With MULT low the multiplier now holds its sense node with a push-pull pair, and run
        (a) settles from its 0.25 T start with MULT rising by the lock rule (0.49 % of T at tt and
-       0.05 % at ss, sign-off run of commit 975c34c, behavioural ring and dividers, schematic). The
+       0.05 % at ss, sign-off run of commit b51b0f7, behavioural ring and dividers, schematic). The
        vcm bench holds the capacitance seen in acquisition and the step at the mode switch by two
        rows of the project's own.
 

@@ -34,7 +34,7 @@ on every local net.
 Every figure below is from a schematic simulation in ngspice, or from the model fed with
 schematic simulations where it says model. The limits are the specification's, "own row" marks a
 row of the project's own configuration and "plan" a figure of the design plan. Corner figures are
-from the sign-off run of `make test` on a clean clone of commit 975c34c (`bash .ci/run`) unless
+from the sign-off run of `make test` on a clean clone of commit b51b0f7 (`bash .ci/run`) unless
 another run is named.
 
 | Figure | tt | ss | ff | Limit | Run |
@@ -60,12 +60,12 @@ another run is named.
 | Capacitance at VX in acquisition against Ca, 20 µA either way | | +4.81 % | +0.15 % | within ±10 % (own row) | vcm bench, schematic |
 | Step of VX at the mode switch | | +1.16 mV | -0.30 mV | within ±5 mV (own row) | vcm bench, schematic |
 | Narrow-mode static offset from the multiplier's leak, worst of 5 seeds | | 657 ps | 997 ps | within ±18 ps (own row) | vcm bench, schematic |
-| Worst adjacent phase-spacing error, 20 seeds | | 6.00 ps | | at most 2.5 ps | ringmm bench, schematic |
+| Worst adjacent phase-spacing error, 20 seeds | | 4.83 ps | | at most 2.5 ps | ringmm bench, schematic |
 | Settled phase error from a 0.25 T start, run (a), worst of the last ten cycles | 0.49 % | 0.05 % | 0.17 % | at most 2.25 % of T | loop bench, behavioural ring and dividers, schematic |
 | Ring periods per reference period, minus 16, lock run (b) | 0 | 0 | 0 | 0 | loop bench, schematic |
 | Cycles with pump charge of the wrong sign, lock run (b) | 0 (5 late, 5 early judged) | 0 (5 late, 5 early judged) | 0 (5 late, 5 early judged) | 0 | loop bench, schematic |
 | Supply power, locked, eight phases loaded | 1.111 mW | 0.881 mW | 1.482 mW | at most 20 mW (tt) | loop bench, lock run (b), schematic |
-| Model against the transistor loop, share of the step | 14.5 % (run (a)), 10.2 % (run (b)) | 12.5 % (run (a)), 17.5 % (run (b)) | 15.9 % (run (a)), 6.8 % (run (b)) | at most 20 % | loop bench, model and schematic |
+| Model against the transistor loop, share of the step | 14.5 % (run (a)), 10.0 % (run (b)) | 12.5 % (run (a)), 17.5 % (run (b)) | 15.9 % (run (a)), 6.8 % (run (b)) | at most 20 % | loop bench, model and schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus with the model |
 | Pump UP/DN match, VCTRL 0.15 to 0.55 V, IREF from the bias | 0.74 % | 0.83 % | 0.30 % | at most 2 % (plan) | cp bench by hand, schematic |
 | Bias noise at the lock point, L(1 MHz) from the bias alone | -86.4 dBc/Hz | -88.6 dBc/Hz | -86.5 dBc/Hz | at most -85 dBc/Hz (review L1) | `make biasnoise` by hand, schematic |
@@ -93,7 +93,7 @@ operating point until 1.6 ns. The pump charge that is judged is that of the puls
 the steady current of the rest of its cycle, and cycles within 5 ps are not judged for sign.
 
 `make ring` at tt and 25 °C gives 2.164 to 5.892 GHz over all bands, an overlap of at least 0.864
-and Kv 2.93 GHz/V in band 9, the lock band (schematic, run on commit 975c34c). The ring bench
+and Kv 2.93 GHz/V in band 9, the lock band (schematic, run on commit b51b0f7). The ring bench
 includes div2 on P0, its dummies on P1 to P7 and the wire on every phase, as in the top. These
 loads slow the ring by 2 to 5 % at tt against the first ring bench. The ring's bias takes its
 current from a threshold-step reference, and its fixed share is filtered at 4 kHz, so the bias
