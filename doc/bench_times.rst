@@ -74,8 +74,8 @@ against 6.00 ps, because the bypass's devices shift every seed's draws). ``make 
 1,757 s of wall time and 186.0 CPU-minutes (user 11,123 s, system 37 s), still within 200, but
 every bench took more CPU by a similar factor: the cal bench, whose circuits did not change, 8.9
 to 9.7 CPU-minutes a run against 6.4 to 7.0, the loop bench 20.6, 20.0 and 28.6, and the ring
-bench 2.0 to 4.2. We take the machine to have run slower during that run, and the margin to the
-target is then small.
+bench 2.0 to 4.2. Because the cal bench's circuits did not change, the machine itself most likely
+ran slower during that run. On such a machine the margin to the target is small.
 
 The loop and cal benches make up about two thirds of the CPU. The previous sign-off run, of
 commit 3fa938c, took 484 CPU-minutes. These changes brought it down:
