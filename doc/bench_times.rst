@@ -75,7 +75,9 @@ against 6.00 ps, because the bypass's devices shift every seed's draws). ``make 
 every bench took more CPU by a similar factor: the cal bench, whose circuits did not change, 8.9
 to 9.7 CPU-minutes a run against 6.4 to 7.0, the loop bench 20.6, 20.0 and 28.6, and the ring
 bench 2.0 to 4.2. Because the cal bench's circuits did not change, the machine itself most likely
-ran slower during that run. On such a machine the margin to the target is small.
+ran slower during that run. The cal bench at tt and -40 °C, run alone afterwards on the same
+clone, took 7.7 CPU-minutes, so a run's CPU time moves by a fifth or more with the machine's state.
+On a slow machine the margin to the target is small.
 
 The loop and cal benches make up about two thirds of the CPU. The previous sign-off run, of
 commit 3fa938c, took 484 CPU-minutes. These changes brought it down:
