@@ -155,7 +155,7 @@ def bias_deck(vctrl, analysis):
     return (spicerun.header_at_temperature() + ring.netlist_text(["bias"])
             + f"VDD VDD 0 {spicerun.corner_param('vdd')}\n"
             + f"VCTRL VCTRL 0 dc {vctrl:.6f} ac 1\n"
-            + "XBIAS VCTRL VDD IREF IBV IRING VMID VDD 0 bias\n"
+            + spicerun.bias_instance() + "\n"
             + "CWIRING IRING 0 {cwire}\n"
             + "\n".join(ring.mirror_lines() + RING_LOAD + SENSE) + "\n"
             + analysis)
@@ -226,10 +226,7 @@ def main():
         "l_1mhz_dbc": phase_noise_dbc(density, OFFSET_HZ),
         "tuning_pole_mhz": pole / 1e6,
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise measure.MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"bias noise at {spicerun.corner_name()}: {time.time() - started:.0f} s wall, "
         f"{(usage.ru_utime + usage.ru_stime) / 60:.2f} ngspice CPU-minutes")

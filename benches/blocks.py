@@ -38,9 +38,6 @@ COLDSTART_CYCLES = 2000                    # 8 us
 COLDSTART_PHASES = [0.0, 1e-9, -1e-9, 1.9e-9]   # FB after REF at reset release, s
 RAMP_TIME = 0.5e-3                         # each way, so the round trip takes 1 ms
 WORKERS = int(os.environ.get("BLOCKS_WORKERS", 2))
-# The bias's self-biased reference loop ran out of Newton steps at single corners and codes
-# (vcm leak at tt and -40 C, node xbias.y), and converged with more.
-BIAS_ITERATIONS = ".options itl1=500 itl2=200\n"
 
 
 def log(text):
@@ -69,11 +66,11 @@ def pump_deck(up, down):
             + "VDD vdd 0 {vdd}\n"
             + f"VCTRL vctrl 0 {VMID}\n"
             + "VM out vctrl 0\n"
-            + "XBIAS vctrl vdd iref ibv iring vmid vdd 0 bias\n"
+            + spicerun.bias_instance() + "\n"
             + f"XCP {'vdd' if up else '0'} {'0' if up else 'vdd'} {'vdd' if down else '0'} {'0' if down else 'vdd'}"
             + f" iref {SELECT_16} vdd out vdd 0 cp\n"
             + ".option rshunt=1e12\n"
-            + BIAS_ITERATIONS
+            + spicerun.BIAS_ITERATIONS
             + f".dc VCTRL 0 {{vdd}} {PUMP_STEP}\n")
 
 
@@ -116,11 +113,11 @@ def vcm_deck(code, mult, analysis):
     return (spicerun.header_at_temperature() + ring.netlist_text(["bias", "vcm"])
             + "VDD vdd 0 {vdd}\n"
             + f"VCTRL vctrl 0 {VMID}\n"
-            + "XBIAS vctrl vdd iref ibv iring vmid vdd 0 bias\n"
+            + spicerun.bias_instance() + "\n"
             + code_lines(code, mult)
             + "VCALSEL calsel 0 0\n"
             + "XVCM vx nc4 nc3 nc2 nc1 nc0 mult calsel ibv vdd 0 vcm\n"
-            + BIAS_ITERATIONS
+            + spicerun.BIAS_ITERATIONS
             + analysis)
 
 
@@ -484,10 +481,7 @@ def main():
     if spicerun.corner_name() == "ss":
         figures.update(ramp_figures(params, tables, visited, chosen, temperature))
 
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise measure.MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     used = os.times()
     children = used.children_user + used.children_system - cpu.children_user - cpu.children_system
     own = used.user + used.system - cpu.user - cpu.system

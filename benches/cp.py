@@ -34,7 +34,7 @@ def log(text):
 def bias_lines(control):
     """Supply and the bias block, whose IREF feeds the pump; control drives its VCTRL input."""
     return ("VDD vdd 0 {vdd}\n"
-            f"XBIAS {control} vdd iref ibv iring vmid vdd 0 bias\n")
+            + spicerun.bias_instance(control) + "\n")
 
 
 def level(bit):
@@ -50,8 +50,8 @@ def dc_deck(case):
     return (bias_lines("vctrl") + "VCTRL vctrl 0 0.35\n" + "VM out vctrl 0\n"
             f"XCP {level(up)} {level(not up)} {level(dn)} {level(not dn)} iref {select} {level(en)} out vdd 0 cp\n"
             ".option rshunt=1e12\n"
-            ".options itl1=500 itl2=200\n"
-            f".dc VCTRL 0 {{vdd}} {STEP}\n")
+            + spicerun.BIAS_ITERATIONS
+            + f".dc VCTRL 0 {{vdd}} {STEP}\n")
 
 
 def dc_sweep(folder, case):
@@ -223,10 +223,7 @@ def main():
         "q_mismatch_pct": 100 * (q_up - q_dn) / ((q_up + q_dn) / 2),
         "iref_error_pct": reference_error(reference.result(), spicerun.corner_param("rscale")),
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise measure.MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
 
     elapsed = time.time() - started
     (folder / "wall_time.txt").write_text(f"{elapsed:.1f} s\n")

@@ -174,3 +174,13 @@ def nearest_errors(reference, feedback):
     before = feedback[np.minimum(index - 1, feedback.size - 1)]
     after = feedback[np.minimum(index, feedback.size - 1)]
     return np.where(np.abs(after - reference) < np.abs(reference - before), after, before) - reference
+
+
+# OUTPUT
+
+def print_figures(figures):
+    """Print each figure as 'name = value' for the sign-off tool, stopping at one that is not finite."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")

@@ -196,7 +196,7 @@ def plan(segments, periods=WINDOW_PERIODS, scale=1.0, first_periods=0.0):
 def bench_lines(vdd, stuck=False):
     """Ring with its bias, phase buffers, sampler loads, P-node wire, div2 and its dummies."""
     lines = ["* BLOCKS"]
-    lines.append("XBIAS VCTRL VDD IREF IBV IRING VMID VDD 0 bias")
+    lines.append(spicerun.bias_instance())
     lines.append("XRING IRING BAND4 BAND3 BAND2 BAND1 BAND0 START P0 P1 P2 P3 P4 P5 P6 P7 VDD 0 ring")
     lines += mirror_lines()
 
@@ -250,7 +250,7 @@ def bias_conditions(vctrl, folder, name, netlist=None, rename=None):
     if netlist is None:
         netlist = netlist_text(["bias"])
     lines = [spicerun.header_at_temperature() + netlist, f"VDD VDD 0 {vdd}", f"VCTRL VCTRL 0 {vctrl}",
-             "XBIAS VCTRL VDD IREF IBV IRING VMID VDD 0 bias", *mirror_lines()]
+             spicerun.bias_instance(), *mirror_lines()]
     text = "\n".join(lines) + "\n.options klu\n.op\n"
     if rename:
         text = rename(text)

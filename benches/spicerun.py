@@ -70,6 +70,18 @@ def top_text():
     return f'.include "{ROOT / "spice" / "enntau.sp"}"\n'
 
 
+# BIAS BLOCK
+
+# The self-biased reference ran out of Newton steps at single points of DC sweeps (xbias.y), and
+# converged with more.
+BIAS_ITERATIONS = ".options itl1=500 itl2=200\n"
+
+
+def bias_instance(vctrl="VCTRL"):
+    """The bias block out of reset (RSTN high), its control input on vctrl."""
+    return f"XBIAS {vctrl} VDD IREF IBV IRING VMID VDD 0 bias"
+
+
 # RUNNING
 
 def _environment():

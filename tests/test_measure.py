@@ -366,3 +366,14 @@ def test_nearest_errors_refuse_bad_input():
         measure.nearest_errors(np.array([1.0]), np.array([]))
     with pytest.raises(measure.MeasureError):
         measure.nearest_errors(np.array([2.0, 1.0]), np.array([1.0]))
+
+
+def test_print_figures_prints_each_in_order(capsys):
+    measure.print_figures({"bw_narrow_mhz": 6.16636, "leak_na": -2.12981})
+    assert capsys.readouterr().out == "bw_narrow_mhz = 6.16636\nleak_na = -2.12981\n"
+
+
+def test_print_figures_stops_at_a_figure_that_is_not_finite(capsys):
+    with pytest.raises(measure.MeasureError, match="leak_na"):
+        measure.print_figures({"bw_narrow_mhz": 6.2, "leak_na": float("nan"), "ip_ua": 70.1})
+    assert capsys.readouterr().out == "bw_narrow_mhz = 6.2\n"
