@@ -79,6 +79,12 @@ ran slower during that run. The cal bench at tt and -40 °C, run alone afterward
 clone, took 7.7 CPU-minutes, so a run's CPU time moves by a fifth or more with the machine's state.
 On a slow machine the margin to the target is small.
 
+A last whole run, on a clean clone of commit 7a860f0 (the benches share one bias instance line and
+one figure printer, with the same decks' content), gave every row's figure as in the run of
+b51b0f7. ``make test`` took 1,252 s of wall time and 132.9 CPU-minutes (user 7,950 s, system
+25 s), and it ended in SIGNOFF OPEN with exit 0, 28 of 35 spec items passed and the three faults
+failing their rows.
+
 The loop and cal benches make up about two thirds of the CPU. The previous sign-off run, of
 commit 3fa938c, took 484 CPU-minutes. These changes brought it down:
 
