@@ -76,7 +76,8 @@ class Bench:
         self.violations.setdefault(name, f"cycle {self.cycle}: {detail}")
 
     def finish(self):
-        for name in ("known_outputs", "mult_with_lock", "pump_against_preset", "tracker_single_step"):
+        for name in ("known_outputs", "mult_with_lock", "pump_against_preset", "ring_and_divider_free",
+                     "tracker_single_step"):
             self.check(name, name not in self.violations, self.violations.get(name, "held every cycle"))
 
     # ONE REFERENCE PERIOD
@@ -98,6 +99,8 @@ class Bench:
             self.violate("mult_with_lock", f"MULT {now['MULT']} with LOCK {now['LOCK']}")
         if now["EN"] == now["PRESET"]:
             self.violate("pump_against_preset", f"EN {now['EN']} with PRESET {now['PRESET']}")
+        if now["EN"] and (now["START"] or not now["RSTN"]):
+            self.violate("ring_and_divider_free", f"START {now['START']} RSTN {now['RSTN']} with the pump on")
         if before is not None and before["LOCK"] and now["LOCK"] and now["NCODE"] != before["NCODE"]:
             step = now["NCODE"] - before["NCODE"]
             if abs(step) > 1:

@@ -87,9 +87,11 @@ module enntau_logic (
             search_start <= 1'b0;
             case (state)
                 INIT: begin
+                    // Compare the count before its increment, which wraps to 0 on the last cycle
+                    // in three bits and would raise START and drop RSTN for the rest of the run.
                     init_cycle <= init_cycle + 3'd1;
-                    START <= init_cycle + 3'd1 < START_CYCLES;
-                    RSTN <= init_cycle + 3'd1 >= RSTN_CYCLE;
+                    START <= init_cycle < START_CYCLES - 3'd1;
+                    RSTN <= init_cycle >= RSTN_CYCLE - 3'd1;
                     if (init_cycle == 3'd7) begin
                         state <= SEARCH;
                         search_start <= 1'b1;
