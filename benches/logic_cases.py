@@ -13,7 +13,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import logic_reference as reference  # noqa: E402
 from model import params as model_params  # noqa: E402
-from model.timedomain import Controls, Plant  # noqa: E402
+from model.timedomain import COUNT_CYCLES, SETTLE_CYCLES, Controls, Plant  # noqa: E402
 
 PERIOD_PS = 4000
 FB_WIDTH_PS = 500
@@ -21,6 +21,9 @@ DETECTOR_PS = 300           # lockwin's decision after the REF edge
 REGISTER_PS = 1000          # register port and reset change mid-period
 COMPARATOR_PS = 2050        # comparator output after REF falls
 LOCK_LIMIT = 3000           # cycles from a (re)start to LOCK
+SKIPPED_LIMIT = 100         # cycles from a restart to the end of preset when the search is skipped
+SEARCH_CYCLES = 5 * (SETTLE_CYCLES + COUNT_CYCLES)
+VCTRL_RANGE = (0.15, 0.55)  # the specification's control voltage range
 TRACK_FRAME = 512           # cycles a tracker update
 SETTLED = 0.0225            # of T
 DIVIDE_CODES = {14: 0b00, 16: 0b01, 18: 0b10}
@@ -77,7 +80,7 @@ class Bench:
 
     def finish(self):
         for name in ("known_outputs", "mult_with_lock", "pump_against_preset", "ring_and_divider_free",
-                     "tracker_single_step"):
+                     "tracker_single_step", "band_with_lock"):
             self.check(name, name not in self.violations, self.violations.get(name, "held every cycle"))
 
     # ONE REFERENCE PERIOD
@@ -101,6 +104,8 @@ class Bench:
             self.violate("pump_against_preset", f"EN {now['EN']} with PRESET {now['PRESET']}")
         if now["EN"] and (now["START"] or not now["RSTN"]):
             self.violate("ring_and_divider_free", f"START {now['START']} RSTN {now['RSTN']} with the pump on")
+        if before is not None and before["LOCK"] and now["LOCK"] and now["BAND"] != before["BAND"]:
+            self.violate("band_with_lock", f"BAND moved {before['BAND']} to {now['BAND']} with LOCK held")
         if before is not None and before["LOCK"] and now["LOCK"] and now["NCODE"] != before["NCODE"]:
             step = now["NCODE"] - before["NCODE"]
             if abs(step) > 1:
@@ -233,7 +238,50 @@ class Bench:
         self.check(name, cycles is not None, f"LOCK after {cycles} cycles" if cycles else f"no LOCK in {LOCK_LIMIT} cycles")
         return cycles
 
+    async def restart(self, address, data, label):
+        """Write one register while locked and check that the edge taking it restarts the sequence."""
+        self.write(address, data)
+        await self.run(1)
+        before = self.now
+        await self.run(1)
+        now = self.now
+        return self.check(f"restarted_{label}",
+                          before["LOCK"] and before["MULT"] and not now["LOCK"] and not now["MULT"]
+                          and now["START"] and now["PRESET"] and not now["EN"],
+                          f"LOCK {before['LOCK']} MULT {before['MULT']} before the edge, then LOCK {now['LOCK']} "
+                          f"MULT {now['MULT']} START {now['START']} PRESET {now['PRESET']} EN {now['EN']}")
+
+    async def relock(self, label, band=None):
+        """Follow a restart to lock and settling, on the override band given or on a searched band."""
+        restart = self.cycle
+        visited, held = set(), set()
+        free = await self.run(LOCK_LIMIT, until=lambda now: now["PRESET"] == 0,
+                              watch=lambda now: visited.add(now["BAND"]))
+        preset = self.cycle - restart
+        if band is None:
+            self.check(f"searched_{label}", free is not None and preset >= SEARCH_CYCLES and len(visited) >= 5,
+                       f"preset held {preset} cycles over bands {sorted(visited)}")
+        else:
+            self.check(f"search_skipped_{label}", free is not None and preset < SKIPPED_LIMIT,
+                       f"preset released {preset} cycles after the restart")
+        cycles = await self.run(LOCK_LIMIT, until=lambda now: now["LOCK"] == 1, watch=lambda now: held.add(now["BAND"]))
+        if not self.check(f"relocks_{label}", cycles is not None, f"LOCK after {cycles} cycles of acquisition"):
+            return
+        if band is None:
+            self.band_ok(f"band_{label}")
+            self.check(f"no_band_fail_{label}", self.now["BAND_FAIL"] == 0, f"BAND_FAIL {self.now['BAND_FAIL']}")
+        else:
+            self.check(f"band_held_{label}", held == {band}, f"bands {sorted(held)} against {band}")
+        await self.run(600)
+        self.check(f"holds_lock_{label}", self.now["LOCK"] == 1, f"LOCK {self.now['LOCK']} 600 cycles on")
+        self.settled_ok(f"settled_{label}")
+        self.reaches_ok(f"reaches_{label}")
+
     # EXPECTED RESULTS
+
+    def best_band(self):
+        counts = reference.band_counts(self.params.frequency_at, self.params.vmid, self.divide, self.params.period)
+        return min(counts, key=lambda code: abs(counts[code] - reference.WINDOW))
 
     def band_ok(self, name="band"):
         counts = reference.band_counts(self.params.frequency_at, self.params.vmid, self.divide, self.params.period)
@@ -248,6 +296,13 @@ class Bench:
         got = self.now["NCODE"]
         self.check(name + "_rule", got == code, f"NCODE {got}, the search rule gives {code}")
         return self.check(name + "_near_model", abs(got - right) <= 1, f"NCODE {got}, the model's code {right}")
+
+    def reaches_ok(self, name="reaches"):
+        band = self.now["BAND"]
+        target = self.divide / self.params.period
+        covered, low, high = reference.band_reaches(self.params.frequency_at, band, target, VCTRL_RANGE)
+        return self.check(name, covered, f"band {band} runs {low / 1e9:.3f} to {high / 1e9:.3f} GHz "
+                          f"over VCTRL {VCTRL_RANGE[0]} to {VCTRL_RANGE[1]} V, target {target / 1e9:.3f} GHz")
 
     def settled_ok(self, name="settled"):
         error = self.last_cycle.phase_error
@@ -329,6 +384,52 @@ async def band_override(dut):
     bench.check("locks", cycles is not None, f"LOCK after {cycles} cycles of acquisition")
     bench.check("band_held", bands == {chosen}, f"bands {sorted(bands)} against {chosen}")
     bench.check("no_band_fail", bench.now["BAND_FAIL"] == 0, f"BAND_FAIL {bench.now['BAND_FAIL']}")
+    bench.finish()
+
+
+@cocotb.test()
+async def override_set_locked(dut):
+    await clock(dut)
+    bench = Bench(dut, "override_set_locked")
+    chosen = bench.best_band() + 2
+    await bench.start()
+    if await bench.lock("first_lock"):
+        bench.band_ok("searched_band")
+        await bench.run(300)
+        if await bench.restart(1, 0x20 | chosen, "set"):
+            await bench.relock("set", chosen)
+        if await bench.restart(1, 0x20 | chosen, "same_value"):
+            await bench.relock("same_value", chosen)
+    bench.finish()
+
+
+@cocotb.test()
+async def override_change_locked(dut):
+    await clock(dut)
+    bench = Bench(dut, "override_change_locked")
+    first, second = bench.best_band() + 2, bench.best_band() - 2
+    await bench.start()
+    bench.write(1, 0x20 | first)
+    if await bench.lock("first_lock"):
+        bench.check("first_band", bench.now["BAND"] == first, f"band {bench.now['BAND']} against {first}")
+        await bench.run(300)
+        if await bench.restart(1, 0x20 | second, "change"):
+            await bench.relock("change", second)
+    bench.finish()
+
+
+@cocotb.test()
+async def override_clear_locked(dut):
+    await clock(dut)
+    bench = Bench(dut, "override_clear_locked")
+    first = bench.best_band() - 2
+    await bench.start()
+    bench.write(1, 0x20 | first)
+    if await bench.lock("first_lock"):
+        bench.check("first_band", bench.now["BAND"] == first, f"band {bench.now['BAND']} against {first}")
+        await bench.run(300)
+        if await bench.restart(1, first, "clear"):
+            await bench.relock("clear")
     bench.finish()
 
 

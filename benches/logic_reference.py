@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -9,7 +10,8 @@ WINDOW = 32                     # reference cycles a band count
 DIVIDES = {0b00: 14, 0b01: 16, 0b10: 18}
 
 # Cases of the cocotb bench, each of which must report at least one check.
-CASES = ["cold_start_14", "cold_start_16", "cold_start_18", "band_override", "band_fail", "divide_write_locked",
+CASES = ["cold_start_14", "cold_start_16", "cold_start_18", "band_override", "override_set_locked",
+         "override_change_locked", "override_clear_locked", "band_fail", "divide_write_locked",
          "divide_write_searching", "tracker_noise", "divide_refused", "track_enable", "tracker_drift", "lock_loss",
          "cal_stuck_high", "cal_stuck_low", "cal_offset"]
 
@@ -65,6 +67,17 @@ def band_acceptable(chosen, counts, slack=1.0):
         raise BenchError(f"band {chosen} has no count")
     best = min(abs(count - WINDOW) for count in counts.values())
     return abs(counts[chosen] - WINDOW) <= best + slack
+
+
+def band_reaches(frequency, band, target, vctrl_range):
+    """(covered, lowest, highest): whether the band spans target Hz between the two VCTRL ends."""
+    ends = [frequency(band, vctrl) for vctrl in vctrl_range]
+    if len(ends) != 2:
+        raise BenchError(f"the VCTRL range has {len(ends)} ends, not two")
+    if not all(math.isfinite(value) for value in ends):
+        raise BenchError(f"band {band} has no finite frequency at {list(vctrl_range)} V")
+    low, high = min(ends), max(ends)
+    return low <= target <= high, low, high
 
 
 # RESULT FILES

@@ -59,8 +59,9 @@ module enntau_logic (
     );
 
     // SEQUENCE
-    // After reset or a DIV write: START pulsed with the divider held, then the calibration
-    // and the band search side by side under preset, then acquisition with the pump on.
+    // After reset, a DIV write or a band override write: START pulsed with the divider held,
+    // then the calibration and the band search side by side under preset, then acquisition
+    // with the pump on.
     logic [1:0] state;
     logic [2:0] init_cycle;
     logic       search_start;

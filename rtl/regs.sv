@@ -13,16 +13,18 @@ module regs (
     output logic       band_override_en,
     output logic [4:0] band_override,
     output logic       track_en,
-    output logic       relock,  // a DIV write taken on this edge
+    output logic       relock,  // restart the sequence on this edge
     output logic       reg_err
 );
 
     localparam logic [1:0] DIVIDE_RESET = 2'b01;   // N = 16
 
     // Code 11 has no divide ratio. It is refused, and the old value is kept.
-    logic divide_write;
-    assign divide_write = we && addr == 2'd0;
-    assign relock = divide_write && wdata[1:0] != 2'b11;
+    // Any other DIV write and any band override write restart the sequence, even one that
+    // repeats the value held, so every such write ends in a fresh lock.
+    logic divide_ok;
+    assign divide_ok = wdata[1:0] != 2'b11;
+    assign relock = we && ((addr == 2'd0 && divide_ok) || addr == 2'd1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -34,9 +36,9 @@ module regs (
         end else if (we) begin
             case (addr)
                 2'd0: begin
-                    if (relock)
+                    if (divide_ok)
                         divide <= wdata[1:0];
-                    reg_err <= !relock;
+                    reg_err <= !divide_ok;
                 end
                 2'd1: begin
                     band_override_en <= wdata[5];

@@ -87,6 +87,39 @@ def test_band_acceptance():
         reference.band_acceptable(40, counts)
 
 
+def test_band_reaches_known_answer():
+    covered, low, high = reference.band_reaches(ring, 10, 4.0e9, (0.15, 0.55))
+    assert covered
+    assert (low, high) == (pytest.approx(3.4e9), pytest.approx(4.6e9))
+    assert not reference.band_reaches(ring, 10, 8.0e9, (0.15, 0.55))[0]
+    assert not reference.band_reaches(ring, 10, 2.0e9, (0.15, 0.55))[0]
+
+
+def test_band_reaches_misses_on_either_side():
+    # band 15 tops out at 3.89 GHz, band 6 bottoms out at 4.08 GHz
+    assert not reference.band_reaches(ring, 15, 4.0e9, (0.15, 0.55))[0]
+    assert not reference.band_reaches(ring, 6, 4.0e9, (0.15, 0.55))[0]
+    assert reference.band_reaches(ring, 14, 4.0e9, (0.15, 0.55))[0]
+    assert reference.band_reaches(ring, 7, 4.0e9, (0.15, 0.55))[0]
+
+
+def test_band_reaches_in_either_order():
+    falling = lambda band, vctrl: ring(band, 0.7 - vctrl)  # noqa: E731
+    for frequency in (ring, falling):
+        for ends in ((0.15, 0.55), (0.55, 0.15)):
+            covered, low, high = reference.band_reaches(frequency, 10, 4.0e9, ends)
+            assert covered and low == pytest.approx(3.4e9) and high == pytest.approx(4.6e9)
+
+
+def test_band_reaches_refuses():
+    with pytest.raises(reference.BenchError):
+        reference.band_reaches(ring, 10, 4.0e9, (0.35,))
+    with pytest.raises(reference.BenchError):
+        reference.band_reaches(lambda band, vctrl: float("nan"), 10, 4.0e9, (0.15, 0.55))
+    with pytest.raises(KeyError):
+        reference.band_reaches(lambda band, vctrl: {}[band], 10, 4.0e9, (0.15, 0.55))
+
+
 # RESULT FILES
 
 def test_checks_all_passed():

@@ -117,8 +117,8 @@ registers are written through REG_WE, REG_ADDR[1:0] and REG_WDATA[7:0] and read 
 
 | Address | Bits | Field | Reset | Use |
 |---|---|---|---|---|
-| 0 | 1:0 | DIV | 01 | 00 gives N = 14, 01 gives 16, 10 gives 18. 11 is refused: REG_ERR is set and the old value kept. An accepted write clears MULT and LOCK at once and restarts the sequence. |
-| 1 | 5, 4:0 | BAND_OVR_EN, BAND_OVR | 0 | a fixed band in place of the band search |
+| 0 | 1:0 | DIV | 01 | 00 gives N = 14, 01 gives 16, 10 gives 18. 11 is refused: REG_ERR is set and the old value kept. An accepted write, even of the value held, clears MULT and LOCK at once and restarts the sequence. |
+| 1 | 5, 4:0 | BAND_OVR_EN, BAND_OVR | 0 | A fixed band in place of the band search. Every write, even of the value held, restarts the sequence as an accepted DIV write does, and the override or the search then sets the band. |
 | 2 | 0 | TRACK_EN | 1 | background tracker |
 | 3 | 4:0 | REG_ERR, BAND_FAIL, CAL_FAIL, CAL_DONE, LOCK | | status, read only |
 
