@@ -122,7 +122,7 @@ registers are written through REG_WE, REG_ADDR[1:0] and REG_WDATA[7:0] and read 
 | 2 | 0 | TRACK_EN | 1 | background tracker |
 | 3 | 4:0 | REG_ERR, BAND_FAIL, CAL_FAIL, CAL_DONE, LOCK | | status, read only |
 
-After reset or a DIV write the pump is off, VCTRL is preset to VMID, MULT is low and START is
+After reset, a DIV write or a band override write the pump is off, VCTRL is preset to VMID, MULT is low and START is
 pulsed. The calibration then searches NCODE on the loop's own multiplier (CALSEL high) and RCODE on
 the replica bank (CALSEL low), each twice, on the direct and on the swapped (CHOP) comparator
 decisions, and takes the mean of the two end codes, which cancels the comparator's offset to half a
@@ -137,10 +137,11 @@ its own domain and read through a two-flop synchroniser.
 
 The logic bench (`make logic`) runs the RTL in Icarus under cocotb around the time-domain model,
 one reference period a step: FB edges, EARLY and LATE and the comparator's decisions come from the
-model. Its 15 cases cover a cold start at each divide ratio, the band override, a DIV write while
-locked, the refused DIV value, the tracker on and off and following a slow drift of n, a loss of
+model. Its 18 cases cover a cold start at each divide ratio, the band override from the start
+and set, changed and cleared while locked, a DIV write while locked, the refused DIV value, the tracker on and off and following a slow drift of n, a loss of
 lock, a comparator offset and a calibration that can't succeed. A reset test starts every flop of
-the RTL from unknown and from eight random states and counts unknown outputs after reset.
+the RTL from unknown and from eight random states and counts unknown outputs after reset. Every
+case also fails if BAND moves while LOCK is held, or if START is high or RSTN low while the pump is on.
 
 ## Model
 
