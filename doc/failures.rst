@@ -299,6 +299,15 @@ Control logic and model
   code down, and the logic probes two codes in each frame.
 - **FB counts doubled in the model.** One FB edge search left out the divide ratio. It now divides
   there too.
+- **Band override acted at once.** A write to address 1 reached BAND on the next edge with LOCK and
+  MULT held, and clearing it fell back to the reset band 16 with no search, which cannot reach
+  4 GHz at tt and ss. Every write to address 1 now restarts the sequence as a DIV write does, and
+  every logic bench case fails if BAND moves while LOCK is held.
+- **START and RSTN stuck after start-up.** The sequencer compared ``init_cycle + 1`` in three bits,
+  which wrapped to 0 on the last start-up cycle, so START went high again and RSTN low for the
+  rest of the run. The model ignores both and the loop bench drives them from its own sources, so
+  no bench saw it. The count is now compared before its increment, and the logic bench checks that
+  START is low and RSTN high while the pump is on.
 - **Ramp lost lock with the bias rework.** With the reworked bias the ring at ss ran 8 % slower at
   125 °C than at -40 °C, so band 7, chosen cold, could not reach 4 GHz hot within 0.55 V. The rework
   is not in the design.
