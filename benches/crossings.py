@@ -268,12 +268,10 @@ PUMP_RANGE = 0.07  # Ip*R1
 LEAK_SHARE = 0.0025  # of Ip
 LEAK_NA = 180.0
 DIVIDER_MARGIN = 1.2
-OPTIONAL = [("cp", "iref_error_pct")]  # printed only while the pump is fed from the bias block
-EXPECTED = [key for key in [*PLAN, ("ring", "fmin_ghz"), ("ring", "fmax_ghz"), ("ring", "overlap_min"),
-                            ("cal", "rc_error_pct"), ("cal", "untrimmed_pct"), ("cal", "cal_fail"),
-                            ("vcm", "vcm_offset_ps"), ("cp", "iup_ua"), ("cp", "idn_ua"), ("vcm", "leak_na"),
-                            ("div", "div2_fmax_ghz"), ("div", "divn_fmax_ghz")]
-            if key not in OPTIONAL]
+EXPECTED = [*PLAN, ("ring", "fmin_ghz"), ("ring", "fmax_ghz"), ("ring", "overlap_min"),
+            ("cal", "rc_error_pct"), ("cal", "untrimmed_pct"), ("cal", "cal_fail"),
+            ("vcm", "vcm_offset_ps"), ("cp", "iup_ua"), ("cp", "idn_ua"), ("vcm", "leak_na"),
+            ("div", "div2_fmax_ghz"), ("div", "divn_fmax_ghz")]
 SIGNOFF = ROOT / "signoff" / "enntau.toml"
 
 

@@ -172,16 +172,18 @@ def test_report_lists_failures_and_runs_not_made():
     assert "95.2 CPU-minutes" in page
 
 
-def test_optional_figure_is_judged_only_when_printed():
+def test_pump_reference_error_is_required():
     case = results()
     case.append({**case[3], "bench": "cp", "crossing": "slow_cold", "failure": None,
                  "figures": {"iup_ua": 61.2, "idn_ua": 60.9, "match_pct": 0.8, "match_pct_n14": 0.9,
                              "match_pct_n18": 2.3}})
-    table = crossings.table_rows(case)
-    assert not [entry for entry in table if entry["figure"] == "iref_error_pct"]
-    assert row(table, "slow_cold", "cp", "match_pct_n18")["verdict"] == "missed"
+    assert row(crossings.table_rows(case), "slow_cold", "cp", "iref_error_pct") == {
+        "crossing": "slow_cold", "bench": "cp", "figure": "iref_error_pct", "value": "not printed",
+        "limit": "", "verdict": "missed"}
     case[-1]["figures"]["iref_error_pct"] = -8.0
     assert row(crossings.table_rows(case), "slow_cold", "cp", "iref_error_pct")["verdict"] == "missed"
+    case[-1]["figures"]["iref_error_pct"] = 1.5
+    assert row(crossings.table_rows(case), "slow_cold", "cp", "iref_error_pct")["verdict"] == "met"
 
 
 def test_project_rows_are_held_at_every_crossing():
