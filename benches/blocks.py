@@ -186,11 +186,19 @@ def window_run(name, errors_ps):
 
 
 def lock_window():
-    """Lagging side over a wide sweep first; its pin offset then places the leading side's errors."""
+    """Window thresholds and the detector's reset pulse, in s.
+
+    The lagging side runs first over a wide sweep, and its pin offset then places the leading
+    side's errors and one cycle at zero error for the reset pulse.
+    """
     lag_rows, offset = window_run("window_lag", WINDOW_LAG_PS)
     log(f"lock window: FB reaches the detector {offset:+.1f} ps from where the source puts it")
-    lead_rows, _ = window_run("window_lead", [-error - offset for error in WINDOW_LEAD_PS])
-    return window_threshold(lag_rows, 1), window_threshold(lead_rows, -1)
+    lead_rows, _ = window_run("window_lead", [-offset] + [-error - offset for error in WINDOW_LEAD_PS])
+    zero, lead_rows = lead_rows[0], lead_rows[1:]
+    pulse = pfd.reset_pulse([zero])
+    log(f"reset pulse: UP and DN both high for {pulse:.1f} ps at {zero['error_ps']:+.2f} ps of error "
+        f"({zero['up_ps']:.1f} ps UP, {zero['dn_ps']:.1f} ps DN)")
+    return window_threshold(lag_rows, 1), window_threshold(lead_rows, -1), pulse * 1e-12
 
 
 def window_threshold(rows, sign):
@@ -311,7 +319,7 @@ def small_blocks():
     found["single"] = {code: vcm_capacitance(code, True) for code in SINGLE_BITS + CHECK_CODES}
     found["rseries_acq"], found["ca"] = vcm_capacitance(12, False)
     found["r1"] = r1_effective()
-    found["lag"], found["lead"] = lock_window()
+    found["lag"], found["lead"], found["reset_pulse"] = lock_window()
     return found
 
 
@@ -332,7 +340,7 @@ def core_params(found):
     base = model_params.Params(
         period=PERIOD, bands={}, ip_up=ip_up, ip_dn=ip_dn, leak=0.0, n_of_code=n_of_code,
         r1=r1 + rseries, r1_acq=r1 + rseries_acq, r1_replica=R1 * rscale, ca=ca, c2=C2 * cscale,
-        tau_w=(lag + lead) / 2, vmid=VMID, rc_target=RC_TARGET)
+        tau_w=(lag + lead) / 2, vmid=VMID, rc_target=RC_TARGET, reset_pulse=found["reset_pulse"])
     code = base.calibrated_code()
     leak = timed("multiplier leak", vcm_leak, code) + idle
     base.leak = leak
@@ -343,6 +351,7 @@ def core_params(found):
         "r1, r1_acq": "filter DC through R1 and the calibration switch, plus the multiplier's series resistance at 1 MHz (code 12, and MULT 0), on transistors",
         "r1_replica": "the ideal R1 at the corner, which the calibration's replica copies",
         "tau_w": "detector and lock window on transistors, one cycle a 10 ps step of error each side",
+        "reset_pulse": "detector on transistors, UP and DN overlap in a cycle at zero error",
         "c2, rc_target, vmid, ip_scale, comparator_offset": "plan",
     }
     log(f"pump at {VMID} V: up {base.pump_up(VMID) * 1e6:.2f} uA, down {base.pump_down(VMID) * 1e6:.2f} uA, "
@@ -352,6 +361,10 @@ def core_params(found):
     log(f"R1 {r1:.0f} ohm plus {rseries:.0f} ohm of multiplier at code 12 ({rseries_acq:.0f} ohm with MULT 0), "
         f"R1 of the calibration {R1 * rscale:.0f} ohm; leak {leak * 1e9:.2f} nA; "
         f"tau_w {lag * 1e12:.1f} ps lagging, {lead * 1e12:.1f} ps leading")
+    up, down = base.pump_up(VMID), base.pump_down(VMID)
+    if down > 0:
+        log(f"reset pulse {base.reset_pulse * 1e12:.1f} ps; with the pump's mismatch at {VMID} V it moves the locked "
+            f"phase by about {-base.reset_pulse * (up - down) / down * 1e12:+.2f} ps (FB minus REF)")
     log(f"plan values: C2 {C2 * cscale * 1e12:.3f} pF, R1 C1 target {RC_TARGET * 1e9:.0f} ns, comparator offset 0 V, "
         "Ip at N = 14 and 18 scaled by N/16")
     return base

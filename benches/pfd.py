@@ -191,6 +191,25 @@ def judge_cycles(data, vdd):
     return rows
 
 
+def reset_pulse(rows, within=1.0):
+    """UP and DN overlap (ps) in the judged cycle nearest zero error, which must lie within `within` ps."""
+    if not rows:
+        raise MeasureError("no judged cycles for the reset pulse")
+    try:
+        pairs = [(float(row["error_ps"]), float(row["overlap_ps"])) for row in rows]
+    except (KeyError, TypeError, ValueError) as problem:
+        raise MeasureError(f"a judged cycle lacks its error or overlap: {problem}") from problem
+    if not all(np.isfinite(error) and np.isfinite(overlap) for error, overlap in pairs):
+        raise MeasureError("a judged cycle holds an error or overlap that is not finite")
+    error, overlap = min(pairs, key=lambda pair: abs(pair[0]))
+    if abs(error) > within:
+        raise MeasureError(f"no judged cycle within {within:g} ps of zero error (nearest {error:+.2f} ps)")
+    # Both pulses rise together at zero error, so a detector that resets at all shows an overlap
+    if not overlap > 0:
+        raise MeasureError("UP and DN do not overlap at zero error")
+    return overlap
+
+
 def calibrate(vdd):
     """FB source offset that puts the FB pin edge on the REF pin edge, and the refbuf figures."""
     _, _, data = run_cycles("calibrate", [0.0, 0.0], 0.0)
@@ -283,11 +302,6 @@ def main():
         log("error {error_ps:8.2f} ps  UP {up_ps:7.2f}  DN {dn_ps:7.2f}  both {overlap_ps:6.2f}"
             "  EARLY {early:d}  LATE {late:d}".format(**row))
 
-    # reset pulse at zero error
-    zero = min(sweep_rows, key=lambda row: abs(row["error_ps"]))
-    if abs(zero["error_ps"]) > 1.0:
-        raise MeasureError("no sweep cycle within 1 ps of zero error")
-
     # wrong decisions over the sweep
     wrong = lag_wrong + lead_wrong
     for row in sweep_rows:
@@ -313,7 +327,7 @@ def main():
             row["up_ps"] - row["dn_ps"] for row in small}
 
     figures = {
-        "reset_ps": zero["overlap_ps"],
+        "reset_ps": reset_pulse(sweep_rows),
         "tau_w_min_ps": min(lag_threshold, lead_threshold),
         "tau_w_max_ps": max(lag_threshold, lead_threshold),
         "tau_w_ps": (lag_threshold + lead_threshold) / 2,

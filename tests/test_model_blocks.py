@@ -107,6 +107,34 @@ def test_window_threshold_refuses_the_wrong_side_and_no_bracket():
         blocks.window_threshold(rows([40, 50, 60, 70], [False, True, False, True]), 1)
 
 
+def fake_window(monkeypatch, lead_drift=0.0):
+    """Runs that put FB 3 ps late at the pins (lead_drift more in the leading run), flag LATE past
+    65 ps and EARLY past 55 ps, and overlap 40 ps at zero error and 52 ps elsewhere."""
+    def window_run(name, errors_ps):
+        offset = 3.0 + (lead_drift if name == "window_lead" else 0.0)
+        result = []
+        for requested in errors_ps:
+            error = requested + offset
+            result.append({"error_ps": error, "early": error < -55, "late": error > 65,
+                           "up_ps": 0.0, "dn_ps": 0.0, "overlap_ps": 40.0 if abs(error) < 1 else 52.0})
+        return result, offset
+    monkeypatch.setattr(blocks, "window_run", window_run)
+
+
+def test_lock_window_gives_both_thresholds_and_the_reset_pulse(monkeypatch):
+    fake_window(monkeypatch)
+    lag, lead, pulse = blocks.lock_window()
+    assert lag == pytest.approx(68e-12)
+    assert lead == pytest.approx(60e-12)
+    assert pulse == pytest.approx(40e-12)
+
+
+def test_lock_window_refuses_a_reset_cycle_away_from_zero(monkeypatch):
+    fake_window(monkeypatch, lead_drift=2.0)
+    with pytest.raises(measure.MeasureError):
+        blocks.lock_window()
+
+
 # RAMP
 
 def test_ramp_worst_in_both_orders():

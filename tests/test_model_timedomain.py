@@ -270,13 +270,22 @@ def test_model_error_refuses_bad_input():
         model_error([1.0], [1.0], 0.0)
 
 
-def test_reset_pulse_with_unequal_currents_offsets_the_lock():
-    # 20 ps of both pumps with up 10 % strong puts 2 ps worth of up charge in every cycle
+@pytest.mark.parametrize("pulse, up, down, offset", [
+    (20e-12, 79.2e-6, 72e-6, -2e-12),      # up 10 % strong: DN alone for 2 ps, FB leads
+    (20e-12, 72e-6, 79.2e-6, 2e-12),       # down 10 % strong: UP alone for 2 ps, FB lags
+    (47e-12, 86.4e-6, 72e-6, -9.4e-12),
+    (20e-12, 72e-6, 72e-6, 0.0),
+    (0.0, 79.2e-6, 72e-6, 0.0),
+])
+def test_reset_pulse_with_unequal_currents_offsets_the_lock(pulse, up, down, offset):
+    # the lone pump's time balances the excess charge of the reset pulse: pulse (Iup - Idn) / Ip
     params = nominal()
-    params.reset_pulse = 20e-12
-    params.ip_up = [(0.0, 79.2e-6), (0.7, 79.2e-6)]
+    params.reset_pulse = pulse
+    params.ip_up = [(0.0, up), (0.7, up)]
+    params.ip_dn = [(0.0, down), (0.7, down)]
     plant = Plant(params, phase_error=0.0)
     narrow = Controls(band=10, pump_on=True, preset=False, mult=True, ncode=12)
     errors = [plant.step(narrow).phase_error for _ in range(3000)]
     assert plant.time == pytest.approx(3000 * 4e-9)
-    assert errors[-1] == pytest.approx(-20e-12 * 7.2e-6 / 72e-6, abs=0.3e-12)
+    assert errors[-1] == pytest.approx(offset, abs=0.3e-12)
+    assert max(errors[-50:]) - min(errors[-50:]) < 0.1e-12

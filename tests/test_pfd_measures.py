@@ -161,3 +161,34 @@ def test_scan_rejects_a_window_outside_the_range(monkeypatch, lag):
     fake_detector(monkeypatch, lag=lag, lead=lag)
     with pytest.raises(MeasureError):
         pfd.scan_threshold(0.0, VDD, 1)
+
+
+# RESET PULSE
+
+def cycle(error, overlap):
+    return {"error_ps": error, "overlap_ps": overlap, "up_ps": 0.0, "dn_ps": 0.0, "early": False, "late": False}
+
+
+def test_reset_pulse_is_the_overlap_of_one_cycle():
+    assert pfd.reset_pulse([cycle(0.2, 47.0)]) == pytest.approx(47.0)
+
+
+@pytest.mark.parametrize("nearest, other", [(31.0, 47.0), (47.0, 31.0)])
+def test_reset_pulse_takes_the_cycle_nearest_zero_in_both_orders(nearest, other):
+    # the other cycles lie further from zero on either side
+    rows = [cycle(-0.8, other), cycle(0.3, nearest), cycle(5.0, other)]
+    assert pfd.reset_pulse(rows) == nearest
+    assert pfd.reset_pulse(rows[::-1]) == nearest
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    [cycle(1.5, 47.0), cycle(-2.0, 47.0)],        # none within 1 ps
+    [cycle(0.1, 0.0)],                            # no overlap
+    [cycle(0.1, float("nan"))],
+    [{"error_ps": 0.1}],
+    [{"error_ps": "zero", "overlap_ps": 47.0}],
+])
+def test_reset_pulse_refuses_missing_or_garbled_cycles(rows):
+    with pytest.raises(MeasureError):
+        pfd.reset_pulse(rows)
