@@ -258,12 +258,17 @@ def settle(table, vlock, behavioural, folder, vdd):
     edges = SETTLE_FIRST_REF + PERIOD * np.arange(SETTLE_CYCLES)
     stop = edges[-1] + PERIOD / 2
     signals = ["v(REF)", "v(FB)", "v(VCTRL)", "v(VX)", "v(MULT)", "v(EARLY)", "v(LATE)"]
+    # With every block behavioural, gmin and source stepping fail on the lock window's floating
+    # thermal nodes and the phase integrator that only its .ic holds, so the run starts from the
+    # initial conditions. With any one block more on transistors, gmin stepping finds the operating
+    # point (seen at tt).
+    start = " uic" if behavioural >= set(BLOCKS) - ALWAYS_TRANSISTOR else ""
     deck = netlist(behavioural) + "\n".join(loop_core(behavioural, vdd, mult="MULT") + behavioural_ring(table, vlock, phase)
                                             + lock_detector(vdd) + [
         f"vsrc src 0 {ref_source(edges, vdd)}", "rsrc src REFIN 50",
         f"ven EN 0 {vdd}",
         f".ic v(VCTRL)={vlock:.5f} v(VX)={vlock:.5f} v(DEV)=0 v(MULT)=0 v(MULT_DRIVE)=0" + idle_detector("", behavioural, vdd),
-        saved(signals), SETTLE_METHOD, SETTLE_TOLERANCES, f".tran 5p {stop:.6e} 0 {MAX_STEP}"])
+        saved(signals), SETTLE_METHOD, SETTLE_TOLERANCES, f".tran 5p {stop:.6e} 0 {MAX_STEP}{start}"])
     _, data = run_stepped(deck, folder, "settle", signals, (MAX_STEP, SETTLE_SAFE_STEP), "run (a)")
     time = data["time"]
     ref = measure.edges(time, data["v(ref)"], vdd / 2)
