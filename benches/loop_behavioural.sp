@@ -1,4 +1,4 @@
-* Enntau loop on behavioural blocks at tt, started 0.25 T late
+* Enntau loop on behavioural blocks at tt
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include behavioural.sp
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15
@@ -16,7 +16,8 @@ xvcm VX 0 VDD VDD 0 0 VDD 0 IBV VDD 0 vcm_beh n=20
 xbias VCTRL VDD IREF IBV IRING VMID VDD 0 bias_beh
 xosc VCTRL FB VDD 0 ringdiv_beh phase=0
 
-.ic v(VCTRL)={vlock} v(VX)={vlock}
+* the multiplier's switched share starts at VX, or MULT would share its charge at once
+.ic v(VCTRL)={vlock} v(VX)={vlock} v(xvcm.cm)={vlock}
 .tran 5p 1u uic
 .control
 run
