@@ -276,6 +276,17 @@ Bench infrastructure
   benches now merge identical parallel transistors of a nominal deck into one instance with ``m``,
   which the OSDI model takes exactly (the same time points, edges within 0.001 ps). A seeded deck
   has no identical copies, so nothing merges there.
+- **No operating point with every block behavioural.** With every block but the lock window
+  behavioural, the operating point of run (a) started from a singular matrix at a floating thermal
+  node of the lock window, gmin and source stepping both failed, and ngspice stopped with
+  "timestep too small". The ring's phase integrator is held at DC only by its ``.ic``, which leaves
+  Newton little room. With any one block on transistors the point was found. When every block is
+  behavioural, run (a) now starts from its initial conditions (``uic``), which agreed within
+  0.85 ps with a run that found the point without KLU.
+- **Behavioural multiplier pulled VX down at the start.** The hand deck
+  ``benches/loop_behavioural.sp`` starts under ``uic`` with MULT high, and the multiplier's
+  switched share started at 0 V. It shared its charge with VX, which fell to 20 mV, and the loop
+  never locked. The share now starts at VX.
 - **Ring runs collapsed at ss.** At ss a 2 ps ring run collapsed at a VCTRL step, blamed first on
   START and then on BAND4. These ideal sources drive gates only, and ngspice's convergence test on
   their tiny currents failed. Each control source now has a 1 kΩ bleed to a -0.5 V rail, which

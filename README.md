@@ -147,12 +147,17 @@ case also fails if BAND moves while LOCK is held, or if START is high or RSTN lo
 
 The model in `model/` is a phase-domain loop. `params.py` holds what the blocks bench measured at
 a corner (band tuning tables, Ip up and down against VCTRL, the multiplier's n and leak, R1, Ca, C2,
-τw). `timedomain.py` steps the loop at reference edges with the pump charge, the filter, the
+τw and the detector's reset pulse). `timedomain.py` steps the loop at reference edges with the pump charge, the filter, the
 multiplier's switch, the ring's bands and the divider, and runs the logic's rules in Python for
 cold starts and temperature ramps. `loop.py` gives the small-signal figures. The blocks bench
 (`make blocks`) measures the parameters on transistors at its corner and then runs the model. The
 loop bench builds its model from the same short block runs and its own ring table, and compares it
 with runs (a) and (b) at the reference edges.
+
+At every detector reset both pumps run for the reset pulse, so a mismatch between the UP and DN
+currents moves the locked phase by the pulse times (Iup − Idn)/Ip, with FB leading when UP is the
+stronger. The pulse is the UP and DN overlap of a lock-window cycle at zero error: 46.6 ps at tt,
+63.0 ps at ss and 36.6 ps at ff (blocks bench by hand on commit e577a44, schematic).
 
 ## Commands
 
