@@ -165,7 +165,7 @@ class Bench:
                 dut.CMPOUT.value = int(bool(self.decide(code, calsel, bool(now["CHOP"]))))
 
     def comparator_clocked(self):
-        handle = self.dut.CMPCLK.value
+        handle = self.dut.CMPEN.value
         return handle.is_resolvable and int(handle) == 1
 
     async def register_port(self):

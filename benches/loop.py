@@ -321,7 +321,7 @@ def multiplier_rise(ref, mult, vdd):
 
 TOP_PORTS = ("REFIN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 BAND4 BAND3 BAND2 BAND1 BAND0 NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 "
              "RCODE4 RCODE3 RCODE2 RCODE1 RCODE0 "
-             "MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0 CMPCLK CHOP EARLY LATE CMPOUT VCTRL VX VDD 0")
+             "MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0 CMPEN CHOP EARLY LATE CMPOUT VCTRL VX VDD 0")
 PORTS_OF_TOP = {port.lower() for port in TOP_PORTS.split()} | {"vdd", "fb"}
 START_RELEASE = 0.2e-9
 RESET_RELEASE = 1.5e-9
@@ -360,7 +360,7 @@ def top_deck(band, state, vdd, ref, stop, signals):
     controls = [codes("BAND", band, 5, vdd), codes("NCODE", NCODE, 5, vdd), codes("RCODE", NCODE, 5, vdd),
                 f"vmult MULT 0 {vdd}", "vcalsel CALSEL 0 0", "vpreset PRESET 0 0", f"ven EN 0 {vdd}",
                 *release_sources(vdd), "vnsel2 NSEL2 0 0", f"vnsel1 NSEL1 0 {vdd}", "vnsel0 NSEL0 0 0",
-                "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", "vcmpclk CMPCLK 0 0", "vchop CHOP 0 0"]
+                "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", "vcmpen CMPEN 0 0", "vchop CHOP 0 0"]
     lines = [f"vdd VDD 0 {vdd}", f"vload VDDL 0 {vdd}",
              f"vsrc src 0 {ref}", "rsrc src REFIN 50",
              "x1 " + TOP_PORTS + " enntau", *driven("\n".join(controls))]

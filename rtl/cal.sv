@@ -11,7 +11,7 @@ module cal (
     output logic [4:0] rcode,   // the replica bank in the ramp
     output logic       calsel,
     output logic       chop,
-    output logic       cmpclk,
+    output logic       cmpen,   // calramp clocks the comparator with it
     output logic       done,
     output logic       fail
 );
@@ -270,16 +270,14 @@ module cal (
         return code;
     endfunction
 
-    // COMPARATOR CLOCK
-    // The enable changes just after REF rises, while the inverted REF is low, so the gated
-    // clock cannot glitch. The comparator fires on REF's falling edge.
-    logic comparator_enable;
+    // COMPARATOR ENABLE
+    // calramp gates its own copy of REF with this level, so the enable changes only on REF
+    // rising, half a period away from the decision on REF falling.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            comparator_enable <= 1'b0;
+            cmpen <= 1'b0;
         else
-            comparator_enable <= start || state != IDLE || track_ok;
+            cmpen <= start || state != IDLE || track_ok;
     end
-    assign cmpclk = ~clk & comparator_enable;
 
 endmodule

@@ -27,7 +27,7 @@ module enntau_logic (
     output logic       RSTN,
     output logic [2:0] NSEL,
     output logic [1:0] DIV,
-    output logic       CMPCLK,
+    output logic       CMPEN,
     output logic       CHOP,
 
     // STATUS
@@ -128,7 +128,7 @@ module enntau_logic (
     cal calibration (
         .clk(REF), .rst_n(rst_sync_n), .start(search_start), .track(LOCK && track_en),
         .cmpout(CMPOUT), .ncode(NCODE), .rcode(RCODE), .calsel(CALSEL), .chop(CHOP),
-        .cmpclk(CMPCLK), .done(cal_done), .fail(cal_fail)
+        .cmpen(CMPEN), .done(cal_done), .fail(cal_fail)
     );
 
     // OUTPUT REGISTERS

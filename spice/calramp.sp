@@ -27,7 +27,7 @@ NMN1 a on b VSS nmos_lvt nfin=2 l=20n $ latch pass gate, drives one inverter
 NMP1 a onb b VDD pmos_lvt nfin=2 l=20n $ latch pass gate, drives one inverter
 .ends calramp_tgate
 
-.subckt calramp REF NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 IREF CALSEL VRAMP VR VDD VSS
+.subckt calramp REF NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 IREF CALSEL CMPEN VRAMP VR CMPCLK VDD VSS
 
 * The ramp runs whatever CALSEL is, because the tracker uses it while the loop is locked.
 * CALSEL has no load here yet: the route of the vcm's sense share is not built.
@@ -54,7 +54,7 @@ XIQB q qb VDD VSS calramp_inv
 
 * CAPACITOR CONTROL
 * Q = 1 charges A while B is held on VRAMP. The held capacitor leaves VRAMP when the delayed
-* REF falls and is reset one gate later, so a comparator clocked on REF falling has about
+* REF falls and is reset one gate later, so the comparator, clocked on REF falling, has about
 * 120 ps (RDLY, CDLY) to decide before VRAMP is released and the capacitor is emptied.
 * NCODE reaches the charging capacitor at once, so the first decision after a code change
 * comes from a mixed ramp and must be dropped.
@@ -335,12 +335,20 @@ CVR vrc VSS {200f*cscale}
 NMXV1 vrc VDD VR VSS nmos_lvt nfin=16 l=20n $ dummy of the closed hold switch
 NMXV2 VR VSS VSS VSS nmos_lvt nfin=16 l=20n $ dummy of the open hold switch
 
+* COMPARATOR CLOCK
+* CMPCLK rises one gate after refi falls, and the held capacitor leaves VRAMP after RDLY, CDLY
+* and two gates from the same refi, so the window follows the corners. CMPEN may change only
+* while REF is high, which holds CMPCLK low.
+XIEN CMPEN cmpenb VDD VSS calramp_inv
+XCLK refi cmpenb CMPCLK VDD VSS calramp_nor2
+
 * WIRE LOAD
 CW1 refb VSS {cwire}
 CW2 refi VSS {cwire}
 CW3 rdly VSS {cwire}
 CW4 refdb VSS {cwire}
 CW5 refd VSS {cwire}
+CW60 cmpenb VSS {cwire}
 CW6 s1 VSS {cwire}
 CW7 m1 VSS {cwire}
 CW8 m2 VSS {cwire}

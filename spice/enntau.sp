@@ -1,7 +1,7 @@
 .subckt enntau REFIN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + BAND4 BAND3 BAND2 BAND1 BAND0 NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 RCODE4 RCODE3 RCODE2 RCODE1 RCODE0
 + MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0
-+ CMPCLK CHOP EARLY LATE CMPOUT VCTRL VX VDD VSS
++ CMPEN CHOP EARLY LATE CMPOUT VCTRL VX VDD VSS
 
 * REFERENCE AND DETECTOR
 xrefbuf REFIN REF VDD VSS refbuf
@@ -37,7 +37,7 @@ xdum7 P7 VDD VSS div2load
 xdivn HALF DIV1 DIV0 RSTN FB VDD VSS divn
 
 * CALIBRATION
-xcalramp REF RCODE4 RCODE3 RCODE2 RCODE1 RCODE0 IREF CALSEL VRAMP VR VDD VSS calramp
+xcalramp REF RCODE4 RCODE3 RCODE2 RCODE1 RCODE0 IREF CALSEL CMPEN VRAMP VR CMPCLK VDD VSS calramp
 xsacomp CMPCLK CHOP VRAMP VR CMPOUT VDD VSS sacomp
 
 * WIRE LOADS
@@ -63,4 +63,5 @@ cwhalf HALF VSS {cwire}
 cwhalfb HALFB VSS {cwire}
 cwvramp VRAMP VSS {cwire}
 cwvr VR VSS {cwire}
+cwcmpclk CMPCLK VSS {cwire}
 .ends enntau

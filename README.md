@@ -24,9 +24,9 @@ on every local net.
                     |    +--> logic          VX -- vcm    +------+    +----------+
                     |                        (n·Ca)       | div2 |--->|   divn   |--+
                     +---------------------------------------------- FB (7, 8, 9) ---+
-   calramp (Ic·T/(n·Ca_rep) against K'·Ic·R1_rep, code RCODE) -> sacomp -> CMPOUT -> logic
+   calramp (Ic·T/(n·Ca_rep) against K'·Ic·R1_rep, code RCODE) -CMPCLK-> sacomp -> CMPOUT -> logic
    logic (rtl/): registers, sequencer, band search, lock detector, calibration and tracker
-          -> BAND, NCODE, RCODE, MULT, CALSEL, PRESET, EN, START, RSTN, NSEL, DIV, CMPCLK, CHOP
+          -> BAND, NCODE, RCODE, MULT, CALSEL, PRESET, EN, START, RSTN, NSEL, DIV, CMPEN, CHOP
 ```
 
 ## Results
