@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import cal_netlist  # noqa: E402
 import measure  # noqa: E402
 import pfd  # noqa: E402
 import ring  # noqa: E402
@@ -38,6 +39,10 @@ COLDSTART_CYCLES = 2000                    # 8 us
 COLDSTART_PHASES = [0.0, 1e-9, -1e-9, 1.9e-9]   # FB after REF at reset release, s
 RAMP_TIME = 0.5e-3                         # each way, so the round trip takes 1 ms
 WORKERS = int(os.environ.get("BLOCKS_WORKERS", 2))
+SEEDS = [1, 2, 3, 4, 5]
+SEEDED_CELLS = ("bias", "cp")
+GAIN_VCTRLS = (0.30, 0.40)
+IP_R1_PLAN = 72e-6 * R1                    # V, at N = 16
 
 
 def log(text):
@@ -61,8 +66,9 @@ def timed(name, function, *args):
 
 # PUMP FROM THE BIAS BLOCK
 
-def pump_deck(up, down):
-    return (spicerun.header_at_temperature() + ring.netlist_text(["bias", "cp"])
+def pump_deck(up, down, netlist=None):
+    """The pump's DC sweep; netlist is the bias and cp text, the merged leaf cells unless given."""
+    return (spicerun.header_at_temperature() + (netlist or ring.netlist_text(["bias", "cp"]))
             + "VDD vdd 0 {vdd}\n"
             + f"VCTRL vctrl 0 {VMID}\n"
             + "VM out vctrl 0\n"
@@ -74,10 +80,10 @@ def pump_deck(up, down):
             + f".dc VCTRL 0 {{vdd}} {PUMP_STEP}\n")
 
 
-def pump_sweep(up, down):
+def pump_sweep(up, down, netlist=None, label=""):
     """Current out of the pump into VCTRL (A, signed) against VCTRL, with IREF from the bias block."""
-    name = f"pump_up{int(up)}_dn{int(down)}"
-    _, data = spicerun.run_deck(pump_deck(up, down), folder("pump"), name, signals=["v(vctrl)", "i(vm)"])
+    name = f"pump{label}_up{int(up)}_dn{int(down)}"
+    _, data = spicerun.run_deck(pump_deck(up, down, netlist), folder("pump"), name, signals=["v(vctrl)", "i(vm)"])
     vctrl, current = data["v(vctrl)"], data["i(vm)"]
     if vctrl.size < 10 or vctrl[-1] < spicerun.corner_param("vdd") - PUMP_STEP - 1e-6:
         raise spicerun.SimulationError(f"{name}: the sweep did not reach VDD")
@@ -289,6 +295,144 @@ def tune_for_search(base, temperature, name, start=None):
     return tables, visited, chosen
 
 
+# PUMP AND BIAS UNDER MISMATCH
+
+def seeded_netlist(seed):
+    """Bias and cp flattened with the offsets of one seed, each cell from its own stream; None is nominal."""
+    text = cal_netlist.leaf_text(list(SEEDED_CELLS))
+    cells, streams = [], {}
+    for cell in SEEDED_CELLS:
+        stream = None if seed is None else (seed, spicerun.LEAF_CELLS.index(cell))
+        flat, _ = cal_netlist.flat_cell(text, cell, stream)
+        cells.append(flat)
+        streams[cell] = stream
+    return "".join(cells), streams
+
+
+def gain_deck(netlist):
+    """The bias's ring current at the two VCTRL points, read through a nominal 16-fin copy of the IRING diode."""
+    low, high = GAIN_VCTRLS
+    return (spicerun.header_at_temperature() + netlist
+            + "VDD vdd 0 {vdd}\n"
+            + f"VCTRL vctrl 0 {low}\n"
+            + spicerun.bias_instance() + "\n"
+            + "VCOPY copy 0 0.35\n"
+            + "NCOPY copy iring 0 0 nmos_lvt nfin=16 l=40n\n"
+            + spicerun.BIAS_ITERATIONS
+            + f".dc VCTRL {low} {high + 1e-3} {high - low}\n")
+
+
+def ring_gain(netlist, label):
+    """d IRING / d VCTRL (A/V) between the two VCTRL points, through the copy."""
+    _, data = spicerun.run_deck(gain_deck(netlist), folder("pump"), f"gain{label}", signals=["v(vctrl)", "i(vcopy)"])
+    return current_slope(data["v(vctrl)"], -data["i(vcopy)"])
+
+
+def current_slope(vctrl, current):
+    """Slope between the first and last point of a two-point sweep, which must rise."""
+    vctrl, current = np.asarray(vctrl, dtype=float), np.asarray(current, dtype=float)
+    if vctrl.shape != current.shape or vctrl.size < 2 or not np.all(np.isfinite(current)):
+        raise measure.MeasureError("the gain sweep holds no two finite points")
+    if not vctrl[-1] > vctrl[0]:
+        raise measure.MeasureError("the gain sweep does not rise in VCTRL")
+    gain = (current[-1] - current[0]) / (vctrl[-1] - vctrl[0])
+    if not gain > 0:
+        raise measure.MeasureError(f"the ring current falls with VCTRL ({gain:.3g} A/V)")
+    return float(gain)
+
+
+def seeded_pump(seed):
+    """Pump tables and ring gain of one seed (None: the nominal part through the same flat netlist)."""
+    netlist, streams = seeded_netlist(seed)
+    label = "_nominal" if seed is None else f"_seed{seed}"
+    if seed is not None:
+        log(f"seed {seed}: bias offsets from stream {streams['bias']}, cp offsets from stream {streams['cp']}")
+    tables = pump_tables(*(pump_sweep(*case, netlist=netlist, label=label)
+                           for case in ((True, False), (False, True), (False, False))))
+    return tables, ring_gain(netlist, label)
+
+
+def with_kv_scale(params, scale, pivot):
+    """params with every measured band's slope multiplied by scale about VCTRL pivot."""
+    bands = {}
+    for band, points in params.bands.items():
+        if len(points) < 2:
+            bands[band] = list(points)
+            continue
+        centre = params.frequency_at(band, pivot)
+        bands[band] = [(v, centre + scale * (f - centre)) for v, f in points]
+    return with_bands(params, bands)
+
+
+def seed_figures(params, tables, kv_scale, band, ncode):
+    """The model's small-signal figures with one seed's pump tables and Kv scale."""
+    ip_up, ip_dn, _ = tables
+    pivot = figures_from_params(params, band, DIVIDE, ncode)["vctrl_lock_v"]
+    seeded = with_kv_scale(params, kv_scale, pivot)
+    seeded.ip_up = sorted(ip_up)
+    seeded.ip_dn = sorted(ip_dn)
+    figures = figures_from_params(seeded.check(), band, DIVIDE, ncode)
+    ip = (seeded.pump_up(VMID) + seeded.pump_down(VMID)) / 2
+    figures["ip_r1_error_pct"] = 100 * (ip * params.replica_resistance() / IP_R1_PLAN - 1)
+    return figures
+
+
+def signed_worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no finite values to take the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def seeds_worst(per_seed):
+    """Worst of the seeds' model figures, each in the direction its limit faces."""
+    if not per_seed:
+        raise measure.MeasureError("no seeded figures")
+    names = ("bw_narrow_mhz", "peaking_db", "bw_acq_mhz", "pm_acq_deg", "ip_r1_error_pct")
+    columns = {}
+    for name in names:
+        values = [figures.get(name) for figures in per_seed]
+        if any(value is None for value in values):
+            raise measure.MeasureError(f"a seed has no {name}")
+        values = np.asarray(values, dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"a seed's {name} is not finite")
+        columns[name] = values
+    return {
+        "bw_narrow_seeds_min_mhz": float(columns["bw_narrow_mhz"].min()),
+        "bw_narrow_seeds_max_mhz": float(columns["bw_narrow_mhz"].max()),
+        "peaking_seeds_db": float(columns["peaking_db"].max()),
+        "bw_acq_seeds_mhz": float(columns["bw_acq_mhz"].max()),
+        "pm_acq_seeds_deg": float(columns["pm_acq_deg"].min()),
+        "ip_r1_seeds_error_pct": signed_worst(columns["ip_r1_error_pct"]),
+    }
+
+
+def mismatch_runs():
+    """Nominal flat part, then every seed: pump sweeps and ring gain; two ngspice runs at a time."""
+    with ThreadPoolExecutor(max_workers=min(WORKERS, 2)) as pool:
+        return list(pool.map(seeded_pump, [None, *SEEDS]))
+
+
+def mismatch_figures(params, runs, band, ncode):
+    (_, nominal_gain), *seeded = runs
+    log(f"mismatch: bias and cp at seeds {SEEDS[0]} to {SEEDS[-1]}, delvtrand of {cal_netlist.SIGMA * 1e3:g} mV "
+        f"one sigma on every transistor; ring gain {nominal_gain * 1e3:.4f} mA/V nominal, "
+        f"VCTRL {GAIN_VCTRLS[0]:g} to {GAIN_VCTRLS[1]:g} V")
+    per_seed = []
+    for seed, (tables, gain) in zip(SEEDS, seeded):
+        figures = seed_figures(params, tables, gain / nominal_gain, band, ncode)
+        ip_up, ip_dn = dict(tables[0]), dict(tables[1])
+        up, down = np.interp(VMID, *zip(*sorted(ip_up.items()))), np.interp(VMID, *zip(*sorted(ip_dn.items())))
+        log(f"seed {seed}: Ip up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA at {VMID} V, Kv scale {gain / nominal_gain:.4f}; "
+            f"bw_narrow {figures['bw_narrow_mhz']:.3f} MHz, peaking {figures['peaking_db']:.3f} dB, "
+            f"bw_acq {figures['bw_acq_mhz']:.3f} MHz, PM {figures['pm_acq_deg']:.1f} deg, "
+            f"Ip*R1 {figures['ip_r1_error_pct']:+.2f} %")
+        per_seed.append(figures)
+    return seeds_worst(per_seed)
+
+
 # BENCH
 
 def ring_probe(temperature):
@@ -475,6 +619,10 @@ def main():
             f"bw_acq {extra['bw_acq_mhz']:.3f} MHz, PM {extra['pm_acq_deg']:.1f} deg, Kv {extra['kv_ghz_per_v']:.3f} GHz/V")
     figures["kv_ghz_per_v"] = small["kv_ghz_per_v"]
     figures["ip_ua"] = small["ip_ua"]
+    ip = (params.pump_up(VMID) + params.pump_down(VMID)) / 2
+    log(f"nominal Ip*R1 at {VMID} V: {100 * (ip * params.replica_resistance() / IP_R1_PLAN - 1):+.2f} % "
+        f"against {IP_R1_PLAN:.3f} V")
+    figures.update(mismatch_figures(params, timed("pump and bias under mismatch", mismatch_runs), band, ncode))
     figures["tau_w_ps"] = params.tau_w * 1e12
     figures["leak_na"] = params.leak * 1e9
 

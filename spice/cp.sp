@@ -36,9 +36,25 @@ NGP2 GATEP E VDD VDD pmos_lvt nfin=2 l=20n $ holds the sources off, lvt for low 
 .ends cp_group
 
 * UNIT CELL
+* Each mirror device is eight one-fin instances at gm/ID 10, so the offsets of a cell average out
+* against the reference diode and the replica.
 .subckt cp_unit UP UPB DN DNB GATEN GATEP OUT DUMMYP DUMMYN VDD VSS
-NUN1 downleg GATEN VSS VSS nmos_lvt nfin=2 l=40n $ the IREF device, one 9 uA unit
-NUP1 upleg GATEP VDD VDD pmos_lvt nfin=4 l=40n $ 2.3 uA/fin, vdsat 170 mV against 205 mV at 2 fins (gmid.txt)
+NUN1 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
+NUN2 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
+NUN3 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
+NUN4 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
+NUN5 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
+NUN6 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
+NUN7 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
+NUN8 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
+NUP1 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
+NUP2 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
+NUP3 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
+NUP4 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
+NUP5 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
+NUP6 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
+NUP7 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
+NUP8 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
 NUS1 upleg UPB OUT VDD pmos_slvt nfin=2 l=20n $ UP steer, slvt conducts 8 uA/fin at 0.35 V VSG (gmid.txt)
 NUS2 upleg UP DUMMYP VDD pmos_slvt nfin=2 l=20n $ same as NUS1 so upleg sees one load in both states
 NUS3 downleg DN OUT VSS nmos_slvt nfin=2 l=20n $ DN steer, slvt conducts 11 uA/fin at 0.35 V VGS (gmid.txt)
@@ -53,7 +69,7 @@ CW2 downleg VSS {cwire}
 .subckt cp_amp PLUS MINUS OUT BIASN BIASP VDD VSS
 NAN1 foldp PLUS tailn VSS nmos_slvt nfin=4 l=40n $ 0.25 V VGS at 2.3 uA/fin, works from 0.3 V input (gmid.txt)
 NAN2 mirp MINUS tailn VSS nmos_slvt nfin=4 l=40n $ pair with NAN1
-NAN3 tailn BIASN VSS VSS nmos_lvt nfin=2 l=40n $ IREF unit, 9 uA tail
+NAN3 tailn BIASN VSS VSS nmos_slvt nfin=8 l=560n $ IREF unit, 9 uA tail
 NAP1 foldn PLUS tailp VDD pmos_slvt nfin=4 l=40n $ 0.28 V VSG at 2.3 uA/fin, works up to 0.4 V input (gmid.txt)
 NAP2 mirn MINUS tailp VDD pmos_slvt nfin=4 l=40n $ pair with NAP1
 NAP3 tailp BIASP VDD VDD pmos_lvt nfin=2 l=40n $ 9 uA tail, same device as the bias diode
@@ -95,7 +111,7 @@ XGRP2 eight eightb IREF upbias eightn eightp VDD VSS cp_group
 XGRP3 nine nineb IREF upbias ninen ninep VDD VSS cp_group
 
 * amplifier tail bias
-NTP1 tailbias gaten VSS VSS nmos_lvt nfin=2 l=40n $ IREF unit, off with EN low
+NTP1 tailbias gaten VSS VSS nmos_slvt nfin=8 l=560n $ IREF unit, off with EN low
 NTP2 tailbias tailbias VDD VDD pmos_lvt nfin=2 l=40n $ diode for the three PMOS tails
 
 * replica loop
@@ -103,7 +119,8 @@ NTP2 tailbias tailbias VDD VDD pmos_lvt nfin=2 l=40n $ diode for the three PMOS 
 * what it sinks. CC1 splits the poles around the replica PMOS, and RZ1 moves the Miller zero into
 * the left half plane because the replica gm is only about 0.12 mS (gmid.txt). Without RZ1 the
 * loop rang after the first UP pulse and left the sources off for several cycles.
-XREP VDD VSS VDD VSS gaten gatep replica dummyp dummyn VDD VSS cp_unit
+XREP1 VDD VSS VDD VSS gaten gatep replica dummyp dummyn VDD VSS cp_unit
+XREP2 VDD VSS VDD VSS gaten gatep replica dummyp dummyn VDD VSS cp_unit
 XAMP replica VCTRL upbias gaten tailbias VDD VSS cp_amp
 RZ1 upbias miller {10k*rscale}
 CC1 miller replica {1p*cscale}
@@ -130,7 +147,7 @@ CC3 sourcemiller dummyn {0.5p*cscale}
 * A 9 uA bleed on each dummy keeps its follower out of cutoff while UP or DN is held on, so the
 * follower never rails. A railed follower made the DC sweep fail to converge at ff.
 NBL1 dummyp tailbias VDD VDD pmos_lvt nfin=2 l=40n $ 9 uA, same device as the tail bias diode
-NBL2 dummyn gaten VSS VSS nmos_lvt nfin=2 l=40n $ IREF unit, 9 uA
+NBL2 dummyn gaten VSS VSS nmos_slvt nfin=8 l=560n $ IREF unit, 9 uA
 
 * unit cells
 XU1 UP UPB DN DNB gaten gatep VCTRL dummyp dummyn VDD VSS cp_unit
