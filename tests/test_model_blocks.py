@@ -7,6 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import blocks  # noqa: E402
 import measure  # noqa: E402
+from model.loop import figures_from_params  # noqa: E402
+from model.params import nominal  # noqa: E402
 from model.timedomain import RampResult  # noqa: E402
 
 VCTRL = np.linspace(0.0, 0.7, 15)
@@ -135,3 +137,89 @@ def test_slowest_start_in_both_orders_and_never():
 def test_a_ramp_that_never_locked_counts_as_a_loss():
     results = [RampResult(0.0, 0.001, 0, 0, 2, False), RampResult(0.3, 0.4, 0, 0, 4, True)]
     assert blocks.ramp_worst(results)["ramp_lock_losses"] == 1
+
+
+# PUMP AND BIAS UNDER MISMATCH
+
+def seed(bw=6.0, peaking=0.2, acq=8.0, pm=54.0, ip_r1=-2.0):
+    return {"bw_narrow_mhz": bw, "peaking_db": peaking, "bw_acq_mhz": acq, "pm_acq_deg": pm, "ip_r1_error_pct": ip_r1}
+
+
+def test_seeds_worst_in_both_orders():
+    first = seed(bw=5.5, peaking=0.3, acq=7.5, pm=56.0, ip_r1=+4.0)
+    second = seed(bw=6.5, peaking=0.1, acq=8.5, pm=52.0, ip_r1=-6.0)
+    for seeds in ([first, second], [second, first]):
+        worst = blocks.seeds_worst(seeds)
+        assert worst["bw_narrow_seeds_min_mhz"] == 5.5
+        assert worst["bw_narrow_seeds_max_mhz"] == 6.5
+        assert worst["peaking_seeds_db"] == 0.3
+        assert worst["bw_acq_seeds_mhz"] == 8.5
+        assert worst["pm_acq_seeds_deg"] == 52.0
+        assert worst["ip_r1_seeds_error_pct"] == -6.0
+
+
+def test_ip_r1_worst_keeps_the_sign_of_the_larger_error():
+    assert blocks.signed_worst([-3.0, 5.0]) == 5.0
+    assert blocks.signed_worst([5.0, -3.0]) == 5.0
+    assert blocks.signed_worst([3.0, -5.0]) == -5.0
+    assert blocks.signed_worst([-5.0, 3.0]) == -5.0
+
+
+@pytest.mark.parametrize("broken", [[], [seed(), {"bw_narrow_mhz": 6.0}], [seed(pm=float("nan"))], [seed(ip_r1=None)]])
+def test_seeds_worst_refuses_missing_or_garbled_seeds(broken):
+    with pytest.raises(measure.MeasureError):
+        blocks.seeds_worst(broken)
+
+
+def test_signed_worst_refuses_nothing_or_not_finite():
+    with pytest.raises(measure.MeasureError):
+        blocks.signed_worst([])
+    with pytest.raises(measure.MeasureError):
+        blocks.signed_worst([1.0, float("inf")])
+
+
+def test_current_slope_of_a_known_line():
+    assert blocks.current_slope([0.30, 0.40], [400e-6, 405e-6]) == pytest.approx(50e-6)
+    assert blocks.current_slope(np.array([0.30, 0.40]), np.array([100e-6, 110e-6])) == pytest.approx(100e-6)
+
+
+@pytest.mark.parametrize("vctrl, current", [([0.40, 0.30], [400e-6, 405e-6]), ([0.30, 0.40], [405e-6, 400e-6]),
+                                            ([0.30], [400e-6]), ([0.30, 0.40], [400e-6]),
+                                            ([0.30, 0.40], [400e-6, float("nan")])])
+def test_current_slope_refuses_a_falling_short_or_garbled_sweep(vctrl, current):
+    with pytest.raises(measure.MeasureError):
+        blocks.current_slope(vctrl, current)
+
+
+def test_kv_scale_moves_the_slope_and_keeps_the_pivot():
+    params = nominal()
+    scaled = blocks.with_kv_scale(params, 1.2, 0.35)
+    assert scaled.kv_at(10, 0.35) == pytest.approx(1.2 * params.kv_at(10, 0.35))
+    assert scaled.frequency_at(10, 0.35) == pytest.approx(params.frequency_at(10, 0.35))
+    assert scaled.frequency_at(10, 0.45) > params.frequency_at(10, 0.45)
+
+
+def test_seed_figures_follow_the_seed_pump_and_kv():
+    params = nominal()
+    same = blocks.seed_figures(params, (params.ip_up, params.ip_dn, 0.0), 1.0, 10, 12)
+    assert same["bw_narrow_mhz"] == pytest.approx(figures_from_params(params, 10, 16, 12)["bw_narrow_mhz"])
+    assert same["ip_r1_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    low = [(v, 0.9 * i) for v, i in params.ip_up]
+    weaker = blocks.seed_figures(params, (low, low, 0.0), 1.0, 10, 12)
+    assert weaker["ip_r1_error_pct"] == pytest.approx(-10.0)
+    assert weaker["bw_narrow_mhz"] < same["bw_narrow_mhz"]
+    slower = blocks.seed_figures(params, (params.ip_up, params.ip_dn, 0.0), 0.8, 10, 12)
+    assert slower["kv_ghz_per_v"] == pytest.approx(0.8 * same["kv_ghz_per_v"])
+    assert slower["ip_r1_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_seeded_netlists_draw_each_cell_from_its_own_stream(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    text, streams = blocks.seeded_netlist(2)
+    assert streams["bias"] != streams["cp"] and streams["bias"][0] == streams["cp"][0] == 2
+    assert ".subckt bias" in text and ".subckt cp" in text and "m=" not in text
+    offsets = [float(word.split("=")[1]) for word in text.split() if word.startswith("delvtrand=")]
+    assert len(offsets) > 500 and 0.008 < np.std(offsets) < 0.012
+    nominal_text, streams = blocks.seeded_netlist(None)
+    assert streams == {"bias": None, "cp": None}
+    assert all(word == "delvtrand=0" for word in nominal_text.split() if word.startswith("delvtrand="))
