@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import ring  # noqa: E402
 import spicerun  # noqa: E402
 
 SELECT = {14: (0, 0, 1), 16: (0, 1, 0), 18: (1, 0, 0)}  # NSEL2 NSEL1 NSEL0
@@ -57,7 +58,7 @@ def dc_deck(case):
 def dc_sweep(folder, case):
     """Output current (A, positive into VCTRL) against the swept VCTRL for case = (n, up, dn, en)."""
     name = "dc_n{}_up{}_dn{}_en{}".format(*case)
-    deck = spicerun.header_text() + spicerun.netlist_text(["bias", "cp"]) + dc_deck(case)
+    deck = spicerun.header_text() + ring.netlist_text(["bias", "cp"]) + dc_deck(case)
     _, data = spicerun.run_deck(deck, folder, name, signals=["v(vctrl)", "i(vm)"])
     vctrl, current = data["v(vctrl)"], data.get("i(vm)")
     if vctrl.size < 3 or vctrl[-1] < spicerun.corner_param("vdd") - STEP - 1e-6:
@@ -69,7 +70,7 @@ def dc_sweep(folder, case):
 
 def reference_current(folder):
     """IREF from the bias block (A), through a 1:1 copy of its reference diode with the drain at the lock point."""
-    deck = (spicerun.header_text() + spicerun.netlist_text(["bias"]) + bias_lines("vctrl")
+    deck = (spicerun.header_text() + ring.netlist_text(["bias"]) + bias_lines("vctrl")
             + f"VCTRL vctrl 0 {LOCK_POINT}\n"
             + "NCOPY copy iref 0 0 nmos_slvt nfin=8 l=560n\n"
             + f"VCOPY copy 0 {LOCK_POINT}\n.op\n")
@@ -168,7 +169,7 @@ def transient_deck(hold=LOCK_POINT):
 
 def pulse_charges(folder):
     """Charge of the last UP and the last DN pulse (C, both positive)."""
-    deck = spicerun.header_text() + spicerun.netlist_text(["bias", "cp"]) + transient_deck()
+    deck = spicerun.header_text() + ring.netlist_text(["bias", "cp"]) + transient_deck()
     _, data = spicerun.run_deck(deck, folder, "pulses", signals=["i(vm)", "v(up)", "v(dn)"])
     t, current = data["time"], data["i(vm)"]
     half = spicerun.corner_param("vdd") / 2

@@ -191,13 +191,13 @@ CW3 VREF VSS {cwire}
 * START-UP
 * The reference also rests with no current. A weak pull-up raises K while A is low, and NNST
 * then draws the reference diode on. Once A is up, NNK holds K low and NNST off. RSU keeps a
-* trickle of 1 % into the sram diode, so that no operating point with the reference off exists
+* trickle into the sram diode, so that no operating point with the reference off exists
 * (without it the DC solution failed in one deck of 180 across corners and supplies).
 NPK K VSS VDD VDD pmos_sram nfin=1 l=80n $ weak pull-up
 NNK K A VSS VSS nmos_lvt nfin=2 l=40n $ holds K low once A is up
 NNST Y K VSS VSS nmos_sram nfin=1 l=40n $ start-up pull-down
 CW4 K VSS {cwire}
-RSU VDD A {4meg*rscale} $ 60 nA, 0.3 mV on VREF
+RSU VDD A {4meg*rscale} $ 60 nA, 0.1 mV on VREF
 
 * PUMP AND VCM REFERENCES
 * Every mirror of IREF is a whole number of 9 uA units of eight fins at l=560n (gm/ID 10). The

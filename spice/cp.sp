@@ -117,8 +117,9 @@ NTP2 tailbias tailbias VDD VDD pmos_lvt nfin=2 l=40n $ diode for the three PMOS 
 * replica loop
 * The amplifier sets upbias so that the replica cell, with its own output held at VCTRL, sources
 * what it sinks. CC1 splits the poles around the replica PMOS, and RZ1 moves the Miller zero into
-* the left half plane because the replica gm is only about 0.12 mS (gmid.txt). Without RZ1 the
-* loop rang after the first UP pulse and left the sources off for several cycles.
+* the left half plane because the replica gm is only about 0.2 mS. Without RZ1 the loop rang after
+* the first UP pulse and left the sources off for several cycles. Two replica cells average the
+* offsets of their mirror devices against the units.
 XREP1 VDD VSS VDD VSS gaten gatep replica dummyp dummyn VDD VSS cp_unit
 XREP2 VDD VSS VDD VSS gaten gatep replica dummyp dummyn VDD VSS cp_unit
 XAMP replica VCTRL upbias gaten tailbias VDD VSS cp_amp
