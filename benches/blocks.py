@@ -67,12 +67,19 @@ def timed(name, function, *args):
 # PUMP FROM THE BIAS BLOCK
 
 def pump_deck(up, down, netlist=None):
-    """The pump's DC sweep; netlist is the bias and cp text, the merged leaf cells unless given."""
+    """The pump's DC sweep; netlist is the bias and cp text, the merged leaf cells unless given.
+
+    A given netlist is a seeded part, whose bias holds its control input at VMID: near VDD the
+    sweep of a flat bias stalled on its reference loop (xbias.y) at ss and -40 C, and IREF does
+    not depend on that input.
+    """
+    bias_control = "VCTRL" if netlist is None else "vbias"
     return (spicerun.header_at_temperature() + (netlist or ring.netlist_text(["bias", "cp"]))
             + "VDD vdd 0 {vdd}\n"
             + f"VCTRL vctrl 0 {VMID}\n"
             + "VM out vctrl 0\n"
-            + spicerun.bias_instance() + "\n"
+            + ("" if netlist is None else f"VBIAS vbias 0 {VMID}\n")
+            + spicerun.bias_instance(bias_control) + "\n"
             + f"XCP {'vdd' if up else '0'} {'0' if up else 'vdd'} {'vdd' if down else '0'} {'0' if down else 'vdd'}"
             + f" iref {SELECT_16} vdd out vdd 0 cp\n"
             + ".option rshunt=1e12\n"
@@ -342,11 +349,12 @@ def current_slope(vctrl, current):
 
 
 def seeded_pump(seed):
-    """Pump tables and ring gain of one seed (None: the nominal part through the same flat netlist)."""
+    """Pump tables and ring gain of one seed; None gives the nominal part's gain alone, through the same flat netlist."""
     netlist, streams = seeded_netlist(seed)
-    label = "_nominal" if seed is None else f"_seed{seed}"
-    if seed is not None:
-        log(f"seed {seed}: bias offsets from stream {streams['bias']}, cp offsets from stream {streams['cp']}")
+    if seed is None:
+        return None, ring_gain(netlist, "_nominal")
+    log(f"seed {seed}: bias offsets from stream {streams['bias']}, cp offsets from stream {streams['cp']}")
+    label = f"_seed{seed}"
     tables = pump_tables(*(pump_sweep(*case, netlist=netlist, label=label)
                            for case in ((True, False), (False, True), (False, False))))
     return tables, ring_gain(netlist, label)
@@ -410,7 +418,7 @@ def seeds_worst(per_seed):
 
 
 def mismatch_runs():
-    """Nominal flat part, then every seed: pump sweeps and ring gain; two ngspice runs at a time."""
+    """The nominal flat part's ring gain, then every seed's pump sweeps and ring gain; two ngspice runs at a time."""
     with ThreadPoolExecutor(max_workers=min(WORKERS, 2)) as pool:
         return list(pool.map(seeded_pump, [None, *SEEDS]))
 
