@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -92,10 +93,10 @@ def _environment():
         pdk = env.get("PDK_ROOT", "/opt/pdk")
         text = ("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
                 f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-        # Parallel runs share this file, so it is replaced whole and only when it differs.
+        # Parallel runs and threads share this file, so it is replaced whole and only when it differs.
         init = folder / ".spiceinit"
         if not init.exists() or init.read_text() != text:
-            spare = folder / f".spiceinit.{os.getpid()}"
+            spare = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
             spare.write_text(text)
             spare.replace(init)
         env["SPICE_USERINIT_DIR"] = str(folder)
