@@ -142,8 +142,9 @@ Cases of the second reading
      - CALSEL enables the vcm's mirror whatever MULT is, and the cal bench takes MULT, CALSEL and
        NCODE from the whole sequencer.
      - CALSEL now runs the mirror whatever MULT is (n 19.81 at code 12 with MULT low, ``make vcm``),
-       and the logic drives NCODE, RCODE, CALSEL and CHOP in the cal bench. The bench still holds
-       MULT low itself.
+       and the cal bench co-simulates the whole logic, so NCODE, RCODE, CALSEL, CHOP and MULT come
+       from it. A run whose MULT rises before DONE fails, and the AC run takes MULT as the lock
+       detector leaves it.
    * - R3
      - Only P0 carries the divider's clock input, and the phase-spacing bench leaves it out, so P0
        shifts by more than the 0.6 ps left in the budget.
