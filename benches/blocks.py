@@ -444,7 +444,8 @@ def mismatch_figures(params, runs, band, ncode):
         log(f"seed {seed}: Ip up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA at {VMID} V, Kv scale {gain / nominal_gain:.4f}; "
             f"bw_narrow {figures['bw_narrow_mhz']:.3f} MHz, peaking {figures['peaking_db']:.3f} dB, "
             f"bw_acq {figures['bw_acq_mhz']:.3f} MHz, PM {figures['pm_acq_deg']:.1f} deg, "
-            f"Ip*R1 {figures['ip_r1_error_pct']:+.2f} %")
+            f"Ip*R1 {figures['ip_r1_error_pct']:+.2f} %, "
+            f"locked phase moved {-params.reset_pulse * (up - down) / down * 1e12:+.2f} ps by the reset pulse")
         per_seed.append(figures)
     return seeds_worst(per_seed)
 
