@@ -32,10 +32,9 @@ The runs used the circuits of the working tree as they stood at the time:
 .. csv-table::
    :header: git describe,spice/ contents hash,Changed or new files in spice/
 
-   ``2c3a22e``,``16522c6742e9``,none
-   ``406b3a2``,``16522c6742e9``,none
-   ``e47805c``,``16522c6742e9``,none
-   ``406b3a2-dirty``,``16522c6742e9``,none
+   ``a83e0e4``,``00d07853e568``,none
+   ``5a3ec40``,``00d07853e568``,none
+   ``5a3ec40-dirty``,``00d07853e568``,none
 
 The commit moved while the crossings ran, but the contents of spice/ were the same in every run.
 
@@ -45,32 +44,32 @@ Runs
 .. csv-table::
    :header: Run,Command,Outcome,Figures missed,Wall (min),CPU (min),Circuits at start
 
-   slow_cold/vcm,``python3 benches/vcm.py``,failed,1,1.7,2.8,``2c3a22e 16522c6742e9``
-   slow_cold/cp,``python3 benches/cp.py``,failed,1,2.5,5.0,``406b3a2 16522c6742e9``
-   slow_cold/pfd,``python3 benches/pfd.py``,ran,0,1.6,3.0,``e47805c 16522c6742e9``
-   slow_cold/cal,``python3 benches/cal.py``,ran,1,3.2,6.4,``e47805c 16522c6742e9``
-   slow_cold/ring,``python3 benches/ring.py``,ran,0,1.4,2.2,``e47805c 16522c6742e9``
-   slow_cold/div,``python3 benches/div.py``,failed,1,2.5,4.5,``e47805c 16522c6742e9``
-   fast_hot/vcm,``python3 benches/vcm.py``,ran,2,1.8,2.8,``2c3a22e 16522c6742e9``
-   fast_hot/cp,``python3 benches/cp.py``,ran,1,0.7,0.8,``e47805c 16522c6742e9``
-   fast_hot/pfd,``python3 benches/pfd.py``,ran,0,1.3,2.4,``e47805c 16522c6742e9``
-   fast_hot/cal,``python3 benches/cal.py``,ran,2,3.4,6.6,``e47805c 16522c6742e9``
-   fast_hot/ring,``python3 benches/ring.py``,ran,1,1.1,1.7,``e47805c 16522c6742e9``
-   fast_hot/div,``python3 benches/div.py``,ran,0,2.8,5.2,``e47805c 16522c6742e9``
-   ff_slow_rc/vcm,``python3 benches/vcm.py``,ran,1,1.8,3.0,``2c3a22e 16522c6742e9``
-   ff_slow_rc/cp,``python3 benches/cp.py``,ran,0,0.7,1.3,``e47805c 16522c6742e9``
-   ff_slow_rc/pfd,``python3 benches/pfd.py``,ran,0,1.5,2.9,``e47805c 16522c6742e9``
-   ff_slow_rc/cal,``python3 benches/cal.py``,ran,1,3.2,6.4,``e47805c 16522c6742e9``
-   ff_slow_rc/ring,``python3 benches/ring.py``,ran,0,2.6,4.4,``e47805c 16522c6742e9``
-   ff_slow_rc/div,``python3 benches/div.py``,ran,0,2.7,5.2,``e47805c 16522c6742e9``
-   ss_fast_rc/vcm,``python3 benches/vcm.py``,ran,2,1.7,2.7,``2c3a22e 16522c6742e9``
-   ss_fast_rc/cp,``python3 benches/cp.py``,ran,3,0.7,0.8,``406b3a2-dirty 16522c6742e9``
-   ss_fast_rc/pfd,``python3 benches/pfd.py``,ran,0,1.2,2.4,``e47805c 16522c6742e9``
-   ss_fast_rc/cal,``python3 benches/cal.py``,ran,2,3.5,6.9,``e47805c 16522c6742e9``
-   ss_fast_rc/ring,``python3 benches/ring.py``,ran,1,1.3,2.1,``e47805c 16522c6742e9``
-   ss_fast_rc/div,``python3 benches/div.py``,ran,0,2.7,5.0,``e47805c 16522c6742e9``
+   slow_cold/vcm,``python3 benches/vcm.py``,ran,1,1.4,2.5,``a83e0e4 00d07853e568``
+   slow_cold/cp,``python3 benches/cp.py``,ran,0,1.2,2.4,``a83e0e4 00d07853e568``
+   slow_cold/pfd,``python3 benches/pfd.py``,ran,0,1.4,2.8,``a83e0e4 00d07853e568``
+   slow_cold/cal,``python3 benches/cal.py``,ran,1,4.7,8.3,``a83e0e4 00d07853e568``
+   slow_cold/ring,``python3 benches/ring.py``,ran,0,1.1,1.7,``5a3ec40 00d07853e568``
+   slow_cold/div,``python3 benches/div.py``,failed,1,2.8,5.1,``5a3ec40 00d07853e568``
+   fast_hot/vcm,``python3 benches/vcm.py``,ran,2,1.4,2.4,``a83e0e4 00d07853e568``
+   fast_hot/cp,``python3 benches/cp.py``,ran,0,0.6,0.9,``a83e0e4 00d07853e568``
+   fast_hot/pfd,``python3 benches/pfd.py``,ran,0,1.2,2.2,``a83e0e4 00d07853e568``
+   fast_hot/cal,``python3 benches/cal.py``,ran,1,4.6,8.3,``a83e0e4 00d07853e568``
+   fast_hot/ring,``python3 benches/ring.py``,ran,1,0.9,1.3,``5a3ec40 00d07853e568``
+   fast_hot/div,``python3 benches/div.py``,ran,0,2.8,4.9,``5a3ec40 00d07853e568``
+   ff_slow_rc/vcm,``python3 benches/vcm.py``,ran,1,1.6,2.7,``a83e0e4 00d07853e568``
+   ff_slow_rc/cp,``python3 benches/cp.py``,ran,0,0.7,1.1,``5a3ec40 00d07853e568``
+   ff_slow_rc/pfd,``python3 benches/pfd.py``,ran,0,1.6,2.8,``5a3ec40 00d07853e568``
+   ff_slow_rc/cal,``python3 benches/cal.py``,ran,1,4.6,8.4,``5a3ec40 00d07853e568``
+   ff_slow_rc/ring,``python3 benches/ring.py``,ran,1,2.0,3.5,``5a3ec40-dirty 00d07853e568``
+   ff_slow_rc/div,``python3 benches/div.py``,ran,0,2.5,4.8,``5a3ec40-dirty 00d07853e568``
+   ss_fast_rc/vcm,``python3 benches/vcm.py``,ran,2,1.5,2.6,``a83e0e4 00d07853e568``
+   ss_fast_rc/cp,``python3 benches/cp.py``,ran,6,0.7,0.9,``5a3ec40 00d07853e568``
+   ss_fast_rc/pfd,``python3 benches/pfd.py``,ran,0,1.1,2.1,``5a3ec40 00d07853e568``
+   ss_fast_rc/cal,``python3 benches/cal.py``,ran,2,4.6,8.4,``5a3ec40 00d07853e568``
+   ss_fast_rc/ring,``python3 benches/ring.py``,ran,1,1.1,1.7,``5a3ec40-dirty 00d07853e568``
+   ss_fast_rc/div,``python3 benches/div.py``,ran,0,2.3,4.3,``5a3ec40-dirty 00d07853e568``
 
-The runs took 86.6 CPU-minutes (user and system, ngspice included).
+The runs took 86.0 CPU-minutes (user and system, ngspice included).
 
 Figures
 -------
@@ -93,8 +92,39 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    :header: Crossing,Bench,Figure,Value,Limit,Verdict
    :widths: 12, 6, 18, 10, 40, 8
 
-   slow_cold,vcm,(run),failed,the bench exited with 1,missed
-   slow_cold,cp,(run),failed,the bench exited with 1,missed
+   slow_cold,vcm,c1_pf_code0,224.5,,
+   slow_cold,vcm,c1_pf_code12,416.9,,
+   slow_cold,vcm,c1_pf_code31,721.5,,
+   slow_cold,vcm,c1_pf_mult0,21.21,,
+   slow_cold,vcm,n_calsel_mult0,19.74,,
+   slow_cold,vcm,n_code0,10.63,,
+   slow_cold,vcm,n_code12,19.74,,
+   slow_cold,vcm,n_code31,34.16,,
+   slow_cold,vcm,rseries_ohm,60.12,,
+   slow_cold,vcm,leak_na,55.45,"at most 150 (plan, 0.25 % of Ip)",met
+   slow_cold,vcm,leak_mult0_na,0.8149,,
+   slow_cold,vcm,vx_step_err_pct,-4.918,,
+   slow_cold,vcm,idd_ua,15.16,,
+   slow_cold,vcm,r1_ohm_eff,3110,,
+   slow_cold,vcm,preset_settle_ns,11.02,,
+   slow_cold,vcm,vx_ring_mv,0.02067,,
+   slow_cold,vcm,vx_settle_ns,0.385,,
+   slow_cold,vcm,vcm_offset_ps,1181,"-18 to 18 (project row, vcm_offset)",missed
+   slow_cold,vcm,acq_c_err_pct,-4.554,"-10 to 10 (project row, vcm_acquisition_c)",met
+   slow_cold,vcm,switch_step_mv,0.4386,"-5 to 5 (project row, vcm_switch_step)",met
+   slow_cold,cp,iup_ua,57.07,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
+   slow_cold,cp,idn_ua,57.07,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
+   slow_cold,cp,match_pct,0.4814,at most 2 (plan),met
+   slow_cold,cp,match_pct_n14,0.4813,at most 2 (plan),met
+   slow_cold,cp,match_pct_n18,0.4814,at most 2 (plan),met
+   slow_cold,cp,leak_na,10.99,,
+   slow_cold,cp,idle_na,0.03217,,
+   slow_cold,cp,ip_ratio_n14,0.875,,
+   slow_cold,cp,ip_ratio_n18,1.125,,
+   slow_cold,cp,q_up_fc,5.702,,
+   slow_cold,cp,q_dn_fc,5.76,,
+   slow_cold,cp,q_mismatch_pct,-1.014,,
+   slow_cold,cp,iref_error_pct,-3.977,-7 to 7 (plan),met
    slow_cold,pfd,reset_ps,52.74,,
    slow_cold,pfd,tau_w_min_ps,64.7,at least 55 (plan),met
    slow_cold,pfd,tau_w_max_ps,66.29,at most 85 (plan),met
@@ -112,56 +142,59 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    slow_cold,pfd,ref_rise_ps,10.02,,
    slow_cold,pfd,fd_slow_net_ps,1.013e+04,,
    slow_cold,pfd,fd_fast_net_ps,-1.141e+04,,
-   slow_cold,cal,rc_error_pct,68.91,"-5 to 5 (specification, cal_trimmed)",missed
-   slow_cold,cal,rc_error_nominal_pct,0.2106,,
-   slow_cold,cal,untrimmed_pct,30.27,"25 to 35 (specification, cal_untrimmed_slow)",met
+   slow_cold,cal,rc_error_pct,77.59,"-5 to 5 (specification, cal_trimmed)",missed
+   slow_cold,cal,rc_error_nominal_pct,0.2141,,
+   slow_cold,cal,untrimmed_pct,30.28,"25 to 35 (specification, cal_untrimmed_slow)",met
    slow_cold,cal,cal_fail,0,"at most 0 (project row, cal_fail)",met
-   slow_cold,cal,zero_error_pct,82.02,,
+   slow_cold,cal,code_margin,4,,
+   slow_cold,cal,zero_error_pct,91,,
    slow_cold,cal,untrimmed_zero_pct,37.72,,
-   slow_cold,ring,fmin_ghz,1.98,"at most 3.4 (specification, range_low)",met
-   slow_cold,ring,fmax_ghz,4.887,"at least 4.6 (specification, range_high)",met
-   slow_cold,ring,overlap_min,0.8976,"at least 0.333 (specification, band_overlap)",met
-   slow_cold,ring,start_ns,0.1592,at most 2 (plan),met
-   slow_cold,ring,kv_ghz_per_v,3.422,2.19 to 3.81 (plan),met
-   slow_cold,ring,lock_band,2,,
-   slow_cold,ring,f_lock_ghz,4.043,,
-   slow_cold,ring,kv_b2,3.422,,
-   slow_cold,ring,kv_b3,3.335,,
-   slow_cold,ring,kv_b4,3.252,,
-   slow_cold,ring,power_mw,0.2502,,
+   slow_cold,cal,hold_margin_ps,61.6,"at least 20 (project row, cal_hold_margin)",met
+   slow_cold,ring,fmin_ghz,2.044,"at most 3.4 (specification, range_low)",met
+   slow_cold,ring,fmax_ghz,5.028,"at least 4.6 (specification, range_high)",met
+   slow_cold,ring,overlap_min,0.8978,"at least 0.333 (specification, band_overlap)",met
+   slow_cold,ring,start_ns,0.1408,at most 2 (plan),met
+   slow_cold,ring,kv_ghz_per_v,3.333,2.19 to 3.81 (plan),met
+   slow_cold,ring,lock_band,4,,
+   slow_cold,ring,f_lock_ghz,3.957,,
+   slow_cold,ring,kv_b3,3.417,,
+   slow_cold,ring,kv_b4,3.333,,
+   slow_cold,ring,kv_b5,3.252,,
+   slow_cold,ring,power_mw,0.584,,
    slow_cold,div,(run),failed,the bench exited with 1,missed
-   fast_hot,vcm,c1_pf_code0,244.7,,
-   fast_hot,vcm,c1_pf_code12,349.1,,
-   fast_hot,vcm,c1_pf_code31,516.1,,
+   fast_hot,vcm,c1_pf_code0,192,,
+   fast_hot,vcm,c1_pf_code12,349.7,,
+   fast_hot,vcm,c1_pf_code31,600.7,,
    fast_hot,vcm,c1_pf_mult0,17.3,,
-   fast_hot,vcm,n_calsel_mult0,20.2,,
-   fast_hot,vcm,n_code0,14.16,,
-   fast_hot,vcm,n_code12,20.2,,
-   fast_hot,vcm,n_code31,29.87,,
-   fast_hot,vcm,rseries_ohm,457.2,,
-   fast_hot,vcm,leak_na,336,"at most 180 (plan, 0.25 % of Ip)",missed
-   fast_hot,vcm,leak_mult0_na,606,,
-   fast_hot,vcm,vx_step_err_pct,1.591,,
-   fast_hot,vcm,idd_ua,16.18,,
+   fast_hot,vcm,n_calsel_mult0,20.24,,
+   fast_hot,vcm,n_code0,11.11,,
+   fast_hot,vcm,n_code12,20.24,,
+   fast_hot,vcm,n_code31,34.76,,
+   fast_hot,vcm,rseries_ohm,456.5,,
+   fast_hot,vcm,leak_na,438.8,"at most 180 (plan, 0.25 % of Ip)",missed
+   fast_hot,vcm,leak_mult0_na,765.9,,
+   fast_hot,vcm,vx_step_err_pct,1.501,,
+   fast_hot,vcm,idd_ua,16.36,,
    fast_hot,vcm,r1_ohm_eff,2080,,
    fast_hot,vcm,preset_settle_ns,6.424,,
-   fast_hot,vcm,vx_ring_mv,0.08526,,
-   fast_hot,vcm,vx_settle_ns,0.865,,
-   fast_hot,vcm,vcm_offset_ps,353,"-18 to 18 (project row, vcm_offset)",missed
-   fast_hot,vcm,acq_c_err_pct,2.329,"-10 to 10 (project row, vcm_acquisition_c)",met
-   fast_hot,vcm,switch_step_mv,2.027,"-5 to 5 (project row, vcm_switch_step)",met
-   fast_hot,cp,iup_ua,88.5,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",met
-   fast_hot,cp,idn_ua,88.32,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",met
-   fast_hot,cp,match_pct,1.921,at most 2 (plan),met
-   fast_hot,cp,match_pct_n14,2.048,at most 2 (plan),missed
-   fast_hot,cp,match_pct_n18,1.796,at most 2 (plan),met
-   fast_hot,cp,leak_na,134.8,,
-   fast_hot,cp,idle_na,64.57,,
-   fast_hot,cp,ip_ratio_n14,0.8721,,
-   fast_hot,cp,ip_ratio_n18,1.129,,
-   fast_hot,cp,q_up_fc,8.811,,
-   fast_hot,cp,q_dn_fc,8.936,,
-   fast_hot,cp,q_mismatch_pct,-1.407,,
+   fast_hot,vcm,vx_ring_mv,0.08,,
+   fast_hot,vcm,vx_settle_ns,0.985,,
+   fast_hot,vcm,vcm_offset_ps,522.4,"-18 to 18 (project row, vcm_offset)",missed
+   fast_hot,vcm,acq_c_err_pct,2.997,"-10 to 10 (project row, vcm_acquisition_c)",met
+   fast_hot,vcm,switch_step_mv,2.126,"-5 to 5 (project row, vcm_switch_step)",met
+   fast_hot,cp,iup_ua,87.96,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",met
+   fast_hot,cp,idn_ua,87.84,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",met
+   fast_hot,cp,match_pct,0.737,at most 2 (plan),met
+   fast_hot,cp,match_pct_n14,0.7874,at most 2 (plan),met
+   fast_hot,cp,match_pct_n18,0.8354,at most 2 (plan),met
+   fast_hot,cp,leak_na,313.4,,
+   fast_hot,cp,idle_na,61.22,,
+   fast_hot,cp,ip_ratio_n14,0.8749,,
+   fast_hot,cp,ip_ratio_n18,1.125,,
+   fast_hot,cp,q_up_fc,8.783,,
+   fast_hot,cp,q_dn_fc,8.825,,
+   fast_hot,cp,q_mismatch_pct,-0.4803,,
+   fast_hot,cp,iref_error_pct,-1.046,-7 to 7 (plan),met
    fast_hot,pfd,reset_ps,46.94,,
    fast_hot,pfd,tau_w_min_ps,75.39,at least 55 (plan),met
    fast_hot,pfd,tau_w_max_ps,75.84,at most 85 (plan),met
@@ -179,64 +212,67 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    fast_hot,pfd,ref_rise_ps,8.044,,
    fast_hot,pfd,fd_slow_net_ps,1.017e+04,,
    fast_hot,pfd,fd_fast_net_ps,-1.138e+04,,
-   fast_hot,cal,rc_error_pct,36.3,"-5 to 5 (specification, cal_trimmed)",missed
-   fast_hot,cal,rc_error_nominal_pct,5.79,,
-   fast_hot,cal,untrimmed_pct,-27.28,"-35 to -25 (specification, cal_untrimmed_fast)",met
-   fast_hot,cal,cal_fail,1,"at most 0 (project row, cal_fail)",missed
-   fast_hot,cal,zero_error_pct,89.77,,
-   fast_hot,cal,untrimmed_zero_pct,-7.734,,
-   fast_hot,ring,fmin_ghz,2.394,"at most 3.4 (specification, range_low)",met
-   fast_hot,ring,fmax_ghz,6.5,"at least 4.6 (specification, range_high)",met
-   fast_hot,ring,overlap_min,0.7596,"at least 0.333 (specification, band_overlap)",met
-   fast_hot,ring,start_ns,0.119,at most 2 (plan),met
-   fast_hot,ring,kv_ghz_per_v,1.98,2.19 to 3.81 (plan),missed
+   fast_hot,cal,rc_error_pct,47.91,"-5 to 5 (specification, cal_trimmed)",missed
+   fast_hot,cal,rc_error_nominal_pct,3.159,,
+   fast_hot,cal,untrimmed_pct,-27.14,"-35 to -25 (specification, cal_untrimmed_fast)",met
+   fast_hot,cal,cal_fail,0,"at most 0 (project row, cal_fail)",met
+   fast_hot,cal,code_margin,6,,
+   fast_hot,cal,zero_error_pct,101.9,,
+   fast_hot,cal,untrimmed_zero_pct,-7.586,,
+   fast_hot,cal,hold_margin_ps,33.08,"at least 20 (project row, cal_hold_margin)",met
+   fast_hot,ring,fmin_ghz,2.341,"at most 3.4 (specification, range_low)",met
+   fast_hot,ring,fmax_ghz,6.47,"at least 4.6 (specification, range_high)",met
+   fast_hot,ring,overlap_min,0.7825,"at least 0.333 (specification, band_overlap)",met
+   fast_hot,ring,start_ns,0.1201,at most 2 (plan),met
+   fast_hot,ring,kv_ghz_per_v,2.161,2.19 to 3.81 (plan),missed
    fast_hot,ring,lock_band,12,,
-   fast_hot,ring,f_lock_ghz,4.046,,
-   fast_hot,ring,kv_b11,2.031,,
-   fast_hot,ring,kv_b12,1.98,,
-   fast_hot,ring,kv_b13,1.932,,
-   fast_hot,ring,power_mw,0.431,,
-   fast_hot,div,div2_fmax_ghz,24,"at least 7.8 (plan, 1.2 times the ring's fmax)",met
+   fast_hot,ring,f_lock_ghz,4.001,,
+   fast_hot,ring,kv_b11,2.217,,
+   fast_hot,ring,kv_b12,2.161,,
+   fast_hot,ring,kv_b13,2.108,,
+   fast_hot,ring,power_mw,0.981,,
+   fast_hot,div,div2_fmax_ghz,24,"at least 7.763 (plan, 1.2 times the ring's fmax)",met
    fast_hot,div,div2_fmin_ok,1,at least 1 (plan),met
    fast_hot,div,div2_cin_ff,0.134,,
-   fast_hot,div,divn_fmax_ghz,14.76,"at least 3.9 (plan, 1.2 times the ring's fmax)",met
+   fast_hot,div,divn_fmax_ghz,14.76,"at least 3.882 (plan, 1.2 times the ring's fmax)",met
    fast_hot,div,ratio_errors,0,at most 0 (plan),met
    fast_hot,div,latency_ps,77.17,,
    fast_hot,div,reset_edges,2,,
    fast_hot,div,fb_high_ps,1506,,
    fast_hot,div,power_uw,11.63,,
-   ff_slow_rc,vcm,c1_pf_code0,288.4,,
+   ff_slow_rc,vcm,c1_pf_code0,224.3,,
    ff_slow_rc,vcm,c1_pf_code12,416.6,,
-   ff_slow_rc,vcm,c1_pf_code31,619.5,,
+   ff_slow_rc,vcm,c1_pf_code31,721,,
    ff_slow_rc,vcm,c1_pf_mult0,21.13,,
    ff_slow_rc,vcm,n_calsel_mult0,19.72,,
-   ff_slow_rc,vcm,n_code0,13.65,,
+   ff_slow_rc,vcm,n_code0,10.62,,
    ff_slow_rc,vcm,n_code12,19.72,,
-   ff_slow_rc,vcm,n_code31,29.33,,
+   ff_slow_rc,vcm,n_code31,34.14,,
    ff_slow_rc,vcm,rseries_ohm,61.55,,
-   ff_slow_rc,vcm,leak_na,45.7,"at most 150 (plan, 0.25 % of Ip)",met
-   ff_slow_rc,vcm,leak_mult0_na,2.616,,
-   ff_slow_rc,vcm,vx_step_err_pct,-3.496,,
+   ff_slow_rc,vcm,leak_na,45.59,"at most 150 (plan, 0.25 % of Ip)",met
+   ff_slow_rc,vcm,leak_mult0_na,3.188,,
+   ff_slow_rc,vcm,vx_step_err_pct,-3.475,,
    ff_slow_rc,vcm,idd_ua,15.4,,
    ff_slow_rc,vcm,r1_ohm_eff,3057,,
    ff_slow_rc,vcm,preset_settle_ns,5.943,,
-   ff_slow_rc,vcm,vx_ring_mv,0.06702,,
-   ff_slow_rc,vcm,vx_settle_ns,0.375,,
-   ff_slow_rc,vcm,vcm_offset_ps,1030,"-18 to 18 (project row, vcm_offset)",missed
-   ff_slow_rc,vcm,acq_c_err_pct,0.1495,"-10 to 10 (project row, vcm_acquisition_c)",met
-   ff_slow_rc,vcm,switch_step_mv,-0.3061,"-5 to 5 (project row, vcm_switch_step)",met
-   ff_slow_rc,cp,iup_ua,59.87,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
-   ff_slow_rc,cp,idn_ua,59.84,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
-   ff_slow_rc,cp,match_pct,0.2342,at most 2 (plan),met
-   ff_slow_rc,cp,match_pct_n14,0.2341,at most 2 (plan),met
-   ff_slow_rc,cp,match_pct_n18,0.2342,at most 2 (plan),met
-   ff_slow_rc,cp,leak_na,6.652,,
-   ff_slow_rc,cp,idle_na,0.06912,,
+   ff_slow_rc,vcm,vx_ring_mv,0.08641,,
+   ff_slow_rc,vcm,vx_settle_ns,0.905,,
+   ff_slow_rc,vcm,vcm_offset_ps,1496,"-18 to 18 (project row, vcm_offset)",missed
+   ff_slow_rc,vcm,acq_c_err_pct,0.155,"-10 to 10 (project row, vcm_acquisition_c)",met
+   ff_slow_rc,vcm,switch_step_mv,-0.3064,"-5 to 5 (project row, vcm_switch_step)",met
+   ff_slow_rc,cp,iup_ua,60.89,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
+   ff_slow_rc,cp,idn_ua,60.86,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
+   ff_slow_rc,cp,match_pct,0.3142,at most 2 (plan),met
+   ff_slow_rc,cp,match_pct_n14,0.314,at most 2 (plan),met
+   ff_slow_rc,cp,match_pct_n18,0.3143,at most 2 (plan),met
+   ff_slow_rc,cp,leak_na,0.5036,,
+   ff_slow_rc,cp,idle_na,0.07094,,
    ff_slow_rc,cp,ip_ratio_n14,0.875,,
    ff_slow_rc,cp,ip_ratio_n18,1.125,,
-   ff_slow_rc,cp,q_up_fc,5.966,,
-   ff_slow_rc,cp,q_dn_fc,6.141,,
-   ff_slow_rc,cp,q_mismatch_pct,-2.89,,
+   ff_slow_rc,cp,q_up_fc,6.092,,
+   ff_slow_rc,cp,q_dn_fc,6.154,,
+   ff_slow_rc,cp,q_mismatch_pct,-1.021,,
+   ff_slow_rc,cp,iref_error_pct,1.989,-7 to 7 (plan),met
    ff_slow_rc,pfd,reset_ps,36.59,,
    ff_slow_rc,pfd,tau_w_min_ps,65.43,at least 55 (plan),met
    ff_slow_rc,pfd,tau_w_max_ps,65.62,at most 85 (plan),met
@@ -254,64 +290,67 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    ff_slow_rc,pfd,ref_rise_ps,5.89,,
    ff_slow_rc,pfd,fd_slow_net_ps,1.021e+04,,
    ff_slow_rc,pfd,fd_fast_net_ps,-1.135e+04,,
-   ff_slow_rc,cal,rc_error_pct,83.46,"-5 to 5 (specification, cal_trimmed)",missed
-   ff_slow_rc,cal,rc_error_nominal_pct,0.1362,,
+   ff_slow_rc,cal,rc_error_pct,90.65,"-5 to 5 (specification, cal_trimmed)",missed
+   ff_slow_rc,cal,rc_error_nominal_pct,0.1388,,
    ff_slow_rc,cal,untrimmed_pct,30.18,"25 to 35 (specification, cal_untrimmed_slow)",met
    ff_slow_rc,cal,cal_fail,0,"at most 0 (project row, cal_fail)",met
-   ff_slow_rc,cal,zero_error_pct,95.55,,
+   ff_slow_rc,cal,code_margin,4,,
+   ff_slow_rc,cal,zero_error_pct,102.9,,
    ff_slow_rc,cal,untrimmed_zero_pct,35.34,,
-   ff_slow_rc,ring,fmin_ghz,1.669,"at most 3.4 (specification, range_low)",met
-   ff_slow_rc,ring,fmax_ghz,5.887,"at least 4.6 (specification, range_high)",met
-   ff_slow_rc,ring,overlap_min,0.8687,"at least 0.333 (specification, band_overlap)",met
-   ff_slow_rc,ring,start_ns,0.1512,at most 2 (plan),met
-   ff_slow_rc,ring,kv_ghz_per_v,3.8,2.19 to 3.81 (plan),met
+   ff_slow_rc,cal,hold_margin_ps,87.49,"at least 20 (project row, cal_hold_margin)",met
+   ff_slow_rc,ring,fmin_ghz,1.599,"at most 3.4 (specification, range_low)",met
+   ff_slow_rc,ring,fmax_ghz,5.865,"at least 4.6 (specification, range_high)",met
+   ff_slow_rc,ring,overlap_min,0.8838,"at least 0.333 (specification, band_overlap)",met
+   ff_slow_rc,ring,start_ns,0.1529,at most 2 (plan),met
+   ff_slow_rc,ring,kv_ghz_per_v,4.171,2.19 to 3.81 (plan),missed
    ff_slow_rc,ring,lock_band,5,,
-   ff_slow_rc,ring,f_lock_ghz,4.031,,
-   ff_slow_rc,ring,kv_b5,3.8,,
-   ff_slow_rc,ring,kv_b6,3.671,,
-   ff_slow_rc,ring,kv_b7,3.547,,
-   ff_slow_rc,ring,power_mw,0.3918,,
-   ff_slow_rc,div,div2_fmax_ghz,24,"at least 7.065 (plan, 1.2 times the ring's fmax)",met
+   ff_slow_rc,ring,f_lock_ghz,3.946,,
+   ff_slow_rc,ring,kv_b4,4.327,,
+   ff_slow_rc,ring,kv_b5,4.171,,
+   ff_slow_rc,ring,kv_b6,4.028,,
+   ff_slow_rc,ring,power_mw,0.811,,
+   ff_slow_rc,div,div2_fmax_ghz,24,"at least 7.038 (plan, 1.2 times the ring's fmax)",met
    ff_slow_rc,div,div2_fmin_ok,1,at least 1 (plan),met
    ff_slow_rc,div,div2_cin_ff,0.1363,,
-   ff_slow_rc,div,divn_fmax_ghz,16,"at least 3.532 (plan, 1.2 times the ring's fmax)",met
+   ff_slow_rc,div,divn_fmax_ghz,16,"at least 3.519 (plan, 1.2 times the ring's fmax)",met
    ff_slow_rc,div,ratio_errors,0,at most 0 (plan),met
    ff_slow_rc,div,latency_ps,60.55,,
    ff_slow_rc,div,reset_edges,2,,
    ff_slow_rc,div,fb_high_ps,1505,,
    ff_slow_rc,div,power_uw,13.05,,
-   ss_fast_rc,vcm,c1_pf_code0,240.7,,
-   ss_fast_rc,vcm,c1_pf_code12,346.6,,
-   ss_fast_rc,vcm,c1_pf_code31,514.8,,
+   ss_fast_rc,vcm,c1_pf_code0,187.6,,
+   ss_fast_rc,vcm,c1_pf_code12,346.8,,
+   ss_fast_rc,vcm,c1_pf_code31,599.2,,
    ss_fast_rc,vcm,c1_pf_mult0,17.3,,
-   ss_fast_rc,vcm,n_calsel_mult0,20.06,,
-   ss_fast_rc,vcm,n_code0,13.93,,
-   ss_fast_rc,vcm,n_code12,20.06,,
-   ss_fast_rc,vcm,n_code31,29.79,,
-   ss_fast_rc,vcm,rseries_ohm,287.8,,
-   ss_fast_rc,vcm,leak_na,302.6,"at most 180 (plan, 0.25 % of Ip)",missed
-   ss_fast_rc,vcm,leak_mult0_na,519.7,,
-   ss_fast_rc,vcm,vx_step_err_pct,1.546,,
-   ss_fast_rc,vcm,idd_ua,15.78,,
+   ss_fast_rc,vcm,n_calsel_mult0,20.07,,
+   ss_fast_rc,vcm,n_code0,10.86,,
+   ss_fast_rc,vcm,n_code12,20.07,,
+   ss_fast_rc,vcm,n_code31,34.67,,
+   ss_fast_rc,vcm,rseries_ohm,287.7,,
+   ss_fast_rc,vcm,leak_na,392.2,"at most 180 (plan, 0.25 % of Ip)",missed
+   ss_fast_rc,vcm,leak_mult0_na,647.5,,
+   ss_fast_rc,vcm,vx_step_err_pct,1.44,,
+   ss_fast_rc,vcm,idd_ua,15.9,,
    ss_fast_rc,vcm,r1_ohm_eff,2127,,
    ss_fast_rc,vcm,preset_settle_ns,10.09,,
-   ss_fast_rc,vcm,vx_ring_mv,0.1372,,
-   ss_fast_rc,vcm,vx_settle_ns,3.295,,
-   ss_fast_rc,vcm,vcm_offset_ps,290.9,"-18 to 18 (project row, vcm_offset)",missed
-   ss_fast_rc,vcm,acq_c_err_pct,3.763,"-10 to 10 (project row, vcm_acquisition_c)",met
-   ss_fast_rc,vcm,switch_step_mv,1.158,"-5 to 5 (project row, vcm_switch_step)",met
-   ss_fast_rc,cp,iup_ua,86.06,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",met
-   ss_fast_rc,cp,idn_ua,86.09,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",met
-   ss_fast_rc,cp,match_pct,7.457,at most 2 (plan),missed
-   ss_fast_rc,cp,match_pct_n14,7.325,at most 2 (plan),missed
-   ss_fast_rc,cp,match_pct_n18,7.586,at most 2 (plan),missed
-   ss_fast_rc,cp,leak_na,87.17,,
-   ss_fast_rc,cp,idle_na,78.88,,
-   ss_fast_rc,cp,ip_ratio_n14,0.8738,,
-   ss_fast_rc,cp,ip_ratio_n18,1.127,,
-   ss_fast_rc,cp,q_up_fc,8.556,,
-   ss_fast_rc,cp,q_dn_fc,8.684,,
-   ss_fast_rc,cp,q_mismatch_pct,-1.491,,
+   ss_fast_rc,vcm,vx_ring_mv,0.1288,,
+   ss_fast_rc,vcm,vx_settle_ns,3.315,,
+   ss_fast_rc,vcm,vcm_offset_ps,437.7,"-18 to 18 (project row, vcm_offset)",missed
+   ss_fast_rc,vcm,acq_c_err_pct,4.674,"-10 to 10 (project row, vcm_acquisition_c)",met
+   ss_fast_rc,vcm,switch_step_mv,1.283,"-5 to 5 (project row, vcm_switch_step)",met
+   ss_fast_rc,cp,iup_ua,77.38,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",missed
+   ss_fast_rc,cp,idn_ua,77.5,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",missed
+   ss_fast_rc,cp,match_pct,12.11,at most 2 (plan),missed
+   ss_fast_rc,cp,match_pct_n14,12.03,at most 2 (plan),missed
+   ss_fast_rc,cp,match_pct_n18,12.18,at most 2 (plan),missed
+   ss_fast_rc,cp,leak_na,214,,
+   ss_fast_rc,cp,idle_na,58.52,,
+   ss_fast_rc,cp,ip_ratio_n14,0.8751,,
+   ss_fast_rc,cp,ip_ratio_n18,1.125,,
+   ss_fast_rc,cp,q_up_fc,7.717,,
+   ss_fast_rc,cp,q_dn_fc,7.779,,
+   ss_fast_rc,cp,q_mismatch_pct,-0.8007,,
+   ss_fast_rc,cp,iref_error_pct,-11.95,-7 to 7 (plan),missed
    ss_fast_rc,pfd,reset_ps,62.97,,
    ss_fast_rc,pfd,tau_w_min_ps,77.45,at least 55 (plan),met
    ss_fast_rc,pfd,tau_w_max_ps,78.76,at most 85 (plan),met
@@ -329,27 +368,29 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    ss_fast_rc,pfd,ref_rise_ps,12.84,,
    ss_fast_rc,pfd,fd_slow_net_ps,1.01e+04,,
    ss_fast_rc,pfd,fd_fast_net_ps,-1.143e+04,,
-   ss_fast_rc,cal,rc_error_pct,34.16,"-5 to 5 (specification, cal_trimmed)",missed
-   ss_fast_rc,cal,rc_error_nominal_pct,7.249,,
-   ss_fast_rc,cal,untrimmed_pct,-27.78,"-35 to -25 (specification, cal_untrimmed_fast)",met
-   ss_fast_rc,cal,cal_fail,5,"at most 0 (project row, cal_fail)",missed
-   ss_fast_rc,cal,zero_error_pct,67.81,,
-   ss_fast_rc,cal,untrimmed_zero_pct,-12.79,,
-   ss_fast_rc,ring,fmin_ghz,2.421,"at most 3.4 (specification, range_low)",met
-   ss_fast_rc,ring,fmax_ghz,5.196,"at least 4.6 (specification, range_high)",met
-   ss_fast_rc,ring,overlap_min,0.7612,"at least 0.333 (specification, band_overlap)",met
-   ss_fast_rc,ring,start_ns,0.2937,at most 2 (plan),met
-   ss_fast_rc,ring,kv_ghz_per_v,1.45,2.19 to 3.81 (plan),missed
+   ss_fast_rc,cal,rc_error_pct,55.8,"-5 to 5 (specification, cal_trimmed)",missed
+   ss_fast_rc,cal,rc_error_nominal_pct,13.79,,
+   ss_fast_rc,cal,untrimmed_pct,-27.75,"-35 to -25 (specification, cal_untrimmed_fast)",met
+   ss_fast_rc,cal,cal_fail,0,"at most 0 (project row, cal_fail)",met
+   ss_fast_rc,cal,code_margin,2,,
+   ss_fast_rc,cal,zero_error_pct,90.86,,
+   ss_fast_rc,cal,untrimmed_zero_pct,-12.75,,
+   ss_fast_rc,cal,hold_margin_ps,14.08,"at least 20 (project row, cal_hold_margin)",missed
+   ss_fast_rc,ring,fmin_ghz,2.372,"at most 3.4 (specification, range_low)",met
+   ss_fast_rc,ring,fmax_ghz,5.164,"at least 4.6 (specification, range_high)",met
+   ss_fast_rc,ring,overlap_min,0.7859,"at least 0.333 (specification, band_overlap)",met
+   ss_fast_rc,ring,start_ns,0.1292,at most 2 (plan),met
+   ss_fast_rc,ring,kv_ghz_per_v,1.596,2.19 to 3.81 (plan),missed
    ss_fast_rc,ring,lock_band,8,,
-   ss_fast_rc,ring,f_lock_ghz,4.007,,
-   ss_fast_rc,ring,kv_b7,1.528,,
-   ss_fast_rc,ring,kv_b8,1.45,,
-   ss_fast_rc,ring,kv_b9,1.42,,
-   ss_fast_rc,ring,power_mw,0.3352,,
-   ss_fast_rc,div,div2_fmax_ghz,14.62,"at least 6.235 (plan, 1.2 times the ring's fmax)",met
+   ss_fast_rc,ring,f_lock_ghz,3.959,,
+   ss_fast_rc,ring,kv_b6,1.669,,
+   ss_fast_rc,ring,kv_b7,1.632,,
+   ss_fast_rc,ring,kv_b8,1.596,,
+   ss_fast_rc,ring,power_mw,0.7819,,
+   ss_fast_rc,div,div2_fmax_ghz,14.62,"at least 6.197 (plan, 1.2 times the ring's fmax)",met
    ss_fast_rc,div,div2_fmin_ok,1,at least 1 (plan),met
    ss_fast_rc,div,div2_cin_ff,0.1034,,
-   ss_fast_rc,div,divn_fmax_ghz,10.41,"at least 3.118 (plan, 1.2 times the ring's fmax)",met
+   ss_fast_rc,div,divn_fmax_ghz,10.41,"at least 3.098 (plan, 1.2 times the ring's fmax)",met
    ss_fast_rc,div,ratio_errors,0,at most 0 (plan),met
    ss_fast_rc,div,latency_ps,107.7,,
    ss_fast_rc,div,reset_edges,2,,
@@ -361,36 +402,26 @@ Failures
 
 These figures missed their limits:
 
-- slow_cold/cal: rc_error_pct = 68.91, limit -5 to 5 (specification, cal_trimmed)
-- fast_hot/vcm: leak_na = 336, limit at most 180 (plan, 0.25 % of Ip)
-- fast_hot/vcm: vcm_offset_ps = 353, limit -18 to 18 (project row, vcm_offset)
-- fast_hot/cp: match_pct_n14 = 2.048, limit at most 2 (plan)
-- fast_hot/cal: rc_error_pct = 36.3, limit -5 to 5 (specification, cal_trimmed)
-- fast_hot/cal: cal_fail = 1, limit at most 0 (project row, cal_fail)
-- fast_hot/ring: kv_ghz_per_v = 1.98, limit 2.19 to 3.81 (plan)
-- ff_slow_rc/vcm: vcm_offset_ps = 1030, limit -18 to 18 (project row, vcm_offset)
-- ff_slow_rc/cal: rc_error_pct = 83.46, limit -5 to 5 (specification, cal_trimmed)
-- ss_fast_rc/vcm: leak_na = 302.6, limit at most 180 (plan, 0.25 % of Ip)
-- ss_fast_rc/vcm: vcm_offset_ps = 290.9, limit -18 to 18 (project row, vcm_offset)
-- ss_fast_rc/cp: match_pct = 7.457, limit at most 2 (plan)
-- ss_fast_rc/cp: match_pct_n14 = 7.325, limit at most 2 (plan)
-- ss_fast_rc/cp: match_pct_n18 = 7.586, limit at most 2 (plan)
-- ss_fast_rc/cal: rc_error_pct = 34.16, limit -5 to 5 (specification, cal_trimmed)
-- ss_fast_rc/cal: cal_fail = 5, limit at most 0 (project row, cal_fail)
-- ss_fast_rc/ring: kv_ghz_per_v = 1.45, limit 2.19 to 3.81 (plan)
-
-slow_cold/vcm failed: the bench exited with 1. The last lines of its log:
-
-::
-
-   vcm bench failed: /work/main/build/crossings/slow_cold/vcm/vcm_ring/tran.log: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "ibv"
-
-slow_cold/cp failed: the bench exited with 1. The last lines of its log:
-
-::
-
-   charge a pulse: UP [5.8564 5.8573 5.8577] fC, DN [5.9932 5.9948 5.9954] fC
-   cp bench failed: /work/main/build/crossings/slow_cold/cp/cp/dc_n14_up0_dn0_en0.log: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; doAnalyses: DC:  Timestep too small;  vctrl = 0: trouble with node "iref"
+- slow_cold/vcm: vcm_offset_ps = 1181, limit -18 to 18 (project row, vcm_offset)
+- slow_cold/cal: rc_error_pct = 77.59, limit -5 to 5 (specification, cal_trimmed)
+- fast_hot/vcm: leak_na = 438.8, limit at most 180 (plan, 0.25 % of Ip)
+- fast_hot/vcm: vcm_offset_ps = 522.4, limit -18 to 18 (project row, vcm_offset)
+- fast_hot/cal: rc_error_pct = 47.91, limit -5 to 5 (specification, cal_trimmed)
+- fast_hot/ring: kv_ghz_per_v = 2.161, limit 2.19 to 3.81 (plan)
+- ff_slow_rc/vcm: vcm_offset_ps = 1496, limit -18 to 18 (project row, vcm_offset)
+- ff_slow_rc/cal: rc_error_pct = 90.65, limit -5 to 5 (specification, cal_trimmed)
+- ff_slow_rc/ring: kv_ghz_per_v = 4.171, limit 2.19 to 3.81 (plan)
+- ss_fast_rc/vcm: leak_na = 392.2, limit at most 180 (plan, 0.25 % of Ip)
+- ss_fast_rc/vcm: vcm_offset_ps = 437.7, limit -18 to 18 (project row, vcm_offset)
+- ss_fast_rc/cp: iup_ua = 77.38, limit 83.7 to 96.3 (plan, Ip*R1 within 7 %)
+- ss_fast_rc/cp: idn_ua = 77.5, limit 83.7 to 96.3 (plan, Ip*R1 within 7 %)
+- ss_fast_rc/cp: match_pct = 12.11, limit at most 2 (plan)
+- ss_fast_rc/cp: match_pct_n14 = 12.03, limit at most 2 (plan)
+- ss_fast_rc/cp: match_pct_n18 = 12.18, limit at most 2 (plan)
+- ss_fast_rc/cp: iref_error_pct = -11.95, limit -7 to 7 (plan)
+- ss_fast_rc/cal: rc_error_pct = 55.8, limit -5 to 5 (specification, cal_trimmed)
+- ss_fast_rc/cal: hold_margin_ps = 14.08, limit at least 20 (project row, cal_hold_margin)
+- ss_fast_rc/ring: kv_ghz_per_v = 1.596, limit 2.19 to 3.81 (plan)
 
 slow_cold/div failed: the bench exited with 1. The last lines of its log:
 
@@ -398,11 +429,11 @@ slow_cold/div failed: the bench exited with 1. The last lines of its log:
 
    div2: passes at 18.219 GHz
    divn: passes at 9.380 GHz
-   divn: passes at 12.690 GHz
    code 00: 6 FB edges, 0 wrong and 0 missing periods, RSTN 256 ps before the next divn clock, first FB after 2 edges, latency 93.0 to 93.4 ps, 9 uW
+   divn: passes at 12.690 GHz
    divn: fails at 14.345 GHz
-   divn: fails at 13.517 GHz
    code 01: 6 FB edges, 0 wrong and 0 missing periods, RSTN 256 ps before the next divn clock, first FB after 2 edges, latency 93.0 to 93.3 ps, 9 uW
+   divn: fails at 13.517 GHz
    divn: fails at 13.104 GHz
    divn: fails at 12.897 GHz
    code 10: 6 FB edges, 0 wrong and 0 missing periods, RSTN 256 ps before the next divn clock, first FB after 2 edges, latency 93.2 to 93.3 ps, 8 uW
