@@ -35,8 +35,10 @@ The runs used the circuits of the working tree as they stood at the time:
    ``a83e0e4``,``00d07853e568``,none
    ``5a3ec40``,``00d07853e568``,none
    ``5a3ec40-dirty``,``00d07853e568``,none
+   ``a9306c8-dirty``,``8e7600dd36f3``,``spice/calramp.sp``
+   ``3c80bf9``,``8e7600dd36f3``,none
 
-The commit moved while the crossings ran, but the contents of spice/ were the same in every run.
+Note that the circuits changed while the crossings ran, so the runs do not all share one netlist.
 
 Runs
 ----
@@ -65,11 +67,11 @@ Runs
    ss_fast_rc/vcm,``python3 benches/vcm.py``,ran,2,1.5,2.6,``a83e0e4 00d07853e568``
    ss_fast_rc/cp,``python3 benches/cp.py``,ran,6,0.7,0.9,``5a3ec40 00d07853e568``
    ss_fast_rc/pfd,``python3 benches/pfd.py``,ran,0,1.1,2.1,``5a3ec40 00d07853e568``
-   ss_fast_rc/cal,``python3 benches/cal.py``,ran,2,4.6,8.4,``5a3ec40 00d07853e568``
+   ss_fast_rc/cal,``python3 benches/cal.py``,ran,1,4.7,8.6,``a9306c8-dirty 8e7600dd36f3``
    ss_fast_rc/ring,``python3 benches/ring.py``,ran,1,1.1,1.7,``5a3ec40-dirty 00d07853e568``
    ss_fast_rc/div,``python3 benches/div.py``,ran,0,2.3,4.3,``5a3ec40-dirty 00d07853e568``
 
-The runs took 86.0 CPU-minutes (user and system, ngspice included).
+The runs took 86.3 CPU-minutes (user and system, ngspice included).
 
 Figures
 -------
@@ -375,7 +377,7 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    ss_fast_rc,cal,code_margin,2,,
    ss_fast_rc,cal,zero_error_pct,90.86,,
    ss_fast_rc,cal,untrimmed_zero_pct,-12.75,,
-   ss_fast_rc,cal,hold_margin_ps,14.08,"at least 20 (project row, cal_hold_margin)",missed
+   ss_fast_rc,cal,hold_margin_ps,53.46,"at least 20 (project row, cal_hold_margin)",met
    ss_fast_rc,ring,fmin_ghz,2.372,"at most 3.4 (specification, range_low)",met
    ss_fast_rc,ring,fmax_ghz,5.164,"at least 4.6 (specification, range_high)",met
    ss_fast_rc,ring,overlap_min,0.7859,"at least 0.333 (specification, band_overlap)",met
@@ -420,7 +422,6 @@ These figures missed their limits:
 - ss_fast_rc/cp: match_pct_n18 = 12.18, limit at most 2 (plan)
 - ss_fast_rc/cp: iref_error_pct = -11.95, limit -7 to 7 (plan)
 - ss_fast_rc/cal: rc_error_pct = 55.8, limit -5 to 5 (specification, cal_trimmed)
-- ss_fast_rc/cal: hold_margin_ps = 14.08, limit at least 20 (project row, cal_hold_margin)
 - ss_fast_rc/ring: kv_ghz_per_v = 1.596, limit 2.19 to 3.81 (plan)
 
 slow_cold/div failed: the bench exited with 1. The last lines of its log:
