@@ -44,7 +44,7 @@ btrack CM VSS i=(v(CM)-v(VX))*(1-min(max(v(MULT)/{vdd},0),1))
 * BIAS
 .subckt bias_beh VCTRL RSTN IREF IBV IRING VMID VDD VSS
 iref VDD IREF {9u/rscale}
-nref IREF IREF VSS VSS nmos_slvt nfin=8 l=560n
+nref IREF IREF VSS VSS nmos_slvt nfin=16 l=560n
 ibv VDD IBV 2u
 nbv IBV IBV VSS VSS nmos_lvt nfin=2 l=40n
 vmid VMID VSS 0.35

@@ -315,7 +315,7 @@ CREFIN refin 0 10f
 NBRP ref refin vdd vdd pmos_lvt nfin=4 l=20n
 NBRN ref refin 0 0 nmos_lvt nfin=4 l=20n
 IIREF vdd iref {{9u/rscale}}
-NBD iref iref 0 0 nmos_slvt nfin=8 l=560n
+NBD iref iref 0 0 nmos_slvt nfin=16 l=560n
 XRAMP ref rcode4 rcode3 rcode2 rcode1 rcode0 iref calsel cmpen vramp vr cmpclk vdd 0 calramp
 XCOMP cmpclk chop vramp vr out vdd 0 sacomp
 CLOUT out 0 0.5f

@@ -72,7 +72,7 @@ def reference_current(folder):
     """IREF from the bias block (A), through a 1:1 copy of its reference diode with the drain at the lock point."""
     deck = (spicerun.header_text() + ring.netlist_text(["bias"]) + bias_lines("vctrl")
             + f"VCTRL vctrl 0 {LOCK_POINT}\n"
-            + "NCOPY copy iref 0 0 nmos_slvt nfin=8 l=560n\n"
+            + "NCOPY copy iref 0 0 nmos_slvt nfin=16 l=560n\n"
             + f"VCOPY copy 0 {LOCK_POINT}\n.op\n")
     text, _ = spicerun.run_deck(deck, folder, "iref", commands=["print i(vcopy)"])
     match = re.search(r"^\s*i\(vcopy\)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)

@@ -236,7 +236,7 @@ def bleed_lines():
 
 
 def mirror_lines():
-    return ["VMIRROR MIRROR 0 0.35", "NREF MIRROR IREF 0 0 nmos_slvt nfin=8 l=560n m=9",
+    return ["VMIRROR MIRROR 0 0.35", "NREF MIRROR IREF 0 0 nmos_slvt nfin=16 l=560n m=9",
             "NBV MIRROR IBV 0 0 nmos_lvt nfin=2 l=40n"]
 
 

@@ -339,6 +339,70 @@ NNREF61 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode,
 NNREF62 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
 NNREF63 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
 NNREF64 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF65 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF66 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF67 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF68 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF69 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF70 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF71 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF72 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF73 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF74 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF75 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF76 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF77 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF78 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF79 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF80 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF81 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF82 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF83 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF84 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF85 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF86 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF87 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF88 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF89 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF90 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF91 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF92 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF93 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF94 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF95 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF96 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF97 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF98 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF99 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF100 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF101 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF102 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF103 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF104 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF105 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF106 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF107 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF108 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF109 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF110 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF111 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF112 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF113 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF114 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF115 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF116 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF117 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF118 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF119 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF120 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF121 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF122 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF123 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF124 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF125 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF126 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF127 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
+NNREF128 IREF IREF VSS VSS nmos_slvt nfin=1 l=560n $ shared pump reference diode, eight units
 NPV1 IBV Y VDD VDD pmos_slvt nfin=1 l=400n $ 2 uA at the reference density
 NPV2 IBV Y VDD VDD pmos_slvt nfin=1 l=400n $ 2 uA at the reference density
 NPV3 IBV Y VDD VDD pmos_slvt nfin=1 l=400n $ 2 uA at the reference density
@@ -350,8 +414,8 @@ NNBV IBV IBV VSS VSS nmos_lvt nfin=2 l=40n $ shared vcm reference diode
 * bandwidth. CF goes to VSS because the benches ramp VDD under uic, and a cap to VDD would lift
 * VIF with it and turn the share off for a hundred microseconds. Every transient bench must start
 * VIF at its operating point (.ic from an .op).
-NNO1 VI0 IREF VSS VSS nmos_slvt nfin=16 l=560n $ two pump units, 18 uA
-NNO2 VI0 IREF VSS VSS nmos_slvt nfin=16 l=560n $ two pump units, 18 uA
+NNO1 VI0 IREF VSS VSS nmos_slvt nfin=32 l=560n $ two pump units, 18 uA
+NNO2 VI0 IREF VSS VSS nmos_slvt nfin=32 l=560n $ two pump units, 18 uA
 NPO1 VI0 VI0 VDD VDD pmos_lvt nfin=8 l=80n $ fixed share diode
 NPO2 VI0 VI0 VDD VDD pmos_lvt nfin=8 l=80n $ fixed share diode
 RF VI0 VIF {1meg*rscale}

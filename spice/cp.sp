@@ -39,22 +39,38 @@ NGP2 GATEP E VDD VDD pmos_lvt nfin=2 l=20n $ holds the sources off, lvt for low 
 * Each mirror device is eight one-fin instances at gm/ID 10, so the offsets of a cell average out
 * against the reference diode and the replica.
 .subckt cp_unit UP UPB DN DNB GATEN GATEP OUT DUMMYP DUMMYN VDD VSS
-NUN1 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
-NUN2 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
-NUN3 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
-NUN4 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
-NUN5 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
-NUN6 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
-NUN7 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
-NUN8 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, one 9 uA unit in eight
-NUP1 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
-NUP2 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
-NUP3 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
-NUP4 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
-NUP5 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
-NUP6 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
-NUP7 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
-NUP8 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 1.1 uA a fin at gm/ID 11, vdsat 190 mV
+NUN1 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN2 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN3 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN4 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN5 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN6 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN7 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN8 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN9 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN10 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN11 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN12 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN13 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN14 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN15 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUN16 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
+NUP1 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP2 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP3 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP4 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP5 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP6 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP7 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP8 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP9 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP10 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP11 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP12 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP13 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP14 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP15 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUP16 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
 NUS1 upleg UPB OUT VDD pmos_slvt nfin=2 l=20n $ UP steer, slvt conducts 8 uA/fin at 0.35 V VSG (gmid.txt)
 NUS2 upleg UP DUMMYP VDD pmos_slvt nfin=2 l=20n $ same as NUS1 so upleg sees one load in both states
 NUS3 downleg DN OUT VSS nmos_slvt nfin=2 l=20n $ DN steer, slvt conducts 11 uA/fin at 0.35 V VGS (gmid.txt)
@@ -69,7 +85,7 @@ CW2 downleg VSS {cwire}
 .subckt cp_amp PLUS MINUS OUT BIASN BIASP VDD VSS
 NAN1 foldp PLUS tailn VSS nmos_slvt nfin=4 l=40n $ 0.25 V VGS at 2.3 uA/fin, works from 0.3 V input (gmid.txt)
 NAN2 mirp MINUS tailn VSS nmos_slvt nfin=4 l=40n $ pair with NAN1
-NAN3 tailn BIASN VSS VSS nmos_slvt nfin=8 l=560n $ IREF unit, 9 uA tail
+NAN3 tailn BIASN VSS VSS nmos_slvt nfin=16 l=560n $ IREF unit, 9 uA tail
 NAP1 foldn PLUS tailp VDD pmos_slvt nfin=4 l=40n $ 0.28 V VSG at 2.3 uA/fin, works up to 0.4 V input (gmid.txt)
 NAP2 mirn MINUS tailp VDD pmos_slvt nfin=4 l=40n $ pair with NAP1
 NAP3 tailp BIASP VDD VDD pmos_lvt nfin=2 l=40n $ 9 uA tail, same device as the bias diode
@@ -111,7 +127,7 @@ XGRP2 eight eightb IREF upbias eightn eightp VDD VSS cp_group
 XGRP3 nine nineb IREF upbias ninen ninep VDD VSS cp_group
 
 * amplifier tail bias
-NTP1 tailbias gaten VSS VSS nmos_slvt nfin=8 l=560n $ IREF unit, off with EN low
+NTP1 tailbias gaten VSS VSS nmos_slvt nfin=16 l=560n $ IREF unit, off with EN low
 NTP2 tailbias tailbias VDD VDD pmos_lvt nfin=2 l=40n $ diode for the three PMOS tails
 
 * replica loop
@@ -148,7 +164,7 @@ CC3 sourcemiller dummyn {0.5p*cscale}
 * A 9 uA bleed on each dummy keeps its follower out of cutoff while UP or DN is held on, so the
 * follower never rails. A railed follower made the DC sweep fail to converge at ff.
 NBL1 dummyp tailbias VDD VDD pmos_lvt nfin=2 l=40n $ 9 uA, same device as the tail bias diode
-NBL2 dummyn gaten VSS VSS nmos_slvt nfin=8 l=560n $ IREF unit, 9 uA
+NBL2 dummyn gaten VSS VSS nmos_slvt nfin=16 l=560n $ IREF unit, 9 uA
 
 * unit cells
 XU1 UP UPB DN DNB gaten gatep VCTRL dummyp dummyn VDD VSS cp_unit
