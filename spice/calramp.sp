@@ -81,14 +81,14 @@ XIC1 NCODE1 nc1 VDD VSS calramp_inv
 XIC0 NCODE0 nc0 VDD VSS calramp_inv
 
 * IREF MIRRORS
-NMI1 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 10, Ic = 72 uA
-NMI2 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 10, Ic = 72 uA
-NMI3 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 10, Ic = 72 uA
-NMI4 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 10, Ic = 72 uA
-NMI5 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 10, Ic = 72 uA
-NMI6 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 10, Ic = 72 uA
-NMI7 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 10, Ic = 72 uA
-NMI8 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 10, Ic = 72 uA
+NMI1 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 14, Ic = 72 uA
+NMI2 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 14, Ic = 72 uA
+NMI3 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 14, Ic = 72 uA
+NMI4 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 14, Ic = 72 uA
+NMI5 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 14, Ic = 72 uA
+NMI6 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 14, Ic = 72 uA
+NMI7 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 14, Ic = 72 uA
+NMI8 icn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, 9 uA at gm/ID 14, Ic = 72 uA
 NMIE1 g VDD icn VSS nmos_lvt nfin=16 l=20n $ series device, 4.5 uA a fin as NMIE2 so icn and ivn sit together
 NMIV1 ivn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, eight for VR as for Ic
 NMIV2 ivn IREF VSS VSS nmos_slvt nfin=16 l=560n $ bias unit device, eight for VR as for Ic

@@ -31,46 +31,47 @@ CW2 foot VSS {cwire}
 .subckt cp_group E EB IREF UPBIAS GATEN GATEP VDD VSS
 NGN1 GATEN E IREF VSS nmos_slvt nfin=2 l=20n $ pass at 0.36 V gate level, carries no DC
 NGN2 GATEN EB VSS VSS nmos_lvt nfin=2 l=20n $ holds the sinks off, lvt for low leak
-NGP1 GATEP E UPBIAS VSS nmos_slvt nfin=2 l=20n $ pass at the 0.34 to 0.37 V of upbias, carries no DC
+NGP1 GATEP E UPBIAS VSS nmos_slvt nfin=8 l=20n $ carries no DC, two fins rang the replica loop at ff
 NGP2 GATEP E VDD VDD pmos_lvt nfin=2 l=20n $ holds the sources off, lvt for low leak
 .ends cp_group
 
 * UNIT CELL
-* Each mirror device is eight one-fin instances at gm/ID 10, so the offsets of a cell average out
-* against the reference diode and the replica.
+* Each mirror device is sixteen one-fin instances at gm/ID 14, so the offsets of a cell average out
+* against the reference diode and the replica. The low overdrive takes 0.1 V off the gate of the
+* down device, and the up device holds its share at 0.55 V out with a 0.665 V supply.
 .subckt cp_unit UP UPB DN DNB GATEN GATEP OUT DUMMYP DUMMYN VDD VSS
-NUN1 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN2 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN3 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN4 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN5 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN6 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN7 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN8 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN9 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN10 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN11 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN12 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN13 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN14 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN15 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUN16 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ the IREF device, 9 uA in 16 instances
-NUP1 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP2 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP3 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP4 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP5 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP6 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP7 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP8 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP9 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP10 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP11 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP12 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP13 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP14 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP15 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
-NUP16 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ UPCOMMENT
+NUN1 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN2 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN3 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN4 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN5 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN6 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN7 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN8 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN9 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN10 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN11 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN12 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN13 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN14 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN15 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUN16 downleg GATEN VSS VSS nmos_slvt nfin=1 l=560n $ IREF device, 0.56 uA a fin
+NUP1 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP2 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP3 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP4 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP5 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP6 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP7 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP8 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP9 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP10 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP11 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP12 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP13 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP14 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP15 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
+NUP16 upleg GATEP VDD VDD pmos_slvt nfin=1 l=200n $ 0.56 uA a fin, 70 mV VSD is enough at ss
 NUS1 upleg UPB OUT VDD pmos_slvt nfin=2 l=20n $ UP steer, slvt conducts 8 uA/fin at 0.35 V VSG (gmid.txt)
 NUS2 upleg UP DUMMYP VDD pmos_slvt nfin=2 l=20n $ same as NUS1 so upleg sees one load in both states
 NUS3 downleg DN OUT VSS nmos_slvt nfin=2 l=20n $ DN steer, slvt conducts 11 uA/fin at 0.35 V VGS (gmid.txt)
@@ -91,15 +92,15 @@ NAP2 mirn MINUS tailp VDD pmos_slvt nfin=4 l=40n $ pair with NAP1
 NAP3 tailp BIASP VDD VDD pmos_lvt nfin=2 l=40n $ 9 uA tail, same device as the bias diode
 
 * folding diodes and cross mirrors
-NAP5 foldp foldp VDD VDD pmos_slvt nfin=4 l=40n $ slvt keeps 0.1 V across NAN1 at 0.55 V input
-NAP6 mirp mirp VDD VDD pmos_slvt nfin=4 l=40n $ matches NAP5
-NAP7 foldn mirp VDD VDD pmos_slvt nfin=4 l=40n $ returns the MINUS share of the NMOS pair
+NAP5 foldp foldp VDD VDD pmos_slvt nfin=8 l=40n $ wide slvt keeps 0.1 V across NAN1 at 0.55 V input
+NAP6 mirp mirp VDD VDD pmos_slvt nfin=8 l=40n $ matches NAP5
+NAP7 foldn mirp VDD VDD pmos_slvt nfin=8 l=40n $ returns the MINUS share of the NMOS pair
 NAN5 foldn foldn VSS VSS nmos_slvt nfin=4 l=40n $ slvt keeps 0.1 V across NAP1 at 0.15 V input
 NAN6 mirn mirn VSS VSS nmos_slvt nfin=4 l=40n $ matches NAN5
 NAN7 foldp mirn VSS VSS nmos_slvt nfin=4 l=40n $ returns the MINUS share of the PMOS pair
 
 * output
-NAP8 OUT foldp VDD VDD pmos_slvt nfin=4 l=40n $ 1:1 with NAP5
+NAP8 OUT foldp VDD VDD pmos_slvt nfin=8 l=40n $ 1:1 with NAP5
 NAN8 OUT foldn VSS VSS nmos_slvt nfin=4 l=40n $ 1:1 with NAN5
 
 CW1 tailn VSS {cwire}
