@@ -335,7 +335,11 @@ IDLE_REF = RESET_RELEASE + 1.5e-9    # a REF edge after the idle run's first FB 
 # Held with VCTRL and VX at their operating point until HOLD_RELEASE. Under uic the devices' inner
 # nodes start at zero, which kicks the pump's replica loop: without the hold its UP current is off
 # for some 8 ns and overshoots, and the pump delivers up to 2.8 fC of excess charge a cycle.
-HELD_NODES = ("iref", "xcp.tailbias", "xcp.upbias", "xcp.replica", "xcp.dummyp", "xcp.dummyn")
+# The bias's reference gates (xbias.y, xbias.a) and IBV are held too: the reference's long PMOS
+# diode, kicked to 0.87 V at the start, took 2.5 ns to settle at ss, and the multiplier's bias
+# IBV with it, which pulled VX 11 mV down when the hold was released.
+HELD_NODES = ("iref", "xcp.tailbias", "xcp.upbias", "xcp.replica", "xcp.dummyp", "xcp.dummyn",
+              "xbias.y", "xbias.a", "ibv")
 
 
 def core_state(vctrl, vdd, folder, name="core_op"):
