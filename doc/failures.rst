@@ -77,6 +77,11 @@ Loop bench
 - **Behavioural multiplier stalled when MULT rose.** A current of ddt(VX) scaled by MULT stopped
   the run at the MULT edge. It is now a switched capacitor that tracks VX while off.
 
+- **Run (b) drifted at ss after the hold.** Under ``uic`` the bias's long PMOS reference diode was
+  kicked to 0.87 V and took 2.5 ns to settle, and IBV with it, so VX fell 11 mV when the hold was
+  released and FB drifted 10 ps late over two cycles. model_match read 28.2 % at ss. The
+  reference's gates and IBV are now held with the pump's nodes.
+
 Charge pump
 -----------
 
@@ -93,6 +98,30 @@ Charge pump
 - **DC convergence at ff.** One deck holding all cases never converged, and the EN = 0 point failed
   at ff. The bench now runs one deck a case, the disabled amplifiers tie to the rails, and the
   followers carry a 9 µA bleed.
+
+- **Pump current spread under mismatch.** The pump's current came from one 2-fin reference device,
+  and each unit's mirror devices and the replica were single instances at gm/ID 13 to 16, about
+  22 % one sigma by the per-instance rule. Seven seeds gave Ip from 52 to 91 µA. Every device that
+  sets Ip or the UP/DN match is now many long slvt instances, and the threshold-step reference
+  runs 32 instances a side at four times the current.
+- **Headroom at slow transistors with fast passives.** The first mismatch rework used units of
+  eight instances at gm/ID 10, which needed 0.42 V of gate drive at ss, 0.665 V, 125 °C and
+  rscale 0.8, while the PMOS feed left the reference's follower 0.11 V. IREF fell 12 %, the replica
+  amplifier railed at VCTRL 0.55 V and the match reached 12.1 %. The unit is now sixteen
+  instances at gm/ID about 14, the up mirror sixteen instances, and the PMOS feed runs at
+  0.25 µA a fin.
+- **Replica loop rang at ff.** With the up mirror's gate load doubled, the 2-fin pass NGP1 made a
+  slow pole, and three UP pulses carried 8.84, 8.37 and 11.04 fC. NGP1 has 8 fins.
+- **Fixed share rose 3.9 %.** With the new unit the ring's fixed-share mirror no longer lost
+  current to channel-length modulation. RREP moved from 5.8 kΩ to 6.08 kΩ.
+- **Pump match trades between the crossings (open).** The replica amplifier's systematic offset
+  follows its output level, and the up mirror is in triode at VCTRL 0.55 V with 0.665 V of supply,
+  so slow and fast PMOS pull the match opposite ways. Fast and hot at low supply reads 2.62 %
+  (crossings note). Longer fold and output devices did not help, and a fix needs more amplifier
+  gain at 0.665 V.
+- **Seeded bias stalled near VDD.** The flat bias of a seeded part stopped the pump's DC sweep at
+  ss and -40 °C with VCTRL at 0.65 V. IREF does not depend on the bias's control input, so seeded
+  parts hold it at VMID.
 
 Capacitance multiplier
 ----------------------
@@ -266,6 +295,22 @@ Calibration ramp and comparator
   sense loop unstable (0.22 to 0.73 V). A 2 pF capacitor at S steadied it, but under mismatch the
   route read 4 to 16 % low or erratic, so the route is not built.
 
+- **Comparator clock from the logic.** CMPCLK was the logic's inverted REF gated by its enable,
+  so the ramp's hold window after REF fell depended on the logic's clock tree, and nothing carried
+  it into the flow. calramp now gates its own buffered REF with CMPEN from the logic.
+- **Logic lost in a path with capitals.** ngspice lowercases d_cosim's sim_args, so vvp could not
+  open the image, d_cosim ran on with stuck outputs, and one run hung. The image now sits in the
+  run folder under a lowercase name, the path is checked first, and ngspice is stopped at vvp's
+  first complaint.
+- **Adapter bits out of order.** The first adapter for the whole logic put MULT on the bit that the
+  deck reads as CMPEN, so the comparator never fired. The adapter follows the bench's output list,
+  and a run whose MULT rises before DONE fails.
+- **8 ps steps at idle edges collapsed at ff and -40 °C.** The bench keeps 4 ps there.
+- **Longer hold window stopped the bench.** RDLY of 30 kΩ moved the decisions at slow transistors
+  with fast passives from 14 ps to 53 ps ahead of the release, but the release then fell after the
+  step bound's fine span, and a seeded run at ss and -40 °C collapsed there in both its tries.
+  RDLY is back at 20 kΩ, and the crossing's margin is listed (corners_crossings).
+
 Bench infrastructure
 --------------------
 
@@ -287,6 +332,8 @@ Bench infrastructure
   ``benches/loop_behavioural.sp`` starts under ``uic`` with MULT high, and the multiplier's
   switched share started at 0 V. It shared its charge with VX, which fell to 20 mV, and the loop
   never locked. The share now starts at VX.
+- **Spare start-up files raced.** On a fresh build folder two threads of one process wrote the
+  same spare ``.spiceinit``, and ``make cp`` failed. The thread id is part of the file's name.
 - **Ring runs collapsed at ss.** At ss a 2 ps ring run collapsed at a VCTRL step, blamed first on
   START and then on BAND4. These ideal sources drive gates only, and ngspice's convergence test on
   their tiny currents failed. Each control source now has a 1 kΩ bleed to a -0.5 V rail, which
