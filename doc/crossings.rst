@@ -33,10 +33,10 @@ The runs used the circuits of the working tree as they stood at the time:
    :header: git describe,spice/ contents hash,Changed or new files in spice/
 
    ``a83e0e4``,``00d07853e568``,none
+   ``7170fdb``,``66ce28c0eabb``,none
+   ``7170fdb-dirty``,``66ce28c0eabb``,none
    ``5a3ec40``,``00d07853e568``,none
    ``5a3ec40-dirty``,``00d07853e568``,none
-   ``a9306c8-dirty``,``8e7600dd36f3``,``spice/calramp.sp``
-   ``3c80bf9``,``8e7600dd36f3``,none
 
 Note that the circuits changed while the crossings ran, so the runs do not all share one netlist.
 
@@ -47,31 +47,31 @@ Runs
    :header: Run,Command,Outcome,Figures missed,Wall (min),CPU (min),Circuits at start
 
    slow_cold/vcm,``python3 benches/vcm.py``,ran,1,1.4,2.5,``a83e0e4 00d07853e568``
-   slow_cold/cp,``python3 benches/cp.py``,ran,0,1.2,2.4,``a83e0e4 00d07853e568``
+   slow_cold/cp,``python3 benches/cp.py``,ran,0,0.7,1.3,``7170fdb 66ce28c0eabb``
    slow_cold/pfd,``python3 benches/pfd.py``,ran,0,1.4,2.8,``a83e0e4 00d07853e568``
-   slow_cold/cal,``python3 benches/cal.py``,ran,1,4.7,8.3,``a83e0e4 00d07853e568``
-   slow_cold/ring,``python3 benches/ring.py``,ran,0,1.1,1.7,``5a3ec40 00d07853e568``
+   slow_cold/cal,``python3 benches/cal.py``,ran,1,4.6,8.5,``7170fdb-dirty 66ce28c0eabb``
+   slow_cold/ring,``python3 benches/ring.py``,ran,0,1.1,1.7,``7170fdb 66ce28c0eabb``
    slow_cold/div,``python3 benches/div.py``,failed,1,2.8,5.1,``5a3ec40 00d07853e568``
    fast_hot/vcm,``python3 benches/vcm.py``,ran,2,1.4,2.4,``a83e0e4 00d07853e568``
-   fast_hot/cp,``python3 benches/cp.py``,ran,0,0.6,0.9,``a83e0e4 00d07853e568``
+   fast_hot/cp,``python3 benches/cp.py``,ran,3,0.8,1.1,``7170fdb 66ce28c0eabb``
    fast_hot/pfd,``python3 benches/pfd.py``,ran,0,1.2,2.2,``a83e0e4 00d07853e568``
-   fast_hot/cal,``python3 benches/cal.py``,ran,1,4.6,8.3,``a83e0e4 00d07853e568``
-   fast_hot/ring,``python3 benches/ring.py``,ran,1,0.9,1.3,``5a3ec40 00d07853e568``
+   fast_hot/cal,``python3 benches/cal.py``,ran,1,4.2,7.7,``7170fdb-dirty 66ce28c0eabb``
+   fast_hot/ring,``python3 benches/ring.py``,ran,1,0.8,1.3,``7170fdb-dirty 66ce28c0eabb``
    fast_hot/div,``python3 benches/div.py``,ran,0,2.8,4.9,``5a3ec40 00d07853e568``
    ff_slow_rc/vcm,``python3 benches/vcm.py``,ran,1,1.6,2.7,``a83e0e4 00d07853e568``
-   ff_slow_rc/cp,``python3 benches/cp.py``,ran,0,0.7,1.1,``5a3ec40 00d07853e568``
+   ff_slow_rc/cp,``python3 benches/cp.py``,ran,0,0.7,1.3,``7170fdb 66ce28c0eabb``
    ff_slow_rc/pfd,``python3 benches/pfd.py``,ran,0,1.6,2.8,``5a3ec40 00d07853e568``
-   ff_slow_rc/cal,``python3 benches/cal.py``,ran,1,4.6,8.4,``5a3ec40 00d07853e568``
-   ff_slow_rc/ring,``python3 benches/ring.py``,ran,1,2.0,3.5,``5a3ec40-dirty 00d07853e568``
+   ff_slow_rc/cal,``python3 benches/cal.py``,ran,1,4.4,8.1,``7170fdb-dirty 66ce28c0eabb``
+   ff_slow_rc/ring,``python3 benches/ring.py``,ran,1,2.1,3.5,``7170fdb 66ce28c0eabb``
    ff_slow_rc/div,``python3 benches/div.py``,ran,0,2.5,4.8,``5a3ec40-dirty 00d07853e568``
    ss_fast_rc/vcm,``python3 benches/vcm.py``,ran,2,1.5,2.6,``a83e0e4 00d07853e568``
-   ss_fast_rc/cp,``python3 benches/cp.py``,ran,6,0.7,0.9,``5a3ec40 00d07853e568``
+   ss_fast_rc/cp,``python3 benches/cp.py``,ran,1,0.7,1.0,``7170fdb 66ce28c0eabb``
    ss_fast_rc/pfd,``python3 benches/pfd.py``,ran,0,1.1,2.1,``5a3ec40 00d07853e568``
-   ss_fast_rc/cal,``python3 benches/cal.py``,ran,1,4.7,8.6,``a9306c8-dirty 8e7600dd36f3``
-   ss_fast_rc/ring,``python3 benches/ring.py``,ran,1,1.1,1.7,``5a3ec40-dirty 00d07853e568``
+   ss_fast_rc/cal,``python3 benches/cal.py``,ran,1,4.3,7.8,``7170fdb-dirty 66ce28c0eabb``
+   ss_fast_rc/ring,``python3 benches/ring.py``,ran,1,1.1,1.7,``7170fdb-dirty 66ce28c0eabb``
    ss_fast_rc/div,``python3 benches/div.py``,ran,0,2.3,4.3,``5a3ec40-dirty 00d07853e568``
 
-The runs took 86.3 CPU-minutes (user and system, ngspice included).
+The runs took 84.4 CPU-minutes (user and system, ngspice included).
 
 Figures
 -------
@@ -114,19 +114,19 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    slow_cold,vcm,vcm_offset_ps,1181,"-18 to 18 (project row, vcm_offset)",missed
    slow_cold,vcm,acq_c_err_pct,-4.554,"-10 to 10 (project row, vcm_acquisition_c)",met
    slow_cold,vcm,switch_step_mv,0.4386,"-5 to 5 (project row, vcm_switch_step)",met
-   slow_cold,cp,iup_ua,57.07,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
-   slow_cold,cp,idn_ua,57.07,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
-   slow_cold,cp,match_pct,0.4814,at most 2 (plan),met
-   slow_cold,cp,match_pct_n14,0.4813,at most 2 (plan),met
-   slow_cold,cp,match_pct_n18,0.4814,at most 2 (plan),met
-   slow_cold,cp,leak_na,10.99,,
-   slow_cold,cp,idle_na,0.03217,,
+   slow_cold,cp,iup_ua,57,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
+   slow_cold,cp,idn_ua,56.98,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
+   slow_cold,cp,match_pct,0.988,at most 2 (plan),met
+   slow_cold,cp,match_pct_n14,0.9881,at most 2 (plan),met
+   slow_cold,cp,match_pct_n18,0.9879,at most 2 (plan),met
+   slow_cold,cp,leak_na,0.4047,,
+   slow_cold,cp,idle_na,0.03274,,
    slow_cold,cp,ip_ratio_n14,0.875,,
    slow_cold,cp,ip_ratio_n18,1.125,,
-   slow_cold,cp,q_up_fc,5.702,,
-   slow_cold,cp,q_dn_fc,5.76,,
-   slow_cold,cp,q_mismatch_pct,-1.014,,
-   slow_cold,cp,iref_error_pct,-3.977,-7 to 7 (plan),met
+   slow_cold,cp,q_up_fc,5.699,,
+   slow_cold,cp,q_dn_fc,5.741,,
+   slow_cold,cp,q_mismatch_pct,-0.7302,,
+   slow_cold,cp,iref_error_pct,-4.036,-7 to 7 (plan),met
    slow_cold,pfd,reset_ps,52.74,,
    slow_cold,pfd,tau_w_min_ps,64.7,at least 55 (plan),met
    slow_cold,pfd,tau_w_max_ps,66.29,at most 85 (plan),met
@@ -151,18 +151,18 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    slow_cold,cal,code_margin,4,,
    slow_cold,cal,zero_error_pct,91,,
    slow_cold,cal,untrimmed_zero_pct,37.72,,
-   slow_cold,cal,hold_margin_ps,61.6,"at least 20 (project row, cal_hold_margin)",met
-   slow_cold,ring,fmin_ghz,2.044,"at most 3.4 (specification, range_low)",met
-   slow_cold,ring,fmax_ghz,5.028,"at least 4.6 (specification, range_high)",met
-   slow_cold,ring,overlap_min,0.8978,"at least 0.333 (specification, band_overlap)",met
-   slow_cold,ring,start_ns,0.1408,at most 2 (plan),met
-   slow_cold,ring,kv_ghz_per_v,3.333,2.19 to 3.81 (plan),met
+   slow_cold,cal,hold_margin_ps,67.96,"at least 20 (project row, cal_hold_margin)",met
+   slow_cold,ring,fmin_ghz,2.04,"at most 3.4 (specification, range_low)",met
+   slow_cold,ring,fmax_ghz,5.022,"at least 4.6 (specification, range_high)",met
+   slow_cold,ring,overlap_min,0.8981,"at least 0.333 (specification, band_overlap)",met
+   slow_cold,ring,start_ns,0.141,at most 2 (plan),met
+   slow_cold,ring,kv_ghz_per_v,3.34,2.19 to 3.81 (plan),met
    slow_cold,ring,lock_band,4,,
-   slow_cold,ring,f_lock_ghz,3.957,,
-   slow_cold,ring,kv_b3,3.417,,
-   slow_cold,ring,kv_b4,3.333,,
-   slow_cold,ring,kv_b5,3.252,,
-   slow_cold,ring,power_mw,0.584,,
+   slow_cold,ring,f_lock_ghz,3.951,,
+   slow_cold,ring,kv_b3,3.424,,
+   slow_cold,ring,kv_b4,3.34,,
+   slow_cold,ring,kv_b5,3.259,,
+   slow_cold,ring,power_mw,0.5814,,
    slow_cold,div,(run),failed,the bench exited with 1,missed
    fast_hot,vcm,c1_pf_code0,192,,
    fast_hot,vcm,c1_pf_code12,349.7,,
@@ -184,19 +184,19 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    fast_hot,vcm,vcm_offset_ps,522.4,"-18 to 18 (project row, vcm_offset)",missed
    fast_hot,vcm,acq_c_err_pct,2.997,"-10 to 10 (project row, vcm_acquisition_c)",met
    fast_hot,vcm,switch_step_mv,2.126,"-5 to 5 (project row, vcm_switch_step)",met
-   fast_hot,cp,iup_ua,87.96,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",met
-   fast_hot,cp,idn_ua,87.84,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",met
-   fast_hot,cp,match_pct,0.737,at most 2 (plan),met
-   fast_hot,cp,match_pct_n14,0.7874,at most 2 (plan),met
-   fast_hot,cp,match_pct_n18,0.8354,at most 2 (plan),met
-   fast_hot,cp,leak_na,313.4,,
-   fast_hot,cp,idle_na,61.22,,
-   fast_hot,cp,ip_ratio_n14,0.8749,,
+   fast_hot,cp,iup_ua,90.81,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",met
+   fast_hot,cp,idn_ua,90.58,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",met
+   fast_hot,cp,match_pct,2.616,at most 2 (plan),missed
+   fast_hot,cp,match_pct_n14,2.756,at most 2 (plan),missed
+   fast_hot,cp,match_pct_n18,2.489,at most 2 (plan),missed
+   fast_hot,cp,leak_na,619.2,,
+   fast_hot,cp,idle_na,63.64,,
+   fast_hot,cp,ip_ratio_n14,0.8752,,
    fast_hot,cp,ip_ratio_n18,1.125,,
-   fast_hot,cp,q_up_fc,8.783,,
-   fast_hot,cp,q_dn_fc,8.825,,
-   fast_hot,cp,q_mismatch_pct,-0.4803,,
-   fast_hot,cp,iref_error_pct,-1.046,-7 to 7 (plan),met
+   fast_hot,cp,q_up_fc,9.069,,
+   fast_hot,cp,q_dn_fc,9.111,,
+   fast_hot,cp,q_mismatch_pct,-0.467,,
+   fast_hot,cp,iref_error_pct,1.95,-7 to 7 (plan),met
    fast_hot,pfd,reset_ps,46.94,,
    fast_hot,pfd,tau_w_min_ps,75.39,at least 55 (plan),met
    fast_hot,pfd,tau_w_max_ps,75.84,at most 85 (plan),met
@@ -215,28 +215,28 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    fast_hot,pfd,fd_slow_net_ps,1.017e+04,,
    fast_hot,pfd,fd_fast_net_ps,-1.138e+04,,
    fast_hot,cal,rc_error_pct,47.91,"-5 to 5 (specification, cal_trimmed)",missed
-   fast_hot,cal,rc_error_nominal_pct,3.159,,
+   fast_hot,cal,rc_error_nominal_pct,0.48,,
    fast_hot,cal,untrimmed_pct,-27.14,"-35 to -25 (specification, cal_untrimmed_fast)",met
    fast_hot,cal,cal_fail,0,"at most 0 (project row, cal_fail)",met
    fast_hot,cal,code_margin,6,,
    fast_hot,cal,zero_error_pct,101.9,,
    fast_hot,cal,untrimmed_zero_pct,-7.586,,
-   fast_hot,cal,hold_margin_ps,33.08,"at least 20 (project row, cal_hold_margin)",met
-   fast_hot,ring,fmin_ghz,2.341,"at most 3.4 (specification, range_low)",met
-   fast_hot,ring,fmax_ghz,6.47,"at least 4.6 (specification, range_high)",met
-   fast_hot,ring,overlap_min,0.7825,"at least 0.333 (specification, band_overlap)",met
-   fast_hot,ring,start_ns,0.1201,at most 2 (plan),met
-   fast_hot,ring,kv_ghz_per_v,2.161,2.19 to 3.81 (plan),missed
+   fast_hot,cal,hold_margin_ps,29.53,"at least 20 (project row, cal_hold_margin)",met
+   fast_hot,ring,fmin_ghz,2.379,"at most 3.4 (specification, range_low)",met
+   fast_hot,ring,fmax_ghz,6.52,"at least 4.6 (specification, range_high)",met
+   fast_hot,ring,overlap_min,0.7734,"at least 0.333 (specification, band_overlap)",met
+   fast_hot,ring,start_ns,0.1185,at most 2 (plan),met
+   fast_hot,ring,kv_ghz_per_v,2.099,2.19 to 3.81 (plan),missed
    fast_hot,ring,lock_band,12,,
-   fast_hot,ring,f_lock_ghz,4.001,,
-   fast_hot,ring,kv_b11,2.217,,
-   fast_hot,ring,kv_b12,2.161,,
-   fast_hot,ring,kv_b13,2.108,,
-   fast_hot,ring,power_mw,0.981,,
-   fast_hot,div,div2_fmax_ghz,24,"at least 7.763 (plan, 1.2 times the ring's fmax)",met
+   fast_hot,ring,f_lock_ghz,4.046,,
+   fast_hot,ring,kv_b11,2.152,,
+   fast_hot,ring,kv_b12,2.099,,
+   fast_hot,ring,kv_b13,2.047,,
+   fast_hot,ring,power_mw,0.9947,,
+   fast_hot,div,div2_fmax_ghz,24,"at least 7.824 (plan, 1.2 times the ring's fmax)",met
    fast_hot,div,div2_fmin_ok,1,at least 1 (plan),met
    fast_hot,div,div2_cin_ff,0.134,,
-   fast_hot,div,divn_fmax_ghz,14.76,"at least 3.882 (plan, 1.2 times the ring's fmax)",met
+   fast_hot,div,divn_fmax_ghz,14.76,"at least 3.912 (plan, 1.2 times the ring's fmax)",met
    fast_hot,div,ratio_errors,0,at most 0 (plan),met
    fast_hot,div,latency_ps,77.17,,
    fast_hot,div,reset_edges,2,,
@@ -262,19 +262,19 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    ff_slow_rc,vcm,vcm_offset_ps,1496,"-18 to 18 (project row, vcm_offset)",missed
    ff_slow_rc,vcm,acq_c_err_pct,0.155,"-10 to 10 (project row, vcm_acquisition_c)",met
    ff_slow_rc,vcm,switch_step_mv,-0.3064,"-5 to 5 (project row, vcm_switch_step)",met
-   ff_slow_rc,cp,iup_ua,60.89,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
-   ff_slow_rc,cp,idn_ua,60.86,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
-   ff_slow_rc,cp,match_pct,0.3142,at most 2 (plan),met
-   ff_slow_rc,cp,match_pct_n14,0.314,at most 2 (plan),met
-   ff_slow_rc,cp,match_pct_n18,0.3143,at most 2 (plan),met
-   ff_slow_rc,cp,leak_na,0.5036,,
-   ff_slow_rc,cp,idle_na,0.07094,,
+   ff_slow_rc,cp,iup_ua,60.18,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
+   ff_slow_rc,cp,idn_ua,60.13,"55.8 to 64.2 (plan, Ip*R1 within 7 %)",met
+   ff_slow_rc,cp,match_pct,0.2757,at most 2 (plan),met
+   ff_slow_rc,cp,match_pct_n14,0.2755,at most 2 (plan),met
+   ff_slow_rc,cp,match_pct_n18,0.2758,at most 2 (plan),met
+   ff_slow_rc,cp,leak_na,0.9117,,
+   ff_slow_rc,cp,idle_na,0.06912,,
    ff_slow_rc,cp,ip_ratio_n14,0.875,,
    ff_slow_rc,cp,ip_ratio_n18,1.125,,
-   ff_slow_rc,cp,q_up_fc,6.092,,
-   ff_slow_rc,cp,q_dn_fc,6.154,,
-   ff_slow_rc,cp,q_mismatch_pct,-1.021,,
-   ff_slow_rc,cp,iref_error_pct,1.989,-7 to 7 (plan),met
+   ff_slow_rc,cp,q_up_fc,6.022,,
+   ff_slow_rc,cp,q_dn_fc,6.083,,
+   ff_slow_rc,cp,q_mismatch_pct,-0.9986,,
+   ff_slow_rc,cp,iref_error_pct,0.7764,-7 to 7 (plan),met
    ff_slow_rc,pfd,reset_ps,36.59,,
    ff_slow_rc,pfd,tau_w_min_ps,65.43,at least 55 (plan),met
    ff_slow_rc,pfd,tau_w_max_ps,65.62,at most 85 (plan),met
@@ -296,25 +296,25 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    ff_slow_rc,cal,rc_error_nominal_pct,0.1388,,
    ff_slow_rc,cal,untrimmed_pct,30.18,"25 to 35 (specification, cal_untrimmed_slow)",met
    ff_slow_rc,cal,cal_fail,0,"at most 0 (project row, cal_fail)",met
-   ff_slow_rc,cal,code_margin,4,,
+   ff_slow_rc,cal,code_margin,3,,
    ff_slow_rc,cal,zero_error_pct,102.9,,
    ff_slow_rc,cal,untrimmed_zero_pct,35.34,,
-   ff_slow_rc,cal,hold_margin_ps,87.49,"at least 20 (project row, cal_hold_margin)",met
-   ff_slow_rc,ring,fmin_ghz,1.599,"at most 3.4 (specification, range_low)",met
-   ff_slow_rc,ring,fmax_ghz,5.865,"at least 4.6 (specification, range_high)",met
-   ff_slow_rc,ring,overlap_min,0.8838,"at least 0.333 (specification, band_overlap)",met
-   ff_slow_rc,ring,start_ns,0.1529,at most 2 (plan),met
-   ff_slow_rc,ring,kv_ghz_per_v,4.171,2.19 to 3.81 (plan),missed
-   ff_slow_rc,ring,lock_band,5,,
-   ff_slow_rc,ring,f_lock_ghz,3.946,,
-   ff_slow_rc,ring,kv_b4,4.327,,
-   ff_slow_rc,ring,kv_b5,4.171,,
-   ff_slow_rc,ring,kv_b6,4.028,,
-   ff_slow_rc,ring,power_mw,0.811,,
-   ff_slow_rc,div,div2_fmax_ghz,24,"at least 7.038 (plan, 1.2 times the ring's fmax)",met
+   ff_slow_rc,cal,hold_margin_ps,91.72,"at least 20 (project row, cal_hold_margin)",met
+   ff_slow_rc,ring,fmin_ghz,1.584,"at most 3.4 (specification, range_low)",met
+   ff_slow_rc,ring,fmax_ghz,5.836,"at least 4.6 (specification, range_high)",met
+   ff_slow_rc,ring,overlap_min,0.8849,"at least 0.333 (specification, band_overlap)",met
+   ff_slow_rc,ring,start_ns,0.1538,at most 2 (plan),met
+   ff_slow_rc,ring,kv_ghz_per_v,4.346,2.19 to 3.81 (plan),missed
+   ff_slow_rc,ring,lock_band,4,,
+   ff_slow_rc,ring,f_lock_ghz,4.078,,
+   ff_slow_rc,ring,kv_b4,4.346,,
+   ff_slow_rc,ring,kv_b5,4.191,,
+   ff_slow_rc,ring,kv_b6,4.046,,
+   ff_slow_rc,ring,power_mw,0.8023,,
+   ff_slow_rc,div,div2_fmax_ghz,24,"at least 7.003 (plan, 1.2 times the ring's fmax)",met
    ff_slow_rc,div,div2_fmin_ok,1,at least 1 (plan),met
    ff_slow_rc,div,div2_cin_ff,0.1363,,
-   ff_slow_rc,div,divn_fmax_ghz,16,"at least 3.519 (plan, 1.2 times the ring's fmax)",met
+   ff_slow_rc,div,divn_fmax_ghz,16,"at least 3.502 (plan, 1.2 times the ring's fmax)",met
    ff_slow_rc,div,ratio_errors,0,at most 0 (plan),met
    ff_slow_rc,div,latency_ps,60.55,,
    ff_slow_rc,div,reset_edges,2,,
@@ -340,19 +340,19 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    ss_fast_rc,vcm,vcm_offset_ps,437.7,"-18 to 18 (project row, vcm_offset)",missed
    ss_fast_rc,vcm,acq_c_err_pct,4.674,"-10 to 10 (project row, vcm_acquisition_c)",met
    ss_fast_rc,vcm,switch_step_mv,1.283,"-5 to 5 (project row, vcm_switch_step)",met
-   ss_fast_rc,cp,iup_ua,77.38,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",missed
-   ss_fast_rc,cp,idn_ua,77.5,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",missed
-   ss_fast_rc,cp,match_pct,12.11,at most 2 (plan),missed
-   ss_fast_rc,cp,match_pct_n14,12.03,at most 2 (plan),missed
-   ss_fast_rc,cp,match_pct_n18,12.18,at most 2 (plan),missed
-   ss_fast_rc,cp,leak_na,214,,
-   ss_fast_rc,cp,idle_na,58.52,,
-   ss_fast_rc,cp,ip_ratio_n14,0.8751,,
+   ss_fast_rc,cp,iup_ua,85.66,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",met
+   ss_fast_rc,cp,idn_ua,85.56,"83.7 to 96.3 (plan, Ip*R1 within 7 %)",met
+   ss_fast_rc,cp,match_pct,1.969,at most 2 (plan),met
+   ss_fast_rc,cp,match_pct_n14,1.854,at most 2 (plan),met
+   ss_fast_rc,cp,match_pct_n18,2.074,at most 2 (plan),missed
+   ss_fast_rc,cp,leak_na,424.7,,
+   ss_fast_rc,cp,idle_na,79.04,,
+   ss_fast_rc,cp,ip_ratio_n14,0.8752,,
    ss_fast_rc,cp,ip_ratio_n18,1.125,,
-   ss_fast_rc,cp,q_up_fc,7.717,,
-   ss_fast_rc,cp,q_dn_fc,7.779,,
-   ss_fast_rc,cp,q_mismatch_pct,-0.8007,,
-   ss_fast_rc,cp,iref_error_pct,-11.95,-7 to 7 (plan),missed
+   ss_fast_rc,cp,q_up_fc,8.544,,
+   ss_fast_rc,cp,q_dn_fc,8.618,,
+   ss_fast_rc,cp,q_mismatch_pct,-0.861,,
+   ss_fast_rc,cp,iref_error_pct,-3.285,-7 to 7 (plan),met
    ss_fast_rc,pfd,reset_ps,62.97,,
    ss_fast_rc,pfd,tau_w_min_ps,77.45,at least 55 (plan),met
    ss_fast_rc,pfd,tau_w_max_ps,78.76,at most 85 (plan),met
@@ -370,29 +370,29 @@ Where no row exists, the plan's figure for the block is used. Note these rules:
    ss_fast_rc,pfd,ref_rise_ps,12.84,,
    ss_fast_rc,pfd,fd_slow_net_ps,1.01e+04,,
    ss_fast_rc,pfd,fd_fast_net_ps,-1.143e+04,,
-   ss_fast_rc,cal,rc_error_pct,55.8,"-5 to 5 (specification, cal_trimmed)",missed
-   ss_fast_rc,cal,rc_error_nominal_pct,13.79,,
+   ss_fast_rc,cal,rc_error_pct,53,"-5 to 5 (specification, cal_trimmed)",missed
+   ss_fast_rc,cal,rc_error_nominal_pct,11.05,,
    ss_fast_rc,cal,untrimmed_pct,-27.75,"-35 to -25 (specification, cal_untrimmed_fast)",met
    ss_fast_rc,cal,cal_fail,0,"at most 0 (project row, cal_fail)",met
-   ss_fast_rc,cal,code_margin,2,,
-   ss_fast_rc,cal,zero_error_pct,90.86,,
+   ss_fast_rc,cal,code_margin,3,,
+   ss_fast_rc,cal,zero_error_pct,87.87,,
    ss_fast_rc,cal,untrimmed_zero_pct,-12.75,,
-   ss_fast_rc,cal,hold_margin_ps,53.46,"at least 20 (project row, cal_hold_margin)",met
-   ss_fast_rc,ring,fmin_ghz,2.372,"at most 3.4 (specification, range_low)",met
-   ss_fast_rc,ring,fmax_ghz,5.164,"at least 4.6 (specification, range_high)",met
-   ss_fast_rc,ring,overlap_min,0.7859,"at least 0.333 (specification, band_overlap)",met
-   ss_fast_rc,ring,start_ns,0.1292,at most 2 (plan),met
-   ss_fast_rc,ring,kv_ghz_per_v,1.596,2.19 to 3.81 (plan),missed
-   ss_fast_rc,ring,lock_band,8,,
-   ss_fast_rc,ring,f_lock_ghz,3.959,,
-   ss_fast_rc,ring,kv_b6,1.669,,
-   ss_fast_rc,ring,kv_b7,1.632,,
-   ss_fast_rc,ring,kv_b8,1.596,,
-   ss_fast_rc,ring,power_mw,0.7819,,
-   ss_fast_rc,div,div2_fmax_ghz,14.62,"at least 6.197 (plan, 1.2 times the ring's fmax)",met
+   ss_fast_rc,cal,hold_margin_ps,25.42,"at least 20 (project row, cal_hold_margin)",met
+   ss_fast_rc,ring,fmin_ghz,2.472,"at most 3.4 (specification, range_low)",met
+   ss_fast_rc,ring,fmax_ghz,5.27,"at least 4.6 (specification, range_high)",met
+   ss_fast_rc,ring,overlap_min,0.7467,"at least 0.333 (specification, band_overlap)",met
+   ss_fast_rc,ring,start_ns,0.125,at most 2 (plan),met
+   ss_fast_rc,ring,kv_ghz_per_v,1.37,2.19 to 3.81 (plan),missed
+   ss_fast_rc,ring,lock_band,9,,
+   ss_fast_rc,ring,f_lock_ghz,3.981,,
+   ss_fast_rc,ring,kv_b8,1.4,,
+   ss_fast_rc,ring,kv_b9,1.37,,
+   ss_fast_rc,ring,kv_b10,1.342,,
+   ss_fast_rc,ring,power_mw,0.8247,,
+   ss_fast_rc,div,div2_fmax_ghz,14.62,"at least 6.325 (plan, 1.2 times the ring's fmax)",met
    ss_fast_rc,div,div2_fmin_ok,1,at least 1 (plan),met
    ss_fast_rc,div,div2_cin_ff,0.1034,,
-   ss_fast_rc,div,divn_fmax_ghz,10.41,"at least 3.098 (plan, 1.2 times the ring's fmax)",met
+   ss_fast_rc,div,divn_fmax_ghz,10.41,"at least 3.162 (plan, 1.2 times the ring's fmax)",met
    ss_fast_rc,div,ratio_errors,0,at most 0 (plan),met
    ss_fast_rc,div,latency_ps,107.7,,
    ss_fast_rc,div,reset_edges,2,,
@@ -408,21 +408,19 @@ These figures missed their limits:
 - slow_cold/cal: rc_error_pct = 77.59, limit -5 to 5 (specification, cal_trimmed)
 - fast_hot/vcm: leak_na = 438.8, limit at most 180 (plan, 0.25 % of Ip)
 - fast_hot/vcm: vcm_offset_ps = 522.4, limit -18 to 18 (project row, vcm_offset)
+- fast_hot/cp: match_pct = 2.616, limit at most 2 (plan)
+- fast_hot/cp: match_pct_n14 = 2.756, limit at most 2 (plan)
+- fast_hot/cp: match_pct_n18 = 2.489, limit at most 2 (plan)
 - fast_hot/cal: rc_error_pct = 47.91, limit -5 to 5 (specification, cal_trimmed)
-- fast_hot/ring: kv_ghz_per_v = 2.161, limit 2.19 to 3.81 (plan)
+- fast_hot/ring: kv_ghz_per_v = 2.099, limit 2.19 to 3.81 (plan)
 - ff_slow_rc/vcm: vcm_offset_ps = 1496, limit -18 to 18 (project row, vcm_offset)
 - ff_slow_rc/cal: rc_error_pct = 90.65, limit -5 to 5 (specification, cal_trimmed)
-- ff_slow_rc/ring: kv_ghz_per_v = 4.171, limit 2.19 to 3.81 (plan)
+- ff_slow_rc/ring: kv_ghz_per_v = 4.346, limit 2.19 to 3.81 (plan)
 - ss_fast_rc/vcm: leak_na = 392.2, limit at most 180 (plan, 0.25 % of Ip)
 - ss_fast_rc/vcm: vcm_offset_ps = 437.7, limit -18 to 18 (project row, vcm_offset)
-- ss_fast_rc/cp: iup_ua = 77.38, limit 83.7 to 96.3 (plan, Ip*R1 within 7 %)
-- ss_fast_rc/cp: idn_ua = 77.5, limit 83.7 to 96.3 (plan, Ip*R1 within 7 %)
-- ss_fast_rc/cp: match_pct = 12.11, limit at most 2 (plan)
-- ss_fast_rc/cp: match_pct_n14 = 12.03, limit at most 2 (plan)
-- ss_fast_rc/cp: match_pct_n18 = 12.18, limit at most 2 (plan)
-- ss_fast_rc/cp: iref_error_pct = -11.95, limit -7 to 7 (plan)
-- ss_fast_rc/cal: rc_error_pct = 55.8, limit -5 to 5 (specification, cal_trimmed)
-- ss_fast_rc/ring: kv_ghz_per_v = 1.596, limit 2.19 to 3.81 (plan)
+- ss_fast_rc/cp: match_pct_n18 = 2.074, limit at most 2 (plan)
+- ss_fast_rc/cal: rc_error_pct = 53, limit -5 to 5 (specification, cal_trimmed)
+- ss_fast_rc/ring: kv_ghz_per_v = 1.37, limit 2.19 to 3.81 (plan)
 
 slow_cold/div failed: the bench exited with 1. The last lines of its log:
 

@@ -80,7 +80,10 @@ Loop bench
 - **Run (b) drifted at ss after the hold.** Under ``uic`` the bias's long PMOS reference diode was
   kicked to 0.87 V and took 2.5 ns to settle, and IBV with it, so VX fell 11 mV when the hold was
   released and FB drifted 10 ps late over two cycles. model_match read 28.2 % at ss. The
-  reference's gates and IBV are now held with the pump's nodes.
+  reference's gates and IBV are now held with the pump's nodes, and ss reads 19.6 % (hand run).
+  VX still steps about 9 mV down within 0.1 ns of the release, so FB drifts 6 ps late. Holding the
+  multiplier's G or S node as well did not change that step, and holding every multiplier node
+  stalled the run, so its cause is not found yet.
 
 Charge pump
 -----------
