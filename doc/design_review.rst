@@ -197,8 +197,11 @@ found the faults below. The ids are the review's, and each row says what covers 
        bandwidth falls near 4 MHz at hot ss.
      - Breaks bw_narrow
      - VREF is a threshold step (an sram diode and an slvt follower at equal density) across
-       RREP, so IREF holds within -4.1 to +4.5 % over the corners, the supply and the temperature
-       ends (it was -10 to +17 %). The V-to-I runs at twelve times the current with RV 750 Ω,
+       RREP, so IREF held within -4.1 to +4.5 % over the corners, the supply and the temperature
+       ends (it was -10 to +17 %). After the reference and the pump were rebuilt for mismatch
+       (S3), the cp bench gives IREF within -1.0 to +0.9 % of 9 µA/rscale at tt, ss and ff and
+       -4.0 to +2.0 % at the corner crossings (hand runs, schematic). The supply sweep was not
+       repeated. The V-to-I runs at twelve times the current with RV 750 Ω,
        which centres the bandwidth and keeps the slvt threshold's hot compensation. The resistor
        spread no longer reaches Kv (3.15 to 3.65 GHz/V at -40 °C), but Kv still falls about 35 %
        from -40 to 125 °C. The cp bench takes IREF from the bias block.
@@ -265,3 +268,73 @@ found the faults below. The ids are the review's, and each row says what covers 
        vcm bench holds the capacitance seen in acquisition and the step at the mode switch by two
        rows of the project's own.
 
+
+Review of the loop over corners (seeded parts)
+----------------------------------------------
+
+With logic, model and corners in place, the design was reviewed again against the
+specification's 10 mV per-instance mismatch. Every row judged on the nominal part held, but seeded
+parts broke several of them. The rows below give the fix of each case and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 12 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The multiplier's (n - 1) banks multiply the mismatch of a two-instance sense leg and Y
+       bias in weak inversion, so a seeded part leaks several µA into VX in narrow mode. In the
+       model, 0.5 µA in acquisition and 2 to 8 µA in narrow mode raise and drop LOCK about 20
+       times in 6,000 cycles.
+     - Breaks lock on seeded parts
+     - Open. The sizing for mismatch and the static-offset null (a zero-threshold sign from the
+       detector, a servo in the logic and a signed current DAC at VX) are not built yet.
+     - The vcm bench prints vcm_offset_ps over five seeds at ss and ff (pending rows vcm_offset
+       and vcm_mismatch_leak).
+   * - S2
+     - The calibration trims the replica bank while the loop uses its own multiplier, so R1·C1
+       after calibration reads +47 to +80 % on seeded parts.
+     - Breaks cal_trimmed
+     - Open. The search on the loop's own ratio waits for S1's sizing.
+     - The cal bench reads R1·C1 at VX of the loop's own multiplier, nominal and five seeds at
+       every corner-end (pending rows cal_trimmed and vcm_cal_route).
+   * - S3
+     - The pump's current came from one 2-fin reference device, single-instance unit mirrors and a
+       single replica cell, so seven seeds gave Ip from 52 to 91 µA and UP and DN apart by up to
+       34 %. The model's detector had no reset pulse, so the offset of that mismatch was unseen.
+     - Breaks bw_narrow on seeded parts
+     - Every device that sets Ip or the UP/DN match is many long slvt instances: the IREF unit
+       is sixteen instances at gm/ID about 14, the up mirror sixteen, the replica two cells, the
+       threshold-step reference 32 instances a side. The blocks bench measures the detector's
+       reset pulse, and the model runs both pumps for it at every reset.
+     - The blocks bench runs bias and cp at five seeds at every corner-end and puts each seed's Ip
+       up, Ip down and Kv scale through the model. Rows of the project's own hold the worst seed's
+       narrow bandwidth, peaking, acquisition bandwidth and margin, and Ip·R1 within ±12 %.
+   * - S4
+     - A write to the band override register acted at once and never restarted the sequence, and
+       clearing it moved the ring to the reset band 16, which cannot reach 4 GHz at tt and ss.
+     - Breaks lock on a register write
+     - Every write to address 1 restarts the sequence as a DIV write does.
+     - Logic bench cases that set, change and clear the override while locked, each ending locked
+       on a band that reaches the target, and a check in every case that BAND never moves while
+       LOCK is held.
+   * - S5
+     - The comparator's clock came from the logic's clock tree, while calramp releases the held
+       ramp about 100 ps after REF falls.
+     - Risks cal_trimmed
+     - calramp gates its own buffered REF with CMPEN, and the logic gives only that enable,
+       which changes on REF rising.
+     - The cal bench prints hold_margin_ps, the least time from a decision to the release over
+       the nominal part and five seeds, held to 20 ps by a row of the project's own.
+   * - S6
+     - ngspice lowercases d_cosim's sim_args, so in a checkout whose path holds capital letters
+       every cal run failed to open the logic, and one run hung.
+     - Breaks CI on an ordinary path
+     - The logic's image sits in the run folder under a lowercase name, the path is checked before
+       the run, and ngspice is stopped at the first complaint of the logic's simulator.
+     - pytest cases start a co-simulation from a folder whose path holds capital letters and
+       fail unless the logic loads and answers, and a missing image must fail at once.
