@@ -32,13 +32,14 @@ The runs used the circuits of the working tree as they stood at the time:
 .. csv-table::
    :header: git describe,spice/ contents hash,Changed or new files in spice/
 
-   ``a83e0e4``,``00d07853e568``,none
+   ``ea4d554-dirty``,``66ce28c0eabb``,none
    ``7170fdb``,``66ce28c0eabb``,none
+   ``c13ce46-dirty``,``66ce28c0eabb``,none
    ``7170fdb-dirty``,``66ce28c0eabb``,none
-   ``5a3ec40``,``00d07853e568``,none
-   ``5a3ec40-dirty``,``00d07853e568``,none
+   ``96b1fb9``,``66ce28c0eabb``,none
+   ``96b1fb9-dirty``,``66ce28c0eabb``,none
 
-Note that the circuits changed while the crossings ran, so the runs do not all share one netlist.
+The commit moved while the crossings ran, but the contents of spice/ were the same in every run.
 
 Runs
 ----
@@ -46,32 +47,32 @@ Runs
 .. csv-table::
    :header: Run,Command,Outcome,Figures missed,Wall (min),CPU (min),Circuits at start
 
-   slow_cold/vcm,``python3 benches/vcm.py``,ran,1,1.4,2.5,``a83e0e4 00d07853e568``
+   slow_cold/vcm,``python3 benches/vcm.py``,ran,1,1.7,3.3,``ea4d554-dirty 66ce28c0eabb``
    slow_cold/cp,``python3 benches/cp.py``,ran,0,0.7,1.3,``7170fdb 66ce28c0eabb``
-   slow_cold/pfd,``python3 benches/pfd.py``,ran,0,1.4,2.8,``a83e0e4 00d07853e568``
+   slow_cold/pfd,``python3 benches/pfd.py``,ran,0,1.4,2.7,``ea4d554-dirty 66ce28c0eabb``
    slow_cold/cal,``python3 benches/cal.py``,ran,1,4.6,8.5,``7170fdb-dirty 66ce28c0eabb``
    slow_cold/ring,``python3 benches/ring.py``,ran,0,1.1,1.7,``7170fdb 66ce28c0eabb``
-   slow_cold/div,``python3 benches/div.py``,failed,1,2.8,5.1,``5a3ec40 00d07853e568``
-   fast_hot/vcm,``python3 benches/vcm.py``,ran,2,1.4,2.4,``a83e0e4 00d07853e568``
+   slow_cold/div,``python3 benches/div.py``,failed,1,2.6,4.7,``96b1fb9 66ce28c0eabb``
+   fast_hot/vcm,``python3 benches/vcm.py``,ran,2,1.5,2.7,``ea4d554-dirty 66ce28c0eabb``
    fast_hot/cp,``python3 benches/cp.py``,ran,3,0.8,1.1,``7170fdb 66ce28c0eabb``
-   fast_hot/pfd,``python3 benches/pfd.py``,ran,0,1.2,2.2,``a83e0e4 00d07853e568``
+   fast_hot/pfd,``python3 benches/pfd.py``,ran,0,1.4,2.7,``c13ce46-dirty 66ce28c0eabb``
    fast_hot/cal,``python3 benches/cal.py``,ran,1,4.2,7.7,``7170fdb-dirty 66ce28c0eabb``
    fast_hot/ring,``python3 benches/ring.py``,ran,1,0.8,1.3,``7170fdb-dirty 66ce28c0eabb``
-   fast_hot/div,``python3 benches/div.py``,ran,0,2.8,4.9,``5a3ec40 00d07853e568``
-   ff_slow_rc/vcm,``python3 benches/vcm.py``,ran,1,1.6,2.7,``a83e0e4 00d07853e568``
+   fast_hot/div,``python3 benches/div.py``,ran,0,2.6,4.7,``96b1fb9 66ce28c0eabb``
+   ff_slow_rc/vcm,``python3 benches/vcm.py``,ran,1,1.9,3.4,``ea4d554-dirty 66ce28c0eabb``
    ff_slow_rc/cp,``python3 benches/cp.py``,ran,0,0.7,1.3,``7170fdb 66ce28c0eabb``
-   ff_slow_rc/pfd,``python3 benches/pfd.py``,ran,0,1.6,2.8,``5a3ec40 00d07853e568``
+   ff_slow_rc/pfd,``python3 benches/pfd.py``,ran,0,1.6,3.0,``ea4d554-dirty 66ce28c0eabb``
    ff_slow_rc/cal,``python3 benches/cal.py``,ran,1,4.4,8.1,``7170fdb-dirty 66ce28c0eabb``
    ff_slow_rc/ring,``python3 benches/ring.py``,ran,1,2.1,3.5,``7170fdb 66ce28c0eabb``
-   ff_slow_rc/div,``python3 benches/div.py``,ran,0,2.5,4.8,``5a3ec40-dirty 00d07853e568``
-   ss_fast_rc/vcm,``python3 benches/vcm.py``,ran,2,1.5,2.6,``a83e0e4 00d07853e568``
+   ff_slow_rc/div,``python3 benches/div.py``,ran,0,2.6,5.1,``96b1fb9 66ce28c0eabb``
+   ss_fast_rc/vcm,``python3 benches/vcm.py``,ran,2,1.5,2.6,``ea4d554-dirty 66ce28c0eabb``
    ss_fast_rc/cp,``python3 benches/cp.py``,ran,1,0.7,1.0,``7170fdb 66ce28c0eabb``
-   ss_fast_rc/pfd,``python3 benches/pfd.py``,ran,0,1.1,2.1,``5a3ec40 00d07853e568``
+   ss_fast_rc/pfd,``python3 benches/pfd.py``,ran,0,1.4,2.4,``96b1fb9 66ce28c0eabb``
    ss_fast_rc/cal,``python3 benches/cal.py``,ran,1,4.3,7.8,``7170fdb-dirty 66ce28c0eabb``
    ss_fast_rc/ring,``python3 benches/ring.py``,ran,1,1.1,1.7,``7170fdb-dirty 66ce28c0eabb``
-   ss_fast_rc/div,``python3 benches/div.py``,ran,0,2.3,4.3,``5a3ec40-dirty 00d07853e568``
+   ss_fast_rc/div,``python3 benches/div.py``,ran,0,2.7,4.7,``96b1fb9 66ce28c0eabb``
 
-The runs took 84.4 CPU-minutes (user and system, ngspice included).
+The runs took 87.2 CPU-minutes (user and system, ngspice included).
 
 Figures
 -------
@@ -428,11 +429,11 @@ slow_cold/div failed: the bench exited with 1. The last lines of its log:
 
    div2: passes at 18.219 GHz
    divn: passes at 9.380 GHz
-   code 00: 6 FB edges, 0 wrong and 0 missing periods, RSTN 256 ps before the next divn clock, first FB after 2 edges, latency 93.0 to 93.4 ps, 9 uW
    divn: passes at 12.690 GHz
+   code 00: 6 FB edges, 0 wrong and 0 missing periods, RSTN 256 ps before the next divn clock, first FB after 2 edges, latency 93.0 to 93.4 ps, 9 uW
    divn: fails at 14.345 GHz
-   code 01: 6 FB edges, 0 wrong and 0 missing periods, RSTN 256 ps before the next divn clock, first FB after 2 edges, latency 93.0 to 93.3 ps, 9 uW
    divn: fails at 13.517 GHz
+   code 01: 6 FB edges, 0 wrong and 0 missing periods, RSTN 256 ps before the next divn clock, first FB after 2 edges, latency 93.0 to 93.3 ps, 9 uW
    divn: fails at 13.104 GHz
    divn: fails at 12.897 GHz
    code 10: 6 FB edges, 0 wrong and 0 missing periods, RSTN 256 ps before the next divn clock, first FB after 2 edges, latency 93.2 to 93.3 ps, 8 uW
