@@ -34,42 +34,52 @@ on every local net.
 Every figure below is from a schematic simulation in ngspice, or from the model fed with
 schematic simulations where it says model. The limits are the specification's, "own row" marks a
 row of the project's own configuration and "plan" a figure of the design plan. Corner figures are
-from the sign-off run of `make test` on a clean clone of commit b51b0f7 (`bash .ci/run`) unless
-another run is named.
+from the sign-off run of `make test` on a clean clone of commit 8514807 (`bash .ci/run`) unless
+another run is named. The seeded rows run the blocks bench's bias and pump at five fixed seeds with
+10 mV of threshold offset on every transistor instance, and put each seed's pump tables and Kv
+through the model.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest output frequency, all bands (-40 / 125 °C) | 2.118 / 2.272 GHz | 2.033 / 2.104 GHz | 2.142 / 2.371 GHz | at most 3.4 GHz | ring bench, schematic |
-| Highest output frequency, all bands (-40 / 125 °C) | 6.026 / 5.824 GHz | 5.013 / 4.786 GHz | 7.218 / 7.005 GHz | at least 4.6 GHz | ring bench, schematic |
-| Smallest adjacent band overlap (-40 / 125 °C) | 0.883 / 0.817 | 0.898 / 0.836 | 0.857 / 0.781 | at least 0.333 of a band | ring bench, schematic |
-| Kv at the lock point (-40 / 125 °C) | 3.31 / 2.16 GHz/V | 3.15 / 1.88 GHz/V | 3.65 / 2.24 GHz/V | 3.0 GHz/V ±27 % (plan) | blocks bench, ring on transistors |
-| Narrow-mode bandwidth | 6.17 MHz | 4.48 MHz | 7.71 MHz | 4 to 9 MHz | blocks bench, model |
-| Narrow-mode bandwidth (-40 / 125 °C) | 7.47 / 5.19 MHz | 6.78 / 4.48 MHz | 7.71 / 5.39 MHz | 4 to 9 MHz (own row) | blocks bench, model |
-| Narrow-mode peaking | 0.21 dB | 0.27 dB | 0.17 dB | at most 1.5 dB | blocks bench, model |
-| Acquisition bandwidth | 8.36 MHz | 5.82 MHz | 10.99 MHz | at most 25 MHz | blocks bench, model |
-| Acquisition phase margin | 54.3° | 53.2° | 53.1° | at least 40° | blocks bench, model |
-| Cold start to within 2.25 % of T | 1.06 µs | 1.22 µs | 1.09 µs | at most 3 µs | blocks bench, model |
-| Control voltage through the temperature ramps, band changes, lock losses | | 0.308 to 0.368 V, 0, 0 | | 0.15 to 0.55 V, 0, 0 | blocks bench at ss, model with the ring at both temperature ends |
-| Pump current at the lock point, N = 16 | 70.1 µA | 59.1 µA | 88.9 µA | 72 µA/rscale (plan) | blocks bench, bias and pump on transistors |
+| Lowest output frequency, all bands (-40 / 125 °C) | 2.116 / 2.276 GHz | 2.040 / 2.118 GHz | 2.139 / 2.370 GHz | at most 3.4 GHz | ring bench, schematic |
+| Highest output frequency, all bands (-40 / 125 °C) | 6.023 / 5.828 GHz | 5.022 / 4.802 GHz | 7.212 / 7.004 GHz | at least 4.6 GHz | ring bench, schematic |
+| Smallest adjacent band overlap (-40 / 125 °C) | 0.883 / 0.816 | 0.898 / 0.833 | 0.856 / 0.781 | at least 0.333 of a band | ring bench, schematic |
+| Kv at the lock point (-40 / 125 °C) | 3.31 / 2.04 GHz/V | 3.29 / 1.85 GHz/V | 3.44 / 2.24 GHz/V | 3.0 GHz/V ±27 % (plan) | blocks bench, ring on transistors |
+| Narrow-mode bandwidth | 6.19 MHz | 4.49 MHz | 7.14 MHz | 4 to 9 MHz | blocks bench, model |
+| Narrow-mode bandwidth (-40 / 125 °C) | 7.47 / 5.02 MHz | 7.22 / 4.49 MHz | 7.14 / 5.47 MHz | 4 to 9 MHz (own row) | blocks bench, model |
+| Narrow-mode bandwidth, 5 seeds of pump and bias, lowest to highest | 5.55 to 6.58 MHz | 4.12 to 4.70 MHz | 6.28 to 7.67 MHz | 4 to 9 MHz (own row) | blocks bench, model with seeded pump and bias |
+| The same at -40 / 125 °C | 6.55 to 8.03 / 4.60 to 5.26 MHz | 6.33 to 7.74 / 4.12 to 4.70 MHz | 6.28 to 7.67 / 5.01 to 5.74 MHz | 4 to 9 MHz (own row) | blocks bench, model with seeded pump and bias |
+| Narrow-mode peaking | 0.21 dB | 0.26 dB | 0.18 dB | at most 1.5 dB | blocks bench, model |
+| Narrow-mode peaking, worst of 5 seeds (-40 / 125 °C) | 0.20 / 0.24 dB | 0.21 / 0.28 dB | 0.20 / 0.22 dB | at most 1.5 dB (own row) | blocks bench, model with seeded pump and bias |
+| Acquisition bandwidth | 8.37 MHz | 5.82 MHz | 10.42 MHz | at most 25 MHz | blocks bench, model |
+| Acquisition bandwidth, worst of 5 seeds (-40 / 125 °C) | 10.28 / 7.08 MHz | 9.93 / 6.00 MHz | 10.94 / 8.47 MHz | at most 25 MHz (own row) | blocks bench, model with seeded pump and bias |
+| Acquisition phase margin | 54.4° | 53.2° | 52.0° | at least 40° | blocks bench, model |
+| Acquisition phase margin, worst of 5 seeds (-40 / 125 °C) | 56.3° / 49.7° | 59.7° / 52.0° | 50.1° / 47.0° | at least 40° (own row) | blocks bench, model with seeded pump and bias |
+| Ip·R1 against 72 µA · 2.5 kΩ, worst of 5 seeds (-40 / 125 °C) | -7.2 / +3.9 % | -8.9 / -3.6 % | -5.9 / +5.5 % | within ±12 % (own row) | blocks bench, seeded bias and pump on transistors |
+| Cold start to within 2.25 % of T | 1.06 µs | 1.24 µs | 1.10 µs | at most 3 µs | blocks bench, model |
+| Control voltage through the temperature ramps, band changes, lock losses | | 0.351 to 0.365 V, 0, 0 | | 0.15 to 0.55 V, 0, 0 | blocks bench at ss, model with the ring at both temperature ends |
+| Pump current at the lock point, N = 16 | 70.3 µA | 59.9 µA | 88.0 µA | 72 µA/rscale (plan) | blocks bench, bias and pump on transistors |
 | Lock window τw | 68.9 ps | 80.1 ps | 66.3 ps | 55 to 85 ps (plan) | blocks bench, schematic |
+| Detector reset pulse, UP and DN both on | 46.6 ps | 63.0 ps | 36.6 ps | | blocks bench, schematic |
 | R1·C1 after calibration, nominal part (-40 / 125 °C) | -1.50 / +1.07 % | +0.21 / +2.89 % | -1.99 / +0.42 % | within ±5 % | cal bench, schematic and logic |
 | R1·C1 after calibration, worst of nominal and 5 seeds (-40 / 125 °C) | +80.0 / +47.2 % | +77.6 / +55.7 % | +77.7 / +47.5 % | within ±5 % | cal bench, schematic and logic |
 | R1·C1 before trim (-40 / 125 °C) | -1.5 / +1.1 % | +30.3 / +33.6 % | -29.2 / -27.2 % | 25 to 35 % at ss, -35 to -25 % at ff | cal bench, schematic |
 | Calibration runs ending with CAL_FAIL, of 6 (-40 / 125 °C) | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own row) | cal bench, schematic and logic |
 | Codes left between the nominal part's code and the end of the range (-40 / 125 °C) | 10 / 11 | 4 / 5 | 4 / 6 | | cal bench, schematic and logic |
+| Comparator decision ahead of the held ramp's release, worst of nominal and 5 seeds (-40 / 125 °C) | 62.6 / 56.5 ps | 68.0 / 82.8 ps | 41.5 / 35.4 ps | at least 20 ps (own row) | cal bench, schematic and logic |
 | Capacitance at VX in acquisition against Ca, 20 µA either way | | +4.81 % | +0.15 % | within ±10 % (own row) | vcm bench, schematic |
 | Step of VX at the mode switch | | +1.16 mV | -0.30 mV | within ±5 mV (own row) | vcm bench, schematic |
 | Narrow-mode static offset from the multiplier's leak, worst of 5 seeds | | 657 ps | 997 ps | within ±18 ps (own row) | vcm bench, schematic |
-| Worst adjacent phase-spacing error, 20 seeds | | 4.83 ps | | at most 2.5 ps | ringmm bench, schematic |
+| Worst adjacent phase-spacing error, 20 seeds | | 4.38 ps | | at most 2.5 ps | ringmm bench, schematic |
 | Settled phase error from a 0.25 T start, run (a), worst of the last ten cycles | 0.49 % | 0.05 % | 0.17 % | at most 2.25 % of T | loop bench, behavioural ring and dividers, schematic |
 | Ring periods per reference period, minus 16, lock run (b) | 0 | 0 | 0 | 0 | loop bench, schematic |
 | Cycles with pump charge of the wrong sign, lock run (b) | 0 (5 late, 5 early judged) | 0 (5 late, 5 early judged) | 0 (5 late, 5 early judged) | 0 | loop bench, schematic |
-| Supply power, locked, eight phases loaded | 1.111 mW | 0.881 mW | 1.482 mW | at most 20 mW (tt) | loop bench, lock run (b), schematic |
-| Model against the transistor loop, share of the step | 14.5 % (run (a)), 10.0 % (run (b)) | 12.5 % (run (a)), 17.5 % (run (b)) | 15.9 % (run (a)), 6.8 % (run (b)) | at most 20 % | loop bench, model and schematic |
+| Supply power, locked, eight phases loaded | 1.198 mW | 0.953 mW | 1.596 mW | at most 20 mW (tt) | loop bench, lock run (b), schematic |
+| Model against the transistor loop, share of the step | 6.3 % (run (a)), 9.7 % (run (b)) | 5.1 % (run (a)), 19.6 % (run (b)) | 7.1 % (run (a)), 4.2 % (run (b)) | at most 20 % | loop bench, model and schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus with the model |
-| Pump UP/DN match, VCTRL 0.15 to 0.55 V, IREF from the bias | 0.74 % | 0.83 % | 0.30 % | at most 2 % (plan) | cp bench by hand, schematic |
-| Bias noise at the lock point, L(1 MHz) from the bias alone | -86.4 dBc/Hz | -88.6 dBc/Hz | -86.5 dBc/Hz | at most -85 dBc/Hz (review L1) | `make biasnoise` by hand, schematic |
-| Multiplier ratio n at codes 0, 12, 31 | 10.66, 19.80, 34.27 | 10.95, 20.24, 34.98 | 10.59, 19.66, 34.03 | 10.5 + 0.75·code | blocks bench at tt, vcm bench at ss and ff, schematic |
+| Pump UP/DN match, VCTRL 0.15 to 0.55 V, IREF from the bias | 1.05 % | 1.75 % | 0.36 % | at most 2 % (plan) | cp bench by hand on commit a84c308, schematic |
+| Bias noise at the lock point, L(1 MHz) from the bias alone | -86.4 dBc/Hz | -88.5 dBc/Hz | -86.5 dBc/Hz | at most -85 dBc/Hz (review L1) | `make biasnoise` by hand on commit 8514807, schematic |
+| Multiplier ratio n at codes 0, 12, 31 | 10.67, 19.81, 34.29 | 11.08, 20.45, 35.31 | 10.56, 19.61, 33.94 | 10.5 + 0.75·code | blocks bench, schematic |
 
 The loop was closed on behavioural blocks first (`make loop-behavioural`), and each block was then
 put in on transistors one at a time. Run (a) uses a behavioural ring and dividers fitted to the
@@ -126,7 +136,8 @@ After reset, a DIV write or a band override write the pump is off, VCTRL is pres
 pulsed. The calibration then searches NCODE on the loop's own multiplier (CALSEL high) and RCODE on
 the replica bank (CALSEL low), each twice, on the direct and on the swapped (CHOP) comparator
 decisions, and takes the mean of the two end codes, which cancels the comparator's offset to half a
-code. In parallel the band search takes five binary steps on the FB count over 32 reference
+code. calramp clocks the comparator on REF falling from its own buffered REF, and the logic gives
+only the enable CMPEN, which changes on REF rising. In parallel the band search takes five binary steps on the FB count over 32 reference
 cycles. Acquisition follows with MULT low. After 16 cycles in a row with neither EARLY nor LATE,
 LOCK and MULT rise; LOCK is held for 256 cycles, and afterwards four out-of-window cycles in a row
 drop LOCK and MULT together. While locked and with TRACK_EN set, the tracker compares the replica
