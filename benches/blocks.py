@@ -97,6 +97,42 @@ def pump_sweep(up, down, netlist=None, label=""):
     return vctrl, current
 
 
+PUMP_CASES = (("up", True, False), ("down", False, True), ("idle", False, False))
+
+
+def seeded_pump_deck(netlist):
+    """One seeded part's three pump cases in one DC sweep: three copies of its pump on its bias.
+
+    The copies share the seed's offsets, and IREF feeds only their mirror gates, so each copy
+    gives what the part gives alone, while the large seeded bias is solved once instead of three
+    times.
+    """
+    pumps = "".join(
+        f"XCP{name} {'vdd' if up else '0'} {'0' if up else 'vdd'} {'vdd' if down else '0'} {'0' if down else 'vdd'}"
+        f" iref {SELECT_16} vdd out{name} vdd 0 cp\nVM{name} out{name} vctrl 0\n"
+        for name, up, down in PUMP_CASES)
+    return (spicerun.header_at_temperature() + netlist
+            + "VDD vdd 0 {vdd}\n"
+            + f"VCTRL vctrl 0 {VMID}\n"
+            + f"VBIAS vbias 0 {VMID}\n"
+            + spicerun.bias_instance("vbias") + "\n"
+            + pumps
+            + ".option rshunt=1e12\n"
+            + spicerun.BIAS_ITERATIONS
+            + f".dc VCTRL 0 {{vdd}} {PUMP_STEP}\n")
+
+
+def seeded_pump_sweeps(netlist, label):
+    """The up, down and idle sweeps of one seeded part, as pump_sweep gives them."""
+    name = f"pump{label}"
+    signals = ["v(vctrl)"] + [f"i(vm{case})" for case, _, _ in PUMP_CASES]
+    _, data = spicerun.run_deck(seeded_pump_deck(netlist), folder("pump"), name, signals=signals)
+    vctrl = data["v(vctrl)"]
+    if vctrl.size < 10 or vctrl[-1] < spicerun.corner_param("vdd") - PUMP_STEP - 1e-6:
+        raise spicerun.SimulationError(f"{name}: the sweep did not reach VDD")
+    return tuple((vctrl, data[f"i(vm{case})"]) for case, _, _ in PUMP_CASES)
+
+
 def pump_tables(up_sweep, down_sweep, idle_sweep):
     """ip_up and ip_dn as the model takes them, with the sign the transistors gave.
 
@@ -363,8 +399,7 @@ def seeded_pump(seed):
         return None, ring_gain(netlist, "_nominal")
     log(f"seed {seed}: bias offsets from stream {streams['bias']}, cp offsets from stream {streams['cp']}")
     label = f"_seed{seed}"
-    tables = pump_tables(*(pump_sweep(*case, netlist=netlist, label=label)
-                           for case in ((True, False), (False, True), (False, False))))
+    tables = pump_tables(*seeded_pump_sweeps(netlist, label))
     return tables, ring_gain(netlist, label)
 
 

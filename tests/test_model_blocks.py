@@ -251,3 +251,13 @@ def test_seeded_netlists_draw_each_cell_from_its_own_stream(monkeypatch):
     nominal_text, streams = blocks.seeded_netlist(None)
     assert streams == {"bias": None, "cp": None}
     assert all(word == "delvtrand=0" for word in nominal_text.split() if word.startswith("delvtrand="))
+
+
+def test_seeded_pump_deck_drives_each_copy_as_its_case():
+    deck = blocks.seeded_pump_deck("* seeded part\n")
+    pumps = {line.split()[0]: line.split()[1:5] for line in deck.splitlines() if line.startswith("XCP")}
+    # UP UPB DN DNB: the up copy sources, the down copy sinks, the idle copy does neither
+    assert pumps == {"XCPup": ["vdd", "0", "0", "vdd"], "XCPdown": ["0", "vdd", "vdd", "0"],
+                     "XCPidle": ["0", "vdd", "0", "vdd"]}
+    assert all(f"VM{case} out{case} vctrl 0" in deck for case in ("up", "down", "idle"))
+    assert "XBIAS vbias " in deck and ".dc VCTRL 0 {vdd}" in deck
