@@ -3,10 +3,9 @@ Bench times
 
 The sign-off run of ``make test`` runs every bench at its corners, several benches at once. The
 CPU-minutes below are user plus system time of ngspice and the bench's own Python, as the benches
-log them, from the sign-off run of ``bash .ci/run`` on a clean clone of commit 8514807 on this
+log them, from the sign-off run of ``bash .ci/run`` on a clean clone of commit 0e06cd6 on this
 machine (8 cores) unless another run is named. A machine with 2 cores must fit the whole run into
-120 minutes of wall time, which is why the target for ``make test`` is 200 CPU-minutes. That run
-is over the target (see Whole run).
+120 minutes of wall time, which is why the target for ``make test`` is 200 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -17,18 +16,18 @@ is over the target (see Whole run).
      - Notes
    * - ring
      - tt, ss and ff at -40 and 125 °C
-     - 2.0 to 4.0 (ngspice)
+     - 1.6 to 3.4 (ngspice)
      - two transients for the band ends and one for Kv, two ngspice processes; the deck merges
        identical parallel transistors into one instance with ``m``; ff at -40 °C runs at 1.5 ps
        because 2 ps collapses just after START falls
    * - ringmm
      - ss
-     - 12.3 (ngspice)
+     - 10.9 (ngspice)
      - 20 seeds, two ngspice processes; seeded decks have no identical copies to merge, and the
        bias rebuilt for mismatch has several hundred instances in every seed's deck (5.4 before)
    * - cal
      - tt, ss and ff at -40 and 125 °C
-     - 9.5 to 10.5
+     - 8.1 to 9.0
      - nominal and five seeds, each a co-simulation with the whole logic (band override written
        once, FB, EARLY and LATE low) that stops one period after MULT rises; 2 ps around each
        source edge while CMPEN is high, 4 ps while it is low, up to 100 ps between
@@ -38,15 +37,15 @@ is over the target (see Whole run).
      - AC, leak, step and ripple runs, the acquisition hold and mode switch, and five seeded leak
        runs
    * - blocks
-     - tt, ss and ff, and each at -40 and 125 °C (ss at 125 °C and ff at -40 °C repeat the
-       corner's own run)
-     - 2.8 to 5.8 (ngspice and Python)
+     - tt, ss and ff, tt and ss at -40 °C, tt and ff at 125 °C
+     - 2.6 to 5.6 (ngspice and Python)
      - short pump, multiplier, filter and lock-window runs, a ring probe, bias and pump at five
-       seeds (about half of the bench), then the model; ss adds the ring at both temperature ends
-       for the ramp
+       seeds (one deck a seed for the three pump sweeps, with three copies of the seeded pump on
+       its bias, and one for the ring gain), then the model; ss adds the ring at both temperature
+       ends for the ramp
    * - loop
      - tt, ss and ff
-     - 33.7 (tt), 19.6 (ss), 27.2 (ff)
+     - 31.3 (tt), 17.4 (ss), 25.3 (ff)
      - band search from the ring period, tuning curve, one or two idle runs, the lock run (b) at
        2 ps (1.5 ps at ff), run (a) over 100 cycles at 10 ps (5 ps at ff), and the block runs for
        the model
@@ -56,7 +55,7 @@ is over the target (see Whole run).
      - cocotb around the model in Icarus, and the reset test
    * - faults
      - blocks at tt, ss and ff twice, logic once
-     - about 25 in all (264 s of wall time)
+     - about 25 in all (283 s of wall time)
      - the swapped pump and the doubled unit cell on the blocks bench, the tracker on the logic
        bench
 
@@ -66,25 +65,28 @@ a corner, and ``make crossings`` took 87.2 CPU-minutes for its 24 runs.
 Whole run
 ---------
 
-``bash .ci/run`` ran once, whole, on a clean clone of commit 8514807 in a folder whose path holds
-capital letters, with an empty HOME. ``make test`` took 2,662 s of wall time and 225.9
-CPU-minutes (user 13,491 s, system 65 s), over the target of 200. The spec check took 2,387 s
-and the fault check 264 s. It ended in SIGNOFF OPEN with exit 0: 41 of 48 spec items passed,
-every failure is on the pending list, and the three faults failed their rows.
+``bash .ci/run`` ran whole on a clean clone of commit 0e06cd6 in a folder whose path holds capital
+letters, with an empty HOME and a copy of the shared documents beside it. ``make test`` took
+2,427 s of wall time and 195.1 CPU-minutes (user 11,646 s, system 57 s), within the target of
+200 by a small margin. The spec check took 2,136 s and the fault check 283 s. It ended in SIGNOFF
+OPEN with exit 0: 48 of 55 spec items passed, every failure is on the pending list, and the three
+faults failed their rows.
 
-An earlier whole run, of commit 1003b12 (before the pump's headroom rework and the loop bench's
-extra held nodes), took 167.4 CPU-minutes while another design job ran on the machine, and ended
-in SIGNOFF FAIL on model_match at ss and on a cal run at ss and -40 °C that collapsed with RDLY
-at 30 kΩ. Against it the blocks bench took 12 CPU-minutes more (the seeded decks of the larger
-bias and pump), ringmm 4 more, the cal bench about 8 more, and the loop bench 30 more, 19 of them
-at tt, where the run had the same number of time points as before. Every bench took about 30 %
-more CPU a time point in the later run, so the machine's state moved the total by much of the
-overrun. Ways back under 200 that are not built yet:
+The run before it, of commit 8514807, took 225.9 CPU-minutes with the same rows, over the target.
+Two changes brought it down, and every figure stayed within 0.2 % of that run:
 
-- Run the three seeded pump sweeps of a seed in one deck (three copies of the seeded pump on one
-  seeded bias), which saves two of every four operating points of the seeded runs.
-- Drop the two blocks runs that repeat a corner's own temperature (ss at 125 °C, ff at -40 °C) by
-  giving the temperature-end rows only the other end at ss and ff.
+- A seeded part's three pump sweeps run in one deck, three copies of the seeded pump on one
+  seeded bias, so the large bias is solved once a seed instead of three times. The blocks bench
+  at tt took 166 CPU-seconds against 227.
+- The temperature-end rows of the blocks bench ask ss only for -40 °C and ff only for 125 °C,
+  because ss runs at 125 °C and ff at -40 °C as their own temperature. That saves two of nine
+  blocks runs, which repeated the corner's own run to the digit.
+
+The loop bench at tt took 31.3 CPU-minutes in this run and 33.7 in the one before, against 14.6
+in a run of commit 1003b12 with the same number of time points, so its CPU moves with the
+machine's state by a factor of two. On a slower day the total can pass 200 again. The bias and
+pump rebuilt for mismatch added about 12 CPU-minutes to the blocks bench and 5 to ringmm, and the
+cal bench's co-simulation with the whole logic about 8.
 
 The loop and cal benches make up about two thirds of the CPU. The previous sign-off run, of
 commit 3fa938c, took 484 CPU-minutes. These changes brought it down:

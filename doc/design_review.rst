@@ -314,8 +314,8 @@ parts broke several of them. The rows below give the fix of each case and the ru
      - The blocks bench runs bias and cp at five seeds at every corner-end and puts each seed's Ip
        up, Ip down and Kv scale through the model. Rows of the project's own hold the worst seed's
        narrow bandwidth, peaking, acquisition bandwidth and margin, and Ip·R1 within ±12 %. In the
-       sign-off run of commit 8514807 the seeds give 4.12 to 8.03 MHz, at most 0.28 dB, at least
-       47.0° and Ip·R1 within -8.9 to +5.5 % over the nine corner-ends (model with seeded pump and
+       sign-off run of commit 0e06cd6 the seeds give 4.12 to 8.03 MHz, at most 0.28 dB, at least
+       47.0° and Ip·R1 within -8.9 to +5.4 % over the corner-ends (model with seeded pump and
        bias on transistors).
    * - S4
      - A write to the band override register acted at once and never restarted the sequence, and
@@ -324,7 +324,7 @@ parts broke several of them. The rows below give the fix of each case and the ru
      - Every write to address 1 restarts the sequence as a DIV write does.
      - Logic bench cases that set, change and clear the override while locked, each ending locked
        on a band that reaches the target, and a check in every case that BAND never moves while
-       LOCK is held. The bench gives 0 failures (sign-off run of commit 8514807).
+       LOCK is held. The bench gives 0 failures (sign-off run of commit 0e06cd6).
    * - S5
      - The comparator's clock came from the logic's clock tree, while calramp releases the held
        ramp about 100 ps after REF falls.
@@ -333,7 +333,7 @@ parts broke several of them. The rows below give the fix of each case and the ru
        which changes on REF rising.
      - The cal bench prints hold_margin_ps, the least time from a decision to the release over
        the nominal part and five seeds, held to 20 ps by a row of the project's own: 35.4 ps at
-       least in the sign-off run of commit 8514807, and 25 ps with slow transistors and fast
+       least in the sign-off run of commit 0e06cd6, and 25 ps with slow transistors and fast
        passives (crossings note).
    * - S6
      - ngspice lowercases d_cosim's sim_args, so in a checkout whose path holds capital letters

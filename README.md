@@ -34,7 +34,7 @@ on every local net.
 Every figure below is from a schematic simulation in ngspice, or from the model fed with
 schematic simulations where it says model. The limits are the specification's, "own row" marks a
 row of the project's own configuration and "plan" a figure of the design plan. Corner figures are
-from the sign-off run of `make test` on a clean clone of commit 8514807 (`bash .ci/run`) unless
+from the sign-off run of `make test` on a clean clone of commit 0e06cd6 (`bash .ci/run`) unless
 another run is named. The seeded rows run the blocks bench's bias and pump at five fixed seeds with
 10 mV of threshold offset on every transistor instance, and put each seed's pump tables and Kv
 through the model.
@@ -48,14 +48,14 @@ through the model.
 | Narrow-mode bandwidth | 6.19 MHz | 4.49 MHz | 7.14 MHz | 4 to 9 MHz | blocks bench, model |
 | Narrow-mode bandwidth (-40 / 125 °C) | 7.47 / 5.02 MHz | 7.22 / 4.49 MHz | 7.14 / 5.47 MHz | 4 to 9 MHz (own row) | blocks bench, model |
 | Narrow-mode bandwidth, 5 seeds of pump and bias, lowest to highest | 5.55 to 6.58 MHz | 4.12 to 4.70 MHz | 6.28 to 7.67 MHz | 4 to 9 MHz (own row) | blocks bench, model with seeded pump and bias |
-| The same at -40 / 125 °C | 6.55 to 8.03 / 4.60 to 5.26 MHz | 6.33 to 7.74 / 4.12 to 4.70 MHz | 6.28 to 7.67 / 5.01 to 5.74 MHz | 4 to 9 MHz (own row) | blocks bench, model with seeded pump and bias |
+| The same at -40 / 125 °C | 6.55 to 8.03 / 4.60 to 5.26 MHz | 6.33 to 7.74 / 4.12 to 4.70 MHz | 6.28 to 7.67 / 5.00 to 5.73 MHz | 4 to 9 MHz (own row) | blocks bench, model with seeded pump and bias |
 | Narrow-mode peaking | 0.21 dB | 0.26 dB | 0.18 dB | at most 1.5 dB | blocks bench, model |
 | Narrow-mode peaking, worst of 5 seeds (-40 / 125 °C) | 0.20 / 0.24 dB | 0.21 / 0.28 dB | 0.20 / 0.22 dB | at most 1.5 dB (own row) | blocks bench, model with seeded pump and bias |
 | Acquisition bandwidth | 8.37 MHz | 5.82 MHz | 10.42 MHz | at most 25 MHz | blocks bench, model |
-| Acquisition bandwidth, worst of 5 seeds (-40 / 125 °C) | 10.28 / 7.08 MHz | 9.93 / 6.00 MHz | 10.94 / 8.47 MHz | at most 25 MHz (own row) | blocks bench, model with seeded pump and bias |
+| Acquisition bandwidth, worst of 5 seeds (-40 / 125 °C) | 10.28 / 7.07 MHz | 9.93 / 6.00 MHz | 10.94 / 8.47 MHz | at most 25 MHz (own row) | blocks bench, model with seeded pump and bias |
 | Acquisition phase margin | 54.4° | 53.2° | 52.0° | at least 40° | blocks bench, model |
-| Acquisition phase margin, worst of 5 seeds (-40 / 125 °C) | 56.3° / 49.7° | 59.7° / 52.0° | 50.1° / 47.0° | at least 40° (own row) | blocks bench, model with seeded pump and bias |
-| Ip·R1 against 72 µA · 2.5 kΩ, worst of 5 seeds (-40 / 125 °C) | -7.2 / +3.9 % | -8.9 / -3.6 % | -5.9 / +5.5 % | within ±12 % (own row) | blocks bench, seeded bias and pump on transistors |
+| Acquisition phase margin, worst of 5 seeds (-40 / 125 °C) | 56.3° / 49.6° | 59.7° / 52.0° | 50.1° / 47.0° | at least 40° (own row) | blocks bench, model with seeded pump and bias |
+| Ip·R1 against 72 µA · 2.5 kΩ, worst of 5 seeds (-40 / 125 °C) | -7.2 / +3.8 % | -8.9 / -3.7 % | -5.9 / +5.4 % | within ±12 % (own row) | blocks bench, seeded bias and pump on transistors |
 | Cold start to within 2.25 % of T | 1.06 µs | 1.24 µs | 1.10 µs | at most 3 µs | blocks bench, model |
 | Control voltage through the temperature ramps, band changes, lock losses | | 0.351 to 0.365 V, 0, 0 | | 0.15 to 0.55 V, 0, 0 | blocks bench at ss, model with the ring at both temperature ends |
 | Pump current at the lock point, N = 16 | 70.3 µA | 59.9 µA | 88.0 µA | 72 µA/rscale (plan) | blocks bench, bias and pump on transistors |
