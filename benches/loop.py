@@ -58,7 +58,7 @@ TOP_TOLERANCES = ".options klu abstol=1e-13 reltol=3e-3 chgtol=1e-16 rshunt=1e12
 # The detector latches and the lock window's hold loop start idle, or the operating point may leave
 # UP or DN asserted and the detector pairs each REF edge with the wrong FB edge.
 IDLE_NODES = {"pfd": ("xpfd.xup.x", "xpfd.upy", "xpfd.xdn.x", "xpfd.dny"), "lockwin": ("xlockwin.anyb",)}
-BLOCKS = ["refbuf", "pfd", "lockwin", "cp", "lpf", "vcm", "bias"]
+BLOCKS = ["refbuf", "pfd", "lockwin", "cp", "lpf", "vcm", "bias", "leakdac"]
 # The bench's lock detector reads EARLY and LATE, so the lock window stays on transistors even
 # when every other block is behavioural.
 ALWAYS_TRANSISTOR = {"lockwin"}
@@ -199,9 +199,11 @@ def loop_core(behavioural, vdd, mult="VDD"):
         instance("vcm", behavioural, f"VX NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 {mult} 0 IBV VDD 0")
         + (f" n={N_OF_CODE}" if "vcm" in behavioural else ""),
         instance("bias", behavioural, "VCTRL VDD IREF IBV IRING VMID VDD 0"),
-        "xlockwin UP DN EARLY LATE VDD 0 lockwin",
+        "xlockwin UP DN EARLY LATE EARLY0 LATE0 VDD 0 lockwin",
         codes("NCODE", NCODE, 5, vdd),
     ]
+    if "leakdac" not in behavioural:
+        lines.append(f"xleakdac VX 0 0 0 0 0 {mult} 0 IBV VDD 0 leakdac")
     lines += [f"cw{net} {net} 0 {{cwire}}" for net in ("REF", "FB", "UP", "UPB", "DN", "DNB", "IREF", "VCTRL", "VX", "VMID", "IBV", "IRING")]
     return lines
 
@@ -326,7 +328,8 @@ def multiplier_rise(ref, mult, vdd):
 
 TOP_PORTS = ("REFIN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 BAND4 BAND3 BAND2 BAND1 BAND0 NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 "
              "RCODE4 RCODE3 RCODE2 RCODE1 RCODE0 "
-             "MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0 CMPEN CHOP EARLY LATE CMPOUT VCTRL VX VDD 0")
+             "MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0 CMPEN CHOP EARLY LATE EARLY0 LATE0 "
+             "LSIGN LMAG3 LMAG2 LMAG1 LMAG0 CMPOUT VCTRL VX VDD 0")
 PORTS_OF_TOP = {port.lower() for port in TOP_PORTS.split()} | {"vdd", "fb"}
 START_RELEASE = 0.2e-9
 RESET_RELEASE = 1.5e-9
@@ -367,7 +370,7 @@ def operating_point(data, vctrl, least_nodes=50):
 def top_deck(band, state, vdd, ref, stop, signals):
     """The analog top with sampler loads on its phases, codes held, the pump on, and REF as given."""
     controls = [codes("BAND", band, 5, vdd), codes("NCODE", NCODE, 5, vdd), codes("RCODE", NCODE, 5, vdd),
-                f"vmult MULT 0 {vdd}", "vcalsel CALSEL 0 0", "vpreset PRESET 0 0", f"ven EN 0 {vdd}",
+                codes("LMAG", 0, 4, vdd), "vlsign LSIGN 0 0", f"vmult MULT 0 {vdd}", "vcalsel CALSEL 0 0", "vpreset PRESET 0 0", f"ven EN 0 {vdd}",
                 *release_sources(vdd), "vnsel2 NSEL2 0 0", f"vnsel1 NSEL1 0 {vdd}", "vnsel0 NSEL0 0 0",
                 "vdiv1 DIV1 0 0", f"vdiv0 DIV0 0 {vdd}", "vcmpen CMPEN 0 0", "vchop CHOP 0 0"]
     lines = [f"vdd VDD 0 {vdd}", f"vload VDDL 0 {vdd}",

@@ -1,17 +1,18 @@
 .subckt enntau REFIN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + BAND4 BAND3 BAND2 BAND1 BAND0 NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 RCODE4 RCODE3 RCODE2 RCODE1 RCODE0
 + MULT CALSEL PRESET EN START RSTN NSEL2 NSEL1 NSEL0 DIV1 DIV0
-+ CMPEN CHOP EARLY LATE CMPOUT VCTRL VX VDD VSS
++ CMPEN CHOP EARLY LATE EARLY0 LATE0 LSIGN LMAG3 LMAG2 LMAG1 LMAG0 CMPOUT VCTRL VX VDD VSS
 
 * REFERENCE AND DETECTOR
 xrefbuf REFIN REF VDD VSS refbuf
 xpfd REF FB UP UPB DN DNB VDD VSS pfd
-xlockwin UP DN EARLY LATE VDD VSS lockwin
+xlockwin UP DN EARLY LATE EARLY0 LATE0 VDD VSS lockwin
 
 * PUMP AND FILTER
 xcp UP UPB DN DNB IREF NSEL2 NSEL1 NSEL0 EN VCTRL VDD VSS cp
 xlpf VCTRL VX VMID PRESET CALSEL VDD VSS lpf
 xvcm VX NCODE4 NCODE3 NCODE2 NCODE1 NCODE0 MULT CALSEL IBV VDD VSS vcm
+xleakdac VX LSIGN LMAG3 LMAG2 LMAG1 LMAG0 MULT CALSEL IBV VDD VSS leakdac
 xbias VCTRL RSTN IREF IBV IRING VMID VDD VSS bias
 
 * OSCILLATOR AND PHASE BUFFERS
