@@ -114,6 +114,8 @@ def reset_testbench(ports, registers):
             FB = $random(seed);
             EARLY = $random(seed);
             LATE = $random(seed);
+            EARLY0 = $random(seed);
+            LATE0 = $random(seed);
             CMPOUT = $random(seed);
             REG_WE = $random(seed);
             REG_ADDR = $random(seed);
@@ -126,6 +128,8 @@ def reset_testbench(ports, registers):
         FB = 1'b0;
         EARLY = 1'b0;
         LATE = 1'b0;
+        EARLY0 = 1'b0;
+        LATE0 = 1'b0;
         CMPOUT = 1'b0;
         #10 show;
         repeat (3) @(posedge REF);

@@ -202,7 +202,7 @@ class Bench:
         """Reset for three cycles, release in the middle of a period, and wait out the synchroniser."""
         dut = self.dut
         dut.rst_n.value = 0
-        for name in ("FB", "EARLY", "LATE", "CMPOUT", "REG_WE"):
+        for name in ("FB", "EARLY", "LATE", "EARLY0", "LATE0", "CMPOUT", "REG_WE"):
             getattr(dut, name).value = 0
         dut.REG_ADDR.value = 0
         dut.REG_WDATA.value = 0

@@ -1,4 +1,4 @@
-// Enntau control logic: registers, start-up sequence, band search, lock detector and calibration.
+// Enntau control logic: registers, start-up sequence, band search, lock detector, calibration and offset null.
 `timescale 1ps/1ps
 
 module enntau_logic (
@@ -7,6 +7,8 @@ module enntau_logic (
     input  logic       FB,
     input  logic       EARLY,
     input  logic       LATE,
+    input  logic       EARLY0,
+    input  logic       LATE0,
     input  logic       CMPOUT,
 
     // REGISTER PORT
@@ -29,6 +31,8 @@ module enntau_logic (
     output logic [1:0] DIV,
     output logic       CMPEN,
     output logic       CHOP,
+    output logic       LSIGN,
+    output logic [3:0] LMAG,
 
     // STATUS
     output logic       LOCK,
@@ -134,6 +138,14 @@ module enntau_logic (
         .cmpen(CMPEN), .done(cal_done), .fail(cal_fail)
     );
 
+    // OFFSET NULL
+    logic null_fail;
+
+    nullservo offset_null (
+        .clk(REF), .rst_n(rst_sync_n), .count(LOCK), .early0(EARLY0), .late0(LATE0),
+        .lsign(LSIGN), .lmag(LMAG), .fail(null_fail)
+    );
+
     // OUTPUT REGISTERS
     // NSEL is thermometer coded: seven pump cells, an eighth for N = 16 and a ninth for N = 18.
     always_ff @(posedge REF or negedge rst_sync_n) begin
@@ -151,7 +163,8 @@ module enntau_logic (
                 default: NSEL <= 3'b011;
             endcase
             CAL_DONE <= cal_done && state != INIT && !relock;
-            CAL_FAIL <= cal_fail && state != INIT && !relock;
+            // The servo's end-code failure survives relocks, and the searches' is cleared by them.
+            CAL_FAIL <= (cal_fail && state != INIT && !relock) || null_fail;
             BAND_FAIL <= band_fail && !band_override_en && state != INIT && !relock;
         end
     end
