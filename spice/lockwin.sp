@@ -34,6 +34,49 @@ CW5 sb VSS {cwire}
 CW6 sf VSS {cwire}
 .ends lockwin_flop
 
+* ZERO-THRESHOLD FLIP-FLOP
+* An inverter parts master and slave, so the slave's last decision cannot pull a master that
+* samples near its setup time, and the threshold does not depend on the previous cycle. Q is the
+* complement of D.
+.subckt lockwin_zflop D CK CKB Q VDD VSS
+
+* master, open while CK is low
+NMN1 D CKB m VSS nmos_lvt nfin=1 l=20n $ pass gate, one fin
+NMP1 D CK m VDD pmos_lvt nfin=1 l=20n $ pass gate, one fin
+NMN2 mb m VSS VSS nmos_lvt nfin=1 l=20n $ storage inverter
+NMP2 mb m VDD VDD pmos_lvt nfin=1 l=20n $ storage inverter
+NMN3 mf mb VSS VSS nmos_lvt nfin=1 l=40n $ weak feedback
+NMP3 mf mb VDD VDD pmos_lvt nfin=1 l=40n $ weak feedback
+NMN4 mf CK m VSS nmos_lvt nfin=1 l=20n $ feedback gate, one fin
+NMP4 mf CKB m VDD pmos_lvt nfin=1 l=20n $ feedback gate, one fin
+
+* isolation
+NIN1 mi mb VSS VSS nmos_lvt nfin=1 l=20n $ drives the slave
+NIP1 mi mb VDD VDD pmos_lvt nfin=1 l=20n $ drives the slave
+
+* slave, open while CK is high
+NSN1 mi CK s VSS nmos_lvt nfin=1 l=20n $ pass gate, one fin
+NSP1 mi CKB s VDD pmos_lvt nfin=1 l=20n $ pass gate, one fin
+NSN2 sb s VSS VSS nmos_lvt nfin=1 l=20n $ storage inverter
+NSP2 sb s VDD VDD pmos_lvt nfin=1 l=20n $ storage inverter
+NSN3 sf sb VSS VSS nmos_lvt nfin=1 l=40n $ weak feedback
+NSP3 sf sb VDD VDD pmos_lvt nfin=1 l=40n $ weak feedback
+NSN4 sf CKB s VSS nmos_lvt nfin=1 l=20n $ feedback gate, one fin
+NSP4 sf CK s VDD pmos_lvt nfin=1 l=20n $ feedback gate, one fin
+
+* output
+NON1 Q s VSS VSS nmos_lvt nfin=2 l=20n $ logic input and wire
+NOP1 Q s VDD VDD pmos_lvt nfin=2 l=20n $ logic input and wire
+
+CW1 m VSS {cwire}
+CW2 mb VSS {cwire}
+CW3 mf VSS {cwire}
+CW4 mi VSS {cwire}
+CW5 s VSS {cwire}
+CW6 sb VSS {cwire}
+CW7 sf VSS {cwire}
+.ends lockwin_zflop
+
 * DELAY STAGE
 * The load is the gate of a dummy inverter with a long-channel slvt NMOS. Its capacitance is
 * larger at the fast corner and smaller at the slow one, so the stage delay changes by a factor of
@@ -48,7 +91,7 @@ CW1 dummy VSS {cwire}
 .ends lockwin_stage
 
 * WINDOW DETECTOR
-.subckt lockwin UP DN EARLY LATE VDD VSS
+.subckt lockwin UP DN EARLY LATE EARLY0 LATE0 VDD VSS
 
 * first edge
 * The first edge is held until the sample clock rises. A bare UP or DN pulse can be as short as
@@ -107,6 +150,32 @@ NEP4 earlyf earlys VDD VDD pmos_rvt nfin=1 l=40n $ rvt, long, most corner spread
 XLATE latef ck ckb LATE VDD VSS lockwin_flop
 XEARLY earlyf ck ckb EARLY VDD VSS lockwin_flop
 
+* zero-threshold buffers
+* Each line has one chain whose first stage is the data of one flip-flop and whose later stages
+* clock the other, so the two flip-flops see the same paths and the threshold sits at zero skew.
+* The master's NMOS pass gate closes on the third stage, which the doubled second stage brings
+* to the data's arrival, so the dead band is about 2 ps wide.
+NZN1 up1 UP VSS VSS nmos_lvt nfin=1 l=20n $ light load on UP
+NZP1 up1 UP VDD VDD pmos_lvt nfin=1 l=20n $ light load on UP
+NZN2A up2 up1 VSS VSS nmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
+NZN2B up2 up1 VSS VSS nmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
+NZP2A up2 up1 VDD VDD pmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
+NZP2B up2 up1 VDD VDD pmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
+NZN3 up3 up2 VSS VSS nmos_lvt nfin=1 l=20n $ clock delay
+NZP3 up3 up2 VDD VDD pmos_lvt nfin=1 l=20n $ clock delay
+NZN4 dn1 DN VSS VSS nmos_lvt nfin=1 l=20n $ light load on DN
+NZP4 dn1 DN VDD VDD pmos_lvt nfin=1 l=20n $ light load on DN
+NZN5A dn2 dn1 VSS VSS nmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
+NZN5B dn2 dn1 VSS VSS nmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
+NZP5A dn2 dn1 VDD VDD pmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
+NZP5B dn2 dn1 VDD VDD pmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
+NZN6 dn3 dn2 VSS VSS nmos_lvt nfin=1 l=20n $ clock delay
+NZP6 dn3 dn2 VDD VDD pmos_lvt nfin=1 l=20n $ clock delay
+
+* zero-threshold decisions
+XLATE0 up1 dn2 dn3 LATE0 VDD VSS lockwin_zflop
+XEARLY0 dn1 up2 up3 EARLY0 VDD VSS lockwin_zflop
+
 CW1 anyp1 VSS {cwire}
 CW2 anyp2 VSS {cwire}
 CW3 anyb VSS {cwire}
@@ -129,4 +198,10 @@ CW19 lates VSS {cwire}
 CW20 latef VSS {cwire}
 CW21 earlys VSS {cwire}
 CW22 earlyf VSS {cwire}
+CW23 up1 VSS {cwire}
+CW24 up2 VSS {cwire}
+CW25 up3 VSS {cwire}
+CW27 dn1 VSS {cwire}
+CW28 dn2 VSS {cwire}
+CW29 dn3 VSS {cwire}
 .ends lockwin
