@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import cal_netlist
 import spicerun
 from measure import MeasureError, _checked, edges, phase_errors
 
@@ -21,6 +22,12 @@ FREQUENCY_PERIODS = {"slow": 4.4e-9, "fast": 3.6e-9}
 FREQUENCY_CYCLES = 8
 MAX_STEP = "20p"
 GUARD = 1.0  # ps either side of a threshold left unjudged
+ZERO_SWEEP = [-16.0, -8.0, -4.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0, 8.0, 16.0]  # ps at the pins
+ZERO_ROUNDS = 2
+ZERO_POINTS = 3  # inside each bracket, a round
+FUZZ = 0.5  # ps over which a decision may come out either way
+SEEDS = [1, 2, 3, 4, 5]
+DECK_CELLS = ["refbuf", "pfd", "lockwin"]
 
 
 def log(text):
@@ -97,7 +104,8 @@ def pwl(points):
     return "PWL(" + " ".join(f"{moment:.6e} {level}" for moment, level in points) + ")"
 
 
-def deck(fb_edges, stop):
+def deck(fb_edges, stop, netlist=None):
+    """The bench deck; netlist replaces the leaf cells' text (a seeded part)."""
     source = [(0.0, "{vdd}")]
     for edge in fb_edges:
         source += [(edge - 10e-12, "{vdd}"), (edge + 10e-12, 0), (edge + FB_HIGH - 10e-12, 0),
@@ -118,9 +126,11 @@ def deck(fb_edges, stop):
         "NFBN fb fbsrc 0 0 nmos_lvt nfin=4 l=20n",
 
         "XPFD ref fb up upb dn dnb vdd 0 pfd",
-        "XLOCKWIN up dn early late vdd 0 lockwin",
+        "XLOCKWIN up dn early late early0 late0 vdd 0 lockwin",
         "CEARLY early 0 1f",
         "CLATE late 0 1f",
+        "CEARLY0 early0 0 1f",
+        "CLATE0 late0 0 1f",
         "CWUP up 0 0.5f",
         "CWUPB upb 0 0.5f",
         "CWDN dn 0 0.5f",
@@ -135,33 +145,44 @@ def deck(fb_edges, stop):
     lines += [".ic v(xpfd.xup.x)={vdd} v(xpfd.upy)={vdd} v(xpfd.xdn.x)={vdd} v(xpfd.dny)={vdd}"
               " v(xlockwin.anyb)={vdd}",
               ".options abstol=1e-13 chgtol=1e-18", f".tran 0.5p {stop:.6e} 0 {MAX_STEP}"]
-    return (spicerun.header_at_temperature() + spicerun.netlist_text(["refbuf", "pfd", "lockwin"])
+    return (spicerun.header_at_temperature() + (netlist or spicerun.netlist_text(DECK_CELLS))
             + "\n".join(lines) + "\n")
 
 
-SIGNALS = ["v(refin)", "v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(early)", "v(late)"]
+def seeded_netlist(seed, seeded=("lockwin",)):
+    """The deck's cells flattened, those in seeded with the offsets of seed, each from its own stream."""
+    text = cal_netlist.leaf_text(DECK_CELLS)
+    cells = []
+    for cell in DECK_CELLS:
+        stream = (seed, spicerun.LEAF_CELLS.index(cell)) if cell in seeded else None
+        cells.append(cal_netlist.flat_cell(text, cell, stream)[0])
+    return "".join(cells)
 
 
-def simulate(name, fb_edges, stop):
+SIGNALS = ["v(refin)", "v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(early)", "v(late)",
+           "v(early0)", "v(late0)"]
+
+
+def simulate(name, fb_edges, stop, netlist=None):
     folder = spicerun.work_folder("pfd")
-    _, data = spicerun.run_deck(deck(fb_edges, stop), folder, name, signals=SIGNALS)
+    _, data = spicerun.run_deck(deck(fb_edges, stop, netlist), folder, name, signals=SIGNALS)
     log(f"ran {name}")
     return data
 
 
 # CYCLE-BY-CYCLE RESULTS
 
-def run_cycles(name, errors_ps, offset):
+def run_cycles(name, errors_ps, offset, netlist=None):
     """One warm-up cycle at zero error, then one cycle for each requested error at the pfd pins."""
     wanted = [0.0] + list(errors_ps)
     references = START + PERIOD * np.arange(len(wanted))
     fb_edges = references + np.array(wanted) * 1e-12 - offset
     stop = references[-1] + PERIOD / 2 + 0.2e-9
-    return name, references, simulate(name, fb_edges, stop)
+    return name, references, simulate(name, fb_edges, stop, netlist)
 
 
 def judge_cycles(data, vdd):
-    """Per cycle after the warm-up: pin error, pump pulse widths, UP and DN overlap, EARLY and LATE.
+    """Per cycle after the warm-up: pin error, pump pulse widths, UP and DN overlap, and the decisions.
 
     The pump pulses are the times its current switches are on: UPB low for the source, DN high
     for the sink. Each is driven into the load of its own switch type, so the pair matches
@@ -181,12 +202,15 @@ def judge_cycles(data, vdd):
         read = reference + PERIOD / 2 - 0.2e-9
         early = levels_at(time_axis, data["v(early)"], read, vdd)
         late = levels_at(time_axis, data["v(late)"], read, vdd)
+        early0 = levels_at(time_axis, data["v(early0)"], read, vdd)
+        late0 = levels_at(time_axis, data["v(late0)"], read, vdd)
         rows.append({
             "error_ps": error * 1e12,
             "up_ps": high_time(time_axis, vdd - data["v(upb)"], level, start, stop) * 1e12,
             "dn_ps": high_time(time_axis, data["v(dn)"], level, start, stop) * 1e12,
             "overlap_ps": high_time(time_axis, both, level, start, stop) * 1e12,
             "early": bool(early), "late": bool(late),
+            "early0": bool(early0), "late0": bool(late0),
         })
     return rows
 
@@ -247,6 +271,89 @@ def scan_threshold(offset, vdd, sign):
         wrong += sum(1 for error in inside if error > high)
         low = max(below)
     return (low + high) / 2, wrong
+
+
+# ZERO-THRESHOLD SIGN
+
+def zero_votes(rows):
+    """(error in ps, vote) of each cycle sorted by error: +1 late, -1 early, 0 for both or neither set."""
+    votes = []
+    for row in rows:
+        try:
+            error = float(row["error_ps"])
+            early, late = row["early0"], row["late0"]
+        except (KeyError, TypeError, ValueError) as problem:
+            raise MeasureError(f"a judged cycle lacks its error or zero-threshold decisions: {problem}") from problem
+        if not np.isfinite(error):
+            raise MeasureError("a judged cycle's error is not finite")
+        if not isinstance(early, (bool, np.bool_)) or not isinstance(late, (bool, np.bool_)):
+            raise MeasureError("a zero-threshold decision is not true or false")
+        votes.append((error, int(bool(late)) - int(bool(early)), "both" if early and late else
+                      "neither" if not (early or late) else ""))
+    return sorted(votes)
+
+
+def sign_brackets(rows):
+    """The two brackets (ps) that hold the edges of the dead band.
+
+    The lower edge lies between the largest error counted early and the smallest error above the
+    early side, and the upper edge between the smallest error counted late and the largest error
+    below the late side. Near an edge the decision can come out either way over a few tenths of a
+    ps, so a bracket may turn over by up to FUZZ. More than that, a late cycle below an early one, or
+    a sweep that does not reach both sides is an error.
+    """
+    votes = zero_votes(rows)
+    early = [error for error, vote, _ in votes if vote == -1]
+    late = [error for error, vote, _ in votes if vote == 1]
+    if not early or not late:
+        raise MeasureError("the sweep does not reach both the early and the late side")
+    not_early = [error for error, vote, _ in votes if vote != -1 and error > min(early)]
+    not_late = [error for error, vote, _ in votes if vote != 1 and error < max(late)]
+    if not not_early or not not_late:
+        raise MeasureError("the sweep has no cycle between the early and the late side")
+    lower = (max(early), min(not_early))
+    upper = (max(not_late), min(late))
+    for low, high in (lower, upper):
+        if low - high > FUZZ:
+            raise MeasureError(f"the zero-threshold decisions turn over between {high:.2f} and {low:.2f} ps")
+    if max(early) - min(late) > FUZZ:
+        raise MeasureError("a late cycle lies below an early one")
+    return lower, upper
+
+
+def sign_threshold(rows):
+    """Threshold, dead band and its kind from judged cycles: the dead band's midpoint and width, in ps."""
+    lower_bracket, upper_bracket = sign_brackets(rows)
+    lower, upper = sum(lower_bracket) / 2, sum(upper_bracket) / 2
+    kinds = sorted({kind for error, vote, kind in zero_votes(rows)
+                    if vote == 0 and lower_bracket[0] < error < upper_bracket[1]})
+    return {"threshold_ps": (lower + upper) / 2, "dead_band_ps": max(upper - lower, 0.0),
+            "lower_ps": lower, "upper_ps": upper,
+            "resolution_ps": max(abs(high - low) for low, high in (lower_bracket, upper_bracket)) / 2,
+            "dead": " and ".join(kinds) or "none"}
+
+
+def zero_threshold(seed=None, offset=None, vdd=None, seeded=("lockwin",), label=None):
+    """Zero-threshold sign of one part against the FB-REF skew at the detector's pins.
+
+    seed None is the nominal part, otherwise the cells in seeded carry that seed's offsets. offset
+    is calibrate's FB source offset (s), found here when not given. Returns sign_threshold's dict.
+    """
+    vdd = spicerun.corner_param("vdd") if vdd is None else vdd
+    if offset is None:
+        offset, _ = calibrate(vdd)
+    netlist = None if seed is None else seeded_netlist(seed, seeded)
+    label = label or ("nominal" if seed is None else f"seed{seed}")
+    points, rows = list(ZERO_SWEEP), []
+    for round_index in range(ZERO_ROUNDS):
+        _, _, data = run_cycles(f"zero_{label}_{round_index}", points, offset, netlist)
+        rows += judge_cycles(data, vdd)
+        brackets = sign_brackets(rows)
+        points = [float(point) for low, high in brackets if high - low > 0.3
+                  for point in np.linspace(low, high, ZERO_POINTS + 2)[1:-1]]
+        if not points:
+            break
+    return sign_threshold(rows)
 
 
 def run_frequency(kind):
