@@ -6,6 +6,9 @@ from pathlib import Path
 
 BAND_CODES = 32
 NCODES = 32
+LCODE_LIMIT = 15
+DAC_CODES = 2 * LCODE_LIMIT + 1
+DAC_STEP = 0.1e-6                               # A a code, the DAC's nominal step
 
 
 class ParamsError(ValueError):
@@ -38,7 +41,9 @@ class Params:
     bands: dict = field(default_factory=dict)       # band code -> [(vctrl V, Hz)], rising vctrl
     ip_up: list = field(default_factory=list)       # (vctrl V, A) at N = 16
     ip_dn: list = field(default_factory=list)       # (vctrl V, A) at N = 16
-    leak: float = 0.0                               # A into VX, positive raises VCTRL
+    leak: float = 0.0                               # A into VX with MULT and CALSEL low, positive raises VCTRL
+    leak_narrow: list = field(default_factory=list)  # A into VX with MULT or CALSEL high, NCODE 0..31; empty: leak
+    dac: list = field(default_factory=list)         # A into VX, LCODE -15..15; empty: LCODE times DAC_STEP
     n_of_code: list = field(default_factory=list)   # loop multiplier ratio, NCODE 0..31
     r1: float = 2.5e3                               # in series with C1 = n Ca, switch and multiplier included
     r1_acq: float = 0.0                             # in series with C1 = Ca (MULT 0); 0: as r1
@@ -60,6 +65,8 @@ class Params:
         self.ip_up = sorted((float(v), float(i)) for v, i in self.ip_up)
         self.ip_dn = sorted((float(v), float(i)) for v, i in self.ip_dn)
         self.ip_scale = {int(n): float(scale) for n, scale in self.ip_scale.items()}
+        self.leak_narrow = [float(current) for current in self.leak_narrow]
+        self.dac = [float(current) for current in self.dac]
         self._codes = sorted(self.bands)
 
     # CHECKS
@@ -83,6 +90,12 @@ class Params:
             raise ParamsError(f"n_of_code must hold {NCODES} positive ratios")
         if self.replica_n_of_code and len(self.replica_n_of_code) != NCODES:
             raise ParamsError(f"replica_n_of_code must be empty or hold {NCODES} ratios")
+        for name, length in (("leak_narrow", NCODES), ("dac", DAC_CODES)):
+            table = getattr(self, name)
+            if table and len(table) != length:
+                raise ParamsError(f"{name} must be empty or hold {length} currents, not {len(table)}")
+            if not all(math.isfinite(current) for current in table):
+                raise ParamsError(f"{name} holds a current that is not finite")
         for name in ("period", "r1", "ca", "c2", "tau_w", "rc_target"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
@@ -140,6 +153,19 @@ class Params:
     def n_at(self, ncode, replica=False):
         table = self.replica_n_of_code if replica and self.replica_n_of_code else self.n_of_code
         return table[min(max(int(ncode), 0), NCODES - 1)]
+
+    def dac_current(self, lcode):
+        """Current of the null DAC into VX at LCODE, clamped to the code range."""
+        code = min(max(int(lcode), -LCODE_LIMIT), LCODE_LIMIT)
+        return self.dac[code + LCODE_LIMIT] if self.dac else code * DAC_STEP
+
+    def leak_at(self, mult, calsel, ncode, lcode=0):
+        """Current into VX besides the pump: the acquisition leak, or the narrow leak at NCODE plus the DAC."""
+        if not (mult or calsel):
+            return self.leak
+        code = min(max(int(ncode), 0), NCODES - 1)
+        narrow = self.leak_narrow[code] if self.leak_narrow else self.leak
+        return narrow + self.dac_current(lcode)
 
     def lock_vctrl(self, band, target):
         """VCTRL at which the band runs at target Hz, by bisection over 0 to 0.7 V."""

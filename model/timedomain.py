@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from model.params import NCODES, BAND_CODES
+from model.params import BAND_CODES, LCODE_LIMIT, NCODES
 
 COMPARATOR_LEVEL = 0.275        # V, mid of the ramp's 0.2 to 0.35 V range
 LONGEST_STEP = 0.5              # of T, with the pump idle
@@ -18,6 +18,7 @@ class Controls:
     ncode: int = 12
     calsel: bool = False
     divide: int = 16
+    lcode: int = 0
 
 
 @dataclass
@@ -27,6 +28,8 @@ class Cycle:
     late: bool
     phase_error: float
     vctrl: float
+    early0: bool = False
+    late0: bool = False
 
 
 # PLANT
@@ -82,25 +85,26 @@ class Plant:
         p = self.params
         c1, c2 = self._c1(controls), p.c2
         r1 = p.resistance(controls.mult)
+        leak = p.leak_at(controls.mult, controls.calsel, controls.ncode, controls.lcode)
         vc, vx = self.vctrl, self.vx
         if controls.preset:
             # The preset switch holds VCTRL. VX settles through R1, unless the calibration
             # switch has freed it.
             if controls.calsel:
-                return p.vmid, vx + p.leak * span / c1, p.vmid
-            final = p.vmid + p.leak * r1
+                return p.vmid, vx + leak * span / c1, p.vmid
+            final = p.vmid + leak * r1
             tau = r1 * c1
             return p.vmid, final + (vx - final) * math.exp(-span / tau), p.vmid
         if controls.calsel:
             step = current * span / c2
-            return vc + step, vx + p.leak * span / c1, vc + step / 2
+            return vc + step, vx + leak * span / c1, vc + step / 2
         total = c1 + c2
         charge = c2 * vc + c1 * vx
         tau = r1 * c1 * c2 / total
         difference = vc - vx
-        settled = tau * (current / c2 - p.leak / c1)
+        settled = tau * (current / c2 - leak / c1)
         decay = math.exp(-span / tau)
-        moved = (current + p.leak) * span
+        moved = (current + leak) * span
         new_difference = settled + (difference - settled) * decay
         mean_difference = settled + (difference - settled) * tau * (1 - decay) / span if span > 0 else difference
         new_vc = (charge + moved + c1 * new_difference) / total
@@ -185,6 +189,8 @@ class Plant:
         previous_fb = self.last_fb
         early = False
         late_open = False
+        # which of UP and DN rose first, the sign the null servo counts
+        early0 = self.down
         if self.down:
             # FB came first: DN alone from its edge until this REF edge
             early = edge - self.since > p.tau_w
@@ -216,7 +222,8 @@ class Plant:
         self.time = edge + p.period
         if controls.preset:
             self.vctrl = p.vmid
-        return Cycle(fb_times=fb_times, early=bool(early), late=bool(late), phase_error=error, vctrl=self.vctrl)
+        return Cycle(fb_times=fb_times, early=bool(early), late=bool(late), phase_error=error, vctrl=self.vctrl,
+                     early0=bool(early0), late0=not early0)
 
     # CALIBRATION COMPARATOR
 
@@ -246,6 +253,8 @@ LOCK_CYCLES = 16
 HOLD_CYCLES = 256
 DROP_CYCLES = 4
 TRACK_PAIRS = 256
+FRAME_CYCLES = 1024
+FRAME_MARGIN = FRAME_CYCLES // 8
 
 
 @dataclass
@@ -257,15 +266,17 @@ class Record:
     mult: list = field(default_factory=list)
     lock: list = field(default_factory=list)
     ncode: list = field(default_factory=list)
+    lcode: list = field(default_factory=list)
 
 
 class Controller:
-    """The logic's rules: calibration and band search under preset, acquisition, lock detector, tracker."""
+    """The logic's rules: calibration and band search under preset, acquisition, lock detector, tracker, null servo."""
 
-    def __init__(self, plant, divide=16, track=True, band_override=None, record=True):
+    def __init__(self, plant, divide=16, track=True, band_override=None, record=True, servo=True):
         self.plant = plant
         self.divide = divide
         self.track = track
+        self.servo = servo
         self.controls = Controls(divide=divide, band=16 if band_override is None else band_override)
         self.lock = False
         self.cal_done = False
@@ -283,6 +294,10 @@ class Controller:
         self.difference = 0
         self._counting = False
         self._counted = 0
+        self.frame_cycles = 0
+        self.frame_late = 0
+        self.frame_early = 0
+        self.frames = 0
         self.record = Record() if record else None
 
     # CALIBRATION
@@ -387,6 +402,28 @@ class Controller:
             elif falls > TRACK_PAIRS // 4 and self.controls.ncode > 0:
                 self.controls.ncode -= 1
 
+    # NULL SERVO
+
+    def _null(self, cycle):
+        """Count one locked cycle's sign; at a frame's end move LCODE one step toward balance."""
+        if cycle.late0 and not cycle.early0:
+            self.frame_late += 1
+        elif cycle.early0 and not cycle.late0:
+            self.frame_early += 1
+        self.frame_cycles += 1
+        if self.frame_cycles < FRAME_CYCLES:
+            return
+        balance = self.frame_late - self.frame_early
+        direction = 1 if balance > FRAME_MARGIN else -1 if balance < -FRAME_MARGIN else 0
+        if direction:
+            code = self.controls.lcode + direction
+            if abs(code) > LCODE_LIMIT:
+                self.cal_fail = True
+            else:
+                self.controls.lcode = code
+        self.frames += 1
+        self.frame_cycles = self.frame_late = self.frame_early = 0
+
     # ONE CYCLE
 
     def _sequence(self, cycle):
@@ -457,6 +494,9 @@ class Controller:
             record.mult.append(self.controls.mult)
             record.lock.append(locked)
             record.ncode.append(self.controls.ncode)
+            record.lcode.append(self.controls.lcode)
+        if locked and self.servo:
+            self._null(cycle)
         self._sequence(cycle)
         if self.lock and band != self.controls.band:
             self.band_changes += 1

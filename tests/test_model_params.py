@@ -103,3 +103,52 @@ def test_non_finite_frequency_fails(tmp_path):
     (tmp_path / "params.json").write_text(json.dumps(data))
     with pytest.raises(ParamsError):
         load(tmp_path / "params.json")
+
+
+# LEAK AND NULL DAC
+
+def test_leak_by_mode_and_code():
+    params = nominal()
+    params.leak = 5e-9
+    assert params.leak_at(True, False, 12, 3) == pytest.approx(5e-9 + 0.3e-6)
+    params.leak_narrow = [-1e-9 * code for code in range(32)]
+    params.dac = [2e-8 * code for code in range(-15, 16)]
+    params.check()
+    assert params.leak_at(False, False, 12, 3) == pytest.approx(5e-9)
+    assert params.leak_at(True, False, 12, 3) == pytest.approx(-12e-9 + 6e-8)
+    assert params.leak_at(False, True, 7, -2) == pytest.approx(-7e-9 - 4e-8)
+    assert params.dac_current(-15) == pytest.approx(-3e-7)
+    assert params.dac_current(15) == pytest.approx(3e-7)
+
+
+def test_leak_tables_round_trip(tmp_path):
+    params = nominal()
+    params.leak_narrow = [1e-9 * code for code in range(32)]
+    params.dac = [1.1e-7 * code for code in range(-15, 16)]
+    save(params, tmp_path / "params.json")
+    again = load(tmp_path / "params.json")
+    assert again.leak_narrow[31] == pytest.approx(31e-9)
+    assert again.dac[0] == pytest.approx(-1.65e-6)
+    assert again.leak_at(True, False, 4, 2) == pytest.approx(4e-9 + 2.2e-7)
+
+
+def test_short_dac_table_fails(tmp_path):
+    shutil.copy(CASES / "model_params_short_dac.json", tmp_path / "params.json")
+    with pytest.raises(ParamsError, match="dac"):
+        load(tmp_path / "params.json")
+
+
+def test_garbled_leak_table_fails(tmp_path):
+    shutil.copy(CASES / "model_params_garbled_leak.json", tmp_path / "params.json")
+    with pytest.raises(ParamsError):
+        load(tmp_path / "params.json")
+
+
+def test_short_or_non_finite_narrow_leak_fails():
+    params = nominal()
+    params.leak_narrow = [0.0] * 31
+    with pytest.raises(ParamsError, match="leak_narrow"):
+        params.check()
+    params.leak_narrow = [0.0] * 31 + [float("inf")]
+    with pytest.raises(ParamsError, match="leak_narrow"):
+        params.check()
