@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 import copy
 import os
+import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +18,7 @@ import ring  # noqa: E402
 import spicerun  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model.loop import figures_from_params  # noqa: E402
-from model.timedomain import Controller, Plant, cold_start, temperature_ramp  # noqa: E402
+from model.timedomain import Controller, Plant, cold_start, null_settling, temperature_ramp  # noqa: E402
 
 PERIOD = 4e-9
 DIVIDE = 16
@@ -43,6 +44,10 @@ SEEDS = [1, 2, 3, 4, 5]
 SEEDED_CELLS = ("bias", "cp")
 GAIN_VCTRLS = (0.30, 0.40)
 IP_R1_PLAN = 72e-6 * R1                    # V, at N = 16
+SEEDED_DIVIDES = (16, 14)
+LEAK_CODES = (0, 1, 2, 4, 8, 16)
+LEAK_RUN_CODES = LEAK_CODES + tuple(CHECK_CODES)
+LEAK_TOLERANCE = 10e-9                     # A, plus 2 % of the leak, between a simulated and a superposed code
 
 
 def log(text):
@@ -199,11 +204,16 @@ def vcm_leak(code):
     return float(data["i(vx)"][0])
 
 
-def superposed_ratios(single, ca):
-    """n for every code from code 0 and the five one-bit codes: the bank's legs add."""
+def superposed(single):
+    """A bank quantity at every code from code 0 and the five one-bit codes: the bank's legs add."""
     base = single[0]
-    return [(base + sum(single[1 << bit] - base for bit in range(5) if code >> bit & 1)) / ca
+    return [base + sum(single[1 << bit] - base for bit in range(5) if code >> bit & 1)
             for code in range(model_params.NCODES)]
+
+
+def superposed_ratios(single, ca):
+    """n for every code from code 0 and the five one-bit codes."""
+    return [value / ca for value in superposed(single)]
 
 
 def r1_effective():
@@ -322,16 +332,16 @@ def with_bands(base, bands):
     return model_params.Params(**data)
 
 
-def tune_for_search(base, temperature, name, start=None):
+def tune_for_search(base, temperature, name, start=None, divide=DIVIDE):
     """Tables at one temperature for the bands the search visits and the whole lock band."""
     tables = dict(start or {})
     if not tables:
         tables = tune({band: [VMID] for band in PROBE_BANDS}, temperature, f"{name}_probe")
     for round_index in range(3):
         estimate = with_bands(base, tables)
-        visited, chosen = search_path(estimate)
+        visited, chosen = search_path(estimate, divide)
         # A band far from the target gives a clear count from the interpolated table
-        target = DIVIDE / PERIOD
+        target = divide / PERIOD
         wanted = {band: [VMID] for band in visited if band not in tables
                   and abs(estimate.frequency_at(band, VMID) / target - 1) < NEAR}
         if len(tables.get(chosen, [])) < len(LOCK_VCTRLS):
@@ -340,7 +350,7 @@ def tune_for_search(base, temperature, name, start=None):
             return tables, visited, chosen
         log(f"ring at {temperature:g} C, round {round_index}: {sorted(wanted)}")
         tables = merge(tables, tune(wanted, temperature, f"{name}_{round_index}"))
-    visited, chosen = search_path(with_bands(base, tables))
+    visited, chosen = search_path(with_bands(base, tables), divide)
     if len(tables.get(chosen, [])) < len(LOCK_VCTRLS):
         raise measure.MeasureError(f"the band search at {temperature:g} C keeps moving; band {chosen} has no table")
     return tables, visited, chosen
@@ -348,11 +358,11 @@ def tune_for_search(base, temperature, name, start=None):
 
 # PUMP AND BIAS UNDER MISMATCH
 
-def seeded_netlist(seed):
-    """Bias and cp flattened with the offsets of one seed, each cell from its own stream; None is nominal."""
-    text = cal_netlist.leaf_text(list(SEEDED_CELLS))
+def seeded_netlist(seed, names=SEEDED_CELLS):
+    """Cells (bias and cp unless named) flattened with the offsets of one seed, each from its own stream; None is nominal."""
+    text = cal_netlist.leaf_text(list(names))
     cells, streams = [], {}
-    for cell in SEEDED_CELLS:
+    for cell in names:
         stream = None if seed is None else (seed, spicerun.LEAF_CELLS.index(cell))
         flat, _ = cal_netlist.flat_cell(text, cell, stream)
         cells.append(flat)
@@ -361,7 +371,10 @@ def seeded_netlist(seed):
 
 
 def gain_deck(netlist):
-    """The bias's ring current at the two VCTRL points, read through a nominal 16-fin copy of the IRING diode."""
+    """The bias's ring current at the two VCTRL points, read through a nominal 16-fin copy of the IRING diode.
+
+    A nominal copy of the vcm's IBV mirror device reads the current that the IBV line sets.
+    """
     low, high = GAIN_VCTRLS
     return (spicerun.header_at_temperature() + netlist
             + "VDD vdd 0 {vdd}\n"
@@ -369,14 +382,25 @@ def gain_deck(netlist):
             + spicerun.bias_instance() + "\n"
             + "VCOPY copy 0 0.35\n"
             + "NCOPY copy iring 0 0 nmos_lvt nfin=16 l=40n\n"
+            + f"VCOPYB copyb 0 {VMID}\n"
+            + "NCOPYB copyb ibv 0 0 nmos_lvt nfin=2 l=40n\n"
             + spicerun.BIAS_ITERATIONS
             + f".dc VCTRL {low} {high + 1e-3} {high - low}\n")
 
 
 def ring_gain(netlist, label):
-    """d IRING / d VCTRL (A/V) between the two VCTRL points, through the copy."""
-    _, data = spicerun.run_deck(gain_deck(netlist), folder("pump"), f"gain{label}", signals=["v(vctrl)", "i(vcopy)"])
-    return current_slope(data["v(vctrl)"], -data["i(vcopy)"])
+    """d IRING / d VCTRL (A/V) between the two VCTRL points, and the IBV line's current (A), through the copies."""
+    _, data = spicerun.run_deck(gain_deck(netlist), folder("pump"), f"gain{label}",
+                                signals=["v(vctrl)", "i(vcopy)", "i(vcopyb)"])
+    return current_slope(data["v(vctrl)"], -data["i(vcopy)"]), line_current(-data["i(vcopyb)"])
+
+
+def line_current(current):
+    """The IBV line's current at the first point of the gain sweep, which must be positive."""
+    current = np.asarray(current, dtype=float)
+    if current.size == 0 or not np.isfinite(current[0]) or not current[0] > 0:
+        raise measure.MeasureError("the IBV copy draws no current")
+    return float(current[0])
 
 
 def current_slope(vctrl, current):
@@ -392,15 +416,110 @@ def current_slope(vctrl, current):
     return float(gain)
 
 
-def seeded_pump(seed):
-    """Pump tables and ring gain of one seed; None gives the nominal part's gain alone, through the same flat netlist."""
+def seeded_part(seed):
+    """One seed's pump tables, ring gain and IBV current, then its vcm leaks and DAC on that IBV.
+
+    None gives the nominal part's gain and IBV alone, through the same flat netlist.
+    """
     netlist, streams = seeded_netlist(seed)
     if seed is None:
-        return None, ring_gain(netlist, "_nominal")
+        gain, ibv = ring_gain(netlist, "_nominal")
+        return {"gain": gain, "ibv": ibv}
     log(f"seed {seed}: bias offsets from stream {streams['bias']}, cp offsets from stream {streams['cp']}")
     label = f"_seed{seed}"
     tables = pump_tables(*seeded_pump_sweeps(netlist, label))
-    return tables, ring_gain(netlist, label)
+    gain, ibv = ring_gain(netlist, label)
+    acquisition, narrow = seeded_leaks(seed, ibv)
+    return {"tables": tables, "gain": gain, "ibv": ibv, "leak": acquisition, "leak_narrow": narrow,
+            "dac": seeded_dac(seed, ibv)}
+
+
+# MULTIPLIER UNDER MISMATCH
+
+def seeded_leak_deck(netlist, ibv):
+    """One seeded vcm at an operating point, VX held at VMID, MULT low at code 12 first.
+
+    IBV is the seed's own line current into a nominal diode, because the seeded bias in the deck
+    made each operating point take seconds.
+    """
+    return (spicerun.header_at_temperature() + netlist
+            + "VDD vdd 0 {vdd}\n"
+            + f"IBV 0 ibv {ibv:.6e}\n"
+            + "NBIAS ibv ibv 0 0 nmos_lvt nfin=2 l=40n\n"
+            + code_lines(12, False)
+            + "VCALSEL calsel 0 0\n"
+            + "XVCM vx nc4 nc3 nc2 nc1 nc0 mult calsel ibv vdd 0 vcm\n"
+            + f"VX vx 0 {VMID}\n"
+            + ".op\n")
+
+
+def seeded_leak_commands(vdd, codes=LEAK_RUN_CODES):
+    """Control lines after the first operating point: MULT high, then each code in turn, each leak printed."""
+    commands = ["let leak_mult0 = i(vx)", "print leak_mult0", f"alter vmult dc = {vdd:g}"]
+    for code in codes:
+        commands += [f"alter vnc{bit} dc = {vdd * (code >> bit & 1):g}" for bit in range(5)]
+        commands += ["op", f"let leak_code{code} = i(vx)", f"print leak_code{code}"]
+    return commands
+
+
+def leak_currents(log, codes=LEAK_RUN_CODES):
+    """The leak into VX with MULT low and {code: leak} with MULT high, from the printed lines of the run."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(leak_mult0|leak_code\d+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        name = match[1]
+        if name in found:
+            raise measure.MeasureError(f"{name} was printed twice")
+        try:
+            found[name] = float(match[2])
+        except ValueError as problem:
+            raise measure.MeasureError(f"{name} is not a number: {match[2]}") from problem
+    wanted = ["leak_mult0"] + [f"leak_code{code}" for code in codes]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise measure.MeasureError(f"the leak run printed no {', '.join(missing[:3])}")
+    if not all(np.isfinite(found[name]) for name in wanted):
+        raise measure.MeasureError("a leak is not finite")
+    return found["leak_mult0"], {code: found[f"leak_code{code}"] for code in codes}
+
+
+def leak_by_code(single, checks):
+    """The leak at every code from the one-bit codes, held against the simulated check codes."""
+    every = superposed(single)
+    for code, simulated in checks.items():
+        if abs(every[code] - simulated) > LEAK_TOLERANCE + 0.02 * abs(simulated):
+            raise measure.MeasureError(f"the bank's leaks do not add at code {code}: {simulated * 1e9:.1f} nA "
+                                       f"simulated, {every[code] * 1e9:.1f} nA from the bits")
+    return every
+
+
+def seeded_leaks(seed, ibv):
+    """Leak into VX (A) of one seed's vcm on its IBV current: MULT low, and the 32 codes with MULT high.
+
+    The run takes code 0 and the one-bit codes, and the banks' legs add for the rest, checked at
+    two codes.
+    """
+    netlist, streams = seeded_netlist(seed, ("vcm",))
+    commands = seeded_leak_commands(spicerun.corner_param("vdd"))
+    log_text, _ = spicerun.run_deck(seeded_leak_deck(netlist, ibv), folder("vcm"), f"leak_seed{seed}",
+                                    commands=commands)
+    acquisition, found = leak_currents(log_text)
+    narrow = leak_by_code({code: found[code] for code in LEAK_CODES}, {code: found[code] for code in CHECK_CODES})
+    log(f"seed {seed}: vcm offsets from stream {streams['vcm']}, IBV {ibv * 1e6:.3f} uA; leak into VX "
+        f"{acquisition * 1e9:+.1f} nA with MULT low, with MULT high by code (nA): "
+        + " ".join(f"{leak * 1e9:+.0f}" for leak in narrow))
+    return acquisition, narrow
+
+
+def seeded_dac(seed, ibv):
+    """The null DAC's 31 currents into VX for one seed; nominal steps while leakdac is not a leaf cell."""
+    if "leakdac" not in spicerun.LEAF_CELLS:
+        log(f"seed {seed}: leakdac is not in the library, so the model takes the nominal "
+            f"{model_params.DAC_STEP * 1e6:g} uA a step")
+        return []
+    raise measure.MeasureError("the seeded leakdac run is not written")
 
 
 def with_kv_scale(params, scale, pivot):
@@ -461,18 +580,19 @@ def seeds_worst(per_seed):
 
 
 def mismatch_runs():
-    """The nominal flat part's ring gain, then every seed's pump sweeps and ring gain; two ngspice runs at a time."""
+    """The nominal flat part's ring gain and IBV, then every seed's runs; two ngspice runs at a time."""
     with ThreadPoolExecutor(max_workers=min(WORKERS, 2)) as pool:
-        return list(pool.map(seeded_pump, [None, *SEEDS]))
+        return list(pool.map(seeded_part, [None, *SEEDS]))
 
 
 def mismatch_figures(params, runs, band, ncode):
-    (_, nominal_gain), *seeded = runs
-    log(f"mismatch: bias and cp at seeds {SEEDS[0]} to {SEEDS[-1]}, delvtrand of {cal_netlist.SIGMA * 1e3:g} mV "
+    nominal_gain = runs[0]["gain"]
+    log(f"mismatch: bias, cp and vcm at seeds {SEEDS[0]} to {SEEDS[-1]}, delvtrand of {cal_netlist.SIGMA * 1e3:g} mV "
         f"one sigma on every transistor; ring gain {nominal_gain * 1e3:.4f} mA/V nominal, "
-        f"VCTRL {GAIN_VCTRLS[0]:g} to {GAIN_VCTRLS[1]:g} V")
+        f"VCTRL {GAIN_VCTRLS[0]:g} to {GAIN_VCTRLS[1]:g} V; IBV {runs[0]['ibv'] * 1e6:.3f} uA nominal")
     per_seed = []
-    for seed, (tables, gain) in zip(SEEDS, seeded):
+    for seed, part in zip(SEEDS, runs[1:]):
+        tables, gain = part["tables"], part["gain"]
         figures = seed_figures(params, tables, gain / nominal_gain, band, ncode)
         ip_up, ip_dn = dict(tables[0]), dict(tables[1])
         up, down = np.interp(VMID, *zip(*sorted(ip_up.items()))), np.interp(VMID, *zip(*sorted(ip_dn.items())))
@@ -483,6 +603,102 @@ def mismatch_figures(params, runs, band, ncode):
             f"locked phase moved {-params.reset_pulse * (up - down) / down * 1e12:+.2f} ps by the reset pulse")
         per_seed.append(figures)
     return seeds_worst(per_seed)
+
+
+# SEEDED PARTS IN THE MODEL
+
+def seeded_params(params, part, kv_scale, pivot):
+    """params with one seed's pump tables, Kv scale about pivot, leaks (idle pump included) and DAC."""
+    seeded = with_kv_scale(params, kv_scale, pivot)
+    ip_up, ip_dn, idle = part["tables"]
+    seeded.ip_up = sorted(ip_up)
+    seeded.ip_dn = sorted(ip_dn)
+    seeded.leak = part["leak"] + idle
+    seeded.leak_narrow = [leak + idle for leak in part["leak_narrow"]]
+    seeded.dac = list(part["dac"])
+    return seeded.check()
+
+
+def seed_model(job):
+    """Cold starts, the null and, given both temperature ends, the ramps of one seeded part at one ratio."""
+    seed, divide, params, ends = job
+    began = time.process_time()
+    starts = [cold_start(params, divide=divide, cycles=COLDSTART_CYCLES, phase_error=phase)[0]
+              for phase in COLDSTART_PHASES]
+    null = null_settling(params, divide=divide)
+    ramps = []
+    if ends is not None:
+        cold, hot = ends
+        ramps = [temperature_ramp(params, cold, hot, start=side, ramp_time=RAMP_TIME, divide=divide)
+                 for side in ("cold", "hot")]
+    return {"seed": seed, "divide": divide, "starts": starts, "null": null, "ramps": ramps,
+            "cpu": time.process_time() - began}
+
+
+def seeded_jobs(parts, nominal_gain, by_divide, ends=None):
+    """One model job a seed and ratio; by_divide maps N to (params, lock band), ends to the ramp's (cold, hot) at N."""
+    jobs = []
+    for seed, part in zip(SEEDS, parts):
+        scale = part["gain"] / nominal_gain
+        for divide, (params, band) in by_divide.items():
+            pivot = params.lock_vctrl(band, divide / PERIOD)
+            seeded = seeded_params(params, part, scale, pivot)
+            seeded_ends = None
+            if ends and divide in ends:
+                seeded_ends = tuple(with_kv_scale(end, scale, VMID).check() for end in ends[divide])
+            jobs.append((seed, divide, seeded, seeded_ends))
+    return jobs
+
+
+def log_seed_model(result, run_length):
+    null = result["null"]
+    starts = ", ".join("never" if start is None else f"{start * 1e6:.2f}" for start in result["starts"])
+    text = (f"seed {result['seed']} at N = {result['divide']}: cold starts {starts} us; static offset "
+            f"{null.before * 1e12:+.2f} ps with LCODE 0, {null.after * 1e12:+.2f} ps at the worse of LCODE "
+            f"{' and '.join(str(code) for code in null.codes)} after {null.frames} frames")
+    if not null.settled:
+        text += ", the servo had not settled"
+    if null.cal_fail:
+        text += ", CAL_FAIL at the end code"
+    if null.lock_losses:
+        text += f", {null.lock_losses} lock losses on the way"
+    for side, ramp in zip(("cold", "hot"), result["ramps"]):
+        text += (f"; ramp from the {side} end in band {ramp.band}: {ramp.lock_losses} lock losses, "
+                 f"{ramp.band_changes} band changes, VCTRL {ramp.vctrl_min:.3f} to {ramp.vctrl_max:.3f} V"
+                 + ("" if ramp.locked_at_start else ", not locked at the start"))
+    log(text + f" ({result['cpu']:.0f} s of Python CPU)")
+
+
+def seeded_worst(results, run_length):
+    """Worst of the seeded model runs over seeds and ratios; a start that never settled counts as the run length."""
+    if not results:
+        raise measure.MeasureError("no seeded model runs")
+    starts = [run_length if start is None else start for result in results for start in result["starts"]]
+    if not starts:
+        raise measure.MeasureError("no seeded cold starts")
+    figures = {
+        "cold_start_seeded_us": max(starts) * 1e6,
+        "offset_before_null_ps": signed_worst([result["null"].before for result in results]) * 1e12,
+        "offset_after_null_ps": signed_worst([result["null"].after for result in results]) * 1e12,
+        "null_end_codes_seeded": sum(result["null"].cal_fail or not result["null"].settled for result in results),
+    }
+    ramped = [result for result in results if result["ramps"]]
+    if ramped:
+        figures["ramp_lock_losses_seeded"] = max(
+            sum(ramp.lock_losses + (not ramp.locked_at_start) for ramp in result["ramps"]) for result in ramped)
+        figures["ramp_band_changes_seeded"] = max(
+            sum(ramp.band_changes for ramp in result["ramps"]) for result in ramped)
+    return figures
+
+
+def seeded_model_figures(jobs, run_length):
+    """Every job in two processes, each seed's lines in the log, then the worst over seeds and ratios."""
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(seed_model, jobs))
+    for result in results:
+        log_seed_model(result, run_length)
+    log(f"seeded model runs: {sum(result['cpu'] for result in results):.0f} s of Python CPU")
+    return seeded_worst(results, run_length)
 
 
 # BENCH
@@ -613,7 +829,7 @@ def ramp_figures(params, tables, visited, chosen, temperature):
             f"{result.band_changes} band changes, {result.lock_losses} lock losses")
         if not result.locked_at_start:
             log(f"the loop had not locked at the {side} end when the ramp began, which counts as a lock loss")
-    return ramp_worst(results)
+    return ramp_worst(results), (cold, hot)
 
 
 def ramp_worst(results):
@@ -679,19 +895,32 @@ def main():
     ip = (params.pump_up(VMID) + params.pump_down(VMID)) / 2
     log(f"nominal Ip*R1 at {VMID} V: {100 * (ip * params.replica_resistance() / IP_R1_PLAN - 1):+.2f} % "
         f"against {IP_R1_PLAN:.3f} V")
-    figures.update(mismatch_figures(params, timed("pump and bias under mismatch", mismatch_runs), band, ncode))
+    runs = timed("pump, bias and vcm under mismatch", mismatch_runs)
+    figures.update(mismatch_figures(params, runs, band, ncode))
     figures["tau_w_ps"] = params.tau_w * 1e12
     figures["leak_na"] = params.leak * 1e9
 
+    ends = None
     if spicerun.corner_name() == "ss":
-        figures.update(ramp_figures(params, tables, visited, chosen, temperature))
+        ramp, ramp_ends = ramp_figures(params, tables, visited, chosen, temperature)
+        figures.update(ramp)
+        ends = {DIVIDE: ramp_ends}
+
+    # the seeded parts at the smallest ratio too, whose lock band the search at N = 16 does not visit
+    smallest = min(SEEDED_DIVIDES)
+    tables_small, _, chosen_small = tune_for_search(params, temperature, f"corner{smallest}", tables, divide=smallest)
+    params_small = with_bands(params, tables_small).check()
+    log(f"band search at N = {smallest} ends on {chosen_small}")
+    by_divide = {DIVIDE: (params, band), smallest: (params_small, chosen_small)}
+    jobs = seeded_jobs(runs[1:], runs[0]["gain"], by_divide, ends)
+    figures.update(seeded_model_figures(jobs, COLDSTART_CYCLES * PERIOD))
 
     measure.print_figures(figures)
     used = os.times()
     children = used.children_user + used.children_system - cpu.children_user - cpu.children_system
     own = used.user + used.system - cpu.user - cpu.system
     log(f"blocks bench at {spicerun.corner_name()}: {time.time() - started:.0f} s wall, "
-        f"{children:.0f} s ngspice CPU, {own:.0f} s Python CPU")
+        f"{children:.0f} s CPU in ngspice and the model's worker processes, {own:.0f} s Python CPU")
 
 
 if __name__ == "__main__":

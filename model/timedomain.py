@@ -532,6 +532,71 @@ def cold_start(params, divide=16, cycles=2000, phase_error=0.0, track=True):
 
 
 @dataclass
+class NullResult:
+    before: float               # s, static phase error with LCODE held at 0
+    after: float                # s, the worse static error of the codes the servo settles between
+    codes: tuple                # the codes it settles between
+    settled: bool               # False: the servo was still moving, or LOCK never held a frame
+    cal_fail: bool
+    lock_losses: int
+    frames: int
+
+
+def _final_error(controller, cycles):
+    """Static error at the end of a run: the last error if locked throughout the last cycles, else the worst."""
+    record = controller.record
+    tail = record.phase_error[-cycles:]
+    if all(record.lock[-cycles:]):
+        return tail[-1]
+    return max(tail, key=abs)
+
+
+def null_settling(params, divide=16, phase_error=0.0, before_cycles=3000, frames=24):
+    """Static phase error of a part before the null servo acts and at the codes it settles between.
+
+    The first run holds LCODE at 0. The second runs the servo until a frame ends without a step,
+    the code returns to where it was two frames before, or an end code sets CAL_FAIL; the error at
+    the end of each of the last frames is the static error at that frame's code. A run that never
+    settles within the frame count reports its worst error over the last frame.
+    """
+    plant = Plant(params, divide=divide, phase_error=phase_error, vctrl=params.vmid)
+    held = Controller(plant, divide=divide, servo=False)
+    for _ in range(before_cycles):
+        held.step()
+    before = _final_error(held, 256)
+
+    plant = Plant(params, divide=divide, phase_error=phase_error, vctrl=params.vmid)
+    controller = Controller(plant, divide=divide)
+    ends = []                   # (code during the frame, error at its end)
+    limit = before_cycles + 2 * frames * FRAME_CYCLES
+    settled = False
+    for _ in range(limit):
+        code, done = controller.controls.lcode, controller.frames
+        cycle = controller.step()
+        if controller.frames == done:
+            continue
+        ends.append((code, cycle.phase_error))
+        if controller.cal_fail and abs(controller.controls.lcode) == LCODE_LIMIT:
+            settled = True
+        elif controller.controls.lcode == code:
+            settled = True
+        elif len(ends) >= 2 and controller.controls.lcode == ends[-2][0]:
+            settled = True
+        if settled or len(ends) >= frames:
+            break
+    if settled and controller.controls.lcode != ends[-1][0]:
+        last = ends[-2:]
+    elif settled:
+        last = ends[-1:]
+    else:
+        last = [(controller.controls.lcode, max(controller.record.phase_error[-FRAME_CYCLES:], key=abs))]
+    worst = max(last, key=lambda end: abs(end[1]))
+    return NullResult(before=before, after=worst[1], codes=tuple(sorted({code for code, _ in last})),
+                      settled=settled, cal_fail=controller.cal_fail, lock_losses=controller.lock_losses,
+                      frames=controller.frames)
+
+
+@dataclass
 class RampResult:
     vctrl_min: float
     vctrl_max: float

@@ -9,7 +9,7 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 from model.loop import figures_from_params  # noqa: E402
 from model.params import nominal  # noqa: E402
-from model.timedomain import RampResult  # noqa: E402
+from model.timedomain import NullResult, RampResult  # noqa: E402
 
 VCTRL = np.linspace(0.0, 0.7, 15)
 
@@ -261,3 +261,110 @@ def test_seeded_pump_deck_drives_each_copy_as_its_case():
                      "XCPidle": ["0", "vdd", "0", "vdd"]}
     assert all(f"VM{case} out{case} vctrl 0" in deck for case in ("up", "down", "idle"))
     assert "XBIAS vbias " in deck and ".dc VCTRL 0 {vdd}" in deck
+
+
+# MULTIPLIER LEAK UNDER MISMATCH
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_leak_currents_from_the_printed_lines():
+    acquisition, found = blocks.leak_currents((CASES / "blocks_leak_ok.log").read_text())
+    assert acquisition == pytest.approx(12.1e-9)
+    assert found[4] == pytest.approx(-130e-9) and found[31] == pytest.approx(-130e-9)
+    assert sorted(found) == sorted(blocks.LEAK_RUN_CODES)
+
+
+@pytest.mark.parametrize("name", ["blocks_leak_missing.log", "blocks_leak_twice.log", "blocks_leak_garbled.log"])
+def test_leak_currents_refuse_a_bad_log(name):
+    with pytest.raises(measure.MeasureError):
+        blocks.leak_currents((CASES / name).read_text())
+
+
+def test_leak_by_code_adds_the_legs_and_checks_them():
+    single = {0: -100e-9, 1: -110e-9, 2: -80e-9, 4: -130e-9, 8: -60e-9, 16: -150e-9}
+    every = blocks.leak_by_code(single, {12: -90e-9, 31: -130e-9})
+    assert len(every) == 32
+    # code 12 is bits 4 and 8: -100 - 30 + 40 nA
+    assert every[12] == pytest.approx(-90e-9)
+    assert every[3] == pytest.approx(-90e-9)
+    assert every[16] == pytest.approx(-150e-9)
+    with pytest.raises(measure.MeasureError, match="code 12"):
+        blocks.leak_by_code(single, {12: -120e-9})
+
+
+def test_line_current_must_be_positive():
+    assert blocks.line_current(np.array([2.02e-6, 2.03e-6])) == pytest.approx(2.02e-6)
+    for bad in (np.array([]), np.array([-2e-6]), np.array([np.nan])):
+        with pytest.raises(measure.MeasureError):
+            blocks.line_current(bad)
+
+
+# SEEDED PARTS IN THE MODEL
+
+def part(leak=-0.35e-6, idle=5e-9, up=72e-6, down=72e-6):
+    ip_up = [(0.0, up), (0.7, up)]
+    ip_dn = [(0.0, down), (0.7, down)]
+    return {"tables": (ip_up, ip_dn, idle), "gain": 1.0, "ibv": 2e-6, "leak": 1e-9,
+            "leak_narrow": [leak] * 32, "dac": []}
+
+
+def test_seeded_params_take_the_part_and_the_idle_pump():
+    seeded = blocks.seeded_params(nominal(), part(up=80e-6), 1.1, 0.35)
+    assert seeded.leak == pytest.approx(6e-9)
+    assert seeded.leak_narrow[7] == pytest.approx(-0.345e-6)
+    assert seeded.pump_up(0.35) == pytest.approx(80e-6)
+    assert seeded.kv_at(10, 0.35) == pytest.approx(1.1 * 3e9)
+    assert seeded.leak_at(True, False, 12, 2) == pytest.approx(-0.145e-6)
+    short = part()
+    short["leak_narrow"] = [0.0] * 31
+    with pytest.raises(ValueError):
+        blocks.seeded_params(nominal(), short, 1.0, 0.35)
+
+
+def test_seed_model_nulls_a_known_leak():
+    job = blocks.seeded_jobs([part(idle=0.0)], 1.0, {16: (nominal(), 10)})[0]
+    result = blocks.seed_model(job)
+    assert result["seed"] == blocks.SEEDS[0] and result["divide"] == 16
+    null = result["null"]
+    assert null.codes == (3, 4) and null.settled
+    assert null.before * 1e12 == pytest.approx(19.4, abs=0.3)
+    assert null.after * 1e12 == pytest.approx(2.85, abs=0.2)
+    assert all(start is not None and start < 2e-6 for start in result["starts"])
+
+
+def null(before, after, cal_fail=False, settled=True):
+    return NullResult(before=before, after=after, codes=(0, 1), settled=settled, cal_fail=cal_fail,
+                             lock_losses=0, frames=3)
+
+
+def ramp(losses=0, changes=0, locked=True):
+    return RampResult(vctrl_min=0.3, vctrl_max=0.4, band_changes=changes, lock_losses=losses, band=10,
+                      locked_at_start=locked)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_seeded_worst_takes_the_worst_in_both_orders(order):
+    results = [
+        {"starts": [1.0e-6, 1.2e-6], "null": null(30e-12, -4e-12), "ramps": [ramp(), ramp(changes=1)]},
+        {"starts": [None, 0.9e-6], "null": null(-41e-12, 3e-12, cal_fail=True), "ramps": [ramp(losses=2), ramp(locked=False)]},
+        {"starts": [1.1e-6], "null": null(12e-12, 5e-12), "ramps": []},
+    ][::order]
+    figures = blocks.seeded_worst(results, 8e-6)
+    assert figures["cold_start_seeded_us"] == pytest.approx(8.0)
+    assert figures["offset_before_null_ps"] == pytest.approx(-41.0)
+    assert figures["offset_after_null_ps"] == pytest.approx(5.0)
+    assert figures["null_end_codes_seeded"] == 1
+    assert figures["ramp_lock_losses_seeded"] == 3
+    assert figures["ramp_band_changes_seeded"] == 1
+
+
+def test_seeded_worst_without_ramps_and_with_nothing():
+    figures = blocks.seeded_worst([{"starts": [2.5e-6], "null": null(1e-12, -2e-12, settled=False), "ramps": []}], 8e-6)
+    assert figures["cold_start_seeded_us"] == pytest.approx(2.5)
+    assert figures["null_end_codes_seeded"] == 1
+    assert "ramp_lock_losses_seeded" not in figures
+    with pytest.raises(measure.MeasureError):
+        blocks.seeded_worst([], 8e-6)
+    with pytest.raises(measure.MeasureError):
+        blocks.seeded_worst([{"starts": [1e-6], "null": null(float("nan"), 0.0), "ramps": []}], 8e-6)

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.params import nominal  # noqa: E402
-from model.timedomain import FRAME_CYCLES, Controller, Controls, Cycle, Plant  # noqa: E402
+from model.timedomain import FRAME_CYCLES, Controller, Controls, Cycle, Plant, null_settling  # noqa: E402
 
 LOCKED_AT = 37                  # cycle at which LOCK rises on the plan's loop in band 10
 NARROW = Controls(band=10, pump_on=True, preset=False, mult=True, ncode=12)
@@ -150,3 +150,30 @@ def test_servo_off_keeps_code_zero():
     controller = run(params, LOCKED_AT + 2 * FRAME_CYCLES + 10, servo=False)
     assert set(controller.record.lcode) == {0}
     assert controller.record.phase_error[-1] == pytest.approx(19.4e-12, abs=1e-12)
+
+
+# SETTLING OF THE NULL
+
+@pytest.mark.parametrize("leak, codes, after", [
+    (-0.37e-6, (3, 4), 3.9e-12),        # code 3 leaves 70 nA out of VX: FB late
+    (-0.33e-6, (3, 4), -3.9e-12),       # code 4 leaves 70 nA into VX: FB early
+    (0.37e-6, (-4, -3), -3.9e-12),
+    (-0.74e-6, (7, 8), -3.3e-12),        # twice the first leak: code 8 leaves 60 nA into VX
+])
+def test_null_settles_between_two_codes_and_reports_the_worse(leak, codes, after):
+    params = nominal()
+    params.leak_narrow = [leak] * 32
+    result = null_settling(params)
+    assert result.settled and not result.cal_fail and result.codes == codes
+    assert result.before == pytest.approx(-leak / 72e-6 * 4e-9, rel=0.03)
+    assert result.after == pytest.approx(after, abs=0.3e-12)
+
+
+def test_null_at_an_end_code():
+    params = nominal()
+    params.leak_narrow = [-0.5e-6] * 32
+    params.dac = [20e-9 * code for code in range(-15, 16)]
+    result = null_settling(params)
+    assert result.cal_fail and result.codes == (15,)
+    # 0.2 uA left out of VX
+    assert result.after == pytest.approx(11.1e-12, abs=0.5e-12)
