@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import random
 import sys
@@ -13,7 +14,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import logic_reference as reference  # noqa: E402
 from model import params as model_params  # noqa: E402
-from model.timedomain import COUNT_CYCLES, SETTLE_CYCLES, Controls, Plant  # noqa: E402
+from model.timedomain import COUNT_CYCLES, FRAME_CYCLES, SETTLE_CYCLES, Controls, Plant  # noqa: E402
 
 PERIOD_PS = 4000
 FB_WIDTH_PS = 500
@@ -28,7 +29,10 @@ TRACK_FRAME = 512           # cycles a tracker update
 SETTLED = 0.0225            # of T
 DIVIDE_CODES = {14: 0b00, 16: 0b01, 18: 0b10}
 OUTPUTS = ["BAND", "NCODE", "RCODE", "MULT", "CALSEL", "PRESET", "EN", "START", "RSTN", "NSEL", "DIV",
-           "CHOP", "LOCK", "CAL_DONE", "CAL_FAIL", "BAND_FAIL", "REG_ERR"]
+           "CHOP", "LSIGN", "LMAG", "LOCK", "CAL_DONE", "CAL_FAIL", "BAND_FAIL", "REG_ERR"]
+LCODE_END = 15
+NULL_LEAK = -0.35e-6        # A into VX after the step, between DAC codes 3 and 4
+NULL_SETTLE_FRAMES = 8      # frames from the leak step to the check of the settled codes
 
 
 def log(text):
@@ -59,6 +63,7 @@ class Bench:
         self.last_cycle = None
         self.violations = {}
         self.last_step = None
+        self.last_null_step = None
         self.vctrl_range = [self.params.vmid, self.params.vmid]
         log(f"NOTE {case}: N = {divide}, comparator offset {self.params.comparator_offset * 1e3:+.1f} mV, "
             f"ring frequency scale {ring_scale or 1.0}")
@@ -80,7 +85,7 @@ class Bench:
 
     def finish(self):
         for name in ("known_outputs", "mult_with_lock", "pump_against_preset", "ring_and_divider_free",
-                     "tracker_single_step", "band_with_lock"):
+                     "tracker_single_step", "band_with_lock", "servo_single_step"):
             self.check(name, name not in self.violations, self.violations.get(name, "held every cycle"))
 
     # ONE REFERENCE PERIOD
@@ -98,6 +103,15 @@ class Bench:
         return values
 
     def invariants(self, now, before):
+        if before is not None and lcode(now) != lcode(before):
+            step = lcode(now) - lcode(before)
+            if abs(step) > 1 or not before["LOCK"]:
+                self.violate("servo_single_step", f"LCODE moved {lcode(before)} to {lcode(now)} with LOCK {before['LOCK']}")
+            elif self.last_null_step is not None and self.cycle - self.last_null_step < FRAME_CYCLES:
+                self.violate("servo_single_step", f"LCODE moved again {self.cycle - self.last_null_step} cycles after its last step")
+            self.last_null_step = self.cycle
+        if now["LSIGN"] and not now["LMAG"]:
+            self.violate("servo_single_step", "LSIGN set with LMAG 0")
         if now["MULT"] != now["LOCK"]:
             self.violate("mult_with_lock", f"MULT {now['MULT']} with LOCK {now['LOCK']}")
         if now["EN"] == now["PRESET"]:
@@ -126,7 +140,7 @@ class Bench:
             self.invariants(now, before)
         controls = Controls(band=now["BAND"], pump_on=bool(now["EN"]), preset=bool(now["PRESET"]),
                             mult=bool(now["MULT"]), ncode=now["NCODE"], calsel=bool(now["CALSEL"]),
-                            divide=reference.DIVIDES.get(now["DIV"], 16))
+                            divide=reference.DIVIDES.get(now["DIV"], 16), lcode=lcode(now))
         result = self.plant.step(controls)
         self.last_cycle = result
         self.vctrl_range = [min(self.vctrl_range[0], result.vctrl), max(self.vctrl_range[1], result.vctrl)]
@@ -145,7 +159,7 @@ class Bench:
                 events.append((rise + FB_WIDTH_PS, "fb", 0))
             else:
                 self.fb_fall = max(2, rise + FB_WIDTH_PS - PERIOD_PS)
-        events.append((DETECTOR_PS, "detector", (result.early, result.late)))
+        events.append((DETECTOR_PS, "detector", (result.early, result.late, result.early0, result.late0)))
         events.append((REGISTER_PS, "register", None))
         events.append((COMPARATOR_PS, "comparator", ramp))
         events.sort(key=lambda event: event[0])
@@ -166,6 +180,8 @@ class Bench:
             elif kind == "detector":
                 dut.EARLY.value = int(value[0])
                 dut.LATE.value = int(value[1])
+                dut.EARLY0.value = int(value[2])
+                dut.LATE0.value = int(value[3])
             elif kind == "register":
                 offset += await self.register_port()
             elif kind == "comparator" and value is not None and self.comparator_clocked():
@@ -308,6 +324,11 @@ class Bench:
         error = self.last_cycle.phase_error
         return self.check(name, abs(error) <= SETTLED * self.params.period,
                           f"phase error {error * 1e12:.1f} ps, VCTRL {self.last_cycle.vctrl:.3f} V")
+
+
+def lcode(values):
+    """Signed LCODE from a snapshot's LSIGN and LMAG."""
+    return -values["LMAG"] if values["LSIGN"] else values["LMAG"]
 
 
 def replica_params(ratio=1.03):
@@ -675,3 +696,141 @@ async def cal_offset(dut):
                         f"NCODE {got}, mean of the end codes {total / 2}, without offset {clean_code}")
             bench.check(f"no_fail_{label}", bench.now["CAL_FAIL"] == 0, f"CAL_FAIL {bench.now['CAL_FAIL']}")
         bench.finish()
+
+
+# OFFSET NULL
+
+def dac_step_ps(bench):
+    """Phase offset of one DAC step at the present pump current, in ps."""
+    params, vctrl = bench.params, bench.last_cycle.vctrl
+    pump = (params.pump_up(vctrl, bench.divide) + params.pump_down(vctrl, bench.divide)) / 2
+    return model_params.DAC_STEP * params.period / pump * 1e12
+
+
+def settled_codes(leak):
+    """The two codes a noiseless loop settles between for a narrow-mode leak into VX."""
+    ideal = -leak / model_params.DAC_STEP
+    return {math.floor(ideal), math.ceil(ideal)}
+
+
+async def null_leak_step(bench, label=""):
+    """Step the narrow-mode leak while locked and check that the servo balances it with LOCK held."""
+    start = lcode(bench.now)
+    bench.params.leak_narrow = [NULL_LEAK] * model_params.NCODES
+    codes, locks = [], set()
+
+    def watch(now):
+        codes.append(lcode(now))
+        locks.add(now["LOCK"])
+
+    await bench.run(NULL_SETTLE_FRAMES * FRAME_CYCLES, watch=watch)
+    expected = settled_codes(NULL_LEAK)
+    last = set(codes[-3 * FRAME_CYCLES:])
+    walked = bench.check(f"walks_to_balance{label}", last <= expected and max(codes) - start >= min(expected) - start,
+                         f"LCODE {start} before the step, {sorted(last)} over the last three frames, "
+                         f"balance between {sorted(expected)}")
+    bench.check(f"lock_held_during_null{label}", locks == {1}, f"LOCK took {sorted(locks)} over the walk")
+    error, step = bench.last_cycle.phase_error * 1e12, dac_step_ps(bench)
+    bench.check(f"offset_nulled{label}", abs(error) <= step,
+                f"phase error {error:+.1f} ps, one DAC step {step:.1f} ps, {NULL_LEAK * 1e6:+.2f} uA leak")
+    bench.check(f"no_fail_during_null{label}", bench.now["CAL_FAIL"] == 0, f"CAL_FAIL {bench.now['CAL_FAIL']}")
+    return walked
+
+
+@cocotb.test()
+async def null_leak(dut):
+    await clock(dut)
+    bench = Bench(dut, "null_leak")
+    await bench.start()
+    if await bench.lock("first_lock"):
+        await bench.run(300)
+        await null_leak_step(bench)
+    bench.finish()
+
+
+@cocotb.test()
+async def null_end_code(dut):
+    await clock(dut)
+    bench = Bench(dut, "null_end_code")
+    await bench.start()
+    if await bench.lock("first_lock"):
+        await bench.run(300)
+        # The leak rises by one DAC step a frame up to 1.8 uA into VX, beyond the DAC's 1.5 uA,
+        # slowly enough for the servo to follow without losing LOCK.
+        locks, codes, failed_at = set(), [], None
+        for frame in range(1, 22):
+            leak = min(frame, 18) * model_params.DAC_STEP
+            bench.params.leak_narrow = [leak] * model_params.NCODES
+            for _ in range(FRAME_CYCLES):
+                await bench.step()
+                locks.add(bench.now["LOCK"])
+                codes.append(lcode(bench.now))
+                if failed_at is None and bench.now["CAL_FAIL"]:
+                    failed_at = len(codes) - 1
+        now = bench.now
+        bench.check("end_code_kept", lcode(now) == -LCODE_END and min(codes) == -LCODE_END
+                    and set(codes[-2 * FRAME_CYCLES:]) == {-LCODE_END},
+                    f"LCODE {lcode(now)}, lowest {min(codes)}, last two frames {sorted(set(codes[-2 * FRAME_CYCLES:]))}")
+        bench.check("cal_fail_at_end", failed_at is not None and codes[failed_at] == -LCODE_END and now["CAL_FAIL"] == 1,
+                    f"CAL_FAIL {now['CAL_FAIL']}, first set at LCODE {codes[failed_at] if failed_at is not None else None}")
+        status = await bench.read(3)
+        bench.check("status_read", status is not None and status & 0b00101 == 0b00101, f"status reads {status}")
+        bench.check("lock_held", locks == {1} and bench.now["LOCK"] == 1, f"LOCK took {sorted(locks)} over the ramp")
+    bench.finish()
+
+
+async def nulled(dut, case):
+    """A bench locked with the servo settled on a stepped leak, or None."""
+    await clock(dut)
+    bench = Bench(dut, case)
+    await bench.start()
+    if not await bench.lock("first_lock"):
+        return bench, False
+    await bench.run(300)
+    return bench, await null_leak_step(bench)
+
+
+async def code_kept_to_lock(bench, label):
+    """Follow a restart or a lock loss to the next LOCK, checking that LCODE holds throughout."""
+    held = lcode(bench.now)
+    codes = set()
+    cycles = await bench.run(LOCK_LIMIT, until=lambda now: now["LOCK"] == 1, watch=lambda now: codes.add(lcode(now)))
+    bench.check(f"relocks_{label}", cycles is not None, f"LOCK after {cycles} cycles")
+    bench.check(f"code_kept_{label}", codes == {held}, f"LCODE {sorted(codes)} until LOCK, {held} before")
+    return cycles
+
+
+@cocotb.test()
+async def null_divide_write(dut):
+    bench, settled = await nulled(dut, "null_divide_write")
+    if settled:
+        bench.write(0, DIVIDE_CODES[14])
+        await bench.run(2)
+        bench.check("restarted", bench.now["LOCK"] == 0 and bench.now["PRESET"] == 1,
+                    f"LOCK {bench.now['LOCK']} PRESET {bench.now['PRESET']}")
+        bench.divide = 14
+        if await code_kept_to_lock(bench, "divide_write"):
+            await bench.run(2 * FRAME_CYCLES)
+            bench.check("holds_lock", bench.now["LOCK"] == 1, f"LOCK {bench.now['LOCK']} two frames on")
+            bench.check("balance_kept", lcode(bench.now) in settled_codes(NULL_LEAK),
+                        f"LCODE {lcode(bench.now)}, balance between {sorted(settled_codes(NULL_LEAK))}")
+    bench.finish()
+
+
+@cocotb.test()
+async def null_lock_loss(dut):
+    bench, settled = await nulled(dut, "null_lock_loss")
+    if settled:
+        plant = bench.plant
+        if plant.fb_phase >= 0.25:
+            plant.fb_phase -= 0.25
+        else:
+            plant.fb_phase += 0.25
+        lost = await bench.run(20, until=lambda now: now["LOCK"] == 0)
+        bench.check("drops", lost is not None, f"LOCK fell {lost} cycles after the hit")
+        if await code_kept_to_lock(bench, "lock_loss"):
+            await bench.run(2 * FRAME_CYCLES)
+            bench.check("holds_lock", bench.now["LOCK"] == 1, f"LOCK {bench.now['LOCK']} two frames on")
+            bench.check("balance_kept", lcode(bench.now) in settled_codes(NULL_LEAK),
+                        f"LCODE {lcode(bench.now)}, balance between {sorted(settled_codes(NULL_LEAK))}")
+    bench.finish()

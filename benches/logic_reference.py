@@ -13,7 +13,8 @@ DIVIDES = {0b00: 14, 0b01: 16, 0b10: 18}
 CASES = ["cold_start_14", "cold_start_16", "cold_start_18", "band_override", "override_set_locked",
          "override_change_locked", "override_clear_locked", "band_fail", "divide_write_locked",
          "divide_write_searching", "tracker_noise", "divide_refused", "track_enable", "tracker_drift", "lock_loss",
-         "cal_stuck_high", "cal_stuck_low", "cal_offset"]
+         "cal_stuck_high", "cal_stuck_low", "cal_offset", "null_leak", "null_end_code", "null_divide_write",
+         "null_lock_loss"]
 
 
 class BenchError(RuntimeError):

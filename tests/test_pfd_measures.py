@@ -192,3 +192,116 @@ def test_reset_pulse_takes_the_cycle_nearest_zero_in_both_orders(nearest, other)
 def test_reset_pulse_refuses_missing_or_garbled_cycles(rows):
     with pytest.raises(MeasureError):
         pfd.reset_pulse(rows)
+
+
+# ZERO-THRESHOLD SIGN
+
+def decided(error, early0, late0):
+    return {"error_ps": error, "early0": early0, "late0": late0}
+
+
+def sign_detector(lower, upper, dead="neither"):
+    """Cycles from a detector whose early side ends at lower ps and late side starts at upper ps."""
+    def row(error):
+        if error < lower:
+            return decided(error, True, False)
+        if error > upper:
+            return decided(error, False, True)
+        return decided(error, dead == "both", dead == "both")
+    return row
+
+
+def test_sign_threshold_known_answer():
+    # dead band from -1.5 to 2.5 ps: the edges fall halfway between the sweep points
+    row = sign_detector(-1.5, 2.5)
+    result = pfd.sign_threshold([row(error) for error in (-8, -4, -2, -1, 0, 1, 2, 3, 4, 8)])
+    assert result["lower_ps"] == pytest.approx(-1.5)
+    assert result["upper_ps"] == pytest.approx(2.5)
+    assert result["threshold_ps"] == pytest.approx(0.5)
+    assert result["dead_band_ps"] == pytest.approx(4.0)
+    assert result["resolution_ps"] == pytest.approx(0.5)
+    assert result["dead"] == "neither"
+
+
+def test_sign_threshold_reads_a_band_where_both_are_set():
+    row = sign_detector(-3.5, -0.5, dead="both")
+    result = pfd.sign_threshold([row(error) for error in (-5, -4, -3, -2, -1, 0, 1)])
+    assert result["threshold_ps"] == pytest.approx(-2.0)
+    assert result["dead_band_ps"] == pytest.approx(3.0)
+    assert result["dead"] == "both"
+
+
+def test_sign_threshold_does_not_depend_on_order():
+    row = sign_detector(-1.5, 2.5)
+    errors = [3, -8, 0, 2, -2, 8, -1, 4, 1, -4]
+    forward = pfd.sign_threshold([row(error) for error in errors])
+    backward = pfd.sign_threshold([row(error) for error in errors[::-1]])
+    assert forward == backward
+    assert forward["threshold_ps"] == pytest.approx(0.5)
+
+
+def test_sign_threshold_with_no_dead_band():
+    row = sign_detector(0.5, 0.5)
+    result = pfd.sign_threshold([row(error) for error in (-2, -1, 0, 1, 2)])
+    assert result["threshold_ps"] == pytest.approx(0.5)
+    assert result["dead_band_ps"] == pytest.approx(0.0)
+    assert result["dead"] == "none"
+
+
+def test_sign_threshold_from_two_cycles_is_coarse():
+    result = pfd.sign_threshold([decided(2, False, True), decided(-2, True, False)])
+    assert result["threshold_ps"] == pytest.approx(0.0)
+    assert result["resolution_ps"] == pytest.approx(2.0)
+
+
+def test_sign_threshold_takes_a_turn_over_within_the_fuzz():
+    rows = [decided(-2.0, True, False), decided(-1.9, False, False), decided(-1.8, True, False),
+            decided(0.0, False, False), decided(1.0, False, True), decided(3.0, False, True)]
+    result = pfd.sign_threshold(rows)
+    assert result["lower_ps"] == pytest.approx(-1.85)
+    assert result["upper_ps"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("rows", [
+    # swapped: late on the leading side, early on the lagging side
+    [decided(error, error > 0, error < 0) for error in (-4, -2, 2, 4)],
+    # an early decision far above a dead one
+    [decided(-4, True, False), decided(-2, False, False), decided(2, True, False), decided(4, False, True)],
+    # a late decision far below a dead one
+    [decided(-4, True, False), decided(-2, False, True), decided(2, False, False), decided(4, False, True)],
+])
+def test_sign_threshold_refuses_misordered_decisions(rows):
+    with pytest.raises(MeasureError):
+        pfd.sign_threshold(rows)
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    [decided(error, True, False) for error in (-4, -2, 2, 4)],           # never late
+    [decided(error, False, error > 0) for error in (-4, -2, 2, 4)],      # never early
+    [decided(-2, True, False), {"error_ps": 0.0, "early0": False}, decided(2, False, True)],
+    [decided(-2, True, False), decided("zero", False, False), decided(2, False, True)],
+    [decided(-2, True, False), decided(float("nan"), False, False), decided(2, False, True)],
+    [decided(-2, True, False), decided(0.0, "no", False), decided(2, False, True)],
+])
+def test_sign_threshold_refuses_missing_or_garbled_cycles(rows):
+    with pytest.raises(MeasureError):
+        pfd.sign_threshold(rows)
+
+
+def test_zero_threshold_narrows_the_brackets(monkeypatch):
+    row = sign_detector(-1.3, 0.7)
+    runs = []
+
+    def run_cycles(name, errors_ps, offset, netlist=None):
+        runs.append((name, list(errors_ps)))
+        return name, None, [row(error) for error in errors_ps]
+
+    monkeypatch.setattr(pfd, "run_cycles", run_cycles)
+    monkeypatch.setattr(pfd, "judge_cycles", lambda rows, vdd: rows)
+    result = pfd.zero_threshold(offset=0.0, vdd=VDD)
+    assert len(runs) == pfd.ZERO_ROUNDS
+    assert runs[0][1] == pfd.ZERO_SWEEP
+    assert result["lower_ps"] == pytest.approx(-1.3, abs=0.13)
+    assert result["upper_ps"] == pytest.approx(0.7, abs=0.13)
+    assert result["threshold_ps"] == pytest.approx(-0.3, abs=0.13)
