@@ -142,7 +142,9 @@ def deck(fb_edges, stop, netlist=None):
     # too small for ngspice.
     # The default chgtol (10 fC) is far above the charge on a node of this kit, so the step
     # control would ignore the edges.
-    lines += [".ic v(xpfd.xup.x)={vdd} v(xpfd.upy)={vdd} v(xpfd.xdn.x)={vdd} v(xpfd.dny)={vdd}"
+    # A flattened netlist names the latches' inner nodes with an underscore.
+    inner = "." if netlist is None else "_"
+    lines += [f".ic v(xpfd.xup{inner}x)={{vdd}} v(xpfd.upy)={{vdd}} v(xpfd.xdn{inner}x)={{vdd}} v(xpfd.dny)={{vdd}}"
               " v(xlockwin.anyb)={vdd}",
               ".options abstol=1e-13 chgtol=1e-18", f".tran 0.5p {stop:.6e} 0 {MAX_STEP}"]
     return (spicerun.header_at_temperature() + (netlist or spicerun.netlist_text(DECK_CELLS))
