@@ -358,6 +358,20 @@ def zero_threshold(seed=None, offset=None, vdd=None, seeded=("lockwin",), label=
     return sign_threshold(rows)
 
 
+def worst_sign(results):
+    """The threshold furthest from zero (signed) and the widest dead band over several parts, in ps."""
+    if not results:
+        raise MeasureError("no zero-threshold results")
+    try:
+        thresholds = [float(result["threshold_ps"]) for result in results]
+        bands = [float(result["dead_band_ps"]) for result in results]
+    except (KeyError, TypeError, ValueError) as problem:
+        raise MeasureError(f"a zero-threshold result is garbled: {problem}") from problem
+    if not all(np.isfinite(thresholds + bands)):
+        raise MeasureError("a zero-threshold result is not finite")
+    return max(thresholds, key=abs), max(bands)
+
+
 def run_frequency(kind):
     fb_period = FREQUENCY_PERIODS[kind]
     fb_edges = START + fb_period * np.arange(FREQUENCY_CYCLES)
@@ -407,6 +421,10 @@ def main():
         scans = [pool.submit(scan_threshold, offset, vdd, sign) for sign in (1, -1)]
         (lag_threshold, lag_wrong), (lead_threshold, lead_wrong) = [future.result() for future in scans]
 
+        # Seeded parts only on request, so the crossings keep their run time.
+        parts = [None] + (SEEDS if "--seeds" in sys.argv[1:] else [])
+        signs = dict(zip(parts, pool.map(lambda seed: zero_threshold(seed, offset, vdd), parts)))
+
     for row in sweep_rows:
         log("error {error_ps:8.2f} ps  UP {up_ps:7.2f}  DN {dn_ps:7.2f}  both {overlap_ps:6.2f}"
             "  EARLY {early:d}  LATE {late:d}".format(**row))
@@ -424,6 +442,11 @@ def main():
             wrong += int(row["early"] or row["late"])
     for kind, (_, frequency_wrong) in frequency_results.items():
         wrong += frequency_wrong
+
+    for seed, sign in signs.items():
+        log(f"zero threshold {'nominal' if seed is None else f'seed {seed}'}: {sign['threshold_ps']:+.2f} ps, "
+            f"dead band {sign['lower_ps']:+.2f} to {sign['upper_ps']:+.2f} ps ({sign['dead']}), "
+            f"resolution {sign['resolution_ps']:.2f} ps")
 
     # dead zone from the smallest errors
     dead = 0.0
@@ -445,7 +468,13 @@ def main():
         "wrong_decisions": wrong,
         "deadzone_ps": dead,
         "skew_ps": max(skews) * 1e12,
+        "zero_threshold_ps": signs[None]["threshold_ps"],
+        "zero_dead_band_ps": signs[None]["dead_band_ps"],
     }
+    if len(signs) > 1:
+        threshold, dead_band = worst_sign([sign for seed, sign in signs.items() if seed is not None])
+        figures["zero_threshold_seeds_ps"] = threshold
+        figures["zero_dead_band_seeds_ps"] = dead_band
     for key in ("p2", "m2", "p5", "m5"):
         if key not in nets:
             raise MeasureError(f"no sweep cycle for the {key} ps dead-zone point")

@@ -305,3 +305,30 @@ def test_zero_threshold_narrows_the_brackets(monkeypatch):
     assert result["lower_ps"] == pytest.approx(-1.3, abs=0.13)
     assert result["upper_ps"] == pytest.approx(0.7, abs=0.13)
     assert result["threshold_ps"] == pytest.approx(-0.3, abs=0.13)
+
+
+def sign_result(threshold, band):
+    return {"threshold_ps": threshold, "dead_band_ps": band}
+
+
+@pytest.mark.parametrize("results", [
+    [sign_result(-2.3, 0.5), sign_result(1.1, 3.8), sign_result(0.2, 1.0)],
+    [sign_result(0.2, 1.0), sign_result(1.1, 3.8), sign_result(-2.3, 0.5)],
+])
+def test_worst_sign_in_both_orders(results):
+    assert pfd.worst_sign(results) == (-2.3, 3.8)
+
+
+def test_worst_sign_keeps_a_positive_threshold():
+    assert pfd.worst_sign([sign_result(-0.4, 2.0), sign_result(1.7, 1.0)]) == (1.7, 2.0)
+
+
+@pytest.mark.parametrize("results", [
+    [],
+    [sign_result(1.0, 2.0), {"threshold_ps": 1.0}],
+    [sign_result("x", 2.0)],
+    [sign_result(1.0, float("nan"))],
+])
+def test_worst_sign_refuses_missing_or_garbled_results(results):
+    with pytest.raises(MeasureError):
+        pfd.worst_sign(results)
