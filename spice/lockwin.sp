@@ -153,24 +153,24 @@ XEARLY earlyf ck ckb EARLY VDD VSS lockwin_flop
 * zero-threshold buffers
 * Each line has one chain whose first stage is the data of one flip-flop and whose later stages
 * clock the other, so the two flip-flops see the same paths and the threshold sits at zero skew.
-* The master's NMOS pass gate closes on the third stage, which the doubled second stage brings
-* to the data's arrival, so the dead band is about 2 ps wide.
+* The master's NMOS pass gate closes on the third stage, and the doubled second stage brings that
+* edge to the data's arrival to keep the dead band narrow.
 NZN1 up1 UP VSS VSS nmos_lvt nfin=1 l=20n $ light load on UP
 NZP1 up1 UP VDD VDD pmos_lvt nfin=1 l=20n $ light load on UP
-NZN2A up2 up1 VSS VSS nmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
-NZN2B up2 up1 VSS VSS nmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
-NZP2A up2 up1 VDD VDD pmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
-NZP2B up2 up1 VDD VDD pmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
-NZN3 up3 up2 VSS VSS nmos_lvt nfin=1 l=20n $ clock delay
-NZP3 up3 up2 VDD VDD pmos_lvt nfin=1 l=20n $ clock delay
+NZN2A up2 up1 VSS VSS nmos_lvt nfin=1 l=20n $ two instances, times the master's close to the data
+NZN2B up2 up1 VSS VSS nmos_lvt nfin=1 l=20n $ two instances, times the master's close to the data
+NZP2A up2 up1 VDD VDD pmos_lvt nfin=1 l=20n $ two instances, times the master's close to the data
+NZP2B up2 up1 VDD VDD pmos_lvt nfin=1 l=20n $ two instances, times the master's close to the data
+NZN3 up3 up2 VSS VSS nmos_lvt nfin=1 l=20n $ closes the master's NMOS pass gate
+NZP3 up3 up2 VDD VDD pmos_lvt nfin=1 l=20n $ closes the master's NMOS pass gate
 NZN4 dn1 DN VSS VSS nmos_lvt nfin=1 l=20n $ light load on DN
 NZP4 dn1 DN VDD VDD pmos_lvt nfin=1 l=20n $ light load on DN
-NZN5A dn2 dn1 VSS VSS nmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
-NZN5B dn2 dn1 VSS VSS nmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
-NZP5A dn2 dn1 VDD VDD pmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
-NZP5B dn2 dn1 VDD VDD pmos_lvt nfin=1 l=20n $ clock, two instances for the flip-flop's gates
-NZN6 dn3 dn2 VSS VSS nmos_lvt nfin=1 l=20n $ clock delay
-NZP6 dn3 dn2 VDD VDD pmos_lvt nfin=1 l=20n $ clock delay
+NZN5A dn2 dn1 VSS VSS nmos_lvt nfin=1 l=20n $ two instances, times the master's close to the data
+NZN5B dn2 dn1 VSS VSS nmos_lvt nfin=1 l=20n $ two instances, times the master's close to the data
+NZP5A dn2 dn1 VDD VDD pmos_lvt nfin=1 l=20n $ two instances, times the master's close to the data
+NZP5B dn2 dn1 VDD VDD pmos_lvt nfin=1 l=20n $ two instances, times the master's close to the data
+NZN6 dn3 dn2 VSS VSS nmos_lvt nfin=1 l=20n $ closes the master's NMOS pass gate
+NZP6 dn3 dn2 VDD VDD pmos_lvt nfin=1 l=20n $ closes the master's NMOS pass gate
 
 * zero-threshold decisions
 XLATE0 up1 dn2 dn3 LATE0 VDD VSS lockwin_zflop
