@@ -7,15 +7,17 @@ module cal_cosim (
 );
 
     // A write to address 1 sets BAND_OVR_EN with the reset band, so the sequence goes from the
-    // calibration to acquisition without the band search. FB, EARLY and LATE stay low, and the
-    // lock detector reads every cycle as inside the window.
+    // calibration to acquisition without the band search. FB and the lock window's outputs stay
+    // low, and the lock detector reads every cycle as inside the window.
     localparam logic [7:0] BAND_OVERRIDE = 8'b0011_0000;
 
     enntau_logic control (
-        .REF(in[3]), .rst_n(in[1]), .FB(1'b0), .EARLY(1'b0), .LATE(1'b0), .CMPOUT(in[2]),
+        .REF(in[3]), .rst_n(in[1]), .FB(1'b0), .EARLY(1'b0), .LATE(1'b0), .EARLY0(1'b0), .LATE0(1'b0),
+        .CMPOUT(in[2]),
         .REG_WE(in[0]), .REG_ADDR(2'd1), .REG_WDATA(BAND_OVERRIDE), .REG_RDATA(),
         .BAND(), .NCODE(out[15:11]), .RCODE(out[10:6]), .MULT(out[2]), .CALSEL(out[5]),
         .PRESET(), .EN(), .START(), .RSTN(), .NSEL(), .DIV(), .CMPEN(out[3]), .CHOP(out[4]),
+        .LSIGN(), .LMAG(),
         .LOCK(), .CAL_DONE(out[1]), .CAL_FAIL(out[0]), .BAND_FAIL(), .REG_ERR()
     );
 
