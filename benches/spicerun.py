@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "enntau.limits.toml"
 LEAF_CELLS = ["refbuf", "pfd", "lockwin", "cp", "lpf", "vcm", "bias", "ring", "phbuf",
-              "div2", "div2load", "divn", "calramp", "sacomp"]
+              "div2", "div2load", "divn", "calramp", "sacomp", "leakdac"]
 
 
 class SimulationError(RuntimeError):
