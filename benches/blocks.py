@@ -231,12 +231,15 @@ def r1_effective():
 
 # LOCK WINDOW
 
-def window_run(name, errors_ps):
+def window_run(name, errors_ps, seed=None):
     """Detector and lock window for one cycle at each requested error; returns the judged rows and the pin offset."""
     wanted = np.array([0.0] + list(errors_ps)) * 1e-12
     references = pfd.START + PERIOD * np.arange(wanted.size)
     stop = references[-1] + PERIOD / 2 + 0.2e-9
-    _, data = spicerun.run_deck(pfd.deck(references + wanted, stop), folder("lockwin"), name, signals=pfd.SIGNALS)
+    deck = pfd.deck(references + wanted, stop)
+    if seed is not None:
+        deck = seeded_detector(deck, seed)
+    _, data = spicerun.run_deck(deck, folder("lockwin"), name, signals=pfd.SIGNALS)
     rows = pfd.judge_cycles(data, spicerun.corner_param("vdd"))
     if len(rows) != len(errors_ps):
         raise measure.MeasureError(f"{name}: {len(rows)} judged cycles for {len(errors_ps)} errors")
@@ -244,8 +247,40 @@ def window_run(name, errors_ps):
     return rows, offset
 
 
+DETECTOR_INSTANCE = "XPFD ref fb up upb dn dnb vdd 0 pfd\n"
+LATCH_NODES = (("xpfd.xup.x", "xpfd.xup_x"), ("xpfd.xdn.x", "xpfd.xdn_x"))
+
+
+def seeded_detector(deck, seed):
+    """The detector bench's deck with its pfd flattened under one seed's offsets.
+
+    The flat copy gets a name of its own, because the library in the deck defines pfd as well,
+    and the start conditions follow its latches' flat node names.
+    """
+    flat, _ = cal_netlist.flat_cell(cal_netlist.leaf_text(["pfd"]), "pfd", (seed, spicerun.LEAF_CELLS.index("pfd")))
+    flat = flat.replace(".subckt pfd ", ".subckt pfd_seeded ", 1).replace(".ends pfd\n", ".ends pfd_seeded\n", 1)
+    if deck.count(DETECTOR_INSTANCE) != 1 or ".subckt pfd_seeded " not in flat:
+        raise measure.MeasureError("the detector deck does not hold one pfd to replace")
+    deck = deck.replace(DETECTOR_INSTANCE, flat + DETECTOR_INSTANCE.replace(" pfd\n", " pfd_seeded\n"))
+    for hierarchical, flat_name in LATCH_NODES:
+        if deck.count(hierarchical) != 1:
+            raise measure.MeasureError(f"the detector deck does not start {hierarchical} once")
+        deck = deck.replace(hierarchical, flat_name)
+    return deck
+
+
+def seeded_reset_pulse(seed, offset):
+    """One seed's reset pulse (s) and UP minus DN pulse width (ps) in a cycle at zero error at the pins."""
+    rows, _ = window_run(f"pulse_seed{seed}", [-offset], seed)
+    pulse = pfd.reset_pulse(rows)
+    zero = rows[0]
+    log(f"seed {seed}: detector offsets from stream {(seed, spicerun.LEAF_CELLS.index('pfd'))}; reset pulse "
+        f"{pulse:.1f} ps at {zero['error_ps']:+.2f} ps of error, UP {zero['up_ps']:.1f} ps, DN {zero['dn_ps']:.1f} ps")
+    return pulse * 1e-12, zero["up_ps"] - zero["dn_ps"]
+
+
 def lock_window():
-    """Window thresholds and the detector's reset pulse, in s.
+    """Window thresholds, the detector's reset pulse in s and the FB pin offset in ps.
 
     The lagging side runs first over a wide sweep, and its pin offset then places the leading
     side's errors and one cycle at zero error for the reset pulse.
@@ -257,7 +292,7 @@ def lock_window():
     pulse = pfd.reset_pulse([zero])
     log(f"reset pulse: UP and DN both high for {pulse:.1f} ps at {zero['error_ps']:+.2f} ps of error "
         f"({zero['up_ps']:.1f} ps UP, {zero['dn_ps']:.1f} ps DN)")
-    return window_threshold(lag_rows, 1), window_threshold(lead_rows, -1), pulse * 1e-12
+    return window_threshold(lag_rows, 1), window_threshold(lead_rows, -1), pulse * 1e-12, offset
 
 
 def window_threshold(rows, sign):
@@ -416,10 +451,11 @@ def current_slope(vctrl, current):
     return float(gain)
 
 
-def seeded_part(seed):
-    """One seed's pump tables, ring gain and IBV current, then its vcm leaks and DAC on that IBV.
+def seeded_part(seed, fb_offset=0.0):
+    """One seed's pump tables, ring gain and IBV current, its vcm leaks and DAC on that IBV, and its detector.
 
-    None gives the nominal part's gain and IBV alone, through the same flat netlist.
+    None gives the nominal part's gain and IBV alone, through the same flat netlist. fb_offset (ps)
+    is where the detector bench's FB source puts zero error at the pins.
     """
     netlist, streams = seeded_netlist(seed)
     if seed is None:
@@ -430,8 +466,9 @@ def seeded_part(seed):
     tables = pump_tables(*seeded_pump_sweeps(netlist, label))
     gain, ibv = ring_gain(netlist, label)
     acquisition, narrow = seeded_leaks(seed, ibv)
+    pulse, skew = seeded_reset_pulse(seed, fb_offset)
     return {"tables": tables, "gain": gain, "ibv": ibv, "leak": acquisition, "leak_narrow": narrow,
-            "dac": seeded_dac(seed, ibv)}
+            "dac": seeded_dac(seed, ibv), "reset_pulse": pulse, "skew_ps": skew}
 
 
 # MULTIPLIER UNDER MISMATCH
@@ -579,10 +616,10 @@ def seeds_worst(per_seed):
     }
 
 
-def mismatch_runs():
+def mismatch_runs(fb_offset):
     """The nominal flat part's ring gain and IBV, then every seed's runs; two ngspice runs at a time."""
     with ThreadPoolExecutor(max_workers=min(WORKERS, 2)) as pool:
-        return list(pool.map(seeded_part, [None, *SEEDS]))
+        return list(pool.map(seeded_part, [None, *SEEDS], [fb_offset] * (len(SEEDS) + 1)))
 
 
 def mismatch_figures(params, runs, band, ncode):
@@ -616,6 +653,7 @@ def seeded_params(params, part, kv_scale, pivot):
     seeded.leak = part["leak"] + idle
     seeded.leak_narrow = [leak + idle for leak in part["leak_narrow"]]
     seeded.dac = list(part["dac"])
+    seeded.reset_pulse = part["reset_pulse"]
     return seeded.check()
 
 
@@ -723,7 +761,7 @@ def small_blocks():
     found["single"] = {code: vcm_capacitance(code, True) for code in SINGLE_BITS + CHECK_CODES}
     found["rseries_acq"], found["ca"] = vcm_capacitance(12, False)
     found["r1"] = r1_effective()
-    found["lag"], found["lead"], found["reset_pulse"] = lock_window()
+    found["lag"], found["lead"], found["reset_pulse"], found["fb_offset"] = lock_window()
     return found
 
 
@@ -792,7 +830,7 @@ def measure_blocks():
     params.sources = {"bands": f"ring, bias and phase buffers on transistors at {temperature:g} C (bands {sorted(tables)})",
                       **base.sources}
     log(f"band search visits {visited}, ends on {chosen}")
-    return params.check(), tables, visited, chosen, temperature
+    return params.check(), tables, visited, chosen, temperature, found["fb_offset"]
 
 
 def ramp_figures(params, tables, visited, chosen, temperature):
@@ -856,7 +894,7 @@ def slowest_start(starts, run_length):
 def main():
     started = time.time()
     cpu = os.times()
-    params, tables, visited, chosen, temperature = measure_blocks()
+    params, tables, visited, chosen, temperature, fb_offset = measure_blocks()
     out = output_folder()
     model_params.save(params, out / "params.json")
     log(f"parameters in {out / 'params.json'}")
@@ -895,7 +933,7 @@ def main():
     ip = (params.pump_up(VMID) + params.pump_down(VMID)) / 2
     log(f"nominal Ip*R1 at {VMID} V: {100 * (ip * params.replica_resistance() / IP_R1_PLAN - 1):+.2f} % "
         f"against {IP_R1_PLAN:.3f} V")
-    runs = timed("pump, bias and vcm under mismatch", mismatch_runs)
+    runs = timed("pump, bias, vcm and detector under mismatch", mismatch_runs, fb_offset)
     figures.update(mismatch_figures(params, runs, band, ncode))
     figures["tau_w_ps"] = params.tau_w * 1e12
     figures["leak_na"] = params.leak * 1e9

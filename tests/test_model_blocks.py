@@ -112,7 +112,7 @@ def test_window_threshold_refuses_the_wrong_side_and_no_bracket():
 def fake_window(monkeypatch, lead_drift=0.0):
     """Runs that put FB 3 ps late at the pins (lead_drift more in the leading run), flag LATE past
     65 ps and EARLY past 55 ps, and overlap 40 ps at zero error and 52 ps elsewhere."""
-    def window_run(name, errors_ps):
+    def window_run(name, errors_ps, seed=None):
         offset = 3.0 + (lead_drift if name == "window_lead" else 0.0)
         result = []
         for requested in errors_ps:
@@ -125,7 +125,8 @@ def fake_window(monkeypatch, lead_drift=0.0):
 
 def test_lock_window_gives_both_thresholds_and_the_reset_pulse(monkeypatch):
     fake_window(monkeypatch)
-    lag, lead, pulse = blocks.lock_window()
+    lag, lead, pulse, offset = blocks.lock_window()
+    assert offset == pytest.approx(3.0)
     assert lag == pytest.approx(68e-12)
     assert lead == pytest.approx(60e-12)
     assert pulse == pytest.approx(40e-12)
@@ -300,17 +301,33 @@ def test_line_current_must_be_positive():
             blocks.line_current(bad)
 
 
+def test_seeded_detector_replaces_the_pfd(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    deck = blocks.pfd.deck(np.array([1e-9, 5e-9]), 7e-9)
+    seeded = blocks.seeded_detector(deck, 3)
+    assert ".subckt pfd_seeded " in seeded and "XPFD ref fb up upb dn dnb vdd 0 pfd_seeded\n" in seeded
+    assert "xpfd.xup_x" in seeded and "xpfd.xup.x" not in seeded and "xpfd.xdn_x" in seeded
+    assert seeded.count("delvtrand=") > 10
+    # the same seed draws the same offsets, another seed others
+    assert blocks.seeded_detector(deck, 3) == seeded and blocks.seeded_detector(deck, 4) != seeded
+    with pytest.raises(measure.MeasureError):
+        blocks.seeded_detector(deck.replace("vdd 0 pfd\n", "vdd 0 pfd2\n"), 3)
+
+
 # SEEDED PARTS IN THE MODEL
 
 def part(leak=-0.35e-6, idle=5e-9, up=72e-6, down=72e-6):
     ip_up = [(0.0, up), (0.7, up)]
     ip_dn = [(0.0, down), (0.7, down)]
     return {"tables": (ip_up, ip_dn, idle), "gain": 1.0, "ibv": 2e-6, "leak": 1e-9,
-            "leak_narrow": [leak] * 32, "dac": []}
+            "leak_narrow": [leak] * 32, "dac": [], "reset_pulse": 0.0, "skew_ps": 0.0}
 
 
 def test_seeded_params_take_the_part_and_the_idle_pump():
-    seeded = blocks.seeded_params(nominal(), part(up=80e-6), 1.1, 0.35)
+    given = part(up=80e-6)
+    given["reset_pulse"] = 45e-12
+    seeded = blocks.seeded_params(nominal(), given, 1.1, 0.35)
+    assert seeded.reset_pulse == pytest.approx(45e-12)
     assert seeded.leak == pytest.approx(6e-9)
     assert seeded.leak_narrow[7] == pytest.approx(-0.345e-6)
     assert seeded.pump_up(0.35) == pytest.approx(80e-6)
