@@ -693,7 +693,7 @@ def log_seed_model(result, run_length):
     starts = ", ".join("never" if start is None else f"{start * 1e6:.2f}" for start in result["starts"])
     text = (f"seed {result['seed']} at N = {result['divide']}: cold starts {starts} us; static offset "
             f"{null.before * 1e12:+.2f} ps with LCODE 0, {null.after * 1e12:+.2f} ps at the worse of LCODE "
-            f"{' and '.join(str(code) for code in null.codes)} after {null.frames} frames")
+            f"{' and '.join(str(code) for code in null.codes)} after {null.frames} frames at NCODE {null.ncode}")
     if not null.settled:
         text += ", the servo had not settled"
     if null.cal_fail:
@@ -951,6 +951,9 @@ def main():
     log(f"band search at N = {smallest} ends on {chosen_small}")
     by_divide = {DIVIDE: (params, band), smallest: (params_small, chosen_small)}
     jobs = seeded_jobs(runs[1:], runs[0]["gain"], by_divide, ends)
+    out = output_folder()
+    for seed, divide, seeded, _ in jobs:
+        model_params.save(seeded, out / f"params_seed{seed}_n{divide}.json")
     figures.update(seeded_model_figures(jobs, COLDSTART_CYCLES * PERIOD))
 
     measure.print_figures(figures)

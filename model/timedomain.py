@@ -540,6 +540,7 @@ class NullResult:
     cal_fail: bool
     lock_losses: int
     frames: int
+    ncode: int                  # NCODE at the end of the servo's run
 
 
 def _final_error(controller, cycles):
@@ -555,9 +556,11 @@ def null_settling(params, divide=16, phase_error=0.0, before_cycles=3000, frames
     """Static phase error of a part before the null servo acts and at the codes it settles between.
 
     The first run holds LCODE at 0. The second runs the servo until a frame ends without a step,
-    the code returns to where it was two frames before, or an end code sets CAL_FAIL; the error at
-    the end of each of the last frames is the static error at that frame's code. A run that never
-    settles within the frame count reports its worst error over the last frame.
+    the code has gone back and forth between the same two codes over three frames, or an end code
+    sets CAL_FAIL; the error at the end of each of the last frames is the static error at that
+    frame's code. A single return is not enough, because the first frame after LOCK rises still
+    holds the drift from the acquisition offset to the narrow one and can step the wrong way. A
+    run that never settles within the frame count reports its worst error over the last frame.
     """
     plant = Plant(params, divide=divide, phase_error=phase_error, vctrl=params.vmid)
     held = Controller(plant, divide=divide, servo=False)
@@ -580,7 +583,7 @@ def null_settling(params, divide=16, phase_error=0.0, before_cycles=3000, frames
             settled = True
         elif controller.controls.lcode == code:
             settled = True
-        elif len(ends) >= 2 and controller.controls.lcode == ends[-2][0]:
+        elif len(ends) >= 3 and controller.controls.lcode == ends[-2][0] and ends[-1][0] == ends[-3][0]:
             settled = True
         if settled or len(ends) >= frames:
             break
@@ -593,7 +596,7 @@ def null_settling(params, divide=16, phase_error=0.0, before_cycles=3000, frames
     worst = max(last, key=lambda end: abs(end[1]))
     return NullResult(before=before, after=worst[1], codes=tuple(sorted({code for code, _ in last})),
                       settled=settled, cal_fail=controller.cal_fail, lock_losses=controller.lock_losses,
-                      frames=controller.frames)
+                      frames=controller.frames, ncode=controller.controls.ncode)
 
 
 @dataclass

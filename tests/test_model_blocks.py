@@ -352,7 +352,7 @@ def test_seed_model_nulls_a_known_leak():
 
 def null(before, after, cal_fail=False, settled=True):
     return NullResult(before=before, after=after, codes=(0, 1), settled=settled, cal_fail=cal_fail,
-                             lock_losses=0, frames=3)
+                             lock_losses=0, frames=3, ncode=12)
 
 
 def ramp(losses=0, changes=0, locked=True):

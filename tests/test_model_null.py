@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.params import nominal  # noqa: E402
+from model.params import load, nominal  # noqa: E402
 from model.timedomain import FRAME_CYCLES, Controller, Controls, Cycle, Plant, null_settling  # noqa: E402
 
 LOCKED_AT = 37                  # cycle at which LOCK rises on the plan's loop in band 10
@@ -177,3 +177,14 @@ def test_null_at_an_end_code():
     assert result.cal_fail and result.codes == (15,)
     # 0.2 uA left out of VX
     assert result.after == pytest.approx(11.1e-12, abs=0.5e-12)
+
+
+def test_null_looks_past_a_wrong_first_step():
+    # A seeded part at the slow corner: MULT low leaks 0.44 uA into VX, MULT high at its code
+    # 0.15 uA out, so the first frame after LOCK still drifts early and steps to -1 before the
+    # code climbs to 1 and 2.
+    params = load(Path(__file__).resolve().parent / "cases" / "model_params_seed1_ss.json")
+    result = null_settling(params)
+    assert result.settled and result.codes == (1, 2) and result.frames == 6
+    assert result.before == pytest.approx(11.3e-12, abs=0.5e-12)
+    assert abs(result.after) < 5e-12
