@@ -870,6 +870,25 @@ def ramp_figures(params, tables, visited, chosen, temperature):
     return ramp_worst(results), (cold, hot)
 
 
+def ratio_ends(params, ends, tables, temperature, divide):
+    """The ramp's (cold, hot) parameters for another ratio: each end gains the lock bands of both ends at it.
+
+    ends are the ramp's ends at N = 16, and tables the ratio's own tables at this temperature.
+    """
+    own = {COLD: ends[0].bands, HOT: ends[1].bands}
+    own[temperature] = merge(own[temperature], tables)
+    lock_bands = set()
+    for end in (COLD, HOT):
+        own[end], _, chosen = tune_for_search(params, end, f"end{end:g}_n{divide}", own[end], divide=divide)
+        lock_bands.add(chosen)
+    for end in (COLD, HOT):
+        missing = {band: list(LOCK_VCTRLS) for band in lock_bands if len(own[end].get(band, [])) < len(LOCK_VCTRLS)}
+        if missing:
+            own[end] = merge(own[end], tune(missing, end, f"fill{end:g}_n{divide}"))
+    log(f"ramp at N = {divide}: lock bands {sorted(lock_bands)} at the two ends")
+    return with_bands(params, own[COLD]).check(), with_bands(params, own[HOT]).check()
+
+
 def ramp_worst(results):
     if not results:
         raise measure.MeasureError("no ramp results")
@@ -938,17 +957,19 @@ def main():
     figures["tau_w_ps"] = params.tau_w * 1e12
     figures["leak_na"] = params.leak * 1e9
 
-    ends = None
-    if spicerun.corner_name() == "ss":
-        ramp, ramp_ends = ramp_figures(params, tables, visited, chosen, temperature)
-        figures.update(ramp)
-        ends = {DIVIDE: ramp_ends}
-
     # the seeded parts at the smallest ratio too, whose lock band the search at N = 16 does not visit
     smallest = min(SEEDED_DIVIDES)
     tables_small, _, chosen_small = tune_for_search(params, temperature, f"corner{smallest}", tables, divide=smallest)
     params_small = with_bands(params, tables_small).check()
     log(f"band search at N = {smallest} ends on {chosen_small}")
+
+    ends = None
+    if spicerun.corner_name() == "ss":
+        ramp, ramp_ends = ramp_figures(params, tables, visited, chosen, temperature)
+        figures.update(ramp)
+        ends = {DIVIDE: ramp_ends,
+                smallest: ratio_ends(params, ramp_ends, tables_small, temperature, smallest)}
+
     by_divide = {DIVIDE: (params, band), smallest: (params_small, chosen_small)}
     jobs = seeded_jobs(runs[1:], runs[0]["gain"], by_divide, ends)
     out = output_folder()

@@ -153,6 +153,32 @@ def test_ramp_worst_in_both_orders():
         blocks.ramp_worst([])
 
 
+def test_ratio_ends_hold_both_lock_bands_at_both_ends(monkeypatch):
+    # the search at N = 14 ends on band 20 cold and 21 hot, so each end needs both tables
+    chosen = {-40.0: 20, 125.0: 21}
+    tuned = []
+
+    def search(params, temperature, name, start=None, divide=16):
+        assert divide == 14
+        tables = dict(start)
+        tables[chosen[temperature]] = [(v, 3.5e9 + v) for v in blocks.LOCK_VCTRLS]
+        return tables, [16, chosen[temperature]], chosen[temperature]
+
+    def tune(points, temperature, name):
+        tuned.append((temperature, sorted(points)))
+        return {band: [(v, 3.5e9 + v) for v in vctrls] for band, vctrls in points.items()}
+
+    monkeypatch.setattr(blocks, "tune_for_search", search)
+    monkeypatch.setattr(blocks, "tune", tune)
+    plan = nominal()
+    end = blocks.with_bands(plan, {16: [(0.35, 3.2e9)], 8: [(0.35, 4.1e9)]})
+    cold, hot = blocks.ratio_ends(plan, (end, end), {30: [(0.35, 3.4e9)]}, 125.0, 14)
+    assert sorted(tuned) == [(-40.0, [21]), (125.0, [20])]
+    for end in (cold, hot):
+        assert len(end.bands[20]) == len(end.bands[21]) == len(blocks.LOCK_VCTRLS)
+    assert 30 in hot.bands and 30 not in cold.bands
+
+
 # COLD START
 
 def test_slowest_start_in_both_orders_and_never():
