@@ -552,15 +552,18 @@ def _final_error(controller, cycles):
     return max(tail, key=abs)
 
 
-def null_settling(params, divide=16, phase_error=0.0, before_cycles=3000, frames=24):
-    """Static phase error of a part before the null servo acts and at the codes it settles between.
+def null_settling(params, divide=16, phase_error=0.0, before_cycles=3000, frames=32):
+    """Static phase error of a part before the null servo acts and at the codes it settles among.
 
-    The first run holds LCODE at 0. The second runs the servo until a frame ends without a step,
-    the code has gone back and forth between the same two codes over three frames, or an end code
-    sets CAL_FAIL; the error at the end of each of the last frames is the static error at that
-    frame's code. A single return is not enough, because the first frame after LOCK rises still
-    holds the drift from the acquisition offset to the narrow one and can step the wrong way. A
-    run that never settles within the frame count reports its worst error over the last frame.
+    The first run holds LCODE at 0. The second runs the servo until its codes repeat: no step in
+    a frame, two codes alternating, or a cycle of four frames over three codes, which a code
+    whose residual is a small fraction of a step gives, because each frame there still holds the
+    drift from the code before. The first frame after LOCK rises holds the drift from the
+    acquisition offset and can step the wrong way, so a code that only returns once is not taken
+    as settled. The error at the end of a frame is the static error at that frame's code, and the
+    worst over one period of the repeat is reported. An end code that still points outward stops
+    there with CAL_FAIL. A run that never repeats within the frame count reports its worst error
+    over the last frame.
     """
     plant = Plant(params, divide=divide, phase_error=phase_error, vctrl=params.vmid)
     held = Controller(plant, divide=divide, servo=False)
@@ -571,32 +574,27 @@ def null_settling(params, divide=16, phase_error=0.0, before_cycles=3000, frames
     plant = Plant(params, divide=divide, phase_error=phase_error, vctrl=params.vmid)
     controller = Controller(plant, divide=divide)
     ends = []                   # (code during the frame, error at its end)
-    limit = before_cycles + 2 * frames * FRAME_CYCLES
-    settled = False
-    for _ in range(limit):
-        code, done = controller.controls.lcode, controller.frames
+    period = None
+    for _ in range(before_cycles + 2 * frames * FRAME_CYCLES):
+        done = controller.frames
+        code = controller.controls.lcode
         cycle = controller.step()
         if controller.frames == done:
             continue
         ends.append((code, cycle.phase_error))
-        if controller.cal_fail and abs(controller.controls.lcode) == LCODE_LIMIT:
-            settled = True
-        elif controller.controls.lcode == code:
-            settled = True
-        elif len(ends) >= 3 and controller.controls.lcode == ends[-2][0] and ends[-1][0] == ends[-3][0]:
-            settled = True
-        if settled or len(ends) >= frames:
+        codes = [frame_code for frame_code, _ in ends] + [controller.controls.lcode]
+        period = next((length for length in (1, 2, 4)
+                       if len(codes) >= 2 * length and codes[-length:] == codes[-2 * length:-length]), None)
+        if period is not None or len(ends) >= frames:
             break
-    if settled and controller.controls.lcode != ends[-1][0]:
-        last = ends[-2:]
-    elif settled:
-        last = ends[-1:]
+    if period is not None:
+        last = ends[-period:]
     else:
         last = [(controller.controls.lcode, max(controller.record.phase_error[-FRAME_CYCLES:], key=abs))]
     worst = max(last, key=lambda end: abs(end[1]))
     return NullResult(before=before, after=worst[1], codes=tuple(sorted({code for code, _ in last})),
-                      settled=settled, cal_fail=controller.cal_fail, lock_losses=controller.lock_losses,
-                      frames=controller.frames, ncode=controller.controls.ncode)
+                      settled=period is not None, cal_fail=controller.cal_fail,
+                      lock_losses=controller.lock_losses, frames=controller.frames, ncode=controller.controls.ncode)
 
 
 @dataclass

@@ -188,3 +188,13 @@ def test_null_looks_past_a_wrong_first_step():
     assert result.settled and result.codes == (1, 2) and result.frames == 6
     assert result.before == pytest.approx(11.3e-12, abs=0.5e-12)
     assert abs(result.after) < 5e-12
+
+
+def test_null_over_three_codes():
+    # A seeded part at the fast corner whose code 5 leaves under a tenth of a step: each frame at
+    # code 5 still drifts from the code before, so the code runs 4, 5, 6, 5 over and over.
+    params = load(Path(__file__).resolve().parent / "cases" / "model_params_seed1_ff.json")
+    result = null_settling(params)
+    assert result.settled and result.codes == (4, 5, 6)
+    assert result.after == pytest.approx(-4.97e-12, abs=0.2e-12)
+    assert result.before == pytest.approx(22.9e-12, abs=0.5e-12)
