@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import cal_netlist  # noqa: E402
 import measure  # noqa: E402
+import null  # noqa: E402
 import pfd  # noqa: E402
 import ring  # noqa: E402
 import spicerun  # noqa: E402
@@ -499,12 +500,12 @@ def seeded_leak_commands(vdd, codes=LEAK_RUN_CODES):
     return commands
 
 
-def leak_currents(log, codes=LEAK_RUN_CODES):
-    """The leak into VX with MULT low and {code: leak} with MULT high, from the printed lines of the run."""
+def printed_currents(log, wanted):
+    """{name: value} of the lines 'name = value' that a run printed, each wanted name exactly once."""
     found = {}
     for line in log.splitlines():
-        match = re.match(r"^\s*(leak_mult0|leak_code\d+)\s*=\s*(\S+)\s*$", line)
-        if not match:
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match or match[1] not in wanted:
             continue
         name = match[1]
         if name in found:
@@ -513,12 +514,17 @@ def leak_currents(log, codes=LEAK_RUN_CODES):
             found[name] = float(match[2])
         except ValueError as problem:
             raise measure.MeasureError(f"{name} is not a number: {match[2]}") from problem
-    wanted = ["leak_mult0"] + [f"leak_code{code}" for code in codes]
     missing = [name for name in wanted if name not in found]
     if missing:
-        raise measure.MeasureError(f"the leak run printed no {', '.join(missing[:3])}")
-    if not all(np.isfinite(found[name]) for name in wanted):
-        raise measure.MeasureError("a leak is not finite")
+        raise measure.MeasureError(f"the run printed no {', '.join(missing[:3])}")
+    if not all(np.isfinite(value) for value in found.values()):
+        raise measure.MeasureError("a printed current is not finite")
+    return found
+
+
+def leak_currents(log, codes=LEAK_RUN_CODES):
+    """The leak into VX with MULT low and {code: leak} with MULT high, from the printed lines of the run."""
+    found = printed_currents(log, ["leak_mult0"] + [f"leak_code{code}" for code in codes])
     return found["leak_mult0"], {code: found[f"leak_code{code}"] for code in codes}
 
 
@@ -550,13 +556,76 @@ def seeded_leaks(seed, ibv):
     return acquisition, narrow
 
 
+# NULL DAC UNDER MISMATCH
+
+DAC_CONTROLS = ("lsign", "lmag3", "lmag2", "lmag1", "lmag0")
+DAC_RUN_CODES = (-15, 15, 0, 1, 2, 4, 8, -1, -2, -4, -8)   # the end codes first, then the bits of each sign
+
+
+def dac_code_lines(code):
+    return "".join(f"V{name} {name} 0 {{vdd*{bit}}}\n" for name, bit in zip(DAC_CONTROLS, null.code_bits(code)))
+
+
+def seeded_dac_deck(netlist, ibv):
+    """One seeded leakdac at an operating point, enabled by MULT, VX held at VMID, the first run code set."""
+    return (spicerun.header_at_temperature() + netlist
+            + "VDD vdd 0 {vdd}\n"
+            + f"IBV 0 ibv {ibv:.6e}\n"
+            + "NBIAS ibv ibv 0 0 nmos_lvt nfin=2 l=40n\n"
+            + dac_code_lines(DAC_RUN_CODES[0])
+            + "VMULT mult 0 {vdd}\nVCALSEL calsel 0 0\n"
+            + "XDAC vx lsign lmag3 lmag2 lmag1 lmag0 mult calsel ibv vdd 0 leakdac\n"
+            + f"VX vx 0 {VMID}\n"
+            + ".op\n")
+
+
+def dac_name(code):
+    return f"dac_{'minus' if code < 0 else 'plus'}{abs(code)}"
+
+
+def seeded_dac_commands(vdd, codes=DAC_RUN_CODES):
+    """Control lines after the first operating point: each code in turn, each current into VX printed."""
+    commands = []
+    for index, code in enumerate(codes):
+        if index:
+            commands += [f"alter v{name} dc = {vdd * bit:g}" for name, bit in zip(DAC_CONTROLS, null.code_bits(code))]
+            commands.append("op")
+        commands += [f"let {dac_name(code)} = i(vx)", f"print {dac_name(code)}"]
+    return commands
+
+
+def dac_currents(log, codes=DAC_RUN_CODES):
+    """{LCODE: current into VX} of the run codes, from the printed lines of the run."""
+    found = printed_currents(log, [dac_name(code) for code in codes])
+    return {code: found[dac_name(code)] for code in codes}
+
+
+def dac_by_code(found):
+    """The 31 DAC currents, LCODE -15 to 15, from code 0 and each sign's one-bit codes: the magnitude's
+    units add. The end codes, simulated, must agree."""
+    dac = []
+    for code in range(-model_params.LCODE_LIMIT, model_params.LCODE_LIMIT + 1):
+        sign = -1 if code < 0 else 1
+        dac.append(found[0] + sum(found[sign * (1 << bit)] - found[0] for bit in range(4) if abs(code) >> bit & 1))
+    for code in (-model_params.LCODE_LIMIT, model_params.LCODE_LIMIT):
+        simulated, added = found[code], dac[code + model_params.LCODE_LIMIT]
+        if abs(added - simulated) > LEAK_TOLERANCE + 0.02 * abs(simulated):
+            raise measure.MeasureError(f"the DAC's units do not add at LCODE {code}: {simulated * 1e9:.1f} nA "
+                                       f"simulated, {added * 1e9:.1f} nA from the bits")
+    return dac
+
+
 def seeded_dac(seed, ibv):
-    """The null DAC's 31 currents into VX for one seed; nominal steps while leakdac is not a leaf cell."""
-    if "leakdac" not in spicerun.LEAF_CELLS:
-        log(f"seed {seed}: leakdac is not in the library, so the model takes the nominal "
-            f"{model_params.DAC_STEP * 1e6:g} uA a step")
-        return []
-    raise measure.MeasureError("the seeded leakdac run is not written")
+    """The null DAC's 31 currents into VX (A) for one seed on its IBV current, VX at VMID."""
+    netlist = null.part_netlist(seed)
+    log_text, _ = spicerun.run_deck(seeded_dac_deck(netlist, ibv), folder("leakdac"), f"dac_seed{seed}",
+                                    commands=seeded_dac_commands(spicerun.corner_param("vdd")))
+    dac = dac_by_code(dac_currents(log_text))
+    steps = np.diff(dac)
+    log(f"seed {seed}: leakdac offsets from stream {(seed, spicerun.LEAF_CELLS.index('leakdac'))}; DAC into VX "
+        f"{dac[0] * 1e9:+.1f} nA at LCODE -15, {dac[15] * 1e9:+.1f} nA at 0, {dac[-1] * 1e9:+.1f} nA at 15, "
+        f"steps {steps.min() * 1e9:.1f} to {steps.max() * 1e9:.1f} nA")
+    return dac
 
 
 def with_kv_scale(params, scale, pivot):

@@ -411,3 +411,34 @@ def test_seeded_worst_without_ramps_and_with_nothing():
         blocks.seeded_worst([], 8e-6)
     with pytest.raises(measure.MeasureError):
         blocks.seeded_worst([{"starts": [1e-6], "null": null(float("nan"), 0.0), "ramps": []}], 8e-6)
+
+
+# NULL DAC UNDER MISMATCH
+
+def test_dac_by_code_from_each_sign_bits():
+    found = blocks.dac_currents((CASES / "blocks_dac_ok.log").read_text())
+    assert found[-8] == pytest.approx(2e-9 - 760e-9) and found[0] == pytest.approx(2e-9)
+    dac = blocks.dac_by_code(found)
+    assert len(dac) == 31
+    assert dac[0] == pytest.approx(2e-9 - 15 * 95e-9)
+    assert dac[15 + 5] == pytest.approx(2e-9 + 5 * 110e-9)
+    assert dac[15 - 6] == pytest.approx(2e-9 - 6 * 95e-9)
+    # a source side that compresses at its end code fails the check
+    found[15] *= 0.95
+    with pytest.raises(measure.MeasureError, match="LCODE 15"):
+        blocks.dac_by_code(found)
+
+
+def test_dac_currents_refuse_a_missing_code():
+    with pytest.raises(measure.MeasureError, match="dac_minus4"):
+        blocks.dac_currents((CASES / "blocks_dac_missing.log").read_text())
+
+
+def test_dac_commands_set_each_code_once():
+    commands = blocks.seeded_dac_commands(0.7)
+    assert commands.count("op") == len(blocks.DAC_RUN_CODES) - 1
+    assert commands[:2] == ["let dac_minus15 = i(vx)", "print dac_minus15"]
+    # LCODE -2 sinks with LMAG1 alone
+    at = commands.index("let dac_minus2 = i(vx)")
+    assert commands[at - 6:at - 1] == ["alter vlsign dc = 0.7", "alter vlmag3 dc = 0", "alter vlmag2 dc = 0",
+                                       "alter vlmag1 dc = 0.7", "alter vlmag0 dc = 0"]
