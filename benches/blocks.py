@@ -559,7 +559,8 @@ def seeded_leaks(seed, ibv):
 # NULL DAC UNDER MISMATCH
 
 DAC_CONTROLS = ("lsign", "lmag3", "lmag2", "lmag1", "lmag0")
-DAC_RUN_CODES = (-15, 15, 0, 1, 2, 4, 8, -1, -2, -4, -8)   # the end codes first, then the bits of each sign
+# Every code is run, because the units of a seeded DAC did not add to within 3 % at its end code
+DAC_RUN_CODES = tuple(range(-15, 16))
 
 
 def dac_code_lines(code):
@@ -600,27 +601,13 @@ def dac_currents(log, codes=DAC_RUN_CODES):
     return {code: found[dac_name(code)] for code in codes}
 
 
-def dac_by_code(found):
-    """The 31 DAC currents, LCODE -15 to 15, from code 0 and each sign's one-bit codes: the magnitude's
-    units add. The end codes, simulated, must agree."""
-    dac = []
-    for code in range(-model_params.LCODE_LIMIT, model_params.LCODE_LIMIT + 1):
-        sign = -1 if code < 0 else 1
-        dac.append(found[0] + sum(found[sign * (1 << bit)] - found[0] for bit in range(4) if abs(code) >> bit & 1))
-    for code in (-model_params.LCODE_LIMIT, model_params.LCODE_LIMIT):
-        simulated, added = found[code], dac[code + model_params.LCODE_LIMIT]
-        if abs(added - simulated) > LEAK_TOLERANCE + 0.02 * abs(simulated):
-            raise measure.MeasureError(f"the DAC's units do not add at LCODE {code}: {simulated * 1e9:.1f} nA "
-                                       f"simulated, {added * 1e9:.1f} nA from the bits")
-    return dac
-
-
 def seeded_dac(seed, ibv):
     """The null DAC's 31 currents into VX (A) for one seed on its IBV current, VX at VMID."""
     netlist = null.part_netlist(seed)
     log_text, _ = spicerun.run_deck(seeded_dac_deck(netlist, ibv), folder("leakdac"), f"dac_seed{seed}",
                                     commands=seeded_dac_commands(spicerun.corner_param("vdd")))
-    dac = dac_by_code(dac_currents(log_text))
+    found = dac_currents(log_text)
+    dac = [found[code] for code in range(-model_params.LCODE_LIMIT, model_params.LCODE_LIMIT + 1)]
     steps = np.diff(dac)
     log(f"seed {seed}: leakdac offsets from stream {(seed, spicerun.LEAF_CELLS.index('leakdac'))}; DAC into VX "
         f"{dac[0] * 1e9:+.1f} nA at LCODE -15, {dac[15] * 1e9:+.1f} nA at 0, {dac[-1] * 1e9:+.1f} nA at 15, "

@@ -415,18 +415,11 @@ def test_seeded_worst_without_ramps_and_with_nothing():
 
 # NULL DAC UNDER MISMATCH
 
-def test_dac_by_code_from_each_sign_bits():
+def test_dac_currents_by_code():
     found = blocks.dac_currents((CASES / "blocks_dac_ok.log").read_text())
+    assert sorted(found) == list(range(-15, 16))
     assert found[-8] == pytest.approx(2e-9 - 760e-9) and found[0] == pytest.approx(2e-9)
-    dac = blocks.dac_by_code(found)
-    assert len(dac) == 31
-    assert dac[0] == pytest.approx(2e-9 - 15 * 95e-9)
-    assert dac[15 + 5] == pytest.approx(2e-9 + 5 * 110e-9)
-    assert dac[15 - 6] == pytest.approx(2e-9 - 6 * 95e-9)
-    # a source side that compresses at its end code fails the check
-    found[15] *= 0.95
-    with pytest.raises(measure.MeasureError, match="LCODE 15"):
-        blocks.dac_by_code(found)
+    assert found[15] == pytest.approx(2e-9 + 15 * 110e-9)
 
 
 def test_dac_currents_refuse_a_missing_code():
@@ -440,5 +433,6 @@ def test_dac_commands_set_each_code_once():
     assert commands[:2] == ["let dac_minus15 = i(vx)", "print dac_minus15"]
     # LCODE -2 sinks with LMAG1 alone
     at = commands.index("let dac_minus2 = i(vx)")
+    assert commands.index("let dac_minus3 = i(vx)") < at < commands.index("let dac_minus1 = i(vx)")
     assert commands[at - 6:at - 1] == ["alter vlsign dc = 0.7", "alter vlmag3 dc = 0", "alter vlmag2 dc = 0",
                                        "alter vlmag1 dc = 0.7", "alter vlmag0 dc = 0"]
