@@ -568,11 +568,16 @@ def dac_code_lines(code):
 
 
 def seeded_dac_deck(netlist, ibv):
-    """One seeded leakdac at an operating point, enabled by MULT, VX held at VMID, the first run code set."""
+    """One seeded leakdac at an operating point, enabled by MULT, VX held at VMID, the first run code set.
+
+    IBV starts near its operating point, because at ff and -40 C an operating point from scratch
+    ended in "trouble with node ibv" at one seed's code.
+    """
     return (spicerun.header_at_temperature() + netlist
             + "VDD vdd 0 {vdd}\n"
             + f"IBV 0 ibv {ibv:.6e}\n"
             + "NBIAS ibv ibv 0 0 nmos_lvt nfin=2 l=40n\n"
+            + ".nodeset v(ibv)=0.3\n"
             + dac_code_lines(DAC_RUN_CODES[0])
             + "VMULT mult 0 {vdd}\nVCALSEL calsel 0 0\n"
             + "XDAC vx lsign lmag3 lmag2 lmag1 lmag0 mult calsel ibv vdd 0 leakdac\n"
