@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import cal_netlist  # noqa: E402
 import measure  # noqa: E402
+import null  # noqa: E402
 import pfd  # noqa: E402
 import ring  # noqa: E402
 import spicerun  # noqa: E402
@@ -231,12 +232,15 @@ def r1_effective():
 
 # LOCK WINDOW
 
-def window_run(name, errors_ps):
+def window_run(name, errors_ps, seed=None):
     """Detector and lock window for one cycle at each requested error; returns the judged rows and the pin offset."""
     wanted = np.array([0.0] + list(errors_ps)) * 1e-12
     references = pfd.START + PERIOD * np.arange(wanted.size)
     stop = references[-1] + PERIOD / 2 + 0.2e-9
-    _, data = spicerun.run_deck(pfd.deck(references + wanted, stop), folder("lockwin"), name, signals=pfd.SIGNALS)
+    deck = pfd.deck(references + wanted, stop)
+    if seed is not None:
+        deck = seeded_detector(deck, seed)
+    _, data = spicerun.run_deck(deck, folder("lockwin"), name, signals=pfd.SIGNALS)
     rows = pfd.judge_cycles(data, spicerun.corner_param("vdd"))
     if len(rows) != len(errors_ps):
         raise measure.MeasureError(f"{name}: {len(rows)} judged cycles for {len(errors_ps)} errors")
@@ -244,8 +248,40 @@ def window_run(name, errors_ps):
     return rows, offset
 
 
+DETECTOR_INSTANCE = "XPFD ref fb up upb dn dnb vdd 0 pfd\n"
+LATCH_NODES = (("xpfd.xup.x", "xpfd.xup_x"), ("xpfd.xdn.x", "xpfd.xdn_x"))
+
+
+def seeded_detector(deck, seed):
+    """The detector bench's deck with its pfd flattened under one seed's offsets.
+
+    The flat copy gets a name of its own, because the library in the deck defines pfd as well,
+    and the start conditions follow its latches' flat node names.
+    """
+    flat, _ = cal_netlist.flat_cell(cal_netlist.leaf_text(["pfd"]), "pfd", (seed, spicerun.LEAF_CELLS.index("pfd")))
+    flat = flat.replace(".subckt pfd ", ".subckt pfd_seeded ", 1).replace(".ends pfd\n", ".ends pfd_seeded\n", 1)
+    if deck.count(DETECTOR_INSTANCE) != 1 or ".subckt pfd_seeded " not in flat:
+        raise measure.MeasureError("the detector deck does not hold one pfd to replace")
+    deck = deck.replace(DETECTOR_INSTANCE, flat + DETECTOR_INSTANCE.replace(" pfd\n", " pfd_seeded\n"))
+    for hierarchical, flat_name in LATCH_NODES:
+        if deck.count(hierarchical) != 1:
+            raise measure.MeasureError(f"the detector deck does not start {hierarchical} once")
+        deck = deck.replace(hierarchical, flat_name)
+    return deck
+
+
+def seeded_reset_pulse(seed, offset):
+    """One seed's reset pulse (s) and UP minus DN pulse width (ps) in a cycle at zero error at the pins."""
+    rows, _ = window_run(f"pulse_seed{seed}", [-offset], seed)
+    pulse = pfd.reset_pulse(rows)
+    zero = rows[0]
+    log(f"seed {seed}: detector offsets from stream {(seed, spicerun.LEAF_CELLS.index('pfd'))}; reset pulse "
+        f"{pulse:.1f} ps at {zero['error_ps']:+.2f} ps of error, UP {zero['up_ps']:.1f} ps, DN {zero['dn_ps']:.1f} ps")
+    return pulse * 1e-12, zero["up_ps"] - zero["dn_ps"]
+
+
 def lock_window():
-    """Window thresholds and the detector's reset pulse, in s.
+    """Window thresholds, the detector's reset pulse in s and the FB pin offset in ps.
 
     The lagging side runs first over a wide sweep, and its pin offset then places the leading
     side's errors and one cycle at zero error for the reset pulse.
@@ -257,7 +293,7 @@ def lock_window():
     pulse = pfd.reset_pulse([zero])
     log(f"reset pulse: UP and DN both high for {pulse:.1f} ps at {zero['error_ps']:+.2f} ps of error "
         f"({zero['up_ps']:.1f} ps UP, {zero['dn_ps']:.1f} ps DN)")
-    return window_threshold(lag_rows, 1), window_threshold(lead_rows, -1), pulse * 1e-12
+    return window_threshold(lag_rows, 1), window_threshold(lead_rows, -1), pulse * 1e-12, offset
 
 
 def window_threshold(rows, sign):
@@ -416,10 +452,11 @@ def current_slope(vctrl, current):
     return float(gain)
 
 
-def seeded_part(seed):
-    """One seed's pump tables, ring gain and IBV current, then its vcm leaks and DAC on that IBV.
+def seeded_part(seed, fb_offset=0.0):
+    """One seed's pump tables, ring gain and IBV current, its vcm leaks and DAC on that IBV, and its detector.
 
-    None gives the nominal part's gain and IBV alone, through the same flat netlist.
+    None gives the nominal part's gain and IBV alone, through the same flat netlist. fb_offset (ps)
+    is where the detector bench's FB source puts zero error at the pins.
     """
     netlist, streams = seeded_netlist(seed)
     if seed is None:
@@ -430,8 +467,9 @@ def seeded_part(seed):
     tables = pump_tables(*seeded_pump_sweeps(netlist, label))
     gain, ibv = ring_gain(netlist, label)
     acquisition, narrow = seeded_leaks(seed, ibv)
+    pulse, skew = seeded_reset_pulse(seed, fb_offset)
     return {"tables": tables, "gain": gain, "ibv": ibv, "leak": acquisition, "leak_narrow": narrow,
-            "dac": seeded_dac(seed, ibv)}
+            "dac": seeded_dac(seed, ibv), "reset_pulse": pulse, "skew_ps": skew}
 
 
 # MULTIPLIER UNDER MISMATCH
@@ -462,12 +500,12 @@ def seeded_leak_commands(vdd, codes=LEAK_RUN_CODES):
     return commands
 
 
-def leak_currents(log, codes=LEAK_RUN_CODES):
-    """The leak into VX with MULT low and {code: leak} with MULT high, from the printed lines of the run."""
+def printed_currents(log, wanted):
+    """{name: value} of the lines 'name = value' that a run printed, each wanted name exactly once."""
     found = {}
     for line in log.splitlines():
-        match = re.match(r"^\s*(leak_mult0|leak_code\d+)\s*=\s*(\S+)\s*$", line)
-        if not match:
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match or match[1] not in wanted:
             continue
         name = match[1]
         if name in found:
@@ -476,12 +514,17 @@ def leak_currents(log, codes=LEAK_RUN_CODES):
             found[name] = float(match[2])
         except ValueError as problem:
             raise measure.MeasureError(f"{name} is not a number: {match[2]}") from problem
-    wanted = ["leak_mult0"] + [f"leak_code{code}" for code in codes]
     missing = [name for name in wanted if name not in found]
     if missing:
-        raise measure.MeasureError(f"the leak run printed no {', '.join(missing[:3])}")
-    if not all(np.isfinite(found[name]) for name in wanted):
-        raise measure.MeasureError("a leak is not finite")
+        raise measure.MeasureError(f"the run printed no {', '.join(missing[:3])}")
+    if not all(np.isfinite(value) for value in found.values()):
+        raise measure.MeasureError("a printed current is not finite")
+    return found
+
+
+def leak_currents(log, codes=LEAK_RUN_CODES):
+    """The leak into VX with MULT low and {code: leak} with MULT high, from the printed lines of the run."""
+    found = printed_currents(log, ["leak_mult0"] + [f"leak_code{code}" for code in codes])
     return found["leak_mult0"], {code: found[f"leak_code{code}"] for code in codes}
 
 
@@ -513,13 +556,68 @@ def seeded_leaks(seed, ibv):
     return acquisition, narrow
 
 
+# NULL DAC UNDER MISMATCH
+
+DAC_CONTROLS = ("lsign", "lmag3", "lmag2", "lmag1", "lmag0")
+# Every code is run, because the units of a seeded DAC did not add to within 3 % at its end code
+DAC_RUN_CODES = tuple(range(-15, 16))
+
+
+def dac_code_lines(code):
+    return "".join(f"V{name} {name} 0 {{vdd*{bit}}}\n" for name, bit in zip(DAC_CONTROLS, null.code_bits(code)))
+
+
+def seeded_dac_deck(netlist, ibv):
+    """One seeded leakdac at an operating point, enabled by MULT, VX held at VMID, the first run code set.
+
+    IBV starts near its operating point, because at ff and -40 C an operating point from scratch
+    ended in "trouble with node ibv" at one seed's code.
+    """
+    return (spicerun.header_at_temperature() + netlist
+            + "VDD vdd 0 {vdd}\n"
+            + f"IBV 0 ibv {ibv:.6e}\n"
+            + "NBIAS ibv ibv 0 0 nmos_lvt nfin=2 l=40n\n"
+            + ".nodeset v(ibv)=0.3\n"
+            + dac_code_lines(DAC_RUN_CODES[0])
+            + "VMULT mult 0 {vdd}\nVCALSEL calsel 0 0\n"
+            + "XDAC vx lsign lmag3 lmag2 lmag1 lmag0 mult calsel ibv vdd 0 leakdac\n"
+            + f"VX vx 0 {VMID}\n"
+            + ".op\n")
+
+
+def dac_name(code):
+    return f"dac_{'minus' if code < 0 else 'plus'}{abs(code)}"
+
+
+def seeded_dac_commands(vdd, codes=DAC_RUN_CODES):
+    """Control lines after the first operating point: each code in turn, each current into VX printed."""
+    commands = []
+    for index, code in enumerate(codes):
+        if index:
+            commands += [f"alter v{name} dc = {vdd * bit:g}" for name, bit in zip(DAC_CONTROLS, null.code_bits(code))]
+            commands.append("op")
+        commands += [f"let {dac_name(code)} = i(vx)", f"print {dac_name(code)}"]
+    return commands
+
+
+def dac_currents(log, codes=DAC_RUN_CODES):
+    """{LCODE: current into VX} of the run codes, from the printed lines of the run."""
+    found = printed_currents(log, [dac_name(code) for code in codes])
+    return {code: found[dac_name(code)] for code in codes}
+
+
 def seeded_dac(seed, ibv):
-    """The null DAC's 31 currents into VX for one seed; nominal steps while leakdac is not a leaf cell."""
-    if "leakdac" not in spicerun.LEAF_CELLS:
-        log(f"seed {seed}: leakdac is not in the library, so the model takes the nominal "
-            f"{model_params.DAC_STEP * 1e6:g} uA a step")
-        return []
-    raise measure.MeasureError("the seeded leakdac run is not written")
+    """The null DAC's 31 currents into VX (A) for one seed on its IBV current, VX at VMID."""
+    netlist = null.part_netlist(seed)
+    log_text, _ = spicerun.run_deck(seeded_dac_deck(netlist, ibv), folder("leakdac"), f"dac_seed{seed}",
+                                    commands=seeded_dac_commands(spicerun.corner_param("vdd")))
+    found = dac_currents(log_text)
+    dac = [found[code] for code in range(-model_params.LCODE_LIMIT, model_params.LCODE_LIMIT + 1)]
+    steps = np.diff(dac)
+    log(f"seed {seed}: leakdac offsets from stream {(seed, spicerun.LEAF_CELLS.index('leakdac'))}; DAC into VX "
+        f"{dac[0] * 1e9:+.1f} nA at LCODE -15, {dac[15] * 1e9:+.1f} nA at 0, {dac[-1] * 1e9:+.1f} nA at 15, "
+        f"steps {steps.min() * 1e9:.1f} to {steps.max() * 1e9:.1f} nA")
+    return dac
 
 
 def with_kv_scale(params, scale, pivot):
@@ -579,10 +677,10 @@ def seeds_worst(per_seed):
     }
 
 
-def mismatch_runs():
+def mismatch_runs(fb_offset):
     """The nominal flat part's ring gain and IBV, then every seed's runs; two ngspice runs at a time."""
     with ThreadPoolExecutor(max_workers=min(WORKERS, 2)) as pool:
-        return list(pool.map(seeded_part, [None, *SEEDS]))
+        return list(pool.map(seeded_part, [None, *SEEDS], [fb_offset] * (len(SEEDS) + 1)))
 
 
 def mismatch_figures(params, runs, band, ncode):
@@ -616,6 +714,7 @@ def seeded_params(params, part, kv_scale, pivot):
     seeded.leak = part["leak"] + idle
     seeded.leak_narrow = [leak + idle for leak in part["leak_narrow"]]
     seeded.dac = list(part["dac"])
+    seeded.reset_pulse = part["reset_pulse"]
     return seeded.check()
 
 
@@ -655,7 +754,7 @@ def log_seed_model(result, run_length):
     starts = ", ".join("never" if start is None else f"{start * 1e6:.2f}" for start in result["starts"])
     text = (f"seed {result['seed']} at N = {result['divide']}: cold starts {starts} us; static offset "
             f"{null.before * 1e12:+.2f} ps with LCODE 0, {null.after * 1e12:+.2f} ps at the worse of LCODE "
-            f"{' and '.join(str(code) for code in null.codes)} after {null.frames} frames")
+            f"{' and '.join(str(code) for code in null.codes)} after {null.frames} frames at NCODE {null.ncode}")
     if not null.settled:
         text += ", the servo had not settled"
     if null.cal_fail:
@@ -723,7 +822,7 @@ def small_blocks():
     found["single"] = {code: vcm_capacitance(code, True) for code in SINGLE_BITS + CHECK_CODES}
     found["rseries_acq"], found["ca"] = vcm_capacitance(12, False)
     found["r1"] = r1_effective()
-    found["lag"], found["lead"], found["reset_pulse"] = lock_window()
+    found["lag"], found["lead"], found["reset_pulse"], found["fb_offset"] = lock_window()
     return found
 
 
@@ -792,7 +891,7 @@ def measure_blocks():
     params.sources = {"bands": f"ring, bias and phase buffers on transistors at {temperature:g} C (bands {sorted(tables)})",
                       **base.sources}
     log(f"band search visits {visited}, ends on {chosen}")
-    return params.check(), tables, visited, chosen, temperature
+    return params.check(), tables, visited, chosen, temperature, found["fb_offset"]
 
 
 def ramp_figures(params, tables, visited, chosen, temperature):
@@ -832,6 +931,25 @@ def ramp_figures(params, tables, visited, chosen, temperature):
     return ramp_worst(results), (cold, hot)
 
 
+def ratio_ends(params, ends, tables, temperature, divide):
+    """The ramp's (cold, hot) parameters for another ratio: each end gains the lock bands of both ends at it.
+
+    ends are the ramp's ends at N = 16, and tables the ratio's own tables at this temperature.
+    """
+    own = {COLD: ends[0].bands, HOT: ends[1].bands}
+    own[temperature] = merge(own[temperature], tables)
+    lock_bands = set()
+    for end in (COLD, HOT):
+        own[end], _, chosen = tune_for_search(params, end, f"end{end:g}_n{divide}", own[end], divide=divide)
+        lock_bands.add(chosen)
+    for end in (COLD, HOT):
+        missing = {band: list(LOCK_VCTRLS) for band in lock_bands if len(own[end].get(band, [])) < len(LOCK_VCTRLS)}
+        if missing:
+            own[end] = merge(own[end], tune(missing, end, f"fill{end:g}_n{divide}"))
+    log(f"ramp at N = {divide}: lock bands {sorted(lock_bands)} at the two ends")
+    return with_bands(params, own[COLD]).check(), with_bands(params, own[HOT]).check()
+
+
 def ramp_worst(results):
     if not results:
         raise measure.MeasureError("no ramp results")
@@ -856,7 +974,7 @@ def slowest_start(starts, run_length):
 def main():
     started = time.time()
     cpu = os.times()
-    params, tables, visited, chosen, temperature = measure_blocks()
+    params, tables, visited, chosen, temperature, fb_offset = measure_blocks()
     out = output_folder()
     model_params.save(params, out / "params.json")
     log(f"parameters in {out / 'params.json'}")
@@ -895,24 +1013,29 @@ def main():
     ip = (params.pump_up(VMID) + params.pump_down(VMID)) / 2
     log(f"nominal Ip*R1 at {VMID} V: {100 * (ip * params.replica_resistance() / IP_R1_PLAN - 1):+.2f} % "
         f"against {IP_R1_PLAN:.3f} V")
-    runs = timed("pump, bias and vcm under mismatch", mismatch_runs)
+    runs = timed("pump, bias, vcm and detector under mismatch", mismatch_runs, fb_offset)
     figures.update(mismatch_figures(params, runs, band, ncode))
     figures["tau_w_ps"] = params.tau_w * 1e12
     figures["leak_na"] = params.leak * 1e9
-
-    ends = None
-    if spicerun.corner_name() == "ss":
-        ramp, ramp_ends = ramp_figures(params, tables, visited, chosen, temperature)
-        figures.update(ramp)
-        ends = {DIVIDE: ramp_ends}
 
     # the seeded parts at the smallest ratio too, whose lock band the search at N = 16 does not visit
     smallest = min(SEEDED_DIVIDES)
     tables_small, _, chosen_small = tune_for_search(params, temperature, f"corner{smallest}", tables, divide=smallest)
     params_small = with_bands(params, tables_small).check()
     log(f"band search at N = {smallest} ends on {chosen_small}")
+
+    ends = None
+    if spicerun.corner_name() == "ss":
+        ramp, ramp_ends = ramp_figures(params, tables, visited, chosen, temperature)
+        figures.update(ramp)
+        ends = {DIVIDE: ramp_ends,
+                smallest: ratio_ends(params, ramp_ends, tables_small, temperature, smallest)}
+
     by_divide = {DIVIDE: (params, band), smallest: (params_small, chosen_small)}
     jobs = seeded_jobs(runs[1:], runs[0]["gain"], by_divide, ends)
+    out = output_folder()
+    for seed, divide, seeded, _ in jobs:
+        model_params.save(seeded, out / f"params_seed{seed}_n{divide}.json")
     figures.update(seeded_model_figures(jobs, COLDSTART_CYCLES * PERIOD))
 
     measure.print_figures(figures)

@@ -112,7 +112,7 @@ def test_window_threshold_refuses_the_wrong_side_and_no_bracket():
 def fake_window(monkeypatch, lead_drift=0.0):
     """Runs that put FB 3 ps late at the pins (lead_drift more in the leading run), flag LATE past
     65 ps and EARLY past 55 ps, and overlap 40 ps at zero error and 52 ps elsewhere."""
-    def window_run(name, errors_ps):
+    def window_run(name, errors_ps, seed=None):
         offset = 3.0 + (lead_drift if name == "window_lead" else 0.0)
         result = []
         for requested in errors_ps:
@@ -125,7 +125,8 @@ def fake_window(monkeypatch, lead_drift=0.0):
 
 def test_lock_window_gives_both_thresholds_and_the_reset_pulse(monkeypatch):
     fake_window(monkeypatch)
-    lag, lead, pulse = blocks.lock_window()
+    lag, lead, pulse, offset = blocks.lock_window()
+    assert offset == pytest.approx(3.0)
     assert lag == pytest.approx(68e-12)
     assert lead == pytest.approx(60e-12)
     assert pulse == pytest.approx(40e-12)
@@ -150,6 +151,32 @@ def test_ramp_worst_in_both_orders():
         assert worst["ramp_lock_losses"] == 1
     with pytest.raises(measure.MeasureError):
         blocks.ramp_worst([])
+
+
+def test_ratio_ends_hold_both_lock_bands_at_both_ends(monkeypatch):
+    # the search at N = 14 ends on band 20 cold and 21 hot, so each end needs both tables
+    chosen = {-40.0: 20, 125.0: 21}
+    tuned = []
+
+    def search(params, temperature, name, start=None, divide=16):
+        assert divide == 14
+        tables = dict(start)
+        tables[chosen[temperature]] = [(v, 3.5e9 + v) for v in blocks.LOCK_VCTRLS]
+        return tables, [16, chosen[temperature]], chosen[temperature]
+
+    def tune(points, temperature, name):
+        tuned.append((temperature, sorted(points)))
+        return {band: [(v, 3.5e9 + v) for v in vctrls] for band, vctrls in points.items()}
+
+    monkeypatch.setattr(blocks, "tune_for_search", search)
+    monkeypatch.setattr(blocks, "tune", tune)
+    plan = nominal()
+    end = blocks.with_bands(plan, {16: [(0.35, 3.2e9)], 8: [(0.35, 4.1e9)]})
+    cold, hot = blocks.ratio_ends(plan, (end, end), {30: [(0.35, 3.4e9)]}, 125.0, 14)
+    assert sorted(tuned) == [(-40.0, [21]), (125.0, [20])]
+    for end in (cold, hot):
+        assert len(end.bands[20]) == len(end.bands[21]) == len(blocks.LOCK_VCTRLS)
+    assert 30 in hot.bands and 30 not in cold.bands
 
 
 # COLD START
@@ -300,17 +327,33 @@ def test_line_current_must_be_positive():
             blocks.line_current(bad)
 
 
+def test_seeded_detector_replaces_the_pfd(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    deck = blocks.pfd.deck(np.array([1e-9, 5e-9]), 7e-9)
+    seeded = blocks.seeded_detector(deck, 3)
+    assert ".subckt pfd_seeded " in seeded and "XPFD ref fb up upb dn dnb vdd 0 pfd_seeded\n" in seeded
+    assert "xpfd.xup_x" in seeded and "xpfd.xup.x" not in seeded and "xpfd.xdn_x" in seeded
+    assert seeded.count("delvtrand=") > 10
+    # the same seed draws the same offsets, another seed others
+    assert blocks.seeded_detector(deck, 3) == seeded and blocks.seeded_detector(deck, 4) != seeded
+    with pytest.raises(measure.MeasureError):
+        blocks.seeded_detector(deck.replace("vdd 0 pfd\n", "vdd 0 pfd2\n"), 3)
+
+
 # SEEDED PARTS IN THE MODEL
 
 def part(leak=-0.35e-6, idle=5e-9, up=72e-6, down=72e-6):
     ip_up = [(0.0, up), (0.7, up)]
     ip_dn = [(0.0, down), (0.7, down)]
     return {"tables": (ip_up, ip_dn, idle), "gain": 1.0, "ibv": 2e-6, "leak": 1e-9,
-            "leak_narrow": [leak] * 32, "dac": []}
+            "leak_narrow": [leak] * 32, "dac": [], "reset_pulse": 0.0, "skew_ps": 0.0}
 
 
 def test_seeded_params_take_the_part_and_the_idle_pump():
-    seeded = blocks.seeded_params(nominal(), part(up=80e-6), 1.1, 0.35)
+    given = part(up=80e-6)
+    given["reset_pulse"] = 45e-12
+    seeded = blocks.seeded_params(nominal(), given, 1.1, 0.35)
+    assert seeded.reset_pulse == pytest.approx(45e-12)
     assert seeded.leak == pytest.approx(6e-9)
     assert seeded.leak_narrow[7] == pytest.approx(-0.345e-6)
     assert seeded.pump_up(0.35) == pytest.approx(80e-6)
@@ -335,7 +378,7 @@ def test_seed_model_nulls_a_known_leak():
 
 def null(before, after, cal_fail=False, settled=True):
     return NullResult(before=before, after=after, codes=(0, 1), settled=settled, cal_fail=cal_fail,
-                             lock_losses=0, frames=3)
+                             lock_losses=0, frames=3, ncode=12)
 
 
 def ramp(losses=0, changes=0, locked=True):
@@ -368,3 +411,28 @@ def test_seeded_worst_without_ramps_and_with_nothing():
         blocks.seeded_worst([], 8e-6)
     with pytest.raises(measure.MeasureError):
         blocks.seeded_worst([{"starts": [1e-6], "null": null(float("nan"), 0.0), "ramps": []}], 8e-6)
+
+
+# NULL DAC UNDER MISMATCH
+
+def test_dac_currents_by_code():
+    found = blocks.dac_currents((CASES / "blocks_dac_ok.log").read_text())
+    assert sorted(found) == list(range(-15, 16))
+    assert found[-8] == pytest.approx(2e-9 - 760e-9) and found[0] == pytest.approx(2e-9)
+    assert found[15] == pytest.approx(2e-9 + 15 * 110e-9)
+
+
+def test_dac_currents_refuse_a_missing_code():
+    with pytest.raises(measure.MeasureError, match="dac_minus4"):
+        blocks.dac_currents((CASES / "blocks_dac_missing.log").read_text())
+
+
+def test_dac_commands_set_each_code_once():
+    commands = blocks.seeded_dac_commands(0.7)
+    assert commands.count("op") == len(blocks.DAC_RUN_CODES) - 1
+    assert commands[:2] == ["let dac_minus15 = i(vx)", "print dac_minus15"]
+    # LCODE -2 sinks with LMAG1 alone
+    at = commands.index("let dac_minus2 = i(vx)")
+    assert commands.index("let dac_minus3 = i(vx)") < at < commands.index("let dac_minus1 = i(vx)")
+    assert commands[at - 6:at - 1] == ["alter vlsign dc = 0.7", "alter vlmag3 dc = 0", "alter vlmag2 dc = 0",
+                                       "alter vlmag1 dc = 0.7", "alter vlmag0 dc = 0"]
