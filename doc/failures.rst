@@ -246,6 +246,20 @@ Detector and lock window
   clocked the flops. The first-edge signal is now held until the sample clock rises.
 - **τw differed with the sign of the error.** UP rose later than DN because it drives PMOS gates.
   A larger UP driver brought the difference from 8.6 ps to 1.3 ps or less.
+- **No zero-threshold decision within ±16 ps.** In the first build of EARLY0 and LATE0 the data
+  was taken after two inversions while the master's NMOS pass gate closed on the other line's first
+  inversion, so neither flip-flop was set anywhere in ±16 ps at tt. The data is now taken after one
+  inversion, the pass gate closes on the third stage, and a doubled second stage brings the close
+  to the data's arrival: a dead band of about 2 ps.
+- **Decision hung on the previous cycle.** With the slave driven straight from the master's node,
+  a master sampling near its setup time was pulled by the slave's last state, and the result at a
+  given skew changed with the order of the sweep. An inverter now parts master and slave.
+- **Seeded detector runs failed at time zero.** The deck's .ic named the latches hierarchically
+  (xpfd.xup.x) while a flattened seeded netlist names them xpfd.xup_x. The deck uses the flattened
+  names when it is given a netlist.
+- **Nominal threshold refused.** At 0.1 ps spacing the decision near an edge came out either way,
+  and the bench's strict order check rejected the nominal part. The search stops at 0.3 ps
+  brackets and accepts a turn-over within 0.5 ps.
 
 Dividers
 --------
@@ -372,4 +386,18 @@ Control logic and model
 - **Ramp lost lock with the bias rework.** With the reworked bias the ring at ss ran 8 % slower at
   125 °C than at -40 °C, so band 7, chosen cold, could not reach 4 GHz hot within 0.55 V. The rework
   is not in the design.
-
+- **Seeded leak runs too slow.** With the seeded bias in the multiplier's leak deck each
+  operating point took about 7 s. The blocks bench now reads the seed's IBV current through a
+  nominal copy of the mirror device, feeds it into a nominal diode, and adds the bank legs up from
+  the one-bit codes.
+- **Seeded DAC codes did not add.** A seeded leak DAC's units added to within 3.3 % at LCODE 15
+  only, so the bench's own check failed. Every one of the 31 codes is simulated.
+- **DAC operating point at ff and -40 °C.** One seed's run ended in 'trouble with node ibv'. The
+  deck starts IBV at 0.3 V.
+- **Null settling misread.** Taking one return of the code as settled reported +18 ps for one seed
+  at ss that went on to settle at 4.3 ps, and a code cycling over three values read as never
+  settling. The model calls the servo settled when its code repeats with a period of one, two or
+  four frames.
+- **First frame after lock.** The first frame still carries the drift from the acquisition offset
+  and can step LCODE the wrong way (one seed at ss went 0, -1, then up to 1 and 2). The servo
+  recovers in the next frames, and the settling test above waits for it.
