@@ -21,12 +21,15 @@ on every local net.
                   | lockwin |------->|    |   |   +------+--------+          +-------+
                   +---------+ DN/DNB +----+  R1  C2            | P0 (P1..P7: div2load dummies)
                     ^    |  EARLY/LATE        |                v
-                    |    +--> logic          VX -- vcm    +------+    +----------+
-                    |                        (n·Ca)       | div2 |--->|   divn   |--+
+                    |    |  EARLY0/LATE0     VX -- vcm    +------+    +----------+
+                    |    +--> logic           |  (n·Ca)    | div2 |--->|   divn   |--+
+                    |                         +-- leakdac  +------+    +----------+  |
+                    |                            (LSIGN, LMAG)                        |
                     +---------------------------------------------- FB (7, 8, 9) ---+
    calramp (Ic·T/(n·Ca_rep) against K'·Ic·R1_rep, code RCODE) -CMPCLK-> sacomp -> CMPOUT -> logic
-   logic (rtl/): registers, sequencer, band search, lock detector, calibration and tracker
-          -> BAND, NCODE, RCODE, MULT, CALSEL, PRESET, EN, START, RSTN, NSEL, DIV, CMPEN, CHOP
+   logic (rtl/): registers, sequencer, band search, lock detector, calibration, tracker and
+          static-offset servo -> BAND, NCODE, RCODE, MULT, CALSEL, PRESET, EN, START, RSTN, NSEL,
+          DIV, CMPEN, CHOP, LSIGN, LMAG
 ```
 
 ## Results
