@@ -149,11 +149,24 @@ the two banks' codes. CAL_FAIL is set when both searches of a bank end at an end
 pointing outward, and the loop still locks on the end codes. FB is counted in a Gray counter in
 its own domain and read through a two-flop synchroniser.
 
+The static-offset null removes what is left of the multiplier's leak, the pump's mismatch over
+the detector's reset pulse and the detector's skew once the loop is narrow. Two matched
+flip-flops in lockwin sample UP on DN's rise (LATE0) and DN on UP's rise (EARLY0), so the sign's
+threshold sits at zero skew, and a cycle counts only when exactly one of them is set. While LOCK
+is high the logic counts late against early cycles over frames of 1,024 reference cycles, and the
+count pauses while LOCK is low. A frame lopsided by more than 128 cycles moves the signed code
+LCODE one step (late raises it). leakdac then sources LCODE·ILSB into VX (about 0.1 µA a step,
+15 steps each way, LSIGN high sinks). It is on only with the multiplier's banks (MULT or CALSEL),
+so it adds nothing in acquisition. LCODE is cleared by reset alone and kept through relocks, DIV
+and override writes and tracker steps. A step asked past either end keeps the end code and sets
+CAL_FAIL.
+
 The logic bench (`make logic`) runs the RTL in Icarus under cocotb around the time-domain model,
-one reference period a step: FB edges, EARLY and LATE and the comparator's decisions come from the
-model. Its 18 cases cover a cold start at each divide ratio, the band override from the start
+one reference period a step: FB edges, EARLY, LATE, EARLY0 and LATE0 and the comparator's decisions come from the
+model. Its cases cover a cold start at each divide ratio, the band override from the start
 and set, changed and cleared while locked, a DIV write while locked, the refused DIV value, the tracker on and off and following a slow drift of n, a loss of
-lock, a comparator offset and a calibration that can't succeed. A reset test starts every flop of
+lock, a comparator offset, a calibration that can't succeed, and for the null a leak step while
+locked, a leak beyond the DAC's range, a DIV write and a lock loss after the servo has settled. A reset test starts every flop of
 the RTL from unknown and from eight random states and counts unknown outputs after reset. Every
 case also fails if BAND moves while LOCK is held, or if START is high or RSTN low while the pump is on.
 
@@ -197,10 +210,10 @@ against the specification's rows in `signoff/enntau.limits.toml` and the project
 `signoff/enntau.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
-Three faults in `tests/faults/`, each a patch that the tool applies to a copy, must fail their
+Four faults in `tests/faults/`, each a patch that the tool applies to a copy, must fail their
 row: the pump with UP and DN swapped (cold_start, whose model run takes the pump's sign from the
 transistors), the pump's unit cell with its mirror device doubled (bw_narrow in the model) and the
-tracker stepping two codes (logic_bench). The layout fault has nothing to act on, because no
+tracker stepping two codes and the null's servo stepping the wrong way (both logic_bench). The layout fault has nothing to act on, because no
 analog block is drawn on ASAP7.
 
 The tool also needs ngspice 45 with the BSIM-CMG OSDI model and d_cosim, Icarus Verilog,
