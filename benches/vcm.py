@@ -29,6 +29,20 @@ CODE_BITS = ["NCODE4", "NCODE3", "NCODE2", "NCODE1", "NCODE0"]
 OFFSET_SEEDS = (1, 2, 3, 4, 5)
 OFFSET_CODES = (12, 31)
 SMALLEST_PUMP = 7 * 9e-6  # N = 14, before the 1/rscale of the replica
+FLOOR_PUMP = 55e-6  # N = 14 with Ip*R1 at -12 %
+CODES = 32
+# Starting point of the seeded parts' operating points (nominal part at tt): without it the
+# operating point at ff and -40 C fell through gmin and source stepping into a transient
+# operating point that ran for minutes.
+START = ".nodeset v(IBV)=0.3 v(xvcm.pb)=0.43 v(xvcm.g)=0.28 v(xvcm.y)=0.48 v(xvcm.s)=0.25 v(xvcm.vb1)=0.46 v(xvcm.sr)=0.25\n"
+SOLVED_CODES = (0, 1, 2, 4, 8, 16, 31)
+SUM_TOLERANCE = 2e-9
+N_FIXED = 10.5
+N_STEP = 0.75
+N_TARGET = 19.5  # n that puts R1*C1 at T/(2K) with nominal passives
+# Codes judged either side of the corner's own code: the temperature ends, the seeds' own ratio,
+# the calibration's half code and the tracker
+CODE_SPAN = 5
 # Acquisition runs with MULT low carry the current through R1 after a 1 ns phase error
 HOLD_CURRENT = 20e-6
 HOLD_STEPS = ((10e-9, 50e-9, 1), (110e-9, 150e-9, -1))
@@ -195,12 +209,127 @@ def static_offset(leak, pump):
     return leak * PERIOD / pump
 
 
-def seeded_leak_run(seed, code):
-    """Current that the vcm draws from VX at VMID in narrow mode, with the offsets of one seed."""
-    text, _ = cal_netlist.flat_cell(cal_netlist.leaf_text(["vcm"]), "vcm", (seed, 3))
-    deck = header_text() + text + bench_lines(code, 1, 0) + f"VX VX 0 {VMID}\n.op\n"
-    log, _ = run_deck(deck, work_folder(f"vcm_leak_seed{seed}_code{code}"), "op", commands=["print i(vx)"])
-    return -operating_current(log, "i(vx)")
+def corner_code(rscale, cscale):
+    """Code whose n = 10.5 + 0.75*code brings R1*C1 back to T/(2K) with the corner's passives."""
+    if not (rscale > 0 and cscale > 0):
+        raise MeasureError("the passive scales must be positive")
+    code = round((N_TARGET / (rscale * cscale) - N_FIXED) / N_STEP)
+    return int(min(max(code, 0), CODES - 1))
+
+
+def code_range(code):
+    """Codes judged around a corner's own code, first and last, inside 0 to 31."""
+    if not 0 <= code < CODES:
+        raise MeasureError(f"code {code} lies outside 0 to {CODES - 1}")
+    return max(code - CODE_SPAN, 0), min(code + CODE_SPAN, CODES - 1)
+
+
+def leak_table(leaks):
+    """Leak at each code 0 to 31 and with MULT low, from the leaks at SOLVED_CODES and with MULT low.
+
+    At DC the banks do not load G or PB, so each group adds its own current, on or off, and
+    every code is the code-0 leak plus the change of each bit that is set. The solved code 31
+    must agree with that sum.
+    """
+    leaks = np.asarray(leaks, dtype=float)
+    if leaks.shape != (len(SOLVED_CODES) + 1,):
+        raise MeasureError(f"{leaks.size} leaks, not {len(SOLVED_CODES) + 1}")
+    if not np.all(np.isfinite(leaks)):
+        raise MeasureError("a leak is not finite")
+    solved = dict(zip(SOLVED_CODES, leaks))
+    change = np.array([solved[1 << bit] - solved[0] for bit in range(5)])
+    codes = np.arange(CODES)
+    table = solved[0] + ((codes[:, None] >> np.arange(5)) & 1) @ change
+    if abs(table[-1] - solved[CODES - 1]) > SUM_TOLERANCE:
+        raise MeasureError(f"code 31 reads {solved[CODES - 1] * 1e9:+.2f} nA solved and "
+                           f"{table[-1] * 1e9:+.2f} nA as the sum of its bits")
+    return table, float(leaks[-1])
+
+
+def worst_offset(leaks, codes, pump):
+    """Static offset of the largest leak over seeds (rows) and the codes first to last, signed."""
+    leaks = np.asarray(leaks, dtype=float)
+    first, last = codes
+    if leaks.ndim != 2 or leaks.shape[1] != CODES or leaks.shape[0] == 0:
+        raise MeasureError(f"the leaks need a row of {CODES} codes for each seed")
+    if not 0 <= first <= last < CODES:
+        raise MeasureError(f"codes {first} to {last} lie outside 0 to {CODES - 1}")
+    inside = leaks[:, first:last + 1]
+    return static_offset(inside.flat[np.argmax(np.abs(inside))], pump)
+
+
+def worst_step(leaks):
+    """Largest change of leak between adjacent codes over seeds (rows), signed from the lower code up."""
+    leaks = np.asarray(leaks, dtype=float)
+    if leaks.ndim != 2 or leaks.shape[1] != CODES or leaks.shape[0] == 0:
+        raise MeasureError(f"the leaks need a row of {CODES} codes for each seed")
+    if not np.all(np.isfinite(leaks)):
+        raise MeasureError("a leak is not finite")
+    steps = np.diff(leaks, axis=1)
+    return float(steps.flat[np.argmax(np.abs(steps))])
+
+
+def code_commands(vdd, fresh):
+    """Control lines that solve the operating point at SOLVED_CODES and then with MULT low, printing the VX current.
+
+    With fresh, every point starts from scratch (reset) rather than from the previous point's solution.
+    """
+    commands = []
+    for point, code in enumerate(SOLVED_CODES + (0,)):
+        bits = [(code >> (4 - index)) & 1 for index in range(5)]
+        mult = point < len(SOLVED_CODES)
+        commands += ["reset"] if fresh else []
+        commands += [f"alter V{name} dc={vdd * bit:.4f}" for name, bit in zip(CODE_BITS, bits)]
+        commands += [f"alter VMULT dc={vdd * mult:.4f}", "op", f"echo leak {point} $&vx#branch"]
+    return commands
+
+
+def printed_leaks(log):
+    """The leaks that the code commands printed as 'leak POINT AMPS', each exactly once, in order."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "leak":
+            point = int(words[1])
+            if point in found:
+                raise MeasureError(f"point {point} was printed twice")
+            found[point] = float(words[2])
+    if sorted(found) != list(range(len(SOLVED_CODES) + 1)):
+        raise MeasureError(f"the run printed {len(found)} of {len(SOLVED_CODES) + 1} leaks")
+    return np.array([found[point] for point in range(len(SOLVED_CODES) + 1)])
+
+
+def seeded_lines(seed):
+    """The vcm with the offsets of one seed, from the cell's own stream; None is nominal."""
+    stream = None if seed is None else (seed, spicerun.LEAF_CELLS.index("vcm"))
+    text, _ = cal_netlist.flat_cell(cal_netlist.leaf_text(["vcm"]), "vcm", stream)
+    return text
+
+
+def seeded_sweep_run(seed):
+    """Current that a seeded vcm puts into VX at VMID at every code in narrow mode, then with MULT low."""
+    deck = header_text() + seeded_lines(seed) + bench_lines(0, 1, 0) + START + f"VX VX 0 {VMID}\n.op\n"
+    folder = work_folder(f"vcm_sweep_seed{seed}")
+    # Each point starts from the previous one's solution, which halves the CPU time, and the
+    # part is solved again from scratch at every point if that fails (seen at code 31 at tt).
+    try:
+        log, _ = run_deck(deck, folder, "op", commands=code_commands(corner_param("vdd"), False))
+    except SimulationError as problem:
+        note(f"seed {seed}: code sweep solved again from scratch at every point after: {problem}")
+        log, _ = run_deck(deck, folder, "fresh", commands=code_commands(corner_param("vdd"), True))
+    # vx#branch flows from VX through the source, so it is the current that the vcm puts into VX
+    return leak_table(printed_leaks(log))
+
+
+def seeded_ratio_run(seed, code):
+    """n of a seeded vcm at one code, from the capacitance at VX at 1 MHz."""
+    deck = (header_text() + seeded_lines(seed) + bench_lines(code, 1, 0) + START
+            + f"VX VX 0 dc {VMID} ac 1\n.ac dec 20 500k 2meg\n")
+    _, data = run_deck(deck, work_folder(f"vcm_ratio_seed{seed}"), "ac",
+                       signals=["real(i(vx))", "imag(i(vx))"])
+    current = -(data["real(i(vx))"] + 1j * data["imag(i(vx))"])
+    _, capacitance = series_model(data["frequency"], np.ones_like(current), current, 1e6)
+    return capacitance / (CA * corner_param("cscale"))
 
 
 def r1_run():
@@ -341,7 +470,9 @@ def main():
         "holdramp": (hold_run, "ramp", HOLD_RAMPS, True, HOLD_RAMP_STOP, [(start, end) for start, end, _ in HOLD_RAMPS]),
         "switch": (switch_run,),
     }
-    jobs.update({f"seed{seed}_{code}": (seeded_leak_run, seed, code) for seed in OFFSET_SEEDS for code in OFFSET_CODES})
+    own_code = corner_code(corner_param("rscale"), cscale)
+    jobs.update({f"sweep{seed}": (seeded_sweep_run, seed) for seed in OFFSET_SEEDS})
+    jobs.update({f"ratio{seed}": (seeded_ratio_run, seed, own_code) for seed in OFFSET_SEEDS})
     # Pin the init folder once, because run_deck rewrites it on every call and a parallel run can read it half written
     os.environ["SPICE_USERINIT_DIR"] = spicerun._environment()["SPICE_USERINIT_DIR"]
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -356,13 +487,19 @@ def main():
     moved = pumped - still
     errors = [(moved[1] - moved[0]) / expected - 1, (moved[1] - moved[2]) / expected - 1]
 
+    # Leaks are currents into VX, so a positive one moves FB early
+    leaks = np.array([results[f"sweep{seed}"][0] for seed in OFFSET_SEEDS])
+    judged = code_range(own_code)
+    note(f"mismatch: vcm offsets from stream (seed, {spicerun.LEAF_CELLS.index('vcm')}), seeds "
+         f"{OFFSET_SEEDS[0]} to {OFFSET_SEEDS[-1]}, delvtrand of {cal_netlist.SIGMA * 1e3:g} mV on every instance")
+    for seed, row in zip(OFFSET_SEEDS, leaks):
+        note(f"seed {seed}: leak into VX at VX {VMID} V by code 0 to 31, nA: " + " ".join(f"{leak * 1e9:+.0f}" for leak in row))
+        note(f"seed {seed}: leak with MULT low {results[f'sweep{seed}'][1] * 1e9:+.1f} nA, "
+             f"n {results[f'ratio{seed}']:.3f} at code {own_code}")
+    note(f"offset before the null judged over codes {judged[0]} to {judged[1]}, around code {own_code} "
+         f"that the corner's passives ask for, at Ip {FLOOR_PUMP * 1e6:.0f} uA")
     pump = SMALLEST_PUMP / corner_param("rscale")
-    offsets = []
-    for seed in OFFSET_SEEDS:
-        for code in OFFSET_CODES:
-            leak = results[f"seed{seed}_{code}"]
-            offsets.append(static_offset(leak, pump))
-            note(f"seed {seed}, code {code}: leak {leak * 1e9:+.0f} nA, static offset {offsets[-1] * 1e12:+.1f} ps at Ip {pump * 1e6:.1f} uA")
+    offsets = [static_offset(row[code], pump) for row in leaks for code in OFFSET_CODES]
 
     steps, step_swing = results["holdstep"]
     ramps, ramp_swing = results["holdramp"]
@@ -396,6 +533,8 @@ def main():
         "vx_ring_mv": results["ring"][0] * 1e3,
         "vx_settle_ns": results["ring"][1] * 1e9,
         "vcm_offset_ps": offsets[int(np.argmax(np.abs(offsets)))] * 1e12,
+        "offset_before_null_ps": worst_offset(leaks, judged, FLOOR_PUMP) * 1e12,
+        "leak_step_na": worst_step(leaks) * 1e9,
         "acq_c_err_pct": hold_errors[np.argmax(np.abs(hold_errors))],
         "switch_step_mv": max(switched, key=abs) * 1e3,
     }

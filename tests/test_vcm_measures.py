@@ -220,3 +220,142 @@ def test_switch_step_of_a_settling_jump(step):
 def test_switch_step_rejects_bad_input(value, at):
     with pytest.raises(ValueError):
         vcm.switch_step(TIME, value, at, 10 * NS, 2 * NS)
+
+
+# LEAK OVER CODES
+
+CASES = Path(__file__).resolve().parent / "cases"
+NA = 1e-9
+
+
+def bit_leaks(base, changes, mult_low=-3 * NA):
+    """Leaks at the solved codes of a part whose bits add changes[bit] to base, then with MULT low."""
+    solved = [base + sum(change for bit, change in enumerate(changes) if code >> bit & 1)
+              for code in vcm.SOLVED_CODES]
+    return np.array(solved + [mult_low])
+
+
+def test_leak_table_adds_the_bits():
+    table, mult_low = vcm.leak_table(bit_leaks(10 * NA, [1 * NA, 2 * NA, 4 * NA, 8 * NA, 16 * NA]))
+    assert table == pytest.approx((10 + np.arange(32)) * NA, abs=1e-15)
+    assert mult_low == pytest.approx(-3 * NA)
+
+
+def test_leak_table_keeps_the_bit_order():
+    # only NCODE4 moves the leak, so codes 16 to 31 read 100 nA more than 0 to 15
+    table, _ = vcm.leak_table(bit_leaks(0.0, [0.0, 0.0, 0.0, 0.0, 100 * NA]))
+    assert table[15] == pytest.approx(0.0, abs=1e-15)
+    assert table[16] == pytest.approx(100 * NA)
+
+
+def test_leak_table_refuses_a_code_31_that_is_not_the_sum():
+    leaks = bit_leaks(10 * NA, [1 * NA, 2 * NA, 4 * NA, 8 * NA, 16 * NA])
+    leaks[vcm.SOLVED_CODES.index(31)] += 5 * NA
+    with pytest.raises(ValueError):
+        vcm.leak_table(leaks)
+
+
+@pytest.mark.parametrize("leaks", [np.zeros(7), np.zeros(9), np.where(np.arange(8) == 2, np.nan, 0.0)])
+def test_leak_table_rejects_bad_input(leaks):
+    with pytest.raises(ValueError):
+        vcm.leak_table(leaks)
+
+
+def test_printed_leaks_reads_every_point():
+    leaks = vcm.printed_leaks((CASES / "vcm_leaks_ok.log").read_text())
+    assert leaks == pytest.approx([10 * NA, 11 * NA, 12 * NA, 14 * NA, 18 * NA, 26 * NA, 41 * NA, -3 * NA])
+
+
+@pytest.mark.parametrize("name", ["vcm_leaks_missing.log", "vcm_leaks_garbled.log"])
+def test_printed_leaks_rejects_a_missing_or_garbled_point(name):
+    with pytest.raises(ValueError):
+        vcm.printed_leaks((CASES / name).read_text())
+
+
+def test_printed_leaks_rejects_a_repeated_point():
+    text = (CASES / "vcm_leaks_ok.log").read_text()
+    with pytest.raises(ValueError):
+        vcm.printed_leaks(text + "leak 4 1.0E-08\n")
+
+
+def test_code_commands_set_each_solved_code():
+    assert vcm.code_commands(0.7, False) == [line for line in vcm.code_commands(0.7, True) if line != "reset"]
+    commands = vcm.code_commands(0.7, True)
+    assert commands.count("op") == commands.count("reset") == len(vcm.SOLVED_CODES) + 1
+    # code 16 is point 5, NCODE4 alone high
+    sixth = commands[5 * 9 + 1:6 * 9]
+    assert sixth[:5] == ["alter VNCODE4 dc=0.7000", "alter VNCODE3 dc=0.0000", "alter VNCODE2 dc=0.0000",
+                         "alter VNCODE1 dc=0.0000", "alter VNCODE0 dc=0.0000"]
+    assert sixth[5:] == ["alter VMULT dc=0.7000", "op", "echo leak 5 $&vx#branch"]
+    assert commands[-3:] == ["alter VMULT dc=0.0000", "op", "echo leak 7 $&vx#branch"]
+
+
+def leak_rows(peaks):
+    """Rows of leaks over codes, each zero but for (code, amps) peaks."""
+    rows = np.zeros((len(peaks), 32))
+    for row, (code, amps) in zip(rows, peaks):
+        row[code] = amps
+    return rows
+
+
+@pytest.mark.parametrize("peaks", [[(22, 0.55e-6), (3, -0.2e-6)], [(3, -0.2e-6), (22, 0.55e-6)]])
+def test_worst_offset_picks_the_largest_leak_in_range(peaks):
+    # 0.55 uA for a 4 ns period at 55 uA is 40 ps
+    assert vcm.worst_offset(leak_rows(peaks), (21, 31), 55e-6) == pytest.approx(40e-12)
+    assert vcm.worst_offset(leak_rows(peaks), (0, 9), 55e-6) == pytest.approx(-40e-12 * 0.2 / 0.55)
+
+
+def test_worst_offset_includes_both_ends_of_the_range():
+    assert vcm.worst_offset(leak_rows([(9, -0.11e-6)]), (0, 9), 55e-6) == pytest.approx(-8e-12)
+    assert vcm.worst_offset(leak_rows([(21, 0.11e-6)]), (21, 31), 55e-6) == pytest.approx(8e-12)
+
+
+@pytest.mark.parametrize("leaks, codes", [(np.zeros((5, 31)), (0, 9)), (np.zeros((0, 32)), (0, 9)),
+                                          (np.zeros((5, 32)), (9, 0)), (np.zeros((5, 32)), (21, 32))])
+def test_worst_offset_rejects_bad_input(leaks, codes):
+    with pytest.raises(ValueError):
+        vcm.worst_offset(leaks, codes, 55e-6)
+
+
+@pytest.mark.parametrize("rscale, cscale, code", [(1.0, 1.0, 12), (1.2, 1.1, 6), (0.8, 0.9, 22),
+                                                   (0.5, 0.5, 31), (2.0, 2.0, 0)])
+def test_corner_code_follows_the_passives(rscale, cscale, code):
+    assert vcm.corner_code(rscale, cscale) == code
+
+
+@pytest.mark.parametrize("rscale, cscale", [(0.0, 1.0), (1.0, -1.0), (np.nan, 1.0)])
+def test_corner_code_rejects_bad_scales(rscale, cscale):
+    with pytest.raises(ValueError):
+        vcm.corner_code(rscale, cscale)
+
+
+@pytest.mark.parametrize("code, judged", [(12, (7, 17)), (2, (0, 7)), (29, (24, 31))])
+def test_code_range_around_a_code(code, judged):
+    assert vcm.code_range(code) == judged
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_range_rejects_a_code_outside(code):
+    with pytest.raises(ValueError):
+        vcm.code_range(code)
+
+
+@pytest.mark.parametrize("first, second", [(100, -150), (-150, 100)])
+def test_worst_step_takes_the_largest_change_with_its_sign(first, second):
+    rows = np.zeros((2, 32))
+    rows[0, 16:] = first * NA    # up by 100 nA from code 15 to 16
+    rows[1, 8:] = second * NA
+    assert vcm.worst_step(rows) == pytest.approx(-150 * NA)
+    assert vcm.worst_step(rows[::-1]) == pytest.approx(-150 * NA)
+
+
+def test_worst_step_reads_from_the_lower_code_up():
+    rows = np.zeros((1, 32))
+    rows[0, :16] = 200 * NA
+    assert vcm.worst_step(rows) == pytest.approx(-200 * NA)
+
+
+@pytest.mark.parametrize("leaks", [np.zeros((5, 31)), np.zeros((0, 32)), np.full((2, 32), np.nan)])
+def test_worst_step_rejects_bad_input(leaks):
+    with pytest.raises(ValueError):
+        vcm.worst_step(leaks)
