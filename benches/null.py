@@ -19,6 +19,7 @@ SMALLEST_PUMP = 55e-6  # N = 14 with Ip*R1 at -12 %
 PERIOD = 4e-9
 VX_LOW, VX_MID, VX_HIGH = 0.15, 0.35, 0.55
 VX_STEP = 0.01
+RSHUNT = 1e9  # ngspice's shunt from every node to ground
 SEEDS = (1, 2, 3, 4, 5)
 # The disabled DAC at both ends of the code, and the DAC enabled by CALSEL alone
 OFF_CASES = (("off_source", 15, 0, 0), ("off_sink", -15, 0, 0), ("calsel", 15, 0, 1))
@@ -131,8 +132,10 @@ def dac_deck(netlist):
     vdd = spicerun.corner_param("vdd")
     first, *rest = cases()
     levels = case_levels(*first[1:])
+    # The operating point failed at some codes and VX points at -40 C with the model returning NaN,
+    # with rshunt at 1e12 and at 1e10 too, so the deck uses RSHUNT. dac_run takes its VX share back out.
     lines = ["VDD VDD 0 {vdd}", "IBV 0 IBV 2u", "NBIAS IBV IBV 0 0 nmos_lvt nfin=2 l=40n",
-             f"VX VX 0 {VX_MID}"]
+             f"VX VX 0 {VX_MID}", f".option rshunt={RSHUNT:g}"]
     lines += [f"V{name} {name} 0 {level * vdd:.6g}" for name, level in zip(CONTROLS, levels)]
     lines.append("XDAC VX " + " ".join(CONTROLS) + " IBV VDD 0 leakdac")
     sweep = f"dc VX {VX_LOW} {VX_HIGH} {VX_STEP}"
@@ -158,7 +161,7 @@ def dac_run(netlist, label):
         if vx is not None and not np.allclose(vx, data["v-sweep"]):
             raise SimulationError(f"the {label} sweep of {case} has other VX points")
         vx = data["v-sweep"]
-        into[case] = data["i(vx)"]
+        into[case] = data["i(vx)"] + vx / RSHUNT
     result = {"vx": vx, "dac": np.array([into[f"c{code + 15}"] for code in CODES])}
     result.update({case: into[case] for case, *_ in OFF_CASES})
     return result
