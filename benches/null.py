@@ -14,7 +14,6 @@ import spicerun  # noqa: E402
 from spicerun import SimulationError, header_at_temperature, run_deck, work_folder  # noqa: E402
 
 CODES = tuple(range(-15, 16))
-ILSB = 0.1e-6
 SMALLEST_PUMP = 55e-6  # N = 14 with Ip*R1 at -12 %
 PERIOD = 4e-9
 VX_LOW, VX_MID, VX_HIGH = 0.15, 0.35, 0.55
@@ -133,7 +132,8 @@ def dac_deck(netlist):
     first, *rest = cases()
     levels = case_levels(*first[1:])
     # The operating point failed at some codes and VX points at -40 C with the model returning NaN,
-    # with rshunt at 1e12 and at 1e10 too, so the deck uses RSHUNT. dac_run takes its VX share back out.
+    # with rshunt at 1e12 and at 1e10 too, so the deck uses RSHUNT. dac_run takes back out the shunts
+    # that VX feeds, its own and those at the channel terminals on it (3 nA/V in all).
     lines = ["VDD VDD 0 {vdd}", "IBV 0 IBV 2u", "NBIAS IBV IBV 0 0 nmos_lvt nfin=2 l=40n",
              f"VX VX 0 {VX_MID}", f".option rshunt={RSHUNT:g}"]
     lines += [f"V{name} {name} 0 {level * vdd:.6g}" for name, level in zip(CONTROLS, levels)]
@@ -152,16 +152,33 @@ def dac_run(netlist, label):
     deck, first, commands = dac_deck(netlist)
     folder = work_folder(f"null_{label}")
     run_deck(deck, folder, first, signals=["i(vx)"], commands=commands)
+    return read_sweeps(folder, label, shunts_at_vx(netlist))
+
+
+def shunts_at_vx(netlist):
+    """rshunt resistors that VX feeds: its own, and one at the inner node of every channel terminal on it."""
+    ports, body = cal_netlist.subcircuits(netlist)["leakdac"]
+    pin = ports[0]
+    terminals = 0
+    for line in body:
+        words = line.split("$")[0].split()
+        if words and words[0][0].upper() == "N":
+            terminals += (words[1] == pin) + (words[3] == pin)
+    return 1 + terminals
+
+
+def read_sweeps(folder, label, shunts=1):
+    """The sweeps that dac_run's deck wrote to folder, as dac_run returns them; a missing or short one raises."""
     expected = int(round((VX_HIGH - VX_LOW) / VX_STEP)) + 1
     into, vx = {}, None
     for case, *_ in cases():
-        data = spicerun.read_wrdata(folder / f"{case}.dat")
+        data = spicerun.read_wrdata(Path(folder) / f"{case}.dat")
         if data.get("v-sweep") is None or data["v-sweep"].size != expected:
             raise SimulationError(f"the {label} sweep of {case} is incomplete")
         if vx is not None and not np.allclose(vx, data["v-sweep"]):
             raise SimulationError(f"the {label} sweep of {case} has other VX points")
         vx = data["v-sweep"]
-        into[case] = data["i(vx)"] + vx / RSHUNT
+        into[case] = data["i(vx)"] + shunts * vx / RSHUNT
     result = {"vx": vx, "dac": np.array([into[f"c{code + 15}"] for code in CODES])}
     result.update({case: into[case] for case, *_ in OFF_CASES})
     return result
@@ -186,7 +203,7 @@ def at_vx(run, values, vx=VX_MID):
 def part_figures(run):
     dac = np.array([at_vx(run, row) for row in run["dac"]])
     rising = steps(dac)
-    off = max(abs(at_vx(run, run[case], vx)) for case in ("off_source", "off_sink") for vx in (VX_LOW, VX_HIGH))
+    off = max(float(np.max(np.abs(run[case]))) for case in ("off_source", "off_sink"))
     return {
         "dac": dac,
         "step_min": float(rising.min()),
@@ -206,6 +223,10 @@ def main():
     temp = os.environ.get("SIGNOFF_TEMP", "")
     label = corner + (f"_t{float(temp):g}" if temp else "")
     parts = [None, *SEEDS]
+    flat, _ = cal_netlist.flat_cell(cal_netlist.leaf_text(["leakdac"]), "leakdac")
+    note(f"leakdac at {label} ({header_at_temperature().splitlines()[0].strip()}): "
+         f"{sum(line.startswith('N') for line in flat.splitlines())} transistors, seeds {SEEDS[0]} to {SEEDS[-1]} from stream "
+         f"(seed, {spicerun.LEAF_CELLS.index('leakdac')}), delvtrand {cal_netlist.SIGMA * 1e3:g} mV")
     # Pin the init folder once, because run_deck rewrites it on every call
     os.environ["SPICE_USERINIT_DIR"] = spicerun._environment()["SPICE_USERINIT_DIR"]
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -27,71 +27,71 @@ NS1 LSIGNB LSIGN VSS VSS nmos_lvt nfin=2 l=20n $ static logic, minimum size
 NS2 LSIGNB LSIGN VDD VDD pmos_lvt nfin=2 l=20n $ static logic, minimum size
 
 * REFERENCE
-* The DAC units mirror a reference of the same four-level stacks, fed 2 uA from IBV. The IBV
-* mirror is sixteen instances, so that its offset moves ILSB by about 6 % sigma.
-NB0_0 PG IBV BN1 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB0_1 PG IBV BN1 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB0_2 PG IBV BN1 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB0_3 PG IBV BN1 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB1_0 BN1 IBV BN2 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB1_1 BN1 IBV BN2 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB1_2 BN1 IBV BN2 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB1_3 BN1 IBV BN2 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB2_0 BN2 IBV BN3 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB2_1 BN2 IBV BN3 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB2_2 BN2 IBV BN3 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB2_3 BN2 IBV BN3 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB3_0 BN3 IBV VSS VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB3_1 BN3 IBV VSS VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB3_2 BN3 IBV VSS VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NB3_3 BN3 IBV VSS VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4 give about 2 uA
-NR0_0 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR0_1 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR0_2 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR0_3 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR0_4 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR0_5 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR0_6 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR0_7 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR0_8 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR0_9 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR1_0 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR1_1 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR1_2 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR1_3 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR1_4 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR1_5 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR1_6 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR1_7 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR1_8 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR1_9 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR2_0 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR2_1 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR2_2 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR2_3 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR2_4 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR2_5 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR2_6 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR2_7 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR2_8 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR2_9 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR3_0 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR3_1 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR3_2 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR3_3 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR3_4 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR3_5 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR3_6 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR3_7 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR3_8 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
-NR3_9 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 2 uA
+* The DAC units mirror a reference of the same four-level stacks, fed about 1.8 uA from IBV.
+* The IBV mirror is sixteen instances, and its offset moves ILSB by about 6 % sigma at gm/ID 25.
+NB0_0 PG IBV BN1 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB0_1 PG IBV BN1 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB0_2 PG IBV BN1 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB0_3 PG IBV BN1 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB1_0 BN1 IBV BN2 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB1_1 BN1 IBV BN2 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB1_2 BN1 IBV BN2 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB1_3 BN1 IBV BN2 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB2_0 BN2 IBV BN3 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB2_1 BN2 IBV BN3 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB2_2 BN2 IBV BN3 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB2_3 BN2 IBV BN3 VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB3_0 BN3 IBV VSS VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB3_1 BN3 IBV VSS VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB3_2 BN3 IBV VSS VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NB3_3 BN3 IBV VSS VSS nmos_lvt nfin=2 l=40n $ IBV mirror, 4 levels of 4, 1.8 uA at tt
+NR0_0 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR0_1 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR0_2 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR0_3 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR0_4 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR0_5 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR0_6 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR0_7 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR0_8 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR0_9 PR1 PG VDD VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR1_0 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR1_1 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR1_2 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR1_3 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR1_4 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR1_5 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR1_6 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR1_7 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR1_8 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR1_9 PR2 PG PR1 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR2_0 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR2_1 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR2_2 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR2_3 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR2_4 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR2_5 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR2_6 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR2_7 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR2_8 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR2_9 PR3 PG PR2 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR3_0 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR3_1 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR3_2 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR3_3 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR3_4 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR3_5 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR3_6 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR3_7 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR3_8 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
+NR3_9 PG PG PR3 VDD pmos_lvt nfin=1 l=250n $ reference unit, 10 share 1.8 uA
 
 * BINARY DAC
-* ILSB is 0.1 uA at VX, 7 ps at the smallest pump current, and 15 steps each way cover a seeded
-* leak of 1.5 uA. The units sit between VDD and the load diode, where about 0.35 V is free, so
-* they run near gm/ID 10 in stacks of four. A unit then varies about 5 % sigma, and the step
-* from code 7 to 8 stays positive under mismatch. The load and output mirrors work in weak
-* inversion, so their offsets scale every code alike.
+* ILSB is about 0.09 uA at VX (schematic, DC sweep at tt), 6.5 ps at the smallest pump current,
+* and 15 steps each way cover a seeded leak of 1.3 uA. The units sit between VDD and the load
+* diode, where about 0.35 V is free, and run as long stacks of four instances to keep a binary
+* step positive under mismatch.
+* The load and output mirrors work in weak inversion, and their offsets scale every code alike.
 * weight 8 (LMAG3)
 ND30_0 D3_1 PG VDD VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND30_1 D3_1 PG VDD VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
@@ -125,7 +125,7 @@ ND33_4 DO3 PG D3_3 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND33_5 DO3 PG D3_3 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND33_6 DO3 PG D3_3 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND33_7 DO3 PG D3_3 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
-NSW3 DO3 LMAG3 ND VSS nmos_sram nfin=2 l=20n $ bit switch, high threshold so that an open one leaks little into ND
+NSW3 DO3 LMAG3 ND VSS nmos_lvt nfin=8 l=20n $ bit switch, a fin a unit and two at least, so the weight 8 group keeps its headroom at ss and -40 C
 * weight 4 (LMAG2)
 ND20_0 D2_1 PG VDD VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND20_1 D2_1 PG VDD VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
@@ -143,7 +143,7 @@ ND23_0 DO2 PG D2_3 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND23_1 DO2 PG D2_3 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND23_2 DO2 PG D2_3 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND23_3 DO2 PG D2_3 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
-NSW2 DO2 LMAG2 ND VSS nmos_sram nfin=2 l=20n $ bit switch, high threshold so that an open one leaks little into ND
+NSW2 DO2 LMAG2 ND VSS nmos_lvt nfin=4 l=20n $ bit switch, a fin a unit and two at least, so the weight 8 group keeps its headroom at ss and -40 C
 * weight 2 (LMAG1)
 ND10_0 D1_1 PG VDD VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND10_1 D1_1 PG VDD VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
@@ -153,19 +153,19 @@ ND12_0 D1_3 PG D1_2 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND12_1 D1_3 PG D1_2 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND13_0 DO1 PG D1_3 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND13_1 DO1 PG D1_3 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
-NSW1 DO1 LMAG1 ND VSS nmos_sram nfin=2 l=20n $ bit switch, high threshold so that an open one leaks little into ND
+NSW1 DO1 LMAG1 ND VSS nmos_lvt nfin=2 l=20n $ bit switch, a fin a unit and two at least, so the weight 8 group keeps its headroom at ss and -40 C
 * weight 1 (LMAG0)
 ND00_0 D0_1 PG VDD VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND01_0 D0_2 PG D0_1 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND02_0 D0_3 PG D0_2 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
 ND03_0 DO0 PG D0_3 VDD pmos_lvt nfin=1 l=250n $ DAC unit, 0.2 uA
-NSW0 DO0 LMAG0 ND VSS nmos_sram nfin=2 l=20n $ bit switch, high threshold so that an open one leaks little into ND
+NSW0 DO0 LMAG0 ND VSS nmos_lvt nfin=2 l=20n $ bit switch, a fin a unit and two at least, so the weight 8 group keeps its headroom at ss and -40 C
 
 * DAC LOAD
 * Each mirror below is a unit of lvt l=80n under an slvt cascode that its group shares, as in the
 * multiplier's banks, and the load diode takes twice the sink's units, so 0.2 uA a DAC step gives
 * 0.1 uA at VX.
-NTDD ND ND NDM VSS nmos_slvt nfin=64 l=40n $ cascode of the group, 1 fins a unit
+NTDD ND ND NDM VSS nmos_slvt nfin=64 l=40n $ cascode of the group, a fin a unit
 NDD0 NDM ND VSS VSS nmos_lvt nfin=1 l=80n $ diode unit
 NDD1 NDM ND VSS VSS nmos_lvt nfin=1 l=80n $ diode unit
 NDD2 NDM ND VSS VSS nmos_lvt nfin=1 l=80n $ diode unit
@@ -235,9 +235,10 @@ NDOFF ND OFF VSS VSS nmos_lvt nfin=2 l=20n $ takes the DAC current while disable
 * SINK
 * The output stages are switched at their gates, so no switch drops headroom at VX. An off stage
 * has its inner node pulled to the far rail, because its cascode leaks too much with VGS at zero.
+* The source's cascode is then reverse biased by only VDD - VX, so both output cascodes are narrow.
 NGK1 ND LSIGN GK VSS nmos_lvt nfin=2 l=20n $ passes the diode's gate while sinking
 NGK2 GK LSIGNB VSS VSS nmos_lvt nfin=2 l=20n $ holds the sink off while sourcing
-NTKK VX GK KM VSS nmos_slvt nfin=32 l=40n $ cascode of the group, 1 fins a unit
+NTKK VX GK KM VSS nmos_slvt nfin=16 l=40n $ cascode of the group, half a fin a unit, so that it leaks less at VX when off
 NKK0 KM GK VSS VSS nmos_lvt nfin=1 l=80n $ sink unit
 NKK1 KM GK VSS VSS nmos_lvt nfin=1 l=80n $ sink unit
 NKK2 KM GK VSS VSS nmos_lvt nfin=1 l=80n $ sink unit
@@ -274,7 +275,7 @@ NCK1 KM ON VDD VDD pmos_lvt nfin=2 l=20n $ lifts the off sink's inner node, so i
 NCK2 KM LSIGN VDD VDD pmos_lvt nfin=2 l=20n $ lifts the off sink's inner node, so its cascode is reverse biased
 
 * SOURCE
-NTKP PDP ND KPM VSS nmos_slvt nfin=32 l=40n $ cascode of the group, 1 fins a unit
+NTKP PDP ND KPM VSS nmos_slvt nfin=32 l=40n $ cascode of the group, a fin a unit
 NKP0 KPM ND VSS VSS nmos_lvt nfin=1 l=80n $ copy of the sink unit
 NKP1 KPM ND VSS VSS nmos_lvt nfin=1 l=80n $ copy of the sink unit
 NKP2 KPM ND VSS VSS nmos_lvt nfin=1 l=80n $ copy of the sink unit
@@ -307,7 +308,7 @@ NKP28 KPM ND VSS VSS nmos_lvt nfin=1 l=80n $ copy of the sink unit
 NKP29 KPM ND VSS VSS nmos_lvt nfin=1 l=80n $ copy of the sink unit
 NKP30 KPM ND VSS VSS nmos_lvt nfin=1 l=80n $ copy of the sink unit
 NKP31 KPM ND VSS VSS nmos_lvt nfin=1 l=80n $ copy of the sink unit
-NTPD PDP PDP PDM VDD pmos_slvt nfin=32 l=40n $ cascode of the group, 1 fins a unit
+NTPD PDP PDP PDM VDD pmos_slvt nfin=32 l=40n $ cascode of the group, a fin a unit
 NPD0 PDM PDP VDD VDD pmos_lvt nfin=1 l=80n $ diode unit
 NPD1 PDM PDP VDD VDD pmos_lvt nfin=1 l=80n $ diode unit
 NPD2 PDM PDP VDD VDD pmos_lvt nfin=1 l=80n $ diode unit
@@ -343,7 +344,7 @@ NPD31 PDM PDP VDD VDD pmos_lvt nfin=1 l=80n $ diode unit
 NPOFF PDP ON VDD VDD pmos_lvt nfin=2 l=20n $ parks the source's diode at VDD while disabled or at code 0
 NGS1 PDP LSIGN GS VDD pmos_lvt nfin=2 l=20n $ passes the diode's gate while sourcing
 NGS2 GS LSIGNB VDD VDD pmos_lvt nfin=2 l=20n $ holds the source off while sinking
-NTPS VX GS PSM VDD pmos_slvt nfin=32 l=40n $ cascode of the group, 1 fins a unit
+NTPS VX GS PSM VDD pmos_slvt nfin=16 l=40n $ cascode of the group, half a fin a unit, so that it leaks less at VX when off
 NPS0 PSM GS VDD VDD pmos_lvt nfin=1 l=80n $ source unit
 NPS1 PSM GS VDD VDD pmos_lvt nfin=1 l=80n $ source unit
 NPS2 PSM GS VDD VDD pmos_lvt nfin=1 l=80n $ source unit

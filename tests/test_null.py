@@ -138,3 +138,46 @@ def test_code_bits(code, bits):
 def test_code_bits_out_of_range(code):
     with pytest.raises(ValueError):
         null.code_bits(code)
+
+
+# SWEEP FILES
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def sweep_folder(folder, odd=None, odd_file=None):
+    for case, *_ in null.cases():
+        source = odd_file if case == odd else "null_sweep.dat"
+        if source:
+            (folder / f"{case}.dat").write_text((CASES / source).read_text())
+    return folder
+
+
+def test_sweeps_take_the_shunt_back_out(tmp_path):
+    found = null.read_sweeps(sweep_folder(tmp_path), "case")
+    assert found["dac"].shape == (31, 41)
+    assert np.allclose(found["dac"], 100e-9, rtol=1e-6, atol=0)
+    assert np.allclose(found["off_sink"], 100e-9, rtol=1e-6, atol=0)
+    assert found["vx"][0] == pytest.approx(0.15) and found["vx"][-1] == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("case", ["c0", "c30", "off_source"])
+def test_short_sweep_raises(tmp_path, case):
+    with pytest.raises(null.SimulationError):
+        null.read_sweeps(sweep_folder(tmp_path, case, "null_sweep_short.dat"), "case")
+
+
+def test_missing_sweep_raises(tmp_path):
+    with pytest.raises(null.SimulationError):
+        null.read_sweeps(sweep_folder(tmp_path, "c15", None), "case")
+
+
+def test_shunts_at_vx_counts_channel_terminals():
+    text = (".subckt leakdac VX A VDD VSS\nN1 VX A M VSS nmos_lvt nfin=1 l=20n\nN2 M A VX VDD pmos_lvt nfin=1 l=20n\n"
+            "N3 M VX VSS VSS nmos_lvt nfin=1 l=20n $ gate only\nCW1 M VSS {cwire}\n.ends leakdac\n")
+    assert null.shunts_at_vx(text) == 3
+
+
+def test_sweeps_scale_the_shunt_share(tmp_path):
+    found = null.read_sweeps(sweep_folder(tmp_path), "case", shunts=3)
+    assert np.allclose(found["dac"][0], 100e-9 + 2 * found["vx"] / null.RSHUNT, rtol=1e-6, atol=0)
