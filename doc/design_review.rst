@@ -291,15 +291,25 @@ parts broke several of them. The rows below give the fix of each case and the ru
        model, 0.5 µA in acquisition and 2 to 8 µA in narrow mode raise and drop LOCK about 20
        times in 6,000 cycles.
      - Breaks lock on seeded parts
-     - Open. The sizing for mismatch and the static-offset null (a zero-threshold sign from the
-       detector, a servo in the logic and a signed current DAC at VX) are not built yet.
-     - The vcm bench prints vcm_offset_ps over five seeds at ss and ff (pending rows vcm_offset
-       and vcm_mismatch_leak).
+     - In part. The static-offset null is built: two matched flip-flops in lockwin give a
+       zero-threshold sign (EARLY0, LATE0), the logic's servo counts it over frames of 1,024
+       locked cycles, and leakdac sources or sinks up to 15 steps of about 0.09 µA at VX. The
+       multiplier's sizing for mismatch is not in the design. A stacked-mirror multiplier cut the
+       seeded leak to 20.5 ps of offset at ss, but its operating points did not converge at ff and
+       its sense loop lost half its gain (pending row vcm_offset). On the present multiplier the
+       seeded leak reaches several µA, past the DAC's range, at tt and ff.
+     - The seeds bench puts five seeds of pump, bias, multiplier, leak DAC and detector through
+       the model at N = 14 and 16 at every corner-end: cold start, offset before and after the
+       null, end codes and, at ss, the temperature ramps (rows seeds_*). The vcm bench prints
+       each seed's leak at every code and offset_before_null_ps at ss and ff.
    * - S2
      - The calibration trims the replica bank while the loop uses its own multiplier, so R1·C1
        after calibration reads +47 to +80 % on seeded parts.
      - Breaks cal_trimmed
-     - Open. The search on the loop's own ratio waits for S1's sizing.
+     - Open. The search on the loop's own ratio waits for S1's sizing. A matched copy of the
+       sense leg charging Ca_rep is the plan's route. The review of the Mismatch section (Q3)
+       asks for the copy and the leg to agree within 1.2 % σ, about 140 instances a side at
+       gm/ID 10, which the present two-instance sense leg cannot give.
      - The cal bench reads R1·C1 at VX of the loop's own multiplier, nominal and five seeds at
        every corner-end (pending rows cal_trimmed and vcm_cal_route).
    * - S3
@@ -343,3 +353,53 @@ parts broke several of them. The rows below give the fix of each case and the ru
        the run, and ngspice is stopped at the first complaint of the logic's simulator.
      - pytest cases start a co-simulation from a folder whose path holds capital letters and
        fail unless the logic loads and answers, and a missing image must fail at once.
+
+Review of the plan's Mismatch section
+-------------------------------------
+
+The plan's Mismatch section was read once more against the loop's modes and dynamics. Each case
+below changed the plan, and the last column names what covers it in this project today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test or run
+   * - Q1
+     - The leak budget was worked at N = 16 alone. At N = 14 with Ip·R1 at -12 % a 1 µA leak
+       gives 72 ps, past τw, so LOCK drops and a frame counted only while LOCK is high never
+       ends.
+     - Offset before the null within 45 ps at the smallest Ip, every source included. The
+       frame's count pauses while LOCK is low instead of restarting.
+     - The seeds bench runs each seed at N = 14 and 16 and prints offset_before_null_ps. The
+       pause is built in the logic and the model, with logic bench and pytest cases. The 45 ps
+       is not met on the present multiplier (pending).
+   * - Q2
+     - A DAC left on when MULT falls sets 56 to 72 ps of offset in acquisition, where the banks
+       and their leak are off, so the loop never relocks after a DIV write or a lock loss.
+     - leakdac is enabled only with the banks (MULT or CALSEL).
+     - Logic bench cases null_divide_write and null_lock_loss relock with LCODE kept; the model
+       turns the DAC off with MULT and CALSEL low.
+   * - Q3
+     - A copy of the sense leg as large as the leg differs from it by about 3.5 % σ, and the
+       ratio read at the calibration current differs from the small-signal ratio.
+     - Copy against leg within 1.2 % σ, and the cal bench shows the two ratios agree.
+     - Not built (pending rows cal_trimmed and vcm_cal_route).
+   * - Q4
+     - With one flip-flop and a noiseless run every frame is lopsided, so the code toggles and
+       the offset swings a whole step, while the flip-flop's setup time biases the zero.
+     - Two matched flip-flops, a cycle counted only when exactly one is set, ILSB about 0.1 µA,
+       and the worse of the settled codes reported.
+     - The detector bench's zero_threshold: within -2.4 to +0.2 ps of zero skew over the
+       nominal part and five seeds of lockwin at tt, ss and ff and at ss -40 °C and ff 125 °C,
+       with a dead band of at most 4.6 ps (hand runs, schematic). The seeds bench reports the
+       worse of the codes the model's servo settles among.
+   * - Q5
+     - A tracker step switches about 31 bank units a side and moves the leak by about 0.3 µA,
+       faster than the servo recovers.
+     - Leak step across any one NCODE step within 0.25 µA.
+     - The vcm bench prints leak_step_na over five seeds at ss and ff. The present multiplier
+       steps up to 1.9 µA (pending with the sizing); the stacked-mirror attempt gave 158 nA at ss.
