@@ -41,6 +41,7 @@ COLDSTART_CYCLES = 2000                    # 8 us
 COLDSTART_PHASES = [0.0, 1e-9, -1e-9, 1.9e-9]   # FB after REF at reset release, s
 RAMP_TIME = 0.5e-3                         # each way, so the round trip takes 1 ms
 WORKERS = int(os.environ.get("BLOCKS_WORKERS", 2))
+BENCH = "blocks"                           # run folders and log lines; the seeds bench sets its own
 SEEDS = [1, 2, 3, 4, 5]
 SEEDED_CELLS = ("bias", "cp")
 GAIN_VCTRLS = (0.30, 0.40)
@@ -56,11 +57,11 @@ def log(text):
 
 
 def folder(name):
-    return spicerun.work_folder(f"blocks/{name}")
+    return spicerun.work_folder(f"{BENCH}/{name}")
 
 
 def output_folder():
-    return Path(os.environ.get("SIGNOFF_DIR") or spicerun.work_folder("blocks"))
+    return Path(os.environ.get("SIGNOFF_DIR") or spicerun.work_folder(BENCH))
 
 
 def timed(name, function, *args):
@@ -894,8 +895,14 @@ def measure_blocks():
     return params.check(), tables, visited, chosen, temperature, found["fb_offset"]
 
 
-def ramp_figures(params, tables, visited, chosen, temperature):
-    """Ramps from each temperature end, with the ring's tables at both ends at this corner."""
+def ramps_wanted(temperature):
+    """True at the slow corner's own temperature, the one corner-end whose rows read the ramps."""
+    own = float(spicerun.corner_table()[spicerun.corner_name()]["temp"])
+    return spicerun.corner_name() == "ss" and temperature == own
+
+
+def ramp_ends(params, tables, visited, chosen, temperature):
+    """The ramp's (cold, hot) parameters, with the ring's tables at both ends at this corner."""
     target = DIVIDE / PERIOD
     start = {band: [VMID] for band in visited if abs(params.frequency_at(band, VMID) / target - 1) < NEAR}
     # two measured codes at least, so that the search can interpolate across codes
@@ -921,6 +928,11 @@ def ramp_figures(params, tables, visited, chosen, temperature):
     out = output_folder()
     model_params.save(cold, out / "params_cold.json")
     model_params.save(hot, out / "params_hot.json")
+    return cold, hot
+
+
+def ramp_figures(params, cold, hot):
+    """Ramps from each temperature end through the nominal model."""
     results = [temperature_ramp(params, cold, hot, start=side, ramp_time=RAMP_TIME) for side in ("cold", "hot")]
     for side, result in zip(("cold", "hot"), results):
         log(f"ramp from the {side} end: band {result.band} (counts {result.search_counts}), locked at start {result.locked_at_start}, "
@@ -928,7 +940,7 @@ def ramp_figures(params, tables, visited, chosen, temperature):
             f"{result.band_changes} band changes, {result.lock_losses} lock losses")
         if not result.locked_at_start:
             log(f"the loop had not locked at the {side} end when the ramp began, which counts as a lock loss")
-    return ramp_worst(results), (cold, hot)
+    return ramp_worst(results)
 
 
 def ratio_ends(params, ends, tables, temperature, divide):
@@ -971,38 +983,55 @@ def slowest_start(starts, run_length):
     return max(starts)
 
 
-def main():
-    started = time.time()
-    cpu = os.times()
-    params, tables, visited, chosen, temperature, fb_offset = measure_blocks()
-    out = output_folder()
-    model_params.save(params, out / "params.json")
-    log(f"parameters in {out / 'params.json'}")
-
-    starts, chosen_bands = [], []
-    for phase in COLDSTART_PHASES:
+def cold_starts(params, phases=COLDSTART_PHASES):
+    """Settling time (None if never), lock band and NCODE of a nominal cold start from each FB phase."""
+    results = []
+    for phase in phases:
         settled, controller = cold_start(params, divide=DIVIDE, cycles=COLDSTART_CYCLES, phase_error=phase)
         log(f"cold start from FB {phase * 1e9:+.1f} ns: band {controller.controls.band}, NCODE {controller.controls.ncode}, "
             f"search counts {controller.search_counts}, lock losses {controller.lock_losses}, settled at "
             + ("never" if settled is None else f"{settled * 1e6:.3f} us"))
-        starts.append(settled)
-        chosen_bands.append((controller.controls.band, controller.controls.ncode))
-    # the small-signal figures are those of the first start, whose lock band has a whole table
-    band, ncode = chosen_bands[0]
-    figures = {"coldstart_us": slowest_start(starts, COLDSTART_CYCLES * PERIOD) * 1e6}
+        results.append((settled, controller.controls.band, controller.controls.ncode))
+    return results
 
-    if params.pump_up(VMID) <= 0 or params.pump_down(VMID) <= 0:
+
+def pump_forward(params):
+    return params.pump_up(VMID) > 0 and params.pump_down(VMID) > 0
+
+
+def log_cpu(started, cpu):
+    used = os.times()
+    children = used.children_user + used.children_system - cpu.children_user - cpu.children_system
+    own = used.user + used.system - cpu.user - cpu.system
+    log(f"{BENCH} bench at {spicerun.corner_name()}: {time.time() - started:.0f} s wall, "
+        f"{children:.0f} s CPU in ngspice and the model's worker processes, {own:.0f} s Python CPU")
+
+
+def main():
+    started = time.time()
+    cpu = os.times()
+    params, tables, visited, chosen, temperature, _ = measure_blocks()
+    out = output_folder()
+    model_params.save(params, out / "params.json")
+    log(f"parameters in {out / 'params.json'}")
+
+    starts = cold_starts(params)
+    # the small-signal figures are those of the first start, whose lock band has a whole table
+    _, band, ncode = starts[0]
+    figures = {"coldstart_us": slowest_start([settled for settled, _, _ in starts], COLDSTART_CYCLES * PERIOD) * 1e6}
+
+    if not pump_forward(params):
         # The transistors ran, and the model shows a loop that pushes the error away, so the cold
         # start's figure stands and the small-signal rows are left without one.
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+        measure.print_figures(figures)
         log("the pump drives VCTRL the wrong way, so the loop has no small-signal figures")
+        log_cpu(started, cpu)
         return
     small = figures_from_params(params, band, DIVIDE, ncode)
     log("lock point: VCTRL {vctrl_lock_v:.4f} V, Ip {ip_ua:.2f} uA, Kv {kv_ghz_per_v:.3f} GHz/V, C1 {c1_pf:.1f} pF, "
         "zeta {zeta:.2f} narrow and {zeta_acq:.2f} acquisition".format(**small))
     figures.update({name: small[name] for name in ("bw_narrow_mhz", "peaking_db", "bw_acq_mhz", "pm_acq_deg")})
-    for other, other_code in sorted(set(chosen_bands) - {(band, ncode)}):
+    for other, other_code in sorted({(b, n) for _, b, n in starts} - {(band, ncode)}):
         if len(params.bands.get(other, [])) < 2:
             log(f"band {other}, which another start chose, has one measured point; its loop takes band {band}'s shape")
         extra = figures_from_params(params, other, DIVIDE, other_code)
@@ -1013,37 +1042,16 @@ def main():
     ip = (params.pump_up(VMID) + params.pump_down(VMID)) / 2
     log(f"nominal Ip*R1 at {VMID} V: {100 * (ip * params.replica_resistance() / IP_R1_PLAN - 1):+.2f} % "
         f"against {IP_R1_PLAN:.3f} V")
-    runs = timed("pump, bias, vcm and detector under mismatch", mismatch_runs, fb_offset)
-    figures.update(mismatch_figures(params, runs, band, ncode))
     figures["tau_w_ps"] = params.tau_w * 1e12
     figures["leak_na"] = params.leak * 1e9
 
-    # the seeded parts at the smallest ratio too, whose lock band the search at N = 16 does not visit
-    smallest = min(SEEDED_DIVIDES)
-    tables_small, _, chosen_small = tune_for_search(params, temperature, f"corner{smallest}", tables, divide=smallest)
-    params_small = with_bands(params, tables_small).check()
-    log(f"band search at N = {smallest} ends on {chosen_small}")
-
-    ends = None
-    if spicerun.corner_name() == "ss":
-        ramp, ramp_ends = ramp_figures(params, tables, visited, chosen, temperature)
-        figures.update(ramp)
-        ends = {DIVIDE: ramp_ends,
-                smallest: ratio_ends(params, ramp_ends, tables_small, temperature, smallest)}
-
-    by_divide = {DIVIDE: (params, band), smallest: (params_small, chosen_small)}
-    jobs = seeded_jobs(runs[1:], runs[0]["gain"], by_divide, ends)
-    out = output_folder()
-    for seed, divide, seeded, _ in jobs:
-        model_params.save(seeded, out / f"params_seed{seed}_n{divide}.json")
-    figures.update(seeded_model_figures(jobs, COLDSTART_CYCLES * PERIOD))
+    # Only the slow corner's rows at its own 125 C read the ramps, so its -40 C end and the other
+    # corners skip the ring runs at the far temperature and the ramps themselves.
+    if ramps_wanted(temperature):
+        figures.update(ramp_figures(params, *ramp_ends(params, tables, visited, chosen, temperature)))
 
     measure.print_figures(figures)
-    used = os.times()
-    children = used.children_user + used.children_system - cpu.children_user - cpu.children_system
-    own = used.user + used.system - cpu.user - cpu.system
-    log(f"blocks bench at {spicerun.corner_name()}: {time.time() - started:.0f} s wall, "
-        f"{children:.0f} s CPU in ngspice and the model's worker processes, {own:.0f} s Python CPU")
+    log_cpu(started, cpu)
 
 
 if __name__ == "__main__":
