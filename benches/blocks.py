@@ -571,14 +571,17 @@ def dac_code_lines(code):
 def seeded_dac_deck(netlist, ibv):
     """One seeded leakdac at an operating point, enabled by MULT, VX held at VMID, the first run code set.
 
-    IBV starts near its operating point, because at ff and -40 C an operating point from scratch
-    ended in "trouble with node ibv" at one seed's code.
+    The seed's line current sets a nominal diode, and an ideal buffer copies its voltage onto IBV,
+    because with the diode on IBV itself the operating point ended in "trouble with node ibv" at
+    one seed's code (ff and tt at -40 C, even from a nodeset). IBV drives gates alone, so the
+    buffer moves no current that the diode would have seen.
     """
     return (spicerun.header_at_temperature() + netlist
             + "VDD vdd 0 {vdd}\n"
-            + f"IBV 0 ibv {ibv:.6e}\n"
-            + "NBIAS ibv ibv 0 0 nmos_lvt nfin=2 l=40n\n"
-            + ".nodeset v(ibv)=0.3\n"
+            + f"IBV 0 ibvref {ibv:.6e}\n"
+            + "NBIAS ibvref ibvref 0 0 nmos_lvt nfin=2 l=40n\n"
+            + ".nodeset v(ibvref)=0.3\n"
+            + "EIBV ibv 0 ibvref 0 1\n"
             + dac_code_lines(DAC_RUN_CODES[0])
             + "VMULT mult 0 {vdd}\nVCALSEL calsel 0 0\n"
             + "XDAC vx lsign lmag3 lmag2 lmag1 lmag0 mult calsel ibv vdd 0 leakdac\n"

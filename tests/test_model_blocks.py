@@ -436,3 +436,11 @@ def test_dac_commands_set_each_code_once():
     assert commands.index("let dac_minus3 = i(vx)") < at < commands.index("let dac_minus1 = i(vx)")
     assert commands[at - 6:at - 1] == ["alter vlsign dc = 0.7", "alter vlmag3 dc = 0", "alter vlmag2 dc = 0",
                                        "alter vlmag1 dc = 0.7", "alter vlmag0 dc = 0"]
+
+
+def test_dac_deck_buffers_the_seed_line_onto_ibv():
+    deck = blocks.seeded_dac_deck(".subckt leakdac\n.ends leakdac\n", 2.5e-6)
+    lines = deck.splitlines()
+    assert "IBV 0 ibvref 2.500000e-06" in lines and "EIBV ibv 0 ibvref 0 1" in lines
+    assert "NBIAS ibvref ibvref 0 0 nmos_lvt nfin=2 l=40n" in lines
+    assert [line for line in lines if line.startswith("XDAC")][0].split()[9] == "ibv"
