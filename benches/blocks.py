@@ -475,16 +475,24 @@ def seeded_part(seed, fb_offset=0.0):
 
 # MULTIPLIER UNDER MISMATCH
 
+def ibv_lines(ibv):
+    """A seed's IBV line current into a nominal diode, copied onto IBV by an ideal buffer."""
+    return (f"IBV 0 ibvref {ibv:.6e}\n"
+            "NBIAS ibvref ibvref 0 0 nmos_lvt nfin=2 l=40n\n"
+            "EIBV ibv 0 ibvref 0 1\n")
+
+
 def seeded_leak_deck(netlist, ibv):
     """One seeded vcm at an operating point, VX held at VMID, MULT low at code 12 first.
 
     IBV is the seed's own line current into a nominal diode, because the seeded bias in the deck
-    made each operating point take seconds.
+    made each operating point take seconds. The diode sits on a node of its own behind an ideal
+    buffer, as in the DAC's deck, because on IBV itself one seed's operating point ended in
+    "trouble with node ibv" at tt and -40 C.
     """
     return (spicerun.header_at_temperature() + netlist
             + "VDD vdd 0 {vdd}\n"
-            + f"IBV 0 ibv {ibv:.6e}\n"
-            + "NBIAS ibv ibv 0 0 nmos_lvt nfin=2 l=40n\n"
+            + ibv_lines(ibv)
             + code_lines(12, False)
             + "VCALSEL calsel 0 0\n"
             + "XVCM vx nc4 nc3 nc2 nc1 nc0 mult calsel ibv vdd 0 vcm\n"
@@ -578,10 +586,8 @@ def seeded_dac_deck(netlist, ibv):
     """
     return (spicerun.header_at_temperature() + netlist
             + "VDD vdd 0 {vdd}\n"
-            + f"IBV 0 ibvref {ibv:.6e}\n"
-            + "NBIAS ibvref ibvref 0 0 nmos_lvt nfin=2 l=40n\n"
+            + ibv_lines(ibv)
             + ".nodeset v(ibvref)=0.3\n"
-            + "EIBV ibv 0 ibvref 0 1\n"
             + dac_code_lines(DAC_RUN_CODES[0])
             + "VMULT mult 0 {vdd}\nVCALSEL calsel 0 0\n"
             + "XDAC vx lsign lmag3 lmag2 lmag1 lmag0 mult calsel ibv vdd 0 leakdac\n"

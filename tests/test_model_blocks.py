@@ -444,3 +444,10 @@ def test_dac_deck_buffers_the_seed_line_onto_ibv():
     assert "IBV 0 ibvref 2.500000e-06" in lines and "EIBV ibv 0 ibvref 0 1" in lines
     assert "NBIAS ibvref ibvref 0 0 nmos_lvt nfin=2 l=40n" in lines
     assert [line for line in lines if line.startswith("XDAC")][0].split()[9] == "ibv"
+
+
+def test_leak_deck_buffers_the_seed_line_onto_ibv():
+    lines = blocks.seeded_leak_deck(".subckt vcm\n.ends vcm\n", 1.5e-6).splitlines()
+    assert "IBV 0 ibvref 1.500000e-06" in lines and "EIBV ibv 0 ibvref 0 1" in lines
+    assert not any(line.startswith("NBIAS ibv ") for line in lines)
+    assert [line for line in lines if line.startswith("XVCM")][0].split()[9] == "ibv"
