@@ -576,18 +576,22 @@ def dac_code_lines(code):
     return "".join(f"V{name} {name} 0 {{vdd*{bit}}}\n" for name, bit in zip(DAC_CONTROLS, null.code_bits(code)))
 
 
-def seeded_dac_deck(netlist, ibv):
+def seeded_dac_deck(netlist, ibv, buffered=False):
     """One seeded leakdac at an operating point, enabled by MULT, VX held at VMID, the first run code set.
 
-    The seed's line current sets a nominal diode, and an ideal buffer copies its voltage onto IBV,
-    because with the diode on IBV itself the operating point ended in "trouble with node ibv" at
-    one seed's code (ff and tt at -40 C, even from a nodeset). IBV drives gates alone, so the
-    buffer moves no current that the diode would have seen.
+    The seed's line current sets a nominal diode on IBV, started near its operating point, or with
+    buffered a diode on a node of its own copied onto IBV by an ideal buffer. Each form lost one
+    seed's operating point at one code with "trouble with node ibv" where the other converged (the
+    plain form at tt and -40 C, the buffered one at ss and -40 C), so seeded_dac falls back to the
+    buffered form.
     """
+    if buffered:
+        line = ibv_lines(ibv) + ".nodeset v(ibvref)=0.3\n"
+    else:
+        line = f"IBV 0 ibv {ibv:.6e}\nNBIAS ibv ibv 0 0 nmos_lvt nfin=2 l=40n\n.nodeset v(ibv)=0.3\n"
     return (spicerun.header_at_temperature() + netlist
             + "VDD vdd 0 {vdd}\n"
-            + ibv_lines(ibv)
-            + ".nodeset v(ibvref)=0.3\n"
+            + line
             + dac_code_lines(DAC_RUN_CODES[0])
             + "VMULT mult 0 {vdd}\nVCALSEL calsel 0 0\n"
             + "XDAC vx lsign lmag3 lmag2 lmag1 lmag0 mult calsel ibv vdd 0 leakdac\n"
@@ -619,8 +623,15 @@ def dac_currents(log, codes=DAC_RUN_CODES):
 def seeded_dac(seed, ibv):
     """The null DAC's 31 currents into VX (A) for one seed on its IBV current, VX at VMID."""
     netlist = null.part_netlist(seed)
-    log_text, _ = spicerun.run_deck(seeded_dac_deck(netlist, ibv), folder("leakdac"), f"dac_seed{seed}",
-                                    commands=seeded_dac_commands(spicerun.corner_param("vdd")))
+    commands = seeded_dac_commands(spicerun.corner_param("vdd"))
+    try:
+        log_text, _ = spicerun.run_deck(seeded_dac_deck(netlist, ibv), folder("leakdac"), f"dac_seed{seed}",
+                                        commands=commands)
+    except spicerun.SimulationError as problem:
+        log(f"seed {seed}: the DAC's operating point failed with the diode on IBV, so the run is repeated "
+            f"with the diode behind a buffer ({problem})")
+        log_text, _ = spicerun.run_deck(seeded_dac_deck(netlist, ibv, buffered=True), folder("leakdac"),
+                                        f"dac_seed{seed}_buffered", commands=commands)
     found = dac_currents(log_text)
     dac = [found[code] for code in range(-model_params.LCODE_LIMIT, model_params.LCODE_LIMIT + 1)]
     steps = np.diff(dac)

@@ -438,8 +438,32 @@ def test_dac_commands_set_each_code_once():
                                        "alter vlmag1 dc = 0.7", "alter vlmag0 dc = 0"]
 
 
+def test_dac_deck_puts_the_diode_on_ibv_unless_buffered():
+    lines = blocks.seeded_dac_deck(".subckt leakdac\n.ends leakdac\n", 2.5e-6).splitlines()
+    assert "IBV 0 ibv 2.500000e-06" in lines and "NBIAS ibv ibv 0 0 nmos_lvt nfin=2 l=40n" in lines
+    assert not any(line.startswith("EIBV") for line in lines)
+
+
+def test_dac_falls_back_to_the_buffered_deck(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name, signals=(), commands=()):
+        decks.append(name)
+        if len(decks) == 1:
+            raise blocks.spicerun.SimulationError("trouble with node ibv")
+        assert "EIBV ibv 0 ibvref 0 1" in deck.splitlines()
+        return (CASES / "blocks_dac_ok.log").read_text(), {}
+
+    monkeypatch.setattr(blocks.null, "part_netlist", lambda seed: "")
+    monkeypatch.setattr(blocks.spicerun, "run_deck", run)
+    monkeypatch.setattr(blocks, "folder", lambda name: tmp_path)
+    dac = blocks.seeded_dac(3, 2.5e-6)
+    assert decks == ["dac_seed3", "dac_seed3_buffered"]
+    assert dac[15] == pytest.approx(2e-9) and dac[30] == pytest.approx(2e-9 + 15 * 110e-9)
+
+
 def test_dac_deck_buffers_the_seed_line_onto_ibv():
-    deck = blocks.seeded_dac_deck(".subckt leakdac\n.ends leakdac\n", 2.5e-6)
+    deck = blocks.seeded_dac_deck(".subckt leakdac\n.ends leakdac\n", 2.5e-6, buffered=True)
     lines = deck.splitlines()
     assert "IBV 0 ibvref 2.500000e-06" in lines and "EIBV ibv 0 ibvref 0 1" in lines
     assert "NBIAS ibvref ibvref 0 0 nmos_lvt nfin=2 l=40n" in lines
