@@ -1,7 +1,7 @@
 PYTHON ?= python3
 KV ?= 3.0
 
-.PHONY: all loop loop-behavioural ring ring-long ringmm biasnoise cp pfd div vcm cal cal-stepcheck blocks logic crossings sizing loop-sizing plots test pytest signoff clean
+.PHONY: all loop loop-behavioural ring ring-long ringmm biasnoise cp pfd div vcm cal cal-stepcheck blocks seeds logic crossings sizing loop-sizing plots test pytest signoff clean
 
 all: loop
 
@@ -12,7 +12,7 @@ loop:
 loop-behavioural:
 	$(PYTHON) benches/loop.py --behavioural all
 
-ring cp pfd div vcm cal blocks logic:
+ring cp pfd div vcm cal blocks seeds logic:
 	$(PYTHON) benches/$@.py
 
 ring-long:

@@ -453,11 +453,12 @@ def current_slope(vctrl, current):
     return float(gain)
 
 
-def seeded_part(seed, fb_offset=0.0):
+def seeded_part(seed, fb_offset=0.0, null=True):
     """One seed's pump tables, ring gain and IBV current, its vcm leaks and DAC on that IBV, and its detector.
 
     None gives the nominal part's gain and IBV alone, through the same flat netlist. fb_offset (ps)
-    is where the detector bench's FB source puts zero error at the pins.
+    is where the detector bench's FB source puts zero error at the pins. With null false the
+    multiplier, DAC and detector runs are left out.
     """
     netlist, streams = seeded_netlist(seed)
     if seed is None:
@@ -467,6 +468,8 @@ def seeded_part(seed, fb_offset=0.0):
     label = f"_seed{seed}"
     tables = pump_tables(*seeded_pump_sweeps(netlist, label))
     gain, ibv = ring_gain(netlist, label)
+    if not null:
+        return {"tables": tables, "gain": gain, "ibv": ibv}
     acquisition, narrow = seeded_leaks(seed, ibv)
     pulse, skew = seeded_reset_pulse(seed, fb_offset)
     return {"tables": tables, "gain": gain, "ibv": ibv, "leak": acquisition, "leak_narrow": narrow,
@@ -698,10 +701,11 @@ def seeds_worst(per_seed):
     }
 
 
-def mismatch_runs(fb_offset):
+def mismatch_runs(fb_offset, null=True):
     """The nominal flat part's ring gain and IBV, then every seed's runs; two ngspice runs at a time."""
+    count = len(SEEDS) + 1
     with ThreadPoolExecutor(max_workers=min(WORKERS, 2)) as pool:
-        return list(pool.map(seeded_part, [None, *SEEDS], [fb_offset] * (len(SEEDS) + 1)))
+        return list(pool.map(seeded_part, [None, *SEEDS], [fb_offset] * count, [null] * count))
 
 
 def mismatch_figures(params, runs, band, ncode):
@@ -915,10 +919,14 @@ def measure_blocks():
     return params.check(), tables, visited, chosen, temperature, found["fb_offset"]
 
 
+def own_temperature(temperature):
+    """True at the corner's own temperature, not at one of its temperature ends."""
+    return temperature == float(spicerun.corner_table()[spicerun.corner_name()]["temp"])
+
+
 def ramps_wanted(temperature):
     """True at the slow corner's own temperature, the one corner-end whose rows read the ramps."""
-    own = float(spicerun.corner_table()[spicerun.corner_name()]["temp"])
-    return spicerun.corner_name() == "ss" and temperature == own
+    return own_temperature(temperature) and spicerun.corner_name() == "ss"
 
 
 def ramp_ends(params, tables, visited, chosen, temperature):

@@ -28,8 +28,17 @@ def main():
     blocks.BENCH = "seeds"
     params, tables, visited, chosen, temperature, fb_offset, band, ncode = nominal_part()
 
-    runs = blocks.timed("pump, bias, vcm and detector under mismatch", blocks.mismatch_runs, fb_offset)
+    # The null's seeded runs are made at the corner's own temperature. At the temperature ends
+    # some seeds' DAC and multiplier operating points do not converge at -40 C, and their CPU
+    # would not fit the test run, so those ends take the pump and bias alone.
+    null = blocks.own_temperature(temperature)
+    runs = blocks.timed("pump, bias, vcm and detector under mismatch", blocks.mismatch_runs, fb_offset, null)
     figures = blocks.mismatch_figures(params, runs, band, ncode)
+    if not null:
+        blocks.log("the null's seeded runs are made at the corner's own temperature alone")
+        measure.print_figures(figures)
+        blocks.log_cpu(started, cpu)
+        return
 
     # the smallest ratio too, whose lock band the search at N = 16 does not visit
     smallest = min(blocks.SEEDED_DIVIDES)

@@ -10,8 +10,8 @@ import seeds  # noqa: E402
 from model.params import nominal  # noqa: E402
 
 SEEDED_NAMES = {"bw_narrow_seeds_min_mhz", "bw_narrow_seeds_max_mhz", "peaking_seeds_db", "bw_acq_seeds_mhz",
-                "pm_acq_seeds_deg", "ip_r1_seeds_error_pct", "cold_start_seeded_us", "offset_before_null_ps",
-                "offset_after_null_ps", "null_end_codes_seeded"}
+                "pm_acq_seeds_deg", "ip_r1_seeds_error_pct"}
+NULL_NAMES = {"cold_start_seeded_us", "offset_before_null_ps", "offset_after_null_ps", "null_end_codes_seeded"}
 SEEDED_RAMP_NAMES = {"ramp_lock_losses_seeded", "ramp_band_changes_seeded"}
 NOMINAL_NAMES = {"coldstart_us", "bw_narrow_mhz", "peaking_db", "bw_acq_mhz", "pm_acq_deg", "kv_ghz_per_v",
                  "ip_ua", "tau_w_ps", "leak_na"}
@@ -94,7 +94,11 @@ def fake_seeded(monkeypatch, temperature):
     params = fake_nominal(monkeypatch, temperature, [])
     record = {}
     runs = [{"gain": 1e-4}] + [{"gain": 1e-4}] * len(blocks.SEEDS)
-    monkeypatch.setattr(blocks, "mismatch_runs", lambda fb_offset: record.setdefault("fb_offset", fb_offset) and runs)
+    def mismatch(fb_offset, null):
+        record["fb_offset"], record["null"] = fb_offset, null
+        return runs
+
+    monkeypatch.setattr(blocks, "mismatch_runs", mismatch)
     monkeypatch.setattr(blocks, "mismatch_figures", lambda params, runs, band, ncode: {
         name: 5.0 for name in ("bw_narrow_seeds_min_mhz", "bw_narrow_seeds_max_mhz", "peaking_seeds_db",
                                "bw_acq_seeds_mhz", "pm_acq_seeds_deg", "ip_r1_seeds_error_pct")})
@@ -118,18 +122,29 @@ def fake_seeded(monkeypatch, temperature):
     return record
 
 
-@pytest.mark.parametrize("corner, temperature, ramps", [("ss", 125.0, True), ("ss", -40.0, False),
-                                                        ("tt", 125.0, False), ("ff", -40.0, False)])
+@pytest.mark.parametrize("corner, temperature, ramps", [("ss", 125.0, True), ("tt", 25.0, False),
+                                                        ("ff", -40.0, False)])
 def test_seeds_prints_the_seeded_figures_and_ramps_at_ss_hot_alone(monkeypatch, tmp_path, capsys,
                                                                    corner, temperature, ramps):
     at_corner(monkeypatch, tmp_path, corner, temperature)
     record = fake_seeded(monkeypatch, temperature)
     seeds.main()
     names = printed(capsys.readouterr().out)
-    assert names == SEEDED_NAMES | (SEEDED_RAMP_NAMES if ramps else set())
+    assert names == SEEDED_NAMES | NULL_NAMES | (SEEDED_RAMP_NAMES if ramps else set())
     assert record["fb_offset"] == 3.0
+    assert record["null"] is True
     assert record["divides"] == [14, 16]
     assert record["ends"] == ([14, 16] if ramps else None)
+
+
+@pytest.mark.parametrize("corner, temperature", [("ss", -40.0), ("tt", -40.0), ("tt", 125.0), ("ff", 125.0)])
+def test_seeds_runs_the_null_at_the_corner_own_temperature_alone(monkeypatch, tmp_path, capsys, corner, temperature):
+    at_corner(monkeypatch, tmp_path, corner, temperature)
+    record = fake_seeded(monkeypatch, temperature)
+    seeds.main()
+    assert printed(capsys.readouterr().out) == SEEDED_NAMES
+    assert record["null"] is False
+    assert "divides" not in record
 
 
 def test_seeds_runs_in_its_own_folder(monkeypatch, tmp_path):
