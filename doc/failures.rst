@@ -401,3 +401,9 @@ Control logic and model
 - **First frame after lock.** The first frame still carries the drift from the acquisition offset
   and can step LCODE the wrong way (one seed at ss went 0, -1, then up to 1 and 2). The servo
   recovers in the next frames, and the settling test above waits for it.
+- **Leak DAC's operating point at -40 °C.** A second sizing of leakdac (a 16-instance IBV mirror,
+  32-unit output mirrors and output stages parked at code 0) matched its steps better, but at
+  -40 °C some codes' operating points failed or crawled: the seeds bench spent 3 to 4 CPU-minutes
+  on one seed's DAC deck at ff and -40 °C, and its own DC bench needed rshunt at 1e9. The first
+  sizing, which converged at every corner's own temperature in the seeds bench, is the one in
+  the design.
