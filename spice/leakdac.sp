@@ -223,9 +223,15 @@ NPD13 PDM PDP VDD VDD pmos_lvt nfin=2 l=80n $ diode unit
 NPD14 PDM PDP VDD VDD pmos_lvt nfin=2 l=80n $ diode unit
 NPD15 PDM PDP VDD VDD pmos_lvt nfin=2 l=80n $ diode unit
 NPOFF PDP EN VDD VDD pmos_lvt nfin=2 l=20n $ parks the source's diode at VDD while disabled
+* The cascoded nodes between off devices have no DC path while disabled, and the loop's
+* operating point went to NaN at tt with them, so each is parked by a one-fin keeper.
+NPDOFF PDM EN VDD VDD pmos_lvt nfin=1 l=20n $ keeper, parks the source diode's inner node
+NKPOFF KPM IDLE VSS VSS nmos_lvt nfin=1 l=20n $ keeper, parks the copy's inner node
+NDMOFF NDM IDLE VSS VSS nmos_lvt nfin=1 l=20n $ keeper, parks the load diode's inner node
 NGS1 PDP LSIGN GS VDD pmos_lvt nfin=2 l=20n $ passes the diode's gate while sourcing
 NGS2 GS LSIGNB VDD VDD pmos_lvt nfin=2 l=20n $ holds the source off while sinking
 NTPS VX GS PSM VDD pmos_slvt nfin=32 l=40n $ cascode of the group, 2 fins a unit
+NPSOFF PSM EN VDD VDD pmos_lvt nfin=1 l=20n $ keeper, parks the source's inner node
 NPS0 PSM GS VDD VDD pmos_lvt nfin=2 l=80n $ source unit
 NPS1 PSM GS VDD VDD pmos_lvt nfin=2 l=80n $ source unit
 NPS2 PSM GS VDD VDD pmos_lvt nfin=2 l=80n $ source unit
