@@ -27,7 +27,7 @@ machine (8 cores) unless another run is named. A machine with 2 cores must fit t
        bias rebuilt for mismatch has several hundred instances in every seed's deck (5.4 before)
    * - cal
      - tt, ss and ff at -40 and 125 °C
-     - 8.1 to 9.0
+     - 8.1 to 9.0; 8.0 to 9.1 in the run of 9c72cc4
      - nominal and five seeds, each a co-simulation with the whole logic (band override written
        once, FB, EARLY and LATE low) that stops one period after MULT rises; 2 ps around each
        source edge while CMPEN is high, 4 ps while it is low, up to 100 ps between
@@ -38,14 +38,19 @@ machine (8 cores) unless another run is named. A machine with 2 cores must fit t
        runs
    * - blocks
      - tt, ss and ff, tt and ss at -40 °C, tt and ff at 125 °C
-     - 2.6 to 5.6 (ngspice and Python)
-     - short pump, multiplier, filter and lock-window runs, a ring probe, bias and pump at five
-       seeds (one deck a seed for the three pump sweeps, with three copies of the seeded pump on
-       its bias, and one for the ring gain), then the model; ss adds the ring at both temperature
-       ends for the ramp
+     - 1.2 to 2.1 (ngspice and Python, run of 9c72cc4)
+     - the nominal pump, multiplier, filter and lock-window runs, a ring probe, then the model;
+       ss at 125 °C adds the ring at both temperature ends for the ramp
+   * - seeds
+     - the same seven corner-ends
+     - 5.2 (tt), 9.8 (ss), 6.0 (ff) at the corners' own temperatures, 2.5 to 4.5 at the other
+       ends (run of 9c72cc4)
+     - the nominal part again, bias and pump at five seeds, and at the corners' own
+       temperatures each seed's multiplier leak by code, leak DAC and detector, a band search at
+       N = 14 and the seeded model at N = 14 and 16; ss at 125 °C adds the seeded ramps
    * - loop
      - tt, ss and ff
-     - 31.3 (tt), 17.4 (ss), 25.3 (ff)
+     - 31.3 (tt), 17.4 (ss), 25.3 (ff); 19.4 (ss), 26.0 (ff) in the run of 9c72cc4
      - band search from the ring period, tuning curve, one or two idle runs, the lock run (b) at
        2 ps (1.5 ps at ff), run (a) over 100 cycles at 10 ps (5 ps at ff), and the block runs for
        the model
@@ -54,16 +59,26 @@ machine (8 cores) unless another run is named. A machine with 2 cores must fit t
      - 0.2
      - cocotb around the model in Icarus, and the reset test
    * - faults
-     - blocks at tt, ss and ff twice, logic once
-     - about 25 in all (283 s of wall time)
-     - the swapped pump and the doubled unit cell on the blocks bench, the tracker on the logic
-       bench
+     - blocks at tt, ss and ff twice, logic twice
+     - 160 s of wall time in all (run of 9c72cc4), against 283 s when the blocks bench still ran
+       the seeded parts
+     - the swapped pump and the doubled unit cell on the blocks bench, the tracker and the
+       null's servo on the logic bench
 
 Other targets, not part of ``make test``: ``make loop-behavioural`` takes 1.9 to 2.1 CPU-minutes
 a corner, and ``make crossings`` took 87.2 CPU-minutes for its 24 runs.
 
 Whole run
 ---------
+
+``bash .ci/run`` ran whole on a clean clone of commit 9c72cc4, the first with the static-offset
+null, in a folder whose path holds capital letters, with an empty HOME and a copy of the shared
+documents beside it. ``make test`` took 2,365 s of wall time and 205.8 CPU-minutes (user
+12,285 s, system 64 s), over the target of 200. The run ended in SIGNOFF FAIL, because run (a) of
+the loop bench at tt found no operating point: the leak DAC, disabled there, left nodes with no
+DC path (fixed by keepers in the DAC). Every other failure was on the pending list, and the four
+faults failed their rows. Its loop bench at tt stopped before run (a), so a whole run takes some
+8 CPU-minutes more.
 
 ``bash .ci/run`` ran whole on a clean clone of commit 0e06cd6 in a folder whose path holds capital
 letters, with an empty HOME and a copy of the shared documents beside it. ``make test`` took

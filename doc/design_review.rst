@@ -293,7 +293,8 @@ parts broke several of them. The rows below give the fix of each case and the ru
      - Breaks lock on seeded parts
      - In part. The static-offset null is built: two matched flip-flops in lockwin give a
        zero-threshold sign (EARLY0, LATE0), the logic's servo counts it over frames of 1,024
-       locked cycles, and leakdac sources or sinks up to 15 steps of about 0.1 µA at VX. The
+       locked cycles, and leakdac sources or sinks up to 15 steps of 0.05 to 0.24 µA at VX
+       (five seeds). The
        multiplier's sizing for mismatch is not in the design. A stacked-mirror multiplier cut the
        seeded leak to 20.5 ps of offset at ss, but its operating points did not converge at ff and
        its sense loop lost half its gain (pending row vcm_offset). On the present multiplier the

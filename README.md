@@ -38,9 +38,9 @@ Every figure below is from a schematic simulation in ngspice, or from the model 
 schematic simulations where it says model. The limits are the specification's, "own row" marks a
 row of the project's own configuration and "plan" a figure of the design plan. Corner figures are
 from the sign-off run of `make test` on a clean clone of commit 0e06cd6 (`bash .ci/run`) unless
-another run is named. The seeded rows run the blocks bench's bias and pump at five fixed seeds with
-10 mV of threshold offset on every transistor instance, and put each seed's pump tables and Kv
-through the model.
+another run is named. The seeded rows run the seeds bench's bias, pump, multiplier, leak DAC and
+detector at five fixed seeds with 10 mV of threshold offset on every transistor instance, and put
+each seed's pump tables, Kv, leak, DAC currents and reset pulse through the model.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -50,15 +50,15 @@ through the model.
 | Kv at the lock point (-40 / 125 °C) | 3.31 / 2.04 GHz/V | 3.29 / 1.85 GHz/V | 3.44 / 2.24 GHz/V | 3.0 GHz/V ±27 % (plan) | blocks bench, ring on transistors |
 | Narrow-mode bandwidth | 6.19 MHz | 4.49 MHz | 7.14 MHz | 4 to 9 MHz | blocks bench, model |
 | Narrow-mode bandwidth (-40 / 125 °C) | 7.47 / 5.02 MHz | 7.22 / 4.49 MHz | 7.14 / 5.47 MHz | 4 to 9 MHz (own row) | blocks bench, model |
-| Narrow-mode bandwidth, 5 seeds of pump and bias, lowest to highest | 5.55 to 6.58 MHz | 4.12 to 4.70 MHz | 6.28 to 7.67 MHz | 4 to 9 MHz (own row) | blocks bench, model with seeded pump and bias |
-| The same at -40 / 125 °C | 6.55 to 8.03 / 4.60 to 5.26 MHz | 6.33 to 7.74 / 4.12 to 4.70 MHz | 6.28 to 7.67 / 5.00 to 5.73 MHz | 4 to 9 MHz (own row) | blocks bench, model with seeded pump and bias |
+| Narrow-mode bandwidth, 5 seeds of pump and bias, lowest to highest | 5.55 to 6.58 MHz | 4.12 to 4.70 MHz | 6.28 to 7.67 MHz | 4 to 9 MHz (own row) | seeds bench, model with seeded pump and bias |
+| The same at -40 / 125 °C | 6.55 to 8.03 / 4.60 to 5.26 MHz | 6.33 to 7.74 / 4.12 to 4.70 MHz | 6.28 to 7.67 / 5.00 to 5.73 MHz | 4 to 9 MHz (own row) | seeds bench, model with seeded pump and bias |
 | Narrow-mode peaking | 0.21 dB | 0.26 dB | 0.18 dB | at most 1.5 dB | blocks bench, model |
-| Narrow-mode peaking, worst of 5 seeds (-40 / 125 °C) | 0.20 / 0.24 dB | 0.21 / 0.28 dB | 0.20 / 0.22 dB | at most 1.5 dB (own row) | blocks bench, model with seeded pump and bias |
+| Narrow-mode peaking, worst of 5 seeds (-40 / 125 °C) | 0.20 / 0.24 dB | 0.21 / 0.28 dB | 0.20 / 0.22 dB | at most 1.5 dB (own row) | seeds bench, model with seeded pump and bias |
 | Acquisition bandwidth | 8.37 MHz | 5.82 MHz | 10.42 MHz | at most 25 MHz | blocks bench, model |
-| Acquisition bandwidth, worst of 5 seeds (-40 / 125 °C) | 10.28 / 7.07 MHz | 9.93 / 6.00 MHz | 10.94 / 8.47 MHz | at most 25 MHz (own row) | blocks bench, model with seeded pump and bias |
+| Acquisition bandwidth, worst of 5 seeds (-40 / 125 °C) | 10.28 / 7.07 MHz | 9.93 / 6.00 MHz | 10.94 / 8.47 MHz | at most 25 MHz (own row) | seeds bench, model with seeded pump and bias |
 | Acquisition phase margin | 54.4° | 53.2° | 52.0° | at least 40° | blocks bench, model |
-| Acquisition phase margin, worst of 5 seeds (-40 / 125 °C) | 56.3° / 49.6° | 59.7° / 52.0° | 50.1° / 47.0° | at least 40° (own row) | blocks bench, model with seeded pump and bias |
-| Ip·R1 against 72 µA · 2.5 kΩ, worst of 5 seeds (-40 / 125 °C) | -7.2 / +3.8 % | -8.9 / -3.7 % | -5.9 / +5.4 % | within ±12 % (own row) | blocks bench, seeded bias and pump on transistors |
+| Acquisition phase margin, worst of 5 seeds (-40 / 125 °C) | 56.3° / 49.6° | 59.7° / 52.0° | 50.1° / 47.0° | at least 40° (own row) | seeds bench, model with seeded pump and bias |
+| Ip·R1 against 72 µA · 2.5 kΩ, worst of 5 seeds (-40 / 125 °C) | -7.2 / +3.8 % | -8.9 / -3.7 % | -5.9 / +5.4 % | within ±12 % (own row) | seeds bench, seeded bias and pump on transistors |
 | Cold start to within 2.25 % of T | 1.06 µs | 1.24 µs | 1.10 µs | at most 3 µs | blocks bench, model |
 | Control voltage through the temperature ramps, band changes, lock losses | | 0.351 to 0.365 V, 0, 0 | | 0.15 to 0.55 V, 0, 0 | blocks bench at ss, model with the ring at both temperature ends |
 | Pump current at the lock point, N = 16 | 70.3 µA | 59.9 µA | 88.0 µA | 72 µA/rscale (plan) | blocks bench, bias and pump on transistors |
@@ -72,7 +72,12 @@ through the model.
 | Comparator decision ahead of the held ramp's release, worst of nominal and 5 seeds (-40 / 125 °C) | 62.6 / 56.5 ps | 68.0 / 82.8 ps | 41.5 / 35.4 ps | at least 20 ps (own row) | cal bench, schematic and logic |
 | Capacitance at VX in acquisition against Ca, 20 µA either way | | +4.81 % | +0.15 % | within ±10 % (own row) | vcm bench, schematic |
 | Step of VX at the mode switch | | +1.16 mV | -0.30 mV | within ±5 mV (own row) | vcm bench, schematic |
-| Narrow-mode static offset from the multiplier's leak, worst of 5 seeds | | 657 ps | 997 ps | within ±18 ps (own row) | vcm bench, schematic |
+| Narrow-mode static offset from the multiplier's leak, worst of 5 seeds | | -247.5 ps | -326.2 ps | within ±18 ps (own row) | vcm bench, schematic, sign-off run of 9c72cc4 |
+| Cold start to within 2.25 % of T, worst of 5 seeds at N = 14 and 16 | never in 8 µs | 1.276 µs | never in 8 µs | at most 3 µs (own row) | seeds bench, model with seeded pump, bias, multiplier, leak DAC and detector, sign-off run of 9c72cc4 |
+| Static offset after the null, worst of 5 seeds at N = 14 and 16 | +65.3 ps | -5.9 ps | -17.5 ps | within ±18 ps (own row) | the same |
+| Seeded runs whose null ends at an end code, of 10 | 4 | 0 | 8 | 0 (own row) | the same |
+| Seeded temperature ramps: lock losses, band changes | | 0, 0 | | 0, 0 (own rows) | the same, ss with the ring at both temperature ends |
+| Zero-threshold sign: decision threshold and dead band, nominal and 5 seeds of lockwin | -2.0 to -0.5 ps, at most 3.3 ps | -2.3 to -0.2 ps, at most 3.8 ps | -1.7 to -0.5 ps, at most 2.8 ps | | detector bench by hand, schematic |
 | Worst adjacent phase-spacing error, 20 seeds | | 4.38 ps | | at most 2.5 ps | ringmm bench, schematic |
 | Settled phase error from a 0.25 T start, run (a), worst of the last ten cycles | 0.49 % | 0.05 % | 0.17 % | at most 2.25 % of T | loop bench, behavioural ring and dividers, schematic |
 | Ring periods per reference period, minus 16, lock run (b) | 0 | 0 | 0 | 0 | loop bench, schematic |
@@ -155,8 +160,10 @@ flip-flops in lockwin sample UP on DN's rise (LATE0) and DN on UP's rise (EARLY0
 threshold sits at zero skew, and a cycle counts only when exactly one of them is set. While LOCK
 is high the logic counts late against early cycles over frames of 1,024 reference cycles, and the
 count pauses while LOCK is low. A frame lopsided by more than 128 cycles moves the signed code
-LCODE one step (late raises it). leakdac then sources LCODE·ILSB into VX (about 0.1 µA a step,
-15 steps each way, LSIGN high sinks). It is on only with the multiplier's banks (MULT or CALSEL),
+LCODE one step (late raises it). leakdac then sources LCODE·ILSB into VX (15 steps each way,
+LSIGN high sinks). Its steps are 0.05 to 0.24 µA over five seeds at the corners' own
+temperatures (seeds bench, sign-off run of 9c72cc4, schematic), so each seed's DAC currents go
+into the model. It is on only with the multiplier's banks (MULT or CALSEL),
 so it adds nothing in acquisition. LCODE is cleared by reset alone and kept through relocks, DIV
 and override writes and tracker steps. A step asked past either end keeps the end code and sets
 CAL_FAIL.
