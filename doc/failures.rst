@@ -129,6 +129,24 @@ Charge pump
 Capacitance multiplier
 ----------------------
 
+- **Stacked mirrors did not converge at ff.** Every mirror of the multiplier rebuilt as stacks of
+  one-fin l=80n instances (gm/ID about 16, 794 transistors) cut the seeded offset before the null to
+  20.5 ps at ss, but at ff neither the nominal part nor the seeds found an operating point: rshunt
+  at 1e12 or 1e10 did not help, gmin and source stepping converged once in 35,754 iterations, and
+  only a start from ff's own node voltages solved the nominal part. The stacks also halved the
+  sense loop's gain, so the series resistance rose from 288 to 660 ohm and the mode-switch step
+  error from -4.8 to -17.9 % at ss. The attempt is not in the design.
+- **Off bank switches leaked at ss.** In the same attempt, slvt transmission gates of the groups
+  that were off leaked +300 nA at code 0 and +419 nA with MULT low. Two-fin lvt gates brought the
+  idle leak to 45 nA at ss.
+- **Code sweep lost its solution.** A DC sweep that stepped the code bits through B-sources failed
+  where a bank switched on. The vcm bench solves separate operating points at codes 0, 1, 2, 4, 8,
+  16 and 31 and with MULT low, adds the others up from the bits (exact at DC, since the banks do not
+  load G or PB), and checks code 31 against its sum.
+- **Operating point from the previous code diverged.** Starting each point from the last one went
+  to NaN at code 31 on one seed at tt. The bench solves that seed again with every point from
+  scratch.
+
 - **Leak from output conductance.** Two-high units at 250 nA leaked 689 nA over VX 0.15 to 0.55 V,
   because the early voltage is 2 to 4 V in weak inversion and (n - 1) times the bias comes back
   through the banks. Four-high units, half the unit current and S at 0.25 V brought it to 178 nA.
@@ -330,6 +348,14 @@ Calibration ramp and comparator
 
 Bench infrastructure
 --------------------
+
+- **One DAC copy per code.** A deck with one leak DAC copy per code in one DC sweep ran over 10
+  CPU-minutes at tt without finishing, while one copy solves in under a second. The DAC is run as
+  one copy with its codes set by an alter loop.
+- **Seeded operating points at -40 °C.** The seeds bench's DAC and multiplier decks stopped with
+  'trouble with node ibv' on some seeds at tt and ss at -40 °C. The DAC deck runs with its diode on
+  IBV first and behind a buffer when that fails; the multiplier deck failed in both forms on one
+  seed, so the null's seeded runs are made at each corner's own temperature only.
 
 - **Shared start-up file.** Parallel runs rewrote the same ``.spiceinit``, and one run read it half
   written and lost the OSDI model. The file is now written once, whole, and only when it differs.
