@@ -579,14 +579,18 @@ def dac_code_lines(code):
     return "".join(f"V{name} {name} 0 {{vdd*{bit}}}\n" for name, bit in zip(DAC_CONTROLS, null.code_bits(code)))
 
 
-def seeded_dac_deck(netlist, ibv, buffered=False):
+DAC_SHUNT = 1e9                     # ohm from every node, the last form of the seeded DAC's deck
+
+
+def seeded_dac_deck(netlist, ibv, buffered=False, shunt=None):
     """One seeded leakdac at an operating point, enabled by MULT, VX held at VMID, the first run code set.
 
     The seed's line current sets a nominal diode on IBV, started near its operating point, or with
     buffered a diode on a node of its own copied onto IBV by an ideal buffer. Each form lost one
     seed's operating point at one code with "trouble with node ibv" where the other converged (the
     plain form at tt and -40 C, the buffered one at ss and -40 C), so seeded_dac falls back to the
-    buffered form.
+    buffered form. One seed at ff and -40 C failed in both, and solved with every node shunted by
+    shunt ohms (1e9); that adds the same 0.35 nA at every code, well under a step.
     """
     if buffered:
         line = ibv_lines(ibv) + ".nodeset v(ibvref)=0.3\n"
@@ -599,6 +603,7 @@ def seeded_dac_deck(netlist, ibv, buffered=False):
             + "VMULT mult 0 {vdd}\nVCALSEL calsel 0 0\n"
             + "XDAC vx lsign lmag3 lmag2 lmag1 lmag0 mult calsel ibv vdd 0 leakdac\n"
             + f"VX vx 0 {VMID}\n"
+            + (f".option rshunt={shunt:g}\n" if shunt else "")
             + ".op\n")
 
 
@@ -633,8 +638,13 @@ def seeded_dac(seed, ibv):
     except spicerun.SimulationError as problem:
         log(f"seed {seed}: the DAC's operating point failed with the diode on IBV, so the run is repeated "
             f"with the diode behind a buffer ({problem})")
-        log_text, _ = spicerun.run_deck(seeded_dac_deck(netlist, ibv, buffered=True), folder("leakdac"),
-                                        f"dac_seed{seed}_buffered", commands=commands)
+        try:
+            log_text, _ = spicerun.run_deck(seeded_dac_deck(netlist, ibv, buffered=True), folder("leakdac"),
+                                            f"dac_seed{seed}_buffered", commands=commands)
+        except spicerun.SimulationError as again:
+            log(f"seed {seed}: the buffered form failed too, so the run is repeated with rshunt {DAC_SHUNT:g} ({again})")
+            log_text, _ = spicerun.run_deck(seeded_dac_deck(netlist, ibv, shunt=DAC_SHUNT), folder("leakdac"),
+                                            f"dac_seed{seed}_shunted", commands=commands)
     found = dac_currents(log_text)
     dac = [found[code] for code in range(-model_params.LCODE_LIMIT, model_params.LCODE_LIMIT + 1)]
     steps = np.diff(dac)
