@@ -77,8 +77,15 @@ documents beside it. ``make test`` took 2,365 s of wall time and 205.8 CPU-minut
 12,285 s, system 64 s), over the target of 200. The run ended in SIGNOFF FAIL, because run (a) of
 the loop bench at tt found no operating point: the leak DAC, disabled there, left nodes with no
 DC path (fixed by keepers in the DAC). Every other failure was on the pending list, and the four
-faults failed their rows. Its loop bench at tt stopped before run (a), so a whole run takes some
-8 CPU-minutes more.
+faults failed their rows. Its loop bench at tt stopped before run (a).
+
+The run of commit 36dfba0, with the DAC's keepers, took 2,394 s of wall time and 214.2
+CPU-minutes (user 12,789 s, system 62 s). Its loop bench took 33.5 CPU-minutes at tt, 20.3 at ss
+and 27.9 at ff, and run (a) settled at every corner. It ended in SIGNOFF FAIL because one seed's
+DAC deck at ff and -40 °C found no operating point in either of its two forms, so the seeds bench
+at ff gave no figures; a third form, shunted at 1e9 ohm, was added after it (see the seeds bench
+row), and no whole run has been made since. Every other failure was on the pending list, and the
+four faults failed their rows in 136 s.
 
 ``bash .ci/run`` ran whole on a clean clone of commit 0e06cd6 in a folder whose path holds capital
 letters, with an empty HOME and a copy of the shared documents beside it. ``make test`` took
