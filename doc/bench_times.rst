@@ -84,7 +84,9 @@ CPU-minutes (user 12,789 s, system 62 s). Its loop bench took 33.5 CPU-minutes a
 and 27.9 at ff, and run (a) settled at every corner. It ended in SIGNOFF FAIL because one seed's
 DAC deck at ff and -40 °C found no operating point in either of its two forms, so the seeds bench
 at ff gave no figures; a third form, shunted at 1e9 ohm, was added after it (see the seeds bench
-row), and no whole run has been made since. Every other failure was on the pending list, and the
+row). With it, and with the fallback's messages no longer quoting ngspice's errors, which
+voided the bench's run, ``signoff sim signoff/enntau.toml seeds --corner ff`` on commit 426c5e0
+gave every seeded row at ff (4 min 7 s of wall time); no whole run has been made since. Every other failure was on the pending list, and the
 four faults failed their rows in 136 s.
 
 ``bash .ci/run`` ran whole on a clean clone of commit 0e06cd6 in a folder whose path holds capital
