@@ -349,6 +349,11 @@ Calibration ramp and comparator
 Bench infrastructure
 --------------------
 
+- **Quoted errors voided a bench run.** The seeds bench logged each fallback of the DAC deck with
+  the failed run's ngspice messages, and sign-off voids a run whose log holds an ngspice error, so
+  the seeds bench at ff gave no figures although it ended well. The fallback now names the failed
+  run's log instead.
+
 - **One DAC copy per code.** A deck with one leak DAC copy per code in one DC sweep ran over 10
   CPU-minutes at tt without finishing, while one copy solves in under a second. The DAC is run as
   one copy with its codes set by an alter loop.
