@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cal_netlist  # noqa: E402
+import measure  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SimulationError, header_at_temperature, run_deck, work_folder  # noqa: E402
 
@@ -253,16 +254,13 @@ def main():
         "change_full_pct": max(found["change_full"] for found in figures),
         "change_any_pct": max(found["change_any"] for found in figures),
     }
-    for name, value in results.items():
-        if not np.isfinite(value):
-            raise SimulationError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(results)
     note(f"null bench at {label}: {time.time() - started:.0f} s wall")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, cal_netlist.NetlistError, ValueError) as problem:
+    except (SimulationError, measure.MeasureError, cal_netlist.NetlistError, ValueError) as problem:
         note(f"null bench failed: {problem}")
         sys.exit(1)
