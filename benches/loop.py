@@ -341,8 +341,11 @@ IDLE_REF = RESET_RELEASE + 1.5e-9    # a REF edge after the idle run's first FB 
 # The bias's reference gates (xbias.y, xbias.a) and IBV are held too: the reference's long PMOS
 # diode, kicked to 0.87 V at the start, took 2.5 ns to settle at ss, and the multiplier's bias
 # IBV with it, which pulled VX 11 mV down when the hold was released.
-HELD_NODES = ("iref", "xcp.tailbias", "xcp.upbias", "xcp.replica", "xcp.dummyp", "xcp.dummyn",
-              "xbias.y", "xbias.a", "ibv")
+HELD_NODES = ("iref", "xcp.tailbias", "xcp.upbias", "xcp.replica", "xcp.dummyp", "xcp.dummyn")
+# These gate nodes carry no current, and a 10 ohm hold on their few femtofarads made trap alternate
+# on them at every step, which held the step at 0.25 ps until the release at tt (idle run 7.4
+# instead of 1.6 CPU-minutes). A 1 kohm hold sets them as well.
+HELD_GATES = ("xbias.y", "xbias.a", "ibv")
 
 
 def core_state(vctrl, vdd, folder, name="core_op"):
@@ -383,10 +386,12 @@ def top_deck(band, state, vdd, ref, stop, signals):
     lines += [f"vhold HOLD 0 {state['vctrl']:.6f}", f"vholdx HOLDX 0 {state['vx']:.6f}",
               f"vholdon HOLDON 0 pwl(0 1 {HOLD_RELEASE:.4e} 1 {HOLD_RELEASE + EDGE:.4e} 0)",
               "shold HOLD VCTRL HOLDON 0 benchswitch", "sholdx HOLDX VX HOLDON 0 benchswitch",
-              *(line for index, node in enumerate(HELD_NODES)
+              *(line for index, node in enumerate(HELD_NODES + HELD_GATES)
                 for line in (f"vhold{index} HOLD{index} 0 {state[node]:.6f}",
-                             f"shold{index} HOLD{index} x1.{node} HOLDON 0 benchswitch")),
+                             f"shold{index} HOLD{index} x1.{node} HOLDON 0 "
+                             + ("benchgate" if node in HELD_GATES else "benchswitch"))),
               ".model benchswitch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)",
+              ".model benchgate sw(vt=0.5 vh=0.1 ron=1k roff=1e15)",
               f"cwvctrl VCTRL 0 {{cwire}}", f"cwvx VX 0 {{cwire}}"]
     lines += [".ic " + " ".join(f"v(x1.{node})={volts:.6g}" for node, volts in sorted(state.items())
                                 if node not in PORTS_OF_TOP)

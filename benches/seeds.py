@@ -10,6 +10,7 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from model import params as model_params  # noqa: E402
+from model.loop import figures_from_params  # noqa: E402
 
 
 def nominal_part():
@@ -34,6 +35,11 @@ def main():
     null = blocks.own_temperature(temperature)
     runs = blocks.timed("pump, bias, vcm and detector under mismatch", blocks.mismatch_runs, fb_offset, null)
     figures = blocks.mismatch_figures(params, runs, band, ncode)
+
+    # The nominal part's narrow bandwidth at the temperature ends is read here, where the nominal
+    # blocks already run, so the blocks bench keeps to the corners' own temperatures.
+    figures["bw_narrow_mhz"] = figures_from_params(params, band, blocks.DIVIDE, ncode)["bw_narrow_mhz"]
+    blocks.log(f"nominal part: bw_narrow {figures['bw_narrow_mhz']:.3f} MHz in band {band} at NCODE {ncode}")
     if not null:
         blocks.log("the null's seeded runs are made at the corner's own temperature alone")
         measure.print_figures(figures)

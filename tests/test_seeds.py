@@ -10,7 +10,7 @@ import seeds  # noqa: E402
 from model.params import nominal  # noqa: E402
 
 SEEDED_NAMES = {"bw_narrow_seeds_min_mhz", "bw_narrow_seeds_max_mhz", "peaking_seeds_db", "bw_acq_seeds_mhz",
-                "pm_acq_seeds_deg", "ip_r1_seeds_error_pct"}
+                "pm_acq_seeds_deg", "ip_r1_seeds_error_pct", "bw_narrow_mhz"}
 NULL_NAMES = {"cold_start_seeded_us", "offset_before_null_ps", "offset_after_null_ps", "null_end_codes_seeded"}
 SEEDED_RAMP_NAMES = {"ramp_lock_losses_seeded", "ramp_band_changes_seeded"}
 NOMINAL_NAMES = {"coldstart_us", "bw_narrow_mhz", "peaking_db", "bw_acq_mhz", "pm_acq_deg", "kv_ghz_per_v",
@@ -165,3 +165,24 @@ def test_seeds_refuses_a_pump_that_drives_the_wrong_way(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "mismatch_runs", lambda *args: pytest.fail("a seed ran on a runaway loop"))
     with pytest.raises(measure.MeasureError):
         seeds.main()
+
+
+def printed_value(text, wanted):
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        if name == wanted:
+            return float(value)
+    raise AssertionError(f"{wanted} was not printed")
+
+
+@pytest.mark.parametrize("corner, temperature", [("tt", -40.0), ("ff", 125.0)])
+def test_seeds_prints_the_same_nominal_bandwidth_as_the_blocks_bench(monkeypatch, tmp_path, capsys,
+                                                                     corner, temperature):
+    at_corner(monkeypatch, tmp_path, corner, temperature)
+    fake_seeded(monkeypatch, temperature)
+    blocks.main()
+    from_blocks = printed_value(capsys.readouterr().out, "bw_narrow_mhz")
+    seeds.main()
+    from_seeds = printed_value(capsys.readouterr().out, "bw_narrow_mhz")
+    assert 1 < from_blocks < 20
+    assert from_seeds == pytest.approx(from_blocks, rel=1e-9)
