@@ -84,6 +84,12 @@ Loop bench
   VX still steps about 9 mV down within 0.1 ns of the release, so FB drifts 6 ps late. Holding the
   multiplier's G or S node as well did not change that step, and holding every multiplier node
   stalled the run, so its cause is not found yet.
+- **Held gates chattered at tt.** The 10 Ω holds on the reference's gates and IBV, nodes of a few
+  femtofarads that carry no current, made trap alternate on them at every step until the release.
+  At tt the step stayed at 0.25 ps from 0.5 to 1.5 ns, so the idle run took 7.4 CPU-minutes against
+  1.6 at ss, and run (b) paid the same at its start. Those three nodes are now held through
+  1 kΩ, which moves them by microvolts, and the first nanosecond of the idle run at tt took 10 s
+  instead of about 5 minutes (hand runs on the deck of the sign-off run of 36dfba0).
 
 Charge pump
 -----------
