@@ -310,7 +310,10 @@ parts broke several of them. The rows below give the fix of each case and the ru
      - Open. The search on the loop's own ratio waits for S1's sizing. A matched copy of the
        sense leg charging Ca_rep is the plan's route. The review of the Mismatch section (Q3)
        asks for the copy and the leg to agree within 1.2 % σ, about 140 instances a side at
-       gm/ID 10, which the present two-instance sense leg cannot give.
+       gm/ID 10, which the present two-instance sense leg cannot give. Reading VX itself needs
+       no copy, but C1 is about 384 pF: a decision then takes about 256 reference periods of the
+       72 µA calibration current, and the sense leg runs at 14 times its quiescent current, so it
+       reads the large-signal ratio with the leak added (analysis, no run).
      - The cal bench reads R1·C1 at VX of the loop's own multiplier, nominal and five seeds at
        every corner-end (pending rows cal_trimmed and vcm_cal_route).
    * - S3
