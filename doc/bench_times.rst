@@ -107,8 +107,11 @@ Two changes brought it down, and every figure stayed within 0.2 % of that run:
   blocks runs, which repeated the corner's own run to the digit.
 
 The loop bench at tt took 31.3 CPU-minutes in this run and 33.7 in the one before, against 14.6
-in a run of commit 1003b12 with the same number of time points, so its CPU moves with the
-machine's state by a factor of two. On a slower day the total can pass 200 again. The bias and
+in a run of commit 1003b12. We read that as the machine's state at the time. The cause was found
+later in the holds of the bench's own start (see the held gates in the failures note): with them
+mended, ``signoff sim signoff/enntau.toml loop`` on commit cd697c9 took 17.4 CPU-minutes at tt,
+17.1 at ss and 27.2 at ff, against 33.5, 20.3 and 27.9 in the sign-off run of 36dfba0, and every
+loop row was met at the three corners (run (b)'s model_match 9.38, 19.3 and 7.06 % of the step). The bias and
 pump rebuilt for mismatch added about 12 CPU-minutes to the blocks bench and 5 to ringmm, and the
 cal bench's co-simulation with the whole logic about 8.
 
