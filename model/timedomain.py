@@ -252,6 +252,7 @@ COUNT_CYCLES = 32
 LOCK_CYCLES = 16
 HOLD_CYCLES = 256
 DROP_CYCLES = 4
+PURSUIT_CYCLES = 8192           # eight frames
 TRACK_PAIRS = 256
 FRAME_CYCLES = 1024
 FRAME_MARGIN = FRAME_CYCLES // 8
@@ -281,6 +282,7 @@ class Controller:
         self.lock = False
         self.cal_done = False
         self.cal_fail = False
+        self.null_fail = False
         self.band_fail = False
         self.state = "search"
         self.lock_losses = 0
@@ -290,6 +292,10 @@ class Controller:
         self._in_window = 0
         self._out_window = 0
         self._hold = 0
+        self._armed = 0                 # side of the last loss, +1 late, -1 early, when the servo was correcting it
+        self._pursued = 0
+        self._pursuit = 0               # cycles left in this lock's pursuit
+        self.excused = 0
         self._track = None
         self.difference = 0
         self._counting = False
@@ -405,28 +411,75 @@ class Controller:
     # NULL SERVO
 
     def _null(self, cycle):
-        """Count one locked cycle's sign; at a frame's end move LCODE one step toward balance."""
+        """Count one locked cycle's sign; at a frame's end move LCODE one step toward balance.
+
+        Returns None within a frame, and at its end the step taken (+1, -1 or 0).
+        """
         if cycle.late0 and not cycle.early0:
             self.frame_late += 1
         elif cycle.early0 and not cycle.late0:
             self.frame_early += 1
         self.frame_cycles += 1
         if self.frame_cycles < FRAME_CYCLES:
-            return
+            return None
         balance = self.frame_late - self.frame_early
         direction = 1 if balance > FRAME_MARGIN else -1 if balance < -FRAME_MARGIN else 0
+        step = 0
         if direction:
             code = self.controls.lcode + direction
             if abs(code) > LCODE_LIMIT:
-                self.cal_fail = True
+                self.null_fail = self.cal_fail = True
             else:
                 self.controls.lcode = code
+                step = direction
         self.frames += 1
         self.frame_cycles = self.frame_late = self.frame_early = 0
+        return step
+
+    def correcting(self, cycle):
+        """(late, early): the servo's running count, this cycle's vote included, leans that way and it can still step so."""
+        if not self.servo or self.null_fail:
+            return False, False
+        vote = 1 if cycle.late0 and not cycle.early0 else -1 if cycle.early0 and not cycle.late0 else 0
+        total = self.frame_late - self.frame_early + vote
+        code = self.controls.lcode
+        return total > 0 and code < LCODE_LIMIT, total < 0 and code > -LCODE_LIMIT
+
+    # LOCK DETECTOR
+
+    def _locked_cycle(self, cycle, correcting, step):
+        """One cycle with LOCK high; True when it drops LOCK.
+
+        A lock lost on the side the servo is correcting arms the next lock. After that lock's
+        hold, out-of-window cycles on the armed side are excused while the servo still corrects
+        that side: they neither count toward the drop nor break a run of the other side. The
+        pursuit ends at the first frame end without a step that way, or after PURSUIT_CYCLES.
+        """
+        if self._hold > 0:
+            self._hold -= 1
+            return False
+        side = 1 if cycle.late and not cycle.early else -1 if cycle.early and not cycle.late else 0
+        servo_side = side if (side > 0 and correcting[0]) or (side < 0 and correcting[1]) else 0
+        pursuing = self._pursuit > 0
+        dropped = False
+        if not (cycle.early or cycle.late):
+            self._out_window = 0
+        elif pursuing and servo_side == self._pursued:
+            self.excused += 1
+        elif self._out_window == DROP_CYCLES - 1:
+            dropped = True
+            self._armed = servo_side
+        else:
+            self._out_window += 1
+        if pursuing:
+            self._pursuit -= 1
+            if step is not None and step != self._pursued:
+                self._pursuit = 0
+        return dropped
 
     # ONE CYCLE
 
-    def _sequence(self, cycle):
+    def _sequence(self, cycle, correcting=(False, False), step=None):
         c = self.controls
         if self.state == "search":
             if self._cal is not None:
@@ -456,23 +509,22 @@ class Controller:
                 self.lock = True
                 c.mult = True
                 self._hold = HOLD_CYCLES
+                self._pursuit = PURSUIT_CYCLES if self._armed else 0
+                self._pursued = self._armed
+                self._armed = 0
                 self._out_window = 0
                 if self.track:
                     self._track = self._tracker()
             return
         if self.state == "locked":
-            if self._hold > 0:
-                self._hold -= 1
-            elif cycle.early or cycle.late:
-                self._out_window += 1
-            else:
-                self._out_window = 0
-            if self._out_window >= DROP_CYCLES:
+            if self._locked_cycle(cycle, correcting, step):
                 self.state = "acquire"
                 self.lock = False
                 self.lock_losses += 1
                 c.mult = False
                 self._in_window = 0
+                self._out_window = 0
+                self._pursuit = 0
                 self._track = None
                 return
             if self._track is not None:
@@ -495,9 +547,10 @@ class Controller:
             record.lock.append(locked)
             record.ncode.append(self.controls.ncode)
             record.lcode.append(self.controls.lcode)
-        if locked and self.servo:
-            self._null(cycle)
-        self._sequence(cycle)
+        # the servo's side is read before its frame end, as the logic reads it on the same edge
+        correcting = self.correcting(cycle) if locked else (False, False)
+        step = self._null(cycle) if locked and self.servo else None
+        self._sequence(cycle, correcting, step)
         if self.lock and band != self.controls.band:
             self.band_changes += 1
         return cycle

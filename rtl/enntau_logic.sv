@@ -126,9 +126,14 @@ module enntau_logic (
     );
 
     // LOCK DETECTOR
+    logic correcting_late, correcting_early, frame_end, stepped_up, stepped_down;
+
     lockdet detector (
         .clk(REF), .rst_n(rst_sync_n), .enable(state == RUN), .clear(relock),
-        .early(EARLY), .late(LATE), .lock(LOCK), .mult(MULT)
+        .early(EARLY), .late(LATE),
+        .correcting_late(correcting_late), .correcting_early(correcting_early),
+        .frame_end(frame_end), .stepped_up(stepped_up), .stepped_down(stepped_down),
+        .lock(LOCK), .mult(MULT)
     );
 
     // CALIBRATION
@@ -143,7 +148,9 @@ module enntau_logic (
 
     nullservo offset_null (
         .clk(REF), .rst_n(rst_sync_n), .count(LOCK), .early0(EARLY0), .late0(LATE0),
-        .lsign(LSIGN), .lmag(LMAG), .fail(null_fail)
+        .lsign(LSIGN), .lmag(LMAG), .fail(null_fail),
+        .correcting_late(correcting_late), .correcting_early(correcting_early),
+        .frame_end(frame_end), .stepped_up(stepped_up), .stepped_down(stepped_down)
     );
 
     // OUTPUT REGISTERS

@@ -8,6 +8,14 @@ module lockdet (
     input  logic clear,     // drops LOCK and MULT on this edge
     input  logic early,     // lockwin levels, changed near REF and FB edges
     input  logic late,
+
+    // NULL SERVO
+    input  logic correcting_late,
+    input  logic correcting_early,
+    input  logic frame_end,
+    input  logic stepped_up,
+    input  logic stepped_down,
+
     output logic lock,
     output logic mult
 );
@@ -15,6 +23,7 @@ module lockdet (
     localparam logic [4:0] LOCK_CYCLES = 5'd16;
     localparam logic [8:0] HOLD_CYCLES = 9'd256;
     localparam logic [2:0] DROP_CYCLES = 3'd4;
+    localparam logic [12:0] PURSUIT_CYCLES = 13'd8191;     // eight frames, less one
 
     // SYNCHRONISERS
     // lockwin decides a window after the first of UP and DN, which can fall close to a REF
@@ -36,12 +45,28 @@ module lockdet (
     end
 
     // WINDOW COUNTS
-    logic       outside;
+    logic       outside, late_side, early_side;
     logic [4:0] inside_run;
     logic [8:0] hold;
     logic [2:0] outside_run;
 
     assign outside = early_sync || late_sync;
+    assign late_side = late_sync && !early_sync;
+    assign early_side = early_sync && !late_sync;
+
+    // PURSUIT OF A STATIC OFFSET
+    // A lock lost on the side the null servo is correcting arms the next lock. After its hold,
+    // out-of-window cycles on that side are excused while the servo still corrects that side,
+    // until a frame ends without a step that way or the pursuit's cycles run out. An excused
+    // cycle neither counts toward the drop nor breaks a run of the other side.
+    logic        armed, armed_late, pursuit, pursuit_late;
+    logic [12:0] pursuit_left;
+    logic        servo_side, excused, pursuit_over;
+
+    assign servo_side = (late_side && correcting_late) || (early_side && correcting_early);
+    assign excused = pursuit && (pursuit_late ? late_side && correcting_late : early_side && correcting_early);
+    assign pursuit_over = pursuit_left == 13'd0
+                          || (frame_end && !(pursuit_late ? stepped_up : stepped_down));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -50,12 +75,19 @@ module lockdet (
             inside_run <= 5'd0;
             hold <= 9'd0;
             outside_run <= 3'd0;
+            armed <= 1'b0;
+            armed_late <= 1'b0;
+            pursuit <= 1'b0;
+            pursuit_late <= 1'b0;
+            pursuit_left <= 13'd0;
         end else if (clear || !enable) begin
             lock <= 1'b0;
             mult <= 1'b0;
             inside_run <= 5'd0;
             hold <= 9'd0;
             outside_run <= 3'd0;
+            armed <= 1'b0;
+            pursuit <= 1'b0;
         end else if (!lock) begin
             outside_run <= 3'd0;
             if (outside) begin
@@ -65,20 +97,36 @@ module lockdet (
                 lock <= 1'b1;
                 mult <= 1'b1;
                 hold <= HOLD_CYCLES - 9'd1;
+                pursuit <= armed;
+                pursuit_late <= armed_late;
+                pursuit_left <= PURSUIT_CYCLES;
+                armed <= 1'b0;
             end else begin
                 inside_run <= inside_run + 5'd1;
             end
         end else if (hold != 9'd0) begin
             hold <= hold - 9'd1;
-        end else if (!outside) begin
-            outside_run <= 3'd0;
-        end else if (outside_run == DROP_CYCLES - 3'd1) begin
-            // MULT falls with LOCK, so the narrow filter never sees an acquisition transient
-            lock <= 1'b0;
-            mult <= 1'b0;
-            outside_run <= 3'd0;
         end else begin
-            outside_run <= outside_run + 3'd1;
+            if (pursuit && pursuit_over)
+                pursuit <= 1'b0;
+            else if (pursuit)
+                pursuit_left <= pursuit_left - 13'd1;
+
+            if (!outside) begin
+                outside_run <= 3'd0;
+            end else if (!excused) begin
+                if (outside_run == DROP_CYCLES - 3'd1) begin
+                    // MULT falls with LOCK, so the narrow filter never sees an acquisition transient
+                    lock <= 1'b0;
+                    mult <= 1'b0;
+                    outside_run <= 3'd0;
+                    pursuit <= 1'b0;
+                    armed <= servo_side;
+                    armed_late <= late_side;
+                end else begin
+                    outside_run <= outside_run + 3'd1;
+                end
+            end
         end
     end
 

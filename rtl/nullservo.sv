@@ -9,7 +9,14 @@ module nullservo (
     input  logic       late0,
     output logic       lsign,   // 1 sinks from VX
     output logic [3:0] lmag,
-    output logic       fail     // sticky until reset
+    output logic       fail,    // sticky until reset
+
+    // LOCK DETECTOR
+    output logic       correcting_late,     // running count leans late and LCODE can rise
+    output logic       correcting_early,
+    output logic       frame_end,
+    output logic       stepped_up,          // with frame_end
+    output logic       stepped_down
 );
 
     localparam logic [9:0] FRAME_END = 10'd1023;
@@ -52,7 +59,7 @@ module nullservo (
     logic [9:0]         frame_cycle;
     logic signed [11:0] balance, total;
     logic signed [4:0]  lcode, next_code;
-    logic               raise, lower, frame_end;
+    logic               raise, lower;
 
     assign total = balance + 12'(vote);
     assign frame_end = count && frame_cycle == FRAME_END;
@@ -66,6 +73,14 @@ module nullservo (
         else if (lower && lcode != CODE_MIN)
             next_code = lcode - 5'sd1;
     end
+
+    assign stepped_up = next_code > lcode;
+    assign stepped_down = next_code < lcode;
+
+    // SIDE UNDER CORRECTION
+    // Read on the same edge as the lock detector's window levels, this cycle's vote included.
+    assign correcting_late = !fail && total > 12'sd0 && lcode != CODE_MAX;
+    assign correcting_early = !fail && total < 12'sd0 && lcode != CODE_MIN;
 
     // The count holds while LOCK is low, so a partial frame resumes after the relock.
     always_ff @(posedge clk or negedge rst_n) begin
