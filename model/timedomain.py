@@ -295,6 +295,7 @@ class Controller:
         self._armed = 0                 # side of the last loss, +1 late, -1 early, when the servo was correcting it
         self._pursued = 0
         self._pursuit = 0               # cycles left in this lock's pursuit
+        self._offset_seen = False
         self.excused = 0
         self._track = None
         self.difference = 0
@@ -453,18 +454,22 @@ class Controller:
         A lock lost on the side the servo is correcting arms the next lock. After that lock's
         hold, out-of-window cycles on the armed side are excused while the servo still corrects
         that side: they neither count toward the drop nor break a run of the other side. The
-        pursuit ends at the first frame end without a step that way, or after PURSUIT_CYCLES.
+        pursuit ends at the first frame end without a step that way, once LOCK_CYCLES cycles in
+        a row lie in the window after an excused one, or after PURSUIT_CYCLES.
         """
         if self._hold > 0:
             self._hold -= 1
             return False
+        outside = cycle.early or cycle.late
         side = 1 if cycle.late and not cycle.early else -1 if cycle.early and not cycle.late else 0
         servo_side = side if (side > 0 and correcting[0]) or (side < 0 and correcting[1]) else 0
         pursuing = self._pursuit > 0
+        self._in_window = 0 if outside else self._in_window + 1
         dropped = False
-        if not (cycle.early or cycle.late):
+        if not outside:
             self._out_window = 0
         elif pursuing and servo_side == self._pursued:
+            self._offset_seen = True
             self.excused += 1
         elif self._out_window == DROP_CYCLES - 1:
             dropped = True
@@ -473,7 +478,7 @@ class Controller:
             self._out_window += 1
         if pursuing:
             self._pursuit -= 1
-            if step is not None and step != self._pursued:
+            if (step is not None and step != self._pursued) or (self._offset_seen and self._in_window >= LOCK_CYCLES):
                 self._pursuit = 0
         return dropped
 
@@ -512,7 +517,9 @@ class Controller:
                 self._pursuit = PURSUIT_CYCLES if self._armed else 0
                 self._pursued = self._armed
                 self._armed = 0
+                self._offset_seen = False
                 self._out_window = 0
+                self._in_window = 0
                 if self.track:
                     self._track = self._tracker()
             return

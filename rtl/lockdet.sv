@@ -56,17 +56,19 @@ module lockdet (
 
     // PURSUIT OF A STATIC OFFSET
     // A lock lost on the side the null servo is correcting arms the next lock. After its hold,
-    // out-of-window cycles on that side are excused while the servo still corrects that side,
-    // until a frame ends without a step that way or the pursuit's cycles run out. An excused
-    // cycle neither counts toward the drop nor breaks a run of the other side.
-    logic        armed, armed_late, pursuit, pursuit_late;
+    // out-of-window cycles on that side are excused while the servo still corrects that side.
+    // The pursuit ends when a frame ends without a step that way, when 16 cycles in a row lie
+    // in the window after an excused one, or when its cycles run out. An excused cycle neither
+    // counts toward the drop nor breaks a run of the other side.
+    logic        armed, armed_late, pursuit, pursuit_late, offset_seen;
     logic [12:0] pursuit_left;
     logic        servo_side, excused, pursuit_over;
 
     assign servo_side = (late_side && correcting_late) || (early_side && correcting_early);
     assign excused = pursuit && (pursuit_late ? late_side && correcting_late : early_side && correcting_early);
     assign pursuit_over = pursuit_left == 13'd0
-                          || (frame_end && !(pursuit_late ? stepped_up : stepped_down));
+                          || (frame_end && !(pursuit_late ? stepped_up : stepped_down))
+                          || (offset_seen && !outside && inside_run == LOCK_CYCLES - 5'd1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -80,6 +82,7 @@ module lockdet (
             pursuit <= 1'b0;
             pursuit_late <= 1'b0;
             pursuit_left <= 13'd0;
+            offset_seen <= 1'b0;
         end else if (clear || !enable) begin
             lock <= 1'b0;
             mult <= 1'b0;
@@ -100,6 +103,7 @@ module lockdet (
                 pursuit <= armed;
                 pursuit_late <= armed_late;
                 pursuit_left <= PURSUIT_CYCLES;
+                offset_seen <= 1'b0;
                 armed <= 1'b0;
             end else begin
                 inside_run <= inside_run + 5'd1;
@@ -112,20 +116,25 @@ module lockdet (
             else if (pursuit)
                 pursuit_left <= pursuit_left - 13'd1;
 
+            if (outside)
+                inside_run <= 5'd0;
+            else if (inside_run != LOCK_CYCLES - 5'd1)
+                inside_run <= inside_run + 5'd1;
+
             if (!outside) begin
                 outside_run <= 3'd0;
-            end else if (!excused) begin
-                if (outside_run == DROP_CYCLES - 3'd1) begin
-                    // MULT falls with LOCK, so the narrow filter never sees an acquisition transient
-                    lock <= 1'b0;
-                    mult <= 1'b0;
-                    outside_run <= 3'd0;
-                    pursuit <= 1'b0;
-                    armed <= servo_side;
-                    armed_late <= late_side;
-                end else begin
-                    outside_run <= outside_run + 3'd1;
-                end
+            end else if (excused) begin
+                offset_seen <= 1'b1;
+            end else if (outside_run == DROP_CYCLES - 3'd1) begin
+                // MULT falls with LOCK, so the narrow filter never sees an acquisition transient
+                lock <= 1'b0;
+                mult <= 1'b0;
+                outside_run <= 3'd0;
+                pursuit <= 1'b0;
+                armed <= servo_side;
+                armed_late <= late_side;
+            end else begin
+                outside_run <= outside_run + 3'd1;
             end
         end
     end
