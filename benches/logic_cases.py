@@ -14,7 +14,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import logic_reference as reference  # noqa: E402
 from model import params as model_params  # noqa: E402
-from model.timedomain import COUNT_CYCLES, FRAME_CYCLES, SETTLE_CYCLES, Controls, Plant  # noqa: E402
+from model.timedomain import COUNT_CYCLES, FRAME_CYCLES, HOLD_CYCLES, SETTLE_CYCLES, Controls, Plant  # noqa: E402
 
 PERIOD_PS = 4000
 FB_WIDTH_PS = 500
@@ -833,4 +833,147 @@ async def null_lock_loss(dut):
             bench.check("holds_lock", bench.now["LOCK"] == 1, f"LOCK {bench.now['LOCK']} two frames on")
             bench.check("balance_kept", lcode(bench.now) in settled_codes(NULL_LEAK),
                         f"LCODE {lcode(bench.now)}, balance between {sorted(settled_codes(NULL_LEAK))}")
+    bench.finish()
+
+
+# STATIC OFFSET PAST THE WINDOW
+
+PURSUIT_WINDOW = 55e-12         # s, the smallest lock window
+PURSUIT_LEAK = 1.35e-6          # A, about 75 ps of narrow-mode offset, 3 DAC steps past that window
+PURSUIT_FRAMES = 8              # frames the lock detector may hold LOCK in one pursuit
+WEAK_DAC_STEP = 5e-9            # A a code, too little to bring that offset inside
+
+
+class RingScale:
+    """Ring frequency scale that a case can step while the loop runs."""
+
+    def __init__(self):
+        self.value = 1.0
+
+    def __call__(self, moment):
+        return self.value
+
+    def __str__(self):
+        return f"{self.value:g}, stepped by the case"
+
+
+def offset_params(sign, dac_step=None):
+    """Nominal loop with the smallest window and a narrow-mode leak past it, FB late for sign +1."""
+    params = model_params.nominal()
+    params.tau_w = PURSUIT_WINDOW
+    params.leak_narrow = [-sign * PURSUIT_LEAK] * model_params.NCODES
+    if dac_step is not None:
+        params.dac = [dac_step * code for code in range(-LCODE_END, LCODE_END + 1)]
+    return params
+
+
+class LockWatch:
+    """LOCK falls, LCODE and out-of-window cycles held with LOCK high, over a run."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.falls = []
+        self.held_outside = 0
+        self.before = None
+
+    def __call__(self, now):
+        cycle = self.bench.last_cycle
+        if self.before is not None and self.before["LOCK"] and not now["LOCK"]:
+            self.falls.append((self.bench.cycle, lcode(now)))
+        if now["LOCK"] and (cycle.early or cycle.late):
+            self.held_outside += 1
+        self.before = now
+
+
+async def pursued(dut, case, sign, dac_step=None, ring_scale=None):
+    """A part whose narrow-mode offset lies past the window, run from reset until LCODE stands 4 steps out.
+
+    Returns the bench, its watch and whether LCODE got there.
+    """
+    await clock(dut)
+    bench = Bench(dut, case, params=offset_params(sign, dac_step), ring_scale=ring_scale)
+    watch = LockWatch(bench)
+    await bench.start()
+    if not await bench.lock("first_lock"):
+        return bench, watch, False
+    cycles = await bench.run(6 * FRAME_CYCLES, until=lambda now: lcode(now) == 4 * sign, watch=watch)
+    bench.check("stepped_out", cycles is not None, f"LCODE {lcode(bench.now)} after {bench.cycle} cycles, {4 * sign:+d} wanted")
+    return bench, watch, cycles is not None
+
+
+@cocotb.test()
+async def offset_pursuit(dut):
+    for sign, label in ((1, "late"), (-1, "early")):
+        bench, watch, stepped = await pursued(dut, f"offset_pursuit_{label}", sign)
+        if stepped:
+            bench.check("one_loss_arms", [code for _, code in watch.falls] == [0],
+                        f"LOCK fell at {watch.falls} (cycle, LCODE)")
+            bench.check("held_past_window", watch.held_outside > 2 * FRAME_CYCLES,
+                        f"{watch.held_outside} out-of-window cycles with LOCK high")
+            await bench.run(3 * FRAME_CYCLES, watch=watch)
+            error = bench.last_cycle.phase_error
+            bench.check("keeps_lock", len(watch.falls) == 1 and bench.now["LOCK"] == 1,
+                        f"LOCK fell at {watch.falls}, LOCK {bench.now['LOCK']} three frames on at LCODE {lcode(bench.now)}")
+            bench.check("inside", sign * error < PURSUIT_WINDOW and sign * lcode(bench.now) >= 7,
+                        f"phase error {error * 1e12:+.1f} ps against a {PURSUIT_WINDOW * 1e12:.0f} ps window "
+                        f"at LCODE {lcode(bench.now)}")
+            bench.check("no_fail", bench.now["CAL_FAIL"] == 0, f"CAL_FAIL {bench.now['CAL_FAIL']}")
+        bench.finish()
+
+
+async def ring_step(bench, ring, scale, label):
+    """Move the ring's frequency by scale and check that LOCK and MULT fall within 20 cycles."""
+    held = bench.now["LOCK"] == 1
+    ring.value = scale
+    lost = await bench.run(20, until=lambda now: now["LOCK"] == 0)
+    bench.check(f"drops_{label}", held and lost is not None and bench.now["MULT"] == 0,
+                f"LOCK {int(held)} at the step, fell {lost} cycles after the ring moved to x{scale}, MULT {bench.now['MULT']}")
+
+
+@cocotb.test()
+async def offset_frequency_error(dut):
+    # a late offset pursued until the phase is inside, then a frequency error of either sign
+    for scale, label in ((0.7, "slow_ring"), (1.5, "fast_ring")):
+        ring = RingScale()
+        bench, watch, stepped = await pursued(dut, f"offset_frequency_error_{label}", 1, ring_scale=ring)
+        if stepped:
+            await bench.run(FRAME_CYCLES // 2, watch=watch)
+            await ring_step(bench, ring, scale, "inside")
+        bench.finish()
+
+    # a fast ring while the pursuit still holds the phase past the window: FB early, against the servo
+    ring = RingScale()
+    await clock(dut)
+    bench = Bench(dut, "offset_frequency_error_pursuit", params=offset_params(1), ring_scale=ring)
+    await bench.start()
+    if await bench.lock("first_lock"):
+        await bench.run(FRAME_CYCLES, until=lambda now: now["LOCK"] == 0)
+        if await bench.lock("relocks"):
+            await bench.run(HOLD_CYCLES + 16)
+            excused = await bench.run(FRAME_CYCLES, until=lambda now: now["LOCK"] == 1 and bench.last_cycle.late)
+            bench.check("held_past_window", excused is not None and bench.now["LOCK"] == 1,
+                        f"LOCK {bench.now['LOCK']} with a late cycle {excused} cycles after the hold")
+            await bench.run(8)
+            await ring_step(bench, ring, 1.5, "pursuit")
+    bench.finish()
+
+
+@cocotb.test()
+async def offset_end_code(dut):
+    bench, watch, stepped = await pursued(dut, "offset_end_code", 1, dac_step=WEAK_DAC_STEP)
+    if stepped:
+        reached = await bench.run((LCODE_END + 2) * FRAME_CYCLES, until=lambda now: lcode(now) == LCODE_END,
+                                  watch=watch)
+        falls = list(watch.falls)
+        # one loss arms the first pursuit, whose cycles run out once on the way
+        bench.check("held_to_end_code", reached is not None and len(falls) == 2 and falls[1][1] == PURSUIT_FRAMES,
+                    f"LCODE {lcode(bench.now)}, LOCK fell at {falls} (cycle, LCODE)")
+        if reached is not None:
+            error = bench.last_cycle.phase_error
+            lost = await bench.run(20, until=lambda now: now["LOCK"] == 0)
+            bench.check("drops_at_end_code", lost is not None and error > PURSUIT_WINDOW,
+                        f"LOCK fell {lost} cycles after LCODE reached {LCODE_END}, phase error {error * 1e12:+.1f} ps")
+            failed = await bench.run(3 * FRAME_CYCLES, until=lambda now: now["CAL_FAIL"] == 1)
+            bench.check("cal_fail", failed is not None and lcode(bench.now) == LCODE_END,
+                        f"CAL_FAIL {bench.now['CAL_FAIL']} at LCODE {lcode(bench.now)}")
     bench.finish()
