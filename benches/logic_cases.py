@@ -878,6 +878,8 @@ class LockWatch:
 
     def __call__(self, now):
         cycle = self.bench.last_cycle
+        if cycle is None:
+            raise RuntimeError("LOCK watched before any reference cycle ran")
         if self.before is not None and self.before["LOCK"] and not now["LOCK"]:
             self.falls.append((self.bench.cycle, lcode(now)))
         if now["LOCK"] and (cycle.early or cycle.late):

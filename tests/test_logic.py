@@ -1,11 +1,13 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import logic_cases  # noqa: E402
 import logic_reference as reference  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -223,3 +225,38 @@ def test_reset_testbench_covers_outputs_and_registers():
     assert '$display("OUT %0d flag %b", point, flag);' in text
     assert "dut.first.count = $random(seed);" in text
     assert "select" not in text.split("task show")[1].split("endtask")[0]
+
+
+# LOCK WATCH OF THE OFFSET CASES
+
+def watched(steps):
+    """LockWatch fed (LOCK, LSIGN, LMAG, early, late) a cycle; returns it."""
+    bench = SimpleNamespace(cycle=0, last_cycle=None)
+    watch = logic_cases.LockWatch(bench)
+    for lock, sign, magnitude, early, late in steps:
+        bench.cycle += 1
+        bench.last_cycle = SimpleNamespace(early=early, late=late)
+        watch({"LOCK": lock, "LSIGN": sign, "LMAG": magnitude})
+    return watch
+
+
+def test_lock_watch_known_answer():
+    watch = watched([(0, 0, 0, False, True), (1, 0, 0, False, True), (1, 0, 1, False, False), (0, 0, 1, True, False),
+                     (1, 1, 2, True, False), (1, 1, 2, False, True), (0, 1, 3, False, False)])
+    assert watch.falls == [(4, 1), (7, -3)]
+    assert watch.held_outside == 3
+
+
+def test_lock_watch_in_either_order():
+    assert watched([(1, 0, 0, False, False), (0, 0, 0, False, False)]).falls == [(2, 0)]
+    assert watched([(0, 0, 0, False, False), (1, 0, 0, False, False)]).falls == []
+    assert watched([(1, 0, 0, True, False), (1, 0, 0, False, False)]).held_outside == 1
+    assert watched([(1, 0, 0, False, False), (1, 0, 0, False, True)]).held_outside == 1
+
+
+def test_lock_watch_refuses_missing_input():
+    with pytest.raises(RuntimeError):
+        logic_cases.LockWatch(SimpleNamespace(cycle=0, last_cycle=None))({"LOCK": 1, "LSIGN": 0, "LMAG": 0})
+    watch = watched([(1, 0, 0, False, False)])
+    with pytest.raises(KeyError):
+        watch({"LSIGN": 0, "LMAG": 0})
