@@ -513,7 +513,7 @@ class Controller:
                 self.state = "locked"
                 self.lock = True
                 c.mult = True
-                self._hold = HOLD_CYCLES
+                self._hold = HOLD_CYCLES - 1    # the 256th cycle after MULT rises is the first one judged
                 self._pursuit = PURSUIT_CYCLES if self._armed else 0
                 self._pursued = self._armed
                 self._armed = 0

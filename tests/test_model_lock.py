@@ -1,3 +1,6 @@
+import random
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -45,9 +48,9 @@ class Detector:
         return None
 
     def lock_after_hold(self, kind="inside"):
-        """Raise LOCK, then run out the hold on cycles of one kind, which it ignores."""
+        """Raise LOCK, then run out the hold on cycles of one kind, which it ignores up to the 256th."""
         assert self.feed(["inside"] * LOCK_CYCLES) is None and self.lock
-        assert self.feed([kind] * HOLD_CYCLES, correcting=NEITHER) is None and self.lock
+        assert self.feed([kind] * (HOLD_CYCLES - 1), correcting=NEITHER) is None and self.lock
 
 
 def armed(side):
@@ -219,7 +222,7 @@ def test_end_code_drops_lock():
     # the first pursuit runs out of cycles at code 8 (8,192 after the hold of the lock at 339),
     # and the loss arms the next lock, which takes the code to 15
     losses = [k for k in range(1, len(record.lock)) if record.lock[k - 1] and not record.lock[k]]
-    assert losses[:2] == [322, 339 + HOLD_CYCLES + PURSUIT_CYCLES + DROP_CYCLES + 1]
+    assert losses[:2] == [322, 339 + HOLD_CYCLES + PURSUIT_CYCLES + DROP_CYCLES]
     assert record.lcode[losses[1]] == 8
     reached = record.lcode.index(LCODE_LIMIT)
     assert reached == 15438 and all(record.lock[8815:reached])
@@ -254,5 +257,81 @@ def test_frequency_error_on_the_pursued_side_is_held_no_longer_than_the_pursuit(
     # the ring at 30 % of its speed: FB late on the side the servo is correcting, so the loss is
     # masked until the pursuit's cycles run out, 8,192 after the hold of the lock at 339
     lost, controller = frequency_run(0.3)
-    assert 2000 + lost - 1 == 339 + HOLD_CYCLES + PURSUIT_CYCLES + DROP_CYCLES
+    assert 2000 + lost == 339 + HOLD_CYCLES + PURSUIT_CYCLES + DROP_CYCLES
     assert controller.controls.lcode == 8
+
+
+# AGAINST THE RTL
+
+ROOT = Path(__file__).resolve().parent.parent
+SYNCHRONISER = 2                # REF edges from a lockwin level to the detector's decision
+INSIDE = (0, 0, 0, 1)           # early, late, early0, late0
+OUT_LATE = (0, 1, 0, 1)
+OUT_EARLY = (1, 0, 1, 0)
+
+
+def rule_stimulus(side, seed):
+    """Locks lost on one side, pursuits to the cap and to the end code, then a random tail of mixed runs."""
+    out_side = OUT_LATE if side == "late" else OUT_EARLY
+    cycles = [INSIDE] * 20 + [out_side] * 300
+    for _ in range(3):
+        cycles += [INSIDE] * 20 + [out_side] * 9000
+    for _ in range(6):
+        cycles += [INSIDE] * 20 + [out_side] * 300
+    generator = random.Random(seed)
+    while len(cycles) < 40000:
+        run = generator.choice([INSIDE, OUT_LATE, OUT_EARLY, None])
+        for _ in range(generator.randint(1, 400)):
+            cycles.append(run or tuple(int(generator.random() < 0.3) for _ in range(4)))
+    return cycles
+
+
+def model_rule(cycles):
+    """LOCK, LCODE and the servo's failure after each cycle, from the controller's detector and servo."""
+    controller = Controller(Plant(nominal()), band_override=10, track=False)
+    controller.state = "acquire"
+    rows = []
+    for early, late, early0, late0 in cycles:
+        locked = controller.lock
+        seen = Cycle(fb_times=[], early=bool(early), late=bool(late), phase_error=0.0, vctrl=0.35,
+                     early0=bool(early0), late0=bool(late0))
+        correcting = controller.correcting(seen) if locked else NEITHER
+        step = controller._null(seen) if locked else None
+        controller._sequence(seen, correcting, step)
+        rows.append((int(controller.lock), controller.controls.lcode, int(controller.null_fail)))
+    return rows, controller
+
+
+def rtl_rule(cycles, folder):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} is not on PATH")
+    binary = folder / "rule.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests" / "cases" / "lock_rule_tb.sv"),
+                    str(ROOT / "rtl" / "lockdet.sv"), str(ROOT / "rtl" / "nullservo.sv")], check=True)
+    (folder / "stimulus.txt").write_text("".join(f"{e}{l}{e0}{l0}\n" for e, l, e0, l0 in cycles))
+    done = subprocess.run(["vvp", "-n", str(binary), f"+cycles={len(cycles)}"], cwd=folder, capture_output=True,
+                          text=True, check=True)
+    rows = []
+    for line in done.stdout.splitlines():
+        if line.startswith("CYCLE "):
+            _, _, lock, sign, magnitude, fail = line.split()
+            rows.append((int(lock), -int(magnitude) if sign == "1" else int(magnitude), int(fail)))
+    if len(rows) != len(cycles):
+        raise RuntimeError(f"the RTL gave {len(rows)} cycles of {len(cycles)}")
+    return rows
+
+
+@pytest.mark.parametrize("side, seed", [("late", 1), ("early", 2)])
+def test_model_follows_the_rtl_cycle_for_cycle(side, seed, tmp_path):
+    cycles = rule_stimulus(side, seed)
+    rtl = rtl_rule(cycles, tmp_path)
+    # the RTL's synchronisers start at zero, which reads as two in-window cycles
+    model, controller = model_rule([INSIDE[:2] + (0, 0)] * SYNCHRONISER + cycles)
+    model = model[:len(cycles)]
+    differ = [(k, ours, theirs) for k, (ours, theirs) in enumerate(zip(model, rtl)) if ours != theirs]
+    assert differ == []
+    # the run reached what it is meant to compare: pursuits, the end code and the servo's failure
+    end = LCODE_LIMIT if side == "late" else -LCODE_LIMIT
+    assert controller.excused > PURSUIT_CYCLES and end in [code for _, code, _ in rtl]
+    assert rtl[-1][2] == 1 and controller.lock_losses >= 10
