@@ -839,7 +839,7 @@ async def null_lock_loss(dut):
 # STATIC OFFSET PAST THE WINDOW
 
 PURSUIT_WINDOW = 55e-12         # s, the smallest lock window
-PURSUIT_LEAK = 1.35e-6          # A, about 75 ps of narrow-mode offset, 3 DAC steps past that window
+PURSUIT_LEAK = 1.35e-6          # A, about 75 ps of narrow-mode offset, four DAC steps past that window
 PURSUIT_FRAMES = 8              # frames the lock detector may hold LOCK in one pursuit
 WEAK_DAC_STEP = 5e-9            # A a code, too little to bring that offset inside
 
