@@ -30,7 +30,6 @@ class Detector:
     def __init__(self):
         self.controller = Controller(Plant(nominal()), band_override=10, track=False)
         self.controller.state = "acquire"
-        self.cycles = 0
 
     @property
     def lock(self):
@@ -42,7 +41,6 @@ class Detector:
         for count, kind in enumerate(kinds, 1):
             was_locked = self.controller.lock
             self.controller._sequence(cycle(kind), correcting if was_locked else NEITHER, steps.get(count))
-            self.cycles += 1
             if was_locked and not self.controller.lock:
                 return count
         return None
