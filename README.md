@@ -168,12 +168,26 @@ so it adds nothing in acquisition. LCODE is cleared by reset alone and kept thro
 and override writes and tracker steps. A step asked past either end keeps the end code and sets
 CAL_FAIL.
 
+On a part whose leak puts the static offset past the lock window, the normal drop rule would end
+every lock before the servo finishes a frame. A lock lost on the side that the servo is correcting
+(its running count leans that way, LCODE can still step that way and the servo has not set
+CAL_FAIL) therefore arms the next lock. After that lock's hold, out-of-window cycles on that side
+are excused while the servo still corrects that side. They neither count toward the drop nor break
+a run of the other side, so four cycles in a row on the other side still drop LOCK. The pursuit
+ends at a frame end with no step that way, after 16 in-window cycles in a row once a cycle has been
+excused, or 8,192 cycles after the hold, whichever comes first, and the normal rule then applies.
+A register write or a restart disarms it. A phase or frequency step on the armed side is thus
+held for at most eight frames. The model's Controller follows the same rule, and a test runs the
+lock detector and servo RTL against it cycle for cycle on random stimulus.
+
 The logic bench (`make logic`) runs the RTL in Icarus under cocotb around the time-domain model,
 one reference period a step: FB edges, EARLY, LATE, EARLY0 and LATE0 and the comparator's decisions come from the
 model. Its cases cover a cold start at each divide ratio, the band override from the start
 and set, changed and cleared while locked, a DIV write while locked, the refused DIV value, the tracker on and off and following a slow drift of n, a loss of
 lock, a comparator offset, a calibration that can't succeed, and for the null a leak step while
-locked, a leak beyond the DAC's range, a DIV write and a lock loss after the servo has settled. A reset test starts every flop of
+locked, a leak beyond the DAC's range, a DIV write and a lock loss after the servo has settled, an
+offset past the window pursued in both directions, a frequency error during and after a pursuit,
+and a pursuit that ends at an end code. A reset test starts every flop of
 the RTL from unknown and from eight random states and counts unknown outputs after reset. Every
 case also fails if BAND moves while LOCK is held, or if START is high or RSTN low while the pump is on.
 
