@@ -444,3 +444,11 @@ Control logic and model
   on one seed's DAC deck at ff and -40 °C, and its own DC bench needed rshunt at 1e9. The first
   sizing, which converged at every corner's own temperature in the seeds bench, is the one in
   the design.
+- **Every lock started a pursuit.** A first lock rule for an offset past the window pursued the
+  offset on every lock and ended after 16 in-window cycles. It still dropped tt seed 3, whose
+  narrow-mode offset builds over R1·C1 and left the window 126 cycles after the hold, and it could
+  hide a phase hit on a good part, because a noiseless frame count is one-sided. Only a loss on the
+  servo's side now arms a pursuit, and in-window cycles end it only after it has excused one.
+- **Model hold one cycle long.** The model's lock hold ignored 256 cycles after LOCK rose and the
+  logic's 255, found by running the RTL against the model on random stimulus. The model's hold now
+  ends on the 256th cycle after MULT rises, and a test compares the two cycle for cycle.
