@@ -298,11 +298,17 @@ parts broke several of them. The rows below give the fix of each case and the ru
        multiplier's sizing for mismatch is not in the design. A stacked-mirror multiplier cut the
        seeded leak to 20.5 ps of offset at ss, but its operating points did not converge at ff and
        its sense loop lost half its gain (pending row vcm_offset). On the present multiplier the
-       seeded leak reaches several µA, past the DAC's range, at tt and ff.
+       seeded leak reaches several µA, past the DAC's range, at tt and ff. Because sizing has not
+       reached the budget, the lock detector keeps LOCK and MULT while the servo still steps
+       toward an offset past the window, after a loss on that side, for at most eight frames.
      - The seeds bench puts five seeds of pump, bias, multiplier, leak DAC and detector through
        the model at N = 14 and 16 at every corner-end: cold start, offset before and after the
        null, end codes and, at ss, the temperature ramps (rows seeds_*). The vcm bench prints
-       each seed's leak at every code and offset_before_null_ps at ss and ff.
+       each seed's leak at every code and offset_before_null_ps at ss and ff. With the lock rule
+       the seeds within the DAC's range settle (tt seeds 3 and 5 in 2.2 to 5.9 µs, every ss
+       seed within 1.28 µs), and the four tt and eight ff runs past it end at an end code with
+       CAL_FAIL (seeds bench on commit 0d73ad3, model). Logic bench cases pursue an offset past
+       the window both ways, and a test runs the RTL against the model's rule cycle for cycle.
    * - S2
      - The calibration trims the replica bank while the loop uses its own multiplier, so R1·C1
        after calibration reads +47 to +80 % on seeded parts.
