@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import cal_netlist
+import null
 import spicerun
 from measure import MeasureError, _checked, worst_abs
 from spicerun import SimulationError, corner_param, header_text, netlist_text, run_deck, work_folder
@@ -27,8 +28,6 @@ RING_PULSES = ((1e-9, 100e-12), (21e-9, 1e-9))
 RING_STOP = 41e-9
 CODE_BITS = ["NCODE4", "NCODE3", "NCODE2", "NCODE1", "NCODE0"]
 OFFSET_SEEDS = (1, 2, 3, 4, 5)
-OFFSET_CODES = (12, 31)
-SMALLEST_PUMP = 7 * 9e-6  # N = 14, before the 1/rscale of the replica
 FLOOR_PUMP = 55e-6  # N = 14 with Ip*R1 at -12 %
 CODES = 32
 # Starting point of the seeded parts' operating points (nominal part at tt): without it the
@@ -37,6 +36,10 @@ CODES = 32
 START = ".nodeset v(IBV)=0.3 v(xvcm.pb)=0.43 v(xvcm.g)=0.28 v(xvcm.y)=0.48 v(xvcm.s)=0.25 v(xvcm.vb1)=0.46 v(xvcm.sr)=0.25\n"
 SOLVED_CODES = (0, 1, 2, 4, 8, 16, 31)
 SUM_TOLERANCE = 2e-9
+# Static-offset null: the leak DAC's code inputs and its signed codes, LSIGN 0 sourcing into VX
+DAC_BITS = ["LSIGN", "LMAG3", "LMAG2", "LMAG1", "LMAG0"]
+LCODES = null.CODES
+NULL_SHUNT = 1e9  # ohm from every node, the last form of the null deck
 N_FIXED = 10.5
 N_STEP = 0.75
 N_TARGET = 19.5  # n that puts R1*C1 at T/(2K) with nominal passives
@@ -58,6 +61,12 @@ SWITCH_SETTLE = 25e-9
 
 def note(text):
     print(text, file=sys.stderr)
+
+
+def failed_run(problem):
+    """A failed run named by its log alone: ngspice's messages quoted in the bench's output would void its run."""
+    text = str(problem)
+    return text.split(".log: ", 1)[0] + ".log" if ".log: " in text else text
 
 
 # MEASUREMENTS
@@ -269,6 +278,118 @@ def worst_step(leaks):
     return float(steps.flat[np.argmax(np.abs(steps))])
 
 
+def signed_worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to take the worst of")
+    return float(values.flat[np.argmax(np.abs(values))])
+
+
+def null_codes(total):
+    """Codes that the servo settles between from its reset code 0, for the total current into VX at each LCODE.
+
+    A total out of VX (negative) makes the pump source more, so UP leads and the servo raises LCODE,
+    and a total into VX lowers it. The servo then toggles between the last code of the starting sign
+    and the first code past the turn, or stops at an end code that still points outward. The
+    residual is the total at the worse of the two codes, A into VX.
+    """
+    total = np.asarray(total, dtype=float)
+    if total.shape != (len(LCODES),):
+        raise MeasureError(f"{total.size} totals, not one for each of the {len(LCODES)} codes")
+    if not np.all(np.isfinite(total)):
+        raise MeasureError("a total current is not finite")
+    index = LCODES.index(0)
+    sign = np.sign(total[index])
+    if sign == 0:
+        return null.Settled(0, 0, 0.0, False)
+    step = 1 if sign < 0 else -1
+    while 0 <= index + step < len(LCODES) and np.sign(total[index + step]) == sign:
+        index += step
+    following = index + step
+    if not 0 <= following < len(LCODES):
+        return null.Settled(LCODES[index], LCODES[index], float(total[index]), True)
+    if total[following] == 0:
+        return null.Settled(LCODES[following], LCODES[following], 0.0, False)
+    low, high = sorted((index, following))
+    worse = max((low, high), key=lambda point: abs(total[point]))
+    return null.Settled(LCODES[low], LCODES[high], float(total[worse]), False)
+
+
+def null_points(own, codes):
+    """(NCODE, LCODE) points of a seed's null deck in solving order.
+
+    Every LCODE at NCODE own, then the code of codes farthest from own at the first LCODE, which
+    checks the sum of null_totals.
+    """
+    first, last = codes
+    if not first <= own <= last or first == last:
+        raise MeasureError(f"code {own} is not inside codes {first} to {last}")
+    farthest = first if own - first >= last - own else last
+    return [(own, lcode) for lcode in LCODES] + [(farthest, LCODES[0])]
+
+
+def printed_totals(log, points):
+    """{(NCODE, LCODE): A into VX} of the lines 'null NCODE LCODE AMPS' of a run, each point exactly once."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != "null":
+            continue
+        try:
+            if len(words) != 4:
+                raise ValueError
+            point, amps = (int(words[1]), int(words[2])), float(words[3])
+        except ValueError as problem:
+            raise MeasureError(f"a garbled total: {line.strip()}") from problem
+        if point in found:
+            raise MeasureError(f"point {point} was printed twice")
+        if point not in points or not np.isfinite(amps):
+            raise MeasureError(f"point {point} is not one of the run's or not finite")
+        found[point] = amps
+    if len(found) != len(points):
+        raise MeasureError(f"the run printed {len(found)} of {len(points)} totals")
+    return found
+
+
+def null_totals(found, leaks, own, codes):
+    """Total current into VX (A) at every LCODE for each NCODE of codes first to last, as rows.
+
+    found holds a seed's null deck points, and leaks its multiplier's leak at each of the 32 codes.
+    The multiplier and the DAC meet only at held nodes, so each row is the row at NCODE own moved by
+    the multiplier's change of leak. The check point of null_points must agree with that sum within
+    SUM_TOLERANCE.
+    """
+    leaks = np.asarray(leaks, dtype=float)
+    if leaks.shape != (CODES,) or not np.all(np.isfinite(leaks)):
+        raise MeasureError(f"the leaks need {CODES} finite codes")
+    points = null_points(own, codes)
+    missing = [point for point in points if point not in found]
+    if missing:
+        raise MeasureError(f"{len(missing)} of the null deck's points are missing")
+    first, last = codes
+    base = np.array([found[(own, lcode)] for lcode in LCODES])
+    rows = np.array([base + leaks[code] - leaks[own] for code in range(first, last + 1)])
+    check, lcode = points[-1]
+    summed = rows[check - first][LCODES.index(lcode)]
+    if abs(summed - found[points[-1]]) > SUM_TOLERANCE:
+        raise MeasureError(f"NCODE {check} at LCODE {lcode} reads {found[points[-1]] * 1e9:+.2f} nA solved and "
+                           f"{summed * 1e9:+.2f} nA as the sum")
+    return rows
+
+
+def shunted_terminals(text):
+    """Shunts that the VX source feeds in a deck with rshunt: its own, and one a channel terminal on VX of each cell."""
+    count = 1
+    for ports, body in cal_netlist.subcircuits(text).values():
+        pin = ports[0].lower()
+        for line in body:
+            words = line.split("$")[0].split()
+            if words and words[0][0].upper() == "N":
+                count += (words[1].lower() == pin) + (words[3].lower() == pin)
+    return count
+
+
 def code_commands(vdd, fresh):
     """Control lines that solve the operating point at SOLVED_CODES and then with MULT low, printing the VX current.
 
@@ -299,10 +420,10 @@ def printed_leaks(log):
     return np.array([found[point] for point in range(len(SOLVED_CODES) + 1)])
 
 
-def seeded_lines(seed):
-    """The vcm with the offsets of one seed, from the cell's own stream; None is nominal."""
-    stream = None if seed is None else (seed, spicerun.LEAF_CELLS.index("vcm"))
-    text, _ = cal_netlist.flat_cell(cal_netlist.leaf_text(["vcm"]), "vcm", stream)
+def seeded_lines(seed, cell="vcm"):
+    """A cell with the offsets of one seed, from the cell's own stream; None is nominal."""
+    stream = None if seed is None else (seed, spicerun.LEAF_CELLS.index(cell))
+    text, _ = cal_netlist.flat_cell(cal_netlist.leaf_text([cell]), cell, stream)
     return text
 
 
@@ -315,7 +436,7 @@ def seeded_sweep_run(seed):
     try:
         log, _ = run_deck(deck, folder, "op", commands=code_commands(corner_param("vdd"), False))
     except SimulationError as problem:
-        note(f"seed {seed}: code sweep solved again from scratch at every point after: {problem}")
+        note(f"seed {seed}: code sweep solved again from scratch at every point after {failed_run(problem)}")
         log, _ = run_deck(deck, folder, "fresh", commands=code_commands(corner_param("vdd"), True))
     # vx#branch flows from VX through the source, so it is the current that the vcm puts into VX
     return leak_table(printed_leaks(log))
@@ -330,6 +451,72 @@ def seeded_ratio_run(seed, code):
     current = -(data["real(i(vx))"] + 1j * data["imag(i(vx))"])
     _, capacitance = series_model(data["frequency"], np.ones_like(current), current, 1e6)
     return capacitance / (CA * corner_param("cscale"))
+
+
+def null_deck(seed, point, shunt=None):
+    """The seed's multiplier and leak DAC in narrow mode at one (NCODE, LCODE) point, VX held at VMID.
+
+    Both cells sit on one IBV, which an ideal buffer copies from its diode, because with the diode on
+    IBV itself the operating point at LCODE 0 ended in "trouble with node ibv" at ff and -40 C.
+    """
+    ncode, lcode = point
+    bits = [(ncode >> (4 - index)) & 1 for index in range(5)]
+    lines = ["VDD VDD 0 {vdd}",
+             "IBV 0 IBVREF 2u",
+             "NBIAS IBVREF IBVREF 0 0 nmos_lvt nfin=2 l=40n",
+             "EIBV IBV 0 IBVREF 0 1",
+             "VMULT MULT 0 {vdd}",
+             "VCALSEL CALSEL 0 0"]
+    lines += [f"V{name} {name} 0 {{vdd*{bit}}}" for name, bit in zip(CODE_BITS, bits)]
+    lines += [f"V{name} {name} 0 {{vdd*{bit}}}" for name, bit in zip(DAC_BITS, null.code_bits(lcode))]
+    lines += ["XVCM VX " + " ".join(CODE_BITS) + " MULT CALSEL IBV VDD 0 vcm",
+              "XDAC VX " + " ".join(DAC_BITS) + " MULT CALSEL IBV VDD 0 leakdac",
+              ".nodeset v(IBVREF)=0.3",
+              f"VX VX 0 {VMID}"]
+    if shunt:
+        lines.append(f".option rshunt={shunt:g}")
+    cells = seeded_lines(seed) + seeded_lines(seed, "leakdac")
+    return header_text() + cells + "\n".join(lines) + "\n.op\n", cells
+
+
+def null_commands(vdd, points, fresh):
+    """Control lines that print the current into VX at each point, the first solved by the deck's own .op."""
+    commands = []
+    for index, (ncode, lcode) in enumerate(points):
+        if index:
+            bits = [(ncode >> (4 - bit)) & 1 for bit in range(5)] + null.code_bits(lcode)
+            commands += [f"alter V{name} dc={vdd * bit:.4f}" for name, bit in zip(CODE_BITS + DAC_BITS, bits)]
+            commands += ["reset"] if fresh else []
+            commands.append("op")
+        commands.append(f"echo null {ncode} {lcode} $&vx#branch")
+    return commands
+
+
+def seeded_null_run(seed, own, codes):
+    """Current into VX of a seed's multiplier and leak DAC at the points of null_points, {(NCODE, LCODE): A}.
+
+    The points are solved from the previous one's solution, then from scratch at every point if that
+    fails, and last with every node shunted by NULL_SHUNT, whose currents out of VX are added back.
+    """
+    points = null_points(own, codes)
+    vdd = corner_param("vdd")
+    folder = work_folder(f"vcm_null_seed{seed}")
+    forms = (("null", False, None), ("null_fresh", True, None), ("null_shunted", False, NULL_SHUNT))
+    for attempt, (name, fresh, shunt) in enumerate(forms):
+        deck, cells = null_deck(seed, points[0], shunt)
+        try:
+            log, _ = run_deck(deck, folder, name, commands=null_commands(vdd, points, fresh))
+            break
+        except SimulationError:
+            # The failed run's messages stay in its log, because quoted here they would void the bench's run.
+            if attempt == len(forms) - 1:
+                raise SimulationError(f"seed {seed}: the null deck failed in every form ({folder / name}.log)") from None
+            note(f"seed {seed}: the null deck failed ({folder / name}.log), so it is solved again as {forms[attempt + 1][0]}")
+    found = printed_totals(log, points)
+    if shunt:
+        lost = shunted_terminals(cells) * VMID / shunt
+        found = {point: amps + lost for point, amps in found.items()}
+    return found
 
 
 def r1_run():
@@ -456,8 +643,13 @@ def switch_run():
 
 def main():
     started = time.time()
+    cpu = os.times()
     cscale = corner_param("cscale")
-    jobs = {
+    own_code = corner_code(corner_param("rscale"), cscale)
+    judged = code_range(own_code)
+    # the null decks first, because they are the longest
+    jobs = {f"null{seed}": (seeded_null_run, seed, own_code, judged) for seed in OFFSET_SEEDS}
+    jobs |= {
         "ac0": (ac_run, "code0", 0, 1), "ac12": (ac_run, "code12", 12, 1),
         "ac31": (ac_run, "code31", 31, 1), "acm0": (ac_run, "mult0", 12, 0),
         "leak": (leak_run, "mult1", 1), "leakm0": (leak_run, "mult0", 0),
@@ -470,7 +662,6 @@ def main():
         "holdramp": (hold_run, "ramp", HOLD_RAMPS, True, HOLD_RAMP_STOP, [(start, end) for start, end, _ in HOLD_RAMPS]),
         "switch": (switch_run,),
     }
-    own_code = corner_code(corner_param("rscale"), cscale)
     jobs.update({f"sweep{seed}": (seeded_sweep_run, seed) for seed in OFFSET_SEEDS})
     jobs.update({f"ratio{seed}": (seeded_ratio_run, seed, own_code) for seed in OFFSET_SEEDS})
     # Pin the init folder once, because run_deck rewrites it on every call and a parallel run can read it half written
@@ -489,7 +680,6 @@ def main():
 
     # Leaks are currents into VX, so a positive one moves FB early
     leaks = np.array([results[f"sweep{seed}"][0] for seed in OFFSET_SEEDS])
-    judged = code_range(own_code)
     note(f"mismatch: vcm offsets from stream (seed, {spicerun.LEAF_CELLS.index('vcm')}), seeds "
          f"{OFFSET_SEEDS[0]} to {OFFSET_SEEDS[-1]}, delvtrand of {cal_netlist.SIGMA * 1e3:g} mV on every instance")
     for seed, row in zip(OFFSET_SEEDS, leaks):
@@ -498,8 +688,23 @@ def main():
              f"n {results[f'ratio{seed}']:.3f} at code {own_code}")
     note(f"offset before the null judged over codes {judged[0]} to {judged[1]}, around code {own_code} "
          f"that the corner's passives ask for, at Ip {FLOOR_PUMP * 1e6:.0f} uA")
-    pump = SMALLEST_PUMP / corner_param("rscale")
-    offsets = [static_offset(row[code], pump) for row in leaks for code in OFFSET_CODES]
+
+    # Static-offset null: the servo's codes and the offset at the worse of the two, by code and seed
+    note(f"null: leakdac offsets from stream (seed, {spicerun.LEAF_CELLS.index('leakdac')}), both cells on one IBV, "
+         f"MULT high, VX at {VMID} V, offsets at Ip {FLOOR_PUMP * 1e6:.0f} uA")
+    after = []
+    for seed, row in zip(OFFSET_SEEDS, leaks):
+        found = results[f"null{seed}"]
+        totals = null_totals(found, row, own_code, judged)
+        note(f"seed {seed}: leak plus DAC into VX at code {own_code} by LCODE {LCODES[0]} to {LCODES[-1]}, nA: "
+             + " ".join(f"{found[(own_code, lcode)] * 1e9:+.0f}" for lcode in LCODES))
+        settled = [null_codes(total) for total in totals]
+        offsets = [static_offset(settle.residual, FLOOR_PUMP) for settle in settled]
+        note(f"seed {seed}: LCODE settles between, by code {judged[0]} to {judged[1]}: "
+             + " ".join(f"{settle.low}/{settle.high}{' (end)' if settle.outward else ''}" for settle in settled))
+        note(f"seed {seed}: offset after the null, ps: " + " ".join(f"{offset * 1e12:+.1f}" for offset in offsets)
+             + f", worst {signed_worst(offsets) * 1e12:+.1f}")
+        after += offsets
 
     steps, step_swing = results["holdstep"]
     ramps, ramp_swing = results["holdramp"]
@@ -532,7 +737,7 @@ def main():
         "preset_settle_ns": results["preset"] * 1e9,
         "vx_ring_mv": results["ring"][0] * 1e3,
         "vx_settle_ns": results["ring"][1] * 1e9,
-        "vcm_offset_ps": offsets[int(np.argmax(np.abs(offsets)))] * 1e12,
+        "vcm_offset_ps": signed_worst(after) * 1e12,
         "offset_before_null_ps": worst_offset(leaks, judged, FLOOR_PUMP) * 1e12,
         "leak_step_na": worst_step(leaks) * 1e9,
         "acq_c_err_pct": hold_errors[np.argmax(np.abs(hold_errors))],
@@ -542,12 +747,15 @@ def main():
         if not np.isfinite(value):
             raise SimulationError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
-    note(f"vcm bench at {spicerun.corner_name()}: {time.time() - started:.0f} s wall")
+    done = os.times()
+    spent = sum(done[:4]) - sum(cpu[:4])
+    note(f"vcm bench at {spicerun.corner_name()}: {time.time() - started:.0f} s wall, "
+         f"{spent / 60:.1f} CPU-minutes (ngspice and Python)")
 
 
 if __name__ == "__main__":
     try:
         main()
     except (SimulationError, MeasureError, cal_netlist.NetlistError, ValueError) as problem:
-        note(f"vcm bench failed: {problem}")
+        note(f"vcm bench failed: {failed_run(problem)}")
         sys.exit(1)

@@ -359,3 +359,178 @@ def test_worst_step_reads_from_the_lower_code_up():
 def test_worst_step_rejects_bad_input(leaks):
     with pytest.raises(ValueError):
         vcm.worst_step(leaks)
+
+
+# STATIC-OFFSET NULL
+
+UA = 1e-6
+
+
+def dac_totals(leak, lsb=0.1 * UA):
+    """Leak plus an ideal DAC of lsb a code, at LCODE -15 to 15."""
+    return leak + lsb * np.arange(-15, 16)
+
+
+@pytest.mark.parametrize("leak, settled", [
+    (-1.234 * UA, (12, 13, 66e-9)),       # out of VX, so the servo raises LCODE; the higher code is worse
+    (-1.266 * UA, (12, 13, -66e-9)),      # the lower code is worse
+    (0.43 * UA, (-5, -4, -70e-9)),        # into VX, so the servo lowers LCODE
+    (0.47 * UA, (-5, -4, 70e-9)),
+])
+def test_null_codes_settle_at_the_turn(leak, settled):
+    found = vcm.null_codes(dac_totals(leak))
+    assert (found.low, found.high) == settled[:2]
+    assert found.residual == pytest.approx(settled[2], abs=1e-12)
+    assert not found.outward
+
+
+@pytest.mark.parametrize("leak, end, residual", [(-2 * UA, 15, -0.5 * UA), (2.2 * UA, -15, 0.7 * UA)])
+def test_null_codes_stop_at_an_end_code(leak, end, residual):
+    found = vcm.null_codes(dac_totals(leak))
+    assert (found.low, found.high, found.outward) == (end, end, True)
+    assert found.residual == pytest.approx(residual, abs=1e-12)
+
+
+def test_null_codes_hold_on_an_exact_zero():
+    found = vcm.null_codes(dac_totals(-0.3 * UA))
+    assert (found.low, found.high, found.residual, found.outward) == (3, 3, 0.0, False)
+
+
+def test_null_codes_walk_from_the_reset_code():
+    # a second turn at -12 is never reached, because the servo starts at 0 and the total there is negative
+    total = dac_totals(-0.26 * UA)
+    total[:4] = 0.5 * UA
+    found = vcm.null_codes(total)
+    assert (found.low, found.high) == (2, 3)
+    assert found.residual == pytest.approx(-0.06 * UA)
+
+
+@pytest.mark.parametrize("total", [np.zeros(30), np.zeros(32), np.where(np.arange(31) == 20, np.nan, 1e-7)])
+def test_null_codes_reject_bad_input(total):
+    with pytest.raises(ValueError):
+        vcm.null_codes(total)
+
+
+@pytest.mark.parametrize("own, codes, check", [(12, (7, 17), (7, -15)), (2, (0, 7), (7, -15)),
+                                               (29, (24, 31), (24, -15))])
+def test_null_points_sweep_lcode_at_the_own_code_then_check(own, codes, check):
+    points = vcm.null_points(own, codes)
+    assert points[:31] == [(own, lcode) for lcode in range(-15, 16)]
+    assert points[31:] == [check]
+
+
+@pytest.mark.parametrize("own, codes", [(6, (7, 17)), (18, (7, 17)), (7, (7, 7))])
+def test_null_points_reject_a_code_outside(own, codes):
+    with pytest.raises(ValueError):
+        vcm.null_points(own, codes)
+
+
+def test_null_commands_alter_both_codes_after_the_first_point():
+    points = [(12, -15), (12, -14), (7, 5)]
+    commands = vcm.null_commands(0.7, points, False)
+    assert commands[0] == "echo null 12 -15 $&vx#branch"
+    # NCODE 12 is 01100, LCODE -14 sinks 14 (LSIGN 1, 1110), LCODE 5 sources 5 (0, 0101)
+    assert commands[1:11] == ["alter VNCODE4 dc=0.0000", "alter VNCODE3 dc=0.7000", "alter VNCODE2 dc=0.7000",
+                              "alter VNCODE1 dc=0.0000", "alter VNCODE0 dc=0.0000", "alter VLSIGN dc=0.7000",
+                              "alter VLMAG3 dc=0.7000", "alter VLMAG2 dc=0.7000", "alter VLMAG1 dc=0.7000",
+                              "alter VLMAG0 dc=0.0000"]
+    assert commands[11:13] == ["op", "echo null 12 -14 $&vx#branch"]
+    assert commands[13:23] == ["alter VNCODE4 dc=0.0000", "alter VNCODE3 dc=0.0000", "alter VNCODE2 dc=0.7000",
+                               "alter VNCODE1 dc=0.7000", "alter VNCODE0 dc=0.7000", "alter VLSIGN dc=0.0000",
+                               "alter VLMAG3 dc=0.0000", "alter VLMAG2 dc=0.7000", "alter VLMAG1 dc=0.0000",
+                               "alter VLMAG0 dc=0.7000"]
+    fresh = vcm.null_commands(0.7, points, True)
+    assert fresh.count("reset") == fresh.count("op") == 2
+    assert [line for line in fresh if line != "reset"] == commands
+
+
+def test_printed_totals_reads_every_point():
+    points = vcm.null_points(12, (7, 17))
+    found = vcm.printed_totals((CASES / "vcm_null_ok.log").read_text(), points)
+    assert found[(12, -15)] == pytest.approx(-2.734 * UA)
+    assert found[(12, 13)] == pytest.approx(0.066 * UA)
+    assert found[(7, -15)] == pytest.approx(-2.784 * UA)
+
+
+@pytest.mark.parametrize("name", ["vcm_null_missing.log", "vcm_null_garbled.log"])
+def test_printed_totals_reject_a_missing_or_garbled_point(name):
+    with pytest.raises(ValueError):
+        vcm.printed_totals((CASES / name).read_text(), vcm.null_points(12, (7, 17)))
+
+
+@pytest.mark.parametrize("extra", ["null 12 4 1.0E-08\n", "null 13 4 1.0E-08\n", "null 12 4 nan\n"])
+def test_printed_totals_reject_a_repeated_or_foreign_point(extra):
+    text = (CASES / "vcm_null_ok.log").read_text()
+    with pytest.raises(ValueError):
+        vcm.printed_totals(text + extra, vcm.null_points(12, (7, 17)))
+
+
+def case_totals():
+    """The ok case's totals and a multiplier whose leak rises 10 nA a code."""
+    points = vcm.null_points(12, (7, 17))
+    found = vcm.printed_totals((CASES / "vcm_null_ok.log").read_text(), points)
+    return found, 10e-9 * np.arange(32)
+
+
+def test_null_totals_move_the_own_row_by_the_leak():
+    found, leaks = case_totals()
+    rows = vcm.null_totals(found, leaks, 12, (7, 17))
+    assert rows.shape == (11, 31)
+    for code, row in zip(range(7, 18), rows):
+        assert row == pytest.approx(dac_totals(-1.234 * UA + (code - 12) * 10e-9), abs=1e-14)
+
+
+def test_null_totals_refuse_a_check_that_is_not_the_sum():
+    found, leaks = case_totals()
+    found[(7, -15)] += 5e-9
+    with pytest.raises(ValueError):
+        vcm.null_totals(found, leaks, 12, (7, 17))
+
+
+@pytest.mark.parametrize("change", ["missing", "short", "nan"])
+def test_null_totals_reject_bad_input(change):
+    found, leaks = case_totals()
+    if change == "missing":
+        del found[(12, 3)]
+    elif change == "short":
+        leaks = leaks[:31]
+    else:
+        leaks[9] = np.nan
+    with pytest.raises(ValueError):
+        vcm.null_totals(found, leaks, 12, (7, 17))
+
+
+def test_offset_after_the_null_of_the_case():
+    # code 15 settles between LCODE 12 (-4 nA) and 13 (+96 nA); 96 nA for 4 ns at 55 uA is 6.98 ps,
+    # and code 16 (-94 nA) comes close with the other sign
+    found, leaks = case_totals()
+    rows = vcm.null_totals(found, leaks, 12, (7, 17))
+    offsets = [vcm.static_offset(vcm.null_codes(row).residual, vcm.FLOOR_PUMP) for row in rows]
+    assert vcm.signed_worst(offsets) == pytest.approx(6.982e-12, rel=1e-3)
+    assert vcm.signed_worst(offsets[::-1]) == pytest.approx(6.982e-12, rel=1e-3)
+    assert offsets[16 - 7] == pytest.approx(-6.836e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("values, worst", [([3.0, -5.0, 4.0], -5.0), ([-3.0, 5.0, -4.0], 5.0)])
+def test_signed_worst_keeps_the_sign(values, worst):
+    assert vcm.signed_worst(values) == worst
+    assert vcm.signed_worst(values[::-1]) == worst
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan]])
+def test_signed_worst_rejects_bad_input(values):
+    with pytest.raises(ValueError):
+        vcm.signed_worst(values)
+
+
+def test_shunted_terminals_counts_the_channel_ends_on_vx():
+    text = (".subckt a VX B VSS\nN1 VX B VSS VSS nmos_lvt nfin=2 l=20n\nN2 C B vx VSS nmos_lvt nfin=2 l=20n\n"
+            "N3 C VX VSS VSS nmos_lvt nfin=2 l=20n $ gate only\nC1 VX VSS 1f\n.ends a\n"
+            ".subckt b VX VSS\nN1 VX VX VX VSS nmos_lvt nfin=2 l=20n\n.ends b\n")
+    assert vcm.shunted_terminals(text) == 1 + 2 + 2
+
+
+def test_failed_run_names_the_log_alone():
+    problem = vcm.SimulationError("/runs/vcm_null_seed2/null.log: Error: The operating point could not be simulated")
+    assert vcm.failed_run(problem) == "/runs/vcm_null_seed2/null.log"
+    assert vcm.failed_run(vcm.SimulationError("the leak sweep is incomplete")) == "the leak sweep is incomplete"
