@@ -39,7 +39,8 @@ SUM_TOLERANCE = 2e-9
 # Static-offset null: the leak DAC's code inputs and its signed codes, LSIGN 0 sourcing into VX
 DAC_BITS = ["LSIGN", "LMAG3", "LMAG2", "LMAG1", "LMAG0"]
 LCODES = null.CODES
-NULL_SHUNT = 1e9  # ohm from every node, the last form of the null deck
+NULL_SHUNT = 1e9  # ohm from every node, the null deck's form for points that fail without
+SHUNT_TOLERANCE = 5e-9  # spread of the shunts' current at VX between two reference points
 N_FIXED = 10.5
 N_STEP = 0.75
 N_TARGET = 19.5  # n that puts R1*C1 at T/(2K) with nominal passives
@@ -329,12 +330,18 @@ def null_points(own, codes):
     return [(own, lcode) for lcode in LCODES] + [(farthest, LCODES[0])]
 
 
-def printed_totals(log, points):
-    """{(NCODE, LCODE): A into VX} of the lines 'null NCODE LCODE AMPS' of a run, each point exactly once."""
+def printed_totals(log, points, partial=False):
+    """{(NCODE, LCODE): A into VX} of the lines 'null NCODE LCODE AMPS' of a run, each point exactly once.
+
+    With partial, a point whose operating point failed (printed with no value) is left out rather
+    than refused, and so is a point never printed.
+    """
     found = {}
     for line in log.splitlines():
         words = line.split()
         if not words or words[0] != "null":
+            continue
+        if partial and len(words) == 3:
             continue
         try:
             if len(words) != 4:
@@ -347,9 +354,35 @@ def printed_totals(log, points):
         if point not in points or not np.isfinite(amps):
             raise MeasureError(f"point {point} is not one of the run's or not finite")
         found[point] = amps
-    if len(found) != len(points):
+    if not partial and len(found) != len(points):
         raise MeasureError(f"the run printed {len(found)} of {len(points)} totals")
     return found
+
+
+def shunt_references(points, solved):
+    """Two solved points for the shunted form to repeat: the nearest before the first unsolved point
+    and after the last, in solving order, or else the first solved ones."""
+    pending = [index for index, point in enumerate(points) if point not in solved]
+    if not pending:
+        raise MeasureError("every point is solved")
+    before = [point for point in points[:pending[0]] if point in solved][-1:]
+    after = [point for point in points[pending[-1] + 1:] if point in solved][:1]
+    references = before + after
+    references += [point for point in points if point in solved and point not in references][:2 - len(references)]
+    if len(references) < 2:
+        raise MeasureError(f"{len(references)} points were solved without shunts, and the shunts' current needs two")
+    return references
+
+
+def shunt_current(plain, shunted, references):
+    """Current that the shunts add at VX: the mean change at the reference points, which must agree."""
+    moved = [shunted[point] - plain[point] for point in references]
+    if len(moved) < 2 or not np.all(np.isfinite(moved)):
+        raise MeasureError("the shunts' current needs two finite reference points")
+    if max(moved) - min(moved) > SHUNT_TOLERANCE:
+        raise MeasureError(f"the shunts move the current at VX by {min(moved) * 1e9:+.2f} to {max(moved) * 1e9:+.2f} nA "
+                           "between the reference points")
+    return float(np.mean(moved))
 
 
 def null_totals(found, leaks, own, codes):
@@ -376,18 +409,6 @@ def null_totals(found, leaks, own, codes):
         raise MeasureError(f"NCODE {check} at LCODE {lcode} reads {found[points[-1]] * 1e9:+.2f} nA solved and "
                            f"{summed * 1e9:+.2f} nA as the sum")
     return rows
-
-
-def shunted_terminals(text):
-    """Shunts that the VX source feeds in a deck with rshunt: its own, and one a channel terminal on VX of each cell."""
-    count = 1
-    for ports, body in cal_netlist.subcircuits(text).values():
-        pin = ports[0].lower()
-        for line in body:
-            words = line.split("$")[0].split()
-            if words and words[0][0].upper() == "N":
-                count += (words[1].lower() == pin) + (words[3].lower() == pin)
-    return count
 
 
 def code_commands(vdd, fresh):
@@ -475,18 +496,16 @@ def null_deck(seed, point, shunt=None):
               f"VX VX 0 {VMID}"]
     if shunt:
         lines.append(f".option rshunt={shunt:g}")
-    cells = seeded_lines(seed) + seeded_lines(seed, "leakdac")
-    return header_text() + cells + "\n".join(lines) + "\n.op\n", cells
+    return header_text() + seeded_lines(seed) + seeded_lines(seed, "leakdac") + "\n".join(lines) + "\n.op\n"
 
 
-def null_commands(vdd, points, fresh):
+def null_commands(vdd, points):
     """Control lines that print the current into VX at each point, the first solved by the deck's own .op."""
     commands = []
     for index, (ncode, lcode) in enumerate(points):
         if index:
             bits = [(ncode >> (4 - bit)) & 1 for bit in range(5)] + null.code_bits(lcode)
             commands += [f"alter V{name} dc={vdd * bit:.4f}" for name, bit in zip(CODE_BITS + DAC_BITS, bits)]
-            commands += ["reset"] if fresh else []
             commands.append("op")
         commands.append(f"echo null {ncode} {lcode} $&vx#branch")
     return commands
@@ -495,27 +514,36 @@ def null_commands(vdd, points, fresh):
 def seeded_null_run(seed, own, codes):
     """Current into VX of a seed's multiplier and leak DAC at the points of null_points, {(NCODE, LCODE): A}.
 
-    The points are solved from the previous one's solution, then from scratch at every point if that
-    fails, and last with every node shunted by NULL_SHUNT, whose currents out of VX are added back.
+    A point whose operating point fails is solved again with every node shunted by NULL_SHUNT, and
+    the shunts' current at VX is taken out as measured at two points that both forms solved.
     """
     points = null_points(own, codes)
     vdd = corner_param("vdd")
     folder = work_folder(f"vcm_null_seed{seed}")
-    forms = (("null", False, None), ("null_fresh", True, None), ("null_shunted", False, NULL_SHUNT))
-    for attempt, (name, fresh, shunt) in enumerate(forms):
-        deck, cells = null_deck(seed, points[0], shunt)
-        try:
-            log, _ = run_deck(deck, folder, name, commands=null_commands(vdd, points, fresh))
-            break
-        except SimulationError:
-            # The failed run's messages stay in its log, because quoted here they would void the bench's run.
-            if attempt == len(forms) - 1:
-                raise SimulationError(f"seed {seed}: the null deck failed in every form ({folder / name}.log)") from None
-            note(f"seed {seed}: the null deck failed ({folder / name}.log), so it is solved again as {forms[attempt + 1][0]}")
-    found = printed_totals(log, points)
-    if shunt:
-        lost = shunted_terminals(cells) * VMID / shunt
-        found = {point: amps + lost for point, amps in found.items()}
+    try:
+        log, _ = run_deck(null_deck(seed, points[0]), folder, "null", commands=null_commands(vdd, points))
+        return printed_totals(log, points)
+    except SimulationError:
+        # The failed run's messages stay in its log, because quoted here they would void the bench's run.
+        if not (folder / "null.log").exists():
+            raise
+        found = printed_totals((folder / "null.log").read_text(), points, partial=True)
+
+    # At ff and -40 C the model returned NaN at single points of one seed, which solve with the shunts.
+    # The shunts moved the current at VX by 87 nA there, the same within 0.2 nA at nearby codes.
+    references = shunt_references(points, found)
+    pending = [point for point in points if point not in found]
+    note(f"seed {seed}: {len(pending)} points of the null deck failed ({folder / 'null.log'}), so they are "
+         f"solved again with rshunt {NULL_SHUNT:g} beside {references[0]} and {references[1]}")
+    again = [references[0], *pending, references[1]]
+    try:
+        log, _ = run_deck(null_deck(seed, again[0], NULL_SHUNT), folder, "null_shunted", commands=null_commands(vdd, again))
+    except SimulationError:
+        raise SimulationError(f"seed {seed}: the null deck failed with the shunts too ({folder / 'null_shunted.log'})") from None
+    shunted = printed_totals(log, again)
+    moved = shunt_current(found, shunted, references)
+    note(f"seed {seed}: the shunts add {moved * 1e9:+.1f} nA at VX, taken out")
+    found.update({point: shunted[point] - moved for point in pending})
     return found
 
 

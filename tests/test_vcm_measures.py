@@ -426,8 +426,7 @@ def test_null_points_reject_a_code_outside(own, codes):
 
 
 def test_null_commands_alter_both_codes_after_the_first_point():
-    points = [(12, -15), (12, -14), (7, 5)]
-    commands = vcm.null_commands(0.7, points, False)
+    commands = vcm.null_commands(0.7, [(12, -15), (12, -14), (7, 5)])
     assert commands[0] == "echo null 12 -15 $&vx#branch"
     # NCODE 12 is 01100, LCODE -14 sinks 14 (LSIGN 1, 1110), LCODE 5 sources 5 (0, 0101)
     assert commands[1:11] == ["alter VNCODE4 dc=0.0000", "alter VNCODE3 dc=0.7000", "alter VNCODE2 dc=0.7000",
@@ -439,9 +438,7 @@ def test_null_commands_alter_both_codes_after_the_first_point():
                                "alter VNCODE1 dc=0.7000", "alter VNCODE0 dc=0.7000", "alter VLSIGN dc=0.0000",
                                "alter VLMAG3 dc=0.0000", "alter VLMAG2 dc=0.7000", "alter VLMAG1 dc=0.0000",
                                "alter VLMAG0 dc=0.7000"]
-    fresh = vcm.null_commands(0.7, points, True)
-    assert fresh.count("reset") == fresh.count("op") == 2
-    assert [line for line in fresh if line != "reset"] == commands
+    assert commands[23:] == ["op", "echo null 7 5 $&vx#branch"]
 
 
 def test_printed_totals_reads_every_point():
@@ -523,11 +520,54 @@ def test_signed_worst_rejects_bad_input(values):
         vcm.signed_worst(values)
 
 
-def test_shunted_terminals_counts_the_channel_ends_on_vx():
-    text = (".subckt a VX B VSS\nN1 VX B VSS VSS nmos_lvt nfin=2 l=20n\nN2 C B vx VSS nmos_lvt nfin=2 l=20n\n"
-            "N3 C VX VSS VSS nmos_lvt nfin=2 l=20n $ gate only\nC1 VX VSS 1f\n.ends a\n"
-            ".subckt b VX VSS\nN1 VX VX VX VSS nmos_lvt nfin=2 l=20n\n.ends b\n")
-    assert vcm.shunted_terminals(text) == 1 + 2 + 2
+def test_printed_totals_leave_out_failed_points_when_partial():
+    points = vcm.null_points(12, (7, 17))
+    text = (CASES / "vcm_null_failed.log").read_text()
+    with pytest.raises(ValueError):
+        vcm.printed_totals(text, points)
+    found = vcm.printed_totals(text, points, partial=True)
+    assert sorted(set(points) - set(found)) == [(12, 3), (12, 4)]
+    assert found[(12, 5)] == pytest.approx(-0.734 * UA)
+    with pytest.raises(ValueError):
+        vcm.printed_totals((CASES / "vcm_null_garbled.log").read_text().replace("null 12 0\n", "null 12 0 O.1\n"),
+                           points, partial=True)
+
+
+POINTS = [(12, lcode) for lcode in range(-15, 16)] + [(7, -15)]
+
+
+@pytest.mark.parametrize("failed, references", [
+    ([(12, 3), (12, 4)], [(12, 2), (12, 5)]),
+    ([(12, -15)], [(12, -14), (12, -13)]),
+    ([(7, -15)], [(12, 15), (12, -15)]),
+    ([(12, 0), (7, -15)], [(12, -1), (12, -15)]),
+])
+def test_shunt_references_bracket_the_failed_points(failed, references):
+    solved = {point: 0.0 for point in POINTS if point not in failed}
+    assert vcm.shunt_references(POINTS, solved) == references
+
+
+@pytest.mark.parametrize("solved", [POINTS, POINTS[:1], []])
+def test_shunt_references_need_a_failure_and_two_solved_points(solved):
+    with pytest.raises(ValueError):
+        vcm.shunt_references(POINTS, {point: 0.0 for point in solved})
+
+
+@pytest.mark.parametrize("moved", [(87e-9, 89e-9), (89e-9, 87e-9)])
+def test_shunt_current_is_the_mean_change(moved):
+    references = [(12, 2), (12, 5)]
+    plain = {(12, 2): -0.934 * UA, (12, 5): -0.734 * UA}
+    shunted = {point: plain[point] + change for point, change in zip(references, moved)}
+    assert vcm.shunt_current(plain, shunted, references) == pytest.approx(88e-9)
+
+
+@pytest.mark.parametrize("moved", [(80e-9, 90e-9), (90e-9, 80e-9), (87e-9, np.nan), (87e-9,)])
+def test_shunt_current_refuses_references_that_disagree(moved):
+    references = [(12, 2), (12, 5)][:len(moved)]
+    plain = {(12, 2): -0.934 * UA, (12, 5): -0.734 * UA}
+    shunted = {point: plain[point] + change for point, change in zip(references, moved)}
+    with pytest.raises(ValueError):
+        vcm.shunt_current(plain, shunted, references)
 
 
 def test_failed_run_names_the_log_alone():
