@@ -478,7 +478,7 @@ def null_deck(seed, point, shunt=None):
     """The seed's multiplier and leak DAC in narrow mode at one (NCODE, LCODE) point, VX held at VMID.
 
     Both cells sit on one IBV, which an ideal buffer copies from its diode, because with the diode on
-    IBV itself the operating point at LCODE 0 ended in "trouble with node ibv" at ff and -40 C.
+    IBV itself the operating point of seed 1 at LCODE 0 ended in "trouble with node ibv" at ff.
     """
     ncode, lcode = point
     bits = [(ncode >> (4 - index)) & 1 for index in range(5)]
@@ -500,8 +500,12 @@ def null_deck(seed, point, shunt=None):
 
 
 def null_commands(vdd, points):
-    """Control lines that print the current into VX at each point, the first solved by the deck's own .op."""
-    commands = []
+    """Control lines that print the current into VX at each point, the first solved by the deck's own .op.
+
+    The later points go without ngspice's transient operating point, so each is a DC solution, and
+    one that fails fails in seconds rather than minutes.
+    """
+    commands = ["optran 1 1 1 0 0 0"]
     for index, (ncode, lcode) in enumerate(points):
         if index:
             bits = [(ncode >> (4 - bit)) & 1 for bit in range(5)] + null.code_bits(lcode)
@@ -529,8 +533,9 @@ def seeded_null_run(seed, own, codes):
             raise
         found = printed_totals((folder / "null.log").read_text(), points, partial=True)
 
-    # At ff and -40 C the model returned NaN at single points of one seed, which solve with the shunts.
-    # The shunts moved the current at VX by 87 nA there, the same within 0.2 nA at nearby codes.
+    # At ff the model returned NaN at two points of seed 5, which solved with the shunts. In that
+    # hand run (schematic) the shunts moved the current at VX by 87 nA, the same within 0.2 nA at
+    # LCODE 11 and 14, so their current is measured beside the failed points and taken out.
     references = shunt_references(points, found)
     pending = [point for point in points if point not in found]
     note(f"seed {seed}: {len(pending)} points of the null deck failed ({folder / 'null.log'}), so they are "

@@ -426,7 +426,10 @@ def test_null_points_reject_a_code_outside(own, codes):
 
 
 def test_null_commands_alter_both_codes_after_the_first_point():
+    # the transient operating point off after the deck's own .op, and no alter before the first point
     commands = vcm.null_commands(0.7, [(12, -15), (12, -14), (7, 5)])
+    assert commands[0] == "optran 1 1 1 0 0 0"
+    commands = commands[1:]
     assert commands[0] == "echo null 12 -15 $&vx#branch"
     # NCODE 12 is 01100, LCODE -14 sinks 14 (LSIGN 1, 1110), LCODE 5 sources 5 (0, 0101)
     assert commands[1:11] == ["alter VNCODE4 dc=0.0000", "alter VNCODE3 dc=0.7000", "alter VNCODE2 dc=0.7000",
