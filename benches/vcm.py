@@ -36,7 +36,7 @@ CODES = 32
 START = ".nodeset v(IBV)=0.3 v(xvcm.pb)=0.43 v(xvcm.g)=0.28 v(xvcm.y)=0.48 v(xvcm.s)=0.25 v(xvcm.vb1)=0.46 v(xvcm.sr)=0.25\n"
 SOLVED_CODES = (0, 1, 2, 4, 8, 16, 31)
 SUM_TOLERANCE = 2e-9
-# Static-offset null: the leak DAC's code inputs and its signed codes, LSIGN 0 sourcing into VX
+# Leak DAC inputs and signed codes (LSIGN 0 sources into VX)
 DAC_BITS = ["LSIGN", "LMAG3", "LMAG2", "LMAG1", "LMAG0"]
 LCODES = null.CODES
 NULL_SHUNT = 1e9  # ohm from every node, the null deck's form for points that fail without
@@ -65,7 +65,7 @@ def note(text):
 
 
 def failed_run(problem):
-    """A failed run named by its log alone: ngspice's messages quoted in the bench's output would void its run."""
+    """A failed run named by its log alone, because ngspice's messages in the bench's output would void its run."""
     text = str(problem)
     return text.split(".log: ", 1)[0] + ".log" if ".log: " in text else text
 
@@ -722,7 +722,7 @@ def main():
     note(f"offset before the null judged over codes {judged[0]} to {judged[1]}, around code {own_code} "
          f"that the corner's passives ask for, at Ip {FLOOR_PUMP * 1e6:.0f} uA")
 
-    # Static-offset null: the servo's codes and the offset at the worse of the two, by code and seed
+    # Offset after the null, by seed and code
     note(f"null: leakdac offsets from stream (seed, {spicerun.LEAF_CELLS.index('leakdac')}), both cells on one IBV, "
          f"MULT high, VX at {VMID} V, offsets at Ip {FLOOR_PUMP * 1e6:.0f} uA")
     after = []

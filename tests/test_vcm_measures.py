@@ -372,7 +372,7 @@ def dac_totals(leak, lsb=0.1 * UA):
 
 
 @pytest.mark.parametrize("leak, settled", [
-    (-1.234 * UA, (12, 13, 66e-9)),       # out of VX, so the servo raises LCODE; the higher code is worse
+    (-1.234 * UA, (12, 13, 66e-9)),       # out of VX, so the servo raises LCODE, higher code worse
     (-1.266 * UA, (12, 13, -66e-9)),      # the lower code is worse
     (0.43 * UA, (-5, -4, -70e-9)),        # into VX, so the servo lowers LCODE
     (0.47 * UA, (-5, -4, 70e-9)),
@@ -501,8 +501,8 @@ def test_null_totals_reject_bad_input(change):
 
 
 def test_offset_after_the_null_of_the_case():
-    # code 15 settles between LCODE 12 (-4 nA) and 13 (+96 nA); 96 nA for 4 ns at 55 uA is 6.98 ps,
-    # and code 16 (-94 nA) comes close with the other sign
+    # code 15 settles between LCODE 12 (-4 nA) and 13 (+96 nA), and 96 nA for 4 ns at 55 uA is
+    # 6.98 ps. Code 16 (-94 nA) comes close with the other sign
     found, leaks = case_totals()
     rows = vcm.null_totals(found, leaks, 12, (7, 17))
     offsets = [vcm.static_offset(vcm.null_codes(row).residual, vcm.FLOOR_PUMP) for row in rows]
