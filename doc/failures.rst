@@ -215,6 +215,20 @@ Capacitance multiplier
   gmin and source stepping and fell back to a 5 to 7 minute transient operating point. The wider
   range went in on the two-instance sense leg, where its operating points converge.
 
+- **Null deck stopped at IBV.** With a nominal diode on the shared IBV, one seed's deck at ff and
+  LCODE 0 stopped with 'trouble with node ibv'. The vcm bench's null deck copies IBV from the diode
+  through an ideal buffer.
+- **Single null points failed at ff.** Two of one seed's LCODE points at ff failed in every form
+  without shunts. They are solved again with rshunt at 1e9, and the shunts' current at VX (+87 nA),
+  measured at two neighbouring points that solved both ways, is taken out.
+- **A reset undid the alters.** A fallback form that reset the circuit after each point's alters
+  printed the first point's current at every point. The bench's own check, one point solved
+  against the sum of the two cells' rows, caught it (+377 nA against -341 nA), and the deck no
+  longer resets.
+- **Transient operating point on failed points.** ngspice spent about 45 s on each failed point
+  before it gave up. After the first point the deck turns it off, which cut one seed's deck from
+  145 s to 48 s with the same currents.
+
 Ring and bias
 -------------
 
