@@ -72,9 +72,10 @@ each seed's pump tables, Kv, leak, DAC currents and reset pulse through the mode
 | Comparator decision ahead of the held ramp's release, worst of nominal and 5 seeds (-40 / 125 °C) | 62.6 / 56.5 ps | 68.0 / 82.8 ps | 41.5 / 35.4 ps | at least 20 ps (own row) | cal bench, schematic and logic |
 | Capacitance at VX in acquisition against Ca, 20 µA either way | | +4.81 % | +0.15 % | within ±10 % (own row) | vcm bench, schematic |
 | Step of VX at the mode switch | | +1.16 mV | -0.30 mV | within ±5 mV (own row) | vcm bench, schematic |
-| Narrow-mode static offset from the multiplier's leak, worst of 5 seeds | | -247.5 ps | -326.2 ps | within ±18 ps (own row) | vcm bench, schematic, sign-off run of 9c72cc4 |
-| Cold start to within 2.25 % of T, worst of 5 seeds at N = 14 and 16 | never in 8 µs | 1.276 µs | never in 8 µs | at most 3 µs (own row) | seeds bench, model with seeded pump, bias, multiplier, leak DAC and detector, sign-off run of 9c72cc4 |
-| Static offset after the null, worst of 5 seeds at N = 14 and 16 | +65.3 ps | -5.9 ps | -17.5 ps | within ±18 ps (own row) | the same |
+| Narrow-mode static offset after the null, multiplier and leak DAC, worst of 5 seeds over the corner's codes | | +11.9 ps | -375.5 ps | within ±18 ps (own row) | vcm bench, schematic, `signoff sim` of 76b17b1 |
+| The same before the null | | -105.8 ps | -438.9 ps | at most 45 ps (plan) | the same |
+| Cold start to within 2.25 % of T, worst of 5 seeds at N = 14 and 16 | never in 8 µs | 1.276 µs | never in 8 µs | at most 3 µs (own row) | seeds bench, model with seeded pump, bias, multiplier, leak DAC and detector, with the lock rule for an offset past the window, `signoff sim` of 0d73ad3 |
+| Static offset after the null, worst of 5 seeds at N = 14 and 16 | +67.7 ps | -6.0 ps | +159.9 ps | within ±18 ps (own row) | the same |
 | Seeded runs whose null ends at an end code, of 10 | 4 | 0 | 8 | 0 (own row) | the same |
 | Seeded temperature ramps: lock losses, band changes | | 0, 0 | | 0, 0 (own rows) | the same, ss with the ring at both temperature ends |
 | Zero-threshold sign: decision threshold and dead band, nominal and 5 seeds of lockwin | -2.0 to -0.5 ps, at most 3.3 ps | -2.3 to -0.2 ps, at most 3.8 ps | -1.7 to -0.5 ps, at most 2.8 ps | | detector bench by hand, schematic |
