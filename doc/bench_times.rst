@@ -3,7 +3,7 @@ Bench times
 
 The sign-off run of ``make test`` runs every bench at its corners, several benches at once. The
 CPU-minutes below are user plus system time of ngspice and the bench's own Python, as the benches
-log them, from the sign-off run of ``bash .ci/run`` on a clean clone of commit 0e06cd6 on this
+log them, from the sign-off run of ``bash .ci/run`` on a clean clone of commit 3ed0a01 on this
 machine (8 cores) unless another run is named. A machine with 2 cores must fit the whole run into
 120 minutes of wall time, which is why the target for ``make test`` is 200 CPU-minutes.
 
@@ -16,52 +16,52 @@ machine (8 cores) unless another run is named. A machine with 2 cores must fit t
      - Notes
    * - ring
      - tt, ss and ff at -40 and 125 °C
-     - 1.6 to 3.4 (ngspice)
+     - 1.4 to 2.8 (ngspice)
      - two transients for the band ends and one for Kv, two ngspice processes; the deck merges
        identical parallel transistors into one instance with ``m``; ff at -40 °C runs at 1.5 ps
        because 2 ps collapses just after START falls
    * - ringmm
      - ss
-     - 10.9 (ngspice)
-     - 20 seeds, two ngspice processes; seeded decks have no identical copies to merge, and the
-       bias rebuilt for mismatch has several hundred instances in every seed's deck (5.4 before)
+     - 11.0 (ngspice)
+     - 20 seeds, two ngspice processes; seeded decks have no identical copies to merge
    * - cal
      - tt, ss and ff at -40 and 125 °C
-     - 8.1 to 9.0; 8.0 to 9.1 in the run of 9c72cc4
+     - 7.8 to 8.4
      - nominal and five seeds, each a co-simulation with the whole logic (band override written
        once, FB, EARLY and LATE low) that stops one period after MULT rises; 2 ps around each
        source edge while CMPEN is high, 4 ps while it is low, up to 100 ps between
    * - vcm
      - ss and ff
-     - about 3 (hand runs)
-     - AC, leak, step and ripple runs, the acquisition hold and mode switch, and five seeded leak
-       runs
+     - 5.5 (ss), 7.7 (ff)
+     - AC, leak, step and ripple runs, the acquisition hold and mode switch, five seeded leak
+       runs, and five null decks of multiplier and leak DAC at every LCODE (3.0 and 4.4 of the
+       total, at about 1.6 s an operating point at ff)
    * - blocks
-     - tt, ss and ff, tt and ss at -40 °C, tt and ff at 125 °C
-     - 1.2 to 2.1 (ngspice and Python, run of 9c72cc4)
+     - tt, ss and ff at their own temperatures
+     - 1.1 (tt), 2.0 (ss), 1.7 (ff)
      - the nominal pump, multiplier, filter and lock-window runs, a ring probe, then the model;
-       ss at 125 °C adds the ring at both temperature ends for the ramp
+       ss adds the ring at both temperature ends for the ramp. The narrow bandwidth at the
+       temperature ends is read from the seeds bench, which runs the same nominal blocks there.
    * - seeds
-     - the same seven corner-ends
-     - 5.2 (tt), 9.8 (ss), 6.0 (ff) at the corners' own temperatures, 2.5 to 4.5 at the other
-       ends (run of 9c72cc4)
+     - tt, ss and ff, tt and ss at -40 °C, tt and ff at 125 °C
+     - 5.6 (tt), 10.6 (ss), 7.6 (ff) at the corners' own temperatures, 2.3 to 4.7 at the other
+       ends
      - the nominal part again, bias and pump at five seeds, and at the corners' own
        temperatures each seed's multiplier leak by code, leak DAC and detector, a band search at
        N = 14 and the seeded model at N = 14 and 16; ss at 125 °C adds the seeded ramps
    * - loop
      - tt, ss and ff
-     - 31.3 (tt), 17.4 (ss), 25.3 (ff); 19.4 (ss), 26.0 (ff) in the run of 9c72cc4
+     - 19.0 (tt), 18.8 (ss), 27.2 (ff)
      - band search from the ring period, tuning curve, one or two idle runs, the lock run (b) at
        2 ps (1.5 ps at ff), run (a) over 100 cycles at 10 ps (5 ps at ff), and the block runs for
        the model
    * - logic
      - once
-     - 0.2
-     - cocotb around the model in Icarus, and the reset test
+     - 0.7
+     - cocotb around the model in Icarus, the reset test and the lock rule's RTL against the model
    * - faults
      - blocks at tt, ss and ff twice, logic twice
-     - 160 s of wall time in all (run of 9c72cc4), against 283 s when the blocks bench still ran
-       the seeded parts
+     - 194 s of wall time in all
      - the swapped pump and the doubled unit cell on the blocks bench, the tracker and the
        null's servo on the logic bench
 
@@ -70,6 +70,15 @@ a corner, and ``make crossings`` took 87.2 CPU-minutes for its 24 runs.
 
 Whole run
 ---------
+
+``bash .ci/run`` ran whole on a clean clone of commit 3ed0a01 in a folder whose path holds capital
+letters, with an empty HOME and a copy of the shared documents beside it. ``make test`` took
+2,321 s of wall time and 203.8 CPU-minutes (user 12,165 s, system 64 s), still over the target of
+200. It ended in SIGNOFF OPEN with exit 0: 50 of 60 spec items passed, every failure is on the
+pending list, and the four faults failed their rows in 194 s. Against the run of 36dfba0 the loop
+bench fell from 81.7 to 65.0 CPU-minutes (the held gates) and the blocks bench from 10.1 to 4.9
+(three corner-ends instead of seven), while the vcm bench rose from about 6 to 13.2 with its null
+decks, and the seeds bench at ff, which failed part-way in that run, took 7.6.
 
 ``bash .ci/run`` ran whole on a clean clone of commit 9c72cc4, the first with the static-offset
 null, in a folder whose path holds capital letters, with an empty HOME and a copy of the shared
