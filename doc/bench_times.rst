@@ -76,7 +76,7 @@ letters, with an empty HOME and a copy of the shared documents beside it. ``make
 2,321 s of wall time and 203.8 CPU-minutes (user 12,165 s, system 64 s), still over the target of
 200. It ended in SIGNOFF OPEN with exit 0: 50 of 60 spec items passed, every failure is on the
 pending list, and the four faults failed their rows in 194 s. Against the run of 36dfba0 the loop
-bench fell from 81.7 to 65.0 CPU-minutes (the held gates) and the blocks bench from 10.1 to 4.9
+bench fell from 81.7 to 65.0 CPU-minutes (the held gates) and the blocks bench from 10.5 to 4.9
 (three corner-ends instead of seven), while the vcm bench rose from about 6 to 13.2 with its null
 decks, and the seeds bench at ff, which failed part-way in that run, took 7.6.
 
