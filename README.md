@@ -49,7 +49,7 @@ each seed's pump tables, Kv, leak, DAC currents and reset pulse through the mode
 | Smallest adjacent band overlap (-40 / 125 °C) | 0.883 / 0.816 | 0.898 / 0.833 | 0.856 / 0.781 | at least 0.333 of a band | ring bench, schematic |
 | Kv at the lock point (-40 / 125 °C) | 3.31 / 2.04 GHz/V | 3.29 / 1.85 GHz/V | 3.44 / 2.24 GHz/V | 3.0 GHz/V ±27 % (plan) | blocks bench, ring on transistors |
 | Narrow-mode bandwidth | 6.19 MHz | 4.49 MHz | 7.14 MHz | 4 to 9 MHz | blocks bench, model |
-| Narrow-mode bandwidth (-40 / 125 °C) | 7.47 / 5.02 MHz | 7.22 / 4.49 MHz | 7.14 / 5.47 MHz | 4 to 9 MHz (own row) | blocks bench, model |
+| Narrow-mode bandwidth (-40 / 125 °C) | 7.47 / 5.02 MHz | 7.22 / 4.49 MHz | 7.14 / 5.47 MHz | 4 to 9 MHz (own row) | blocks bench at the corners' own temperatures and seeds bench at the other ends, model, sign-off run of 3ed0a01 |
 | Narrow-mode bandwidth, 5 seeds of pump and bias, lowest to highest | 5.55 to 6.58 MHz | 4.12 to 4.70 MHz | 6.28 to 7.67 MHz | 4 to 9 MHz (own row) | seeds bench, model with seeded pump and bias |
 | The same at -40 / 125 °C | 6.55 to 8.03 / 4.60 to 5.26 MHz | 6.33 to 7.74 / 4.12 to 4.70 MHz | 6.28 to 7.67 / 5.00 to 5.73 MHz | 4 to 9 MHz (own row) | seeds bench, model with seeded pump and bias |
 | Narrow-mode peaking | 0.21 dB | 0.26 dB | 0.18 dB | at most 1.5 dB | blocks bench, model |
@@ -83,8 +83,8 @@ each seed's pump tables, Kv, leak, DAC currents and reset pulse through the mode
 | Settled phase error from a 0.25 T start, run (a), worst of the last ten cycles | 0.49 % | 0.05 % | 0.17 % | at most 2.25 % of T | loop bench, behavioural ring and dividers, schematic |
 | Ring periods per reference period, minus 16, lock run (b) | 0 | 0 | 0 | 0 | loop bench, schematic |
 | Cycles with pump charge of the wrong sign, lock run (b) | 0 (5 late, 5 early judged) | 0 (5 late, 5 early judged) | 0 (5 late, 5 early judged) | 0 | loop bench, schematic |
-| Supply power, locked, eight phases loaded | 1.198 mW | 0.953 mW | 1.596 mW | at most 20 mW (tt) | loop bench, lock run (b), schematic |
-| Model against the transistor loop, share of the step | 6.3 % (run (a)), 9.7 % (run (b)) | 5.1 % (run (a)), 19.6 % (run (b)) | 7.1 % (run (a)), 4.2 % (run (b)) | at most 20 % | loop bench, model and schematic |
+| Supply power, locked, eight phases loaded | 1.200 mW | 0.954 mW | 1.598 mW | at most 20 mW (tt) | loop bench, lock run (b), schematic, sign-off run of 3ed0a01 |
+| Model against the transistor loop, share of the step | 6.3 % (run (a)), 9.4 % (run (b)) | 5.1 % (run (a)), 19.3 % (run (b)) | 7.1 % (run (a)), 4.3 % (run (b)) | at most 20 % | loop bench, model and schematic, sign-off run of 3ed0a01 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | logic bench, RTL in Icarus with the model |
 | Pump UP/DN match, VCTRL 0.15 to 0.55 V, IREF from the bias | 1.05 % | 1.75 % | 0.36 % | at most 2 % (plan) | cp bench by hand on commit a84c308, schematic |
 | Bias noise at the lock point, L(1 MHz) from the bias alone | -86.4 dBc/Hz | -88.5 dBc/Hz | -86.5 dBc/Hz | at most -85 dBc/Hz (review L1) | `make biasnoise` by hand on commit 8514807, schematic |
@@ -108,7 +108,7 @@ cycles of each sign. REF is placed with refbuf's own delay (20 ps at tt), which 
 same top measures. The whole top has no DC solution in ngspice, so the run starts from zero
 (`uic`) with the operating point of detector, pump, filter, multiplier and bias as initial
 conditions, and the bench holds VCTRL, VX, IREF and the pump's replica and dummy nodes at their
-operating point until 1.6 ns. The pump charge that is judged is that of the pulse window, net of
+operating point until 1.6 ns, and the bias's reference gates and IBV through 1 kΩ. The pump charge that is judged is that of the pulse window, net of
 the steady current of the rest of its cycle, and cycles within 5 ps are not judged for sign.
 
 `make ring` at tt and 25 °C gives 2.164 to 5.892 GHz over all bands, an overlap of at least 0.864
