@@ -108,7 +108,7 @@ cycles of each sign. REF is placed with refbuf's own delay (20 ps at tt), which 
 same top measures. The whole top has no DC solution in ngspice, so the run starts from zero
 (`uic`) with the operating point of detector, pump, filter, multiplier and bias as initial
 conditions, and the bench holds VCTRL, VX, IREF and the pump's replica and dummy nodes at their
-operating point until 1.6 ns, and the bias's reference gates and IBV through 1 kΩ. The pump charge that is judged is that of the pulse window, net of
+operating point until 1.6 ns through 10 Ω, and the bias's reference gates and IBV through 1 kΩ. The pump charge that is judged is that of the pulse window, net of
 the steady current of the rest of its cycle, and cycles within 5 ps are not judged for sign.
 
 `make ring` at tt and 25 °C gives 2.164 to 5.892 GHz over all bands, an overlap of at least 0.864
