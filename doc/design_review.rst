@@ -298,7 +298,10 @@ parts broke several of them. The rows below give the fix of each case and the ru
        multiplier's sizing for mismatch is not in the design. A stacked-mirror multiplier cut the
        seeded leak to 20.5 ps of offset at ss, but its operating points did not converge at ff and
        its sense loop lost half its gain (pending row vcm_offset). On the present multiplier the
-       seeded leak reaches several µA, past the DAC's range, at tt and ff. Because sizing has not
+       seeded leak reaches several µA, past the DAC's range, at tt and ff. A fifth attempt, with
+       a self-cascoded common gate for the lost gain, met the budget at ss (-11.5 ps, an 83.5 nA
+       step) but slowed VX's response to a pump pulse to 13.8 ns, so it is not in the design
+       either (vcm bench by hand at ss, schematic). Because sizing has not
        reached the budget, the lock detector keeps LOCK and MULT while the servo still steps
        toward an offset past the window, after a loss on that side, for at most eight frames.
      - The seeds bench puts five seeds of pump, bias, multiplier, leak DAC and detector through
@@ -412,4 +415,5 @@ below changed the plan, and the last column names what covers it in this project
        faster than the servo recovers.
      - Leak step across any one NCODE step within 0.25 µA.
      - The vcm bench prints leak_step_na over five seeds at ss and ff. The present multiplier
-       steps up to 1.9 µA (pending with the sizing); the stacked-mirror attempt gave 158 nA at ss.
+       steps up to 1.9 µA (pending with the sizing); the stacked-mirror attempts gave 158 and 83.5 nA at
+       ss.

@@ -229,6 +229,16 @@ Capacitance multiplier
   before it gave up. After the first point the deck turns it off, which cut one seed's deck from
   145 s to 48 s with the same currents.
 
+- **Stacked mirrors at ff and -40 °C.** Unmerged decks of the stacked-mirror multipliers, with
+  many identical one-fin instances at tiny currents, found no operating point at ff and -40 °C
+  (over 10 CPU-minutes for one point), while the merged deck of the same circuit solved in 3 s. The
+  vcm bench does not merge its nominal decks yet, and seeded decks cannot merge.
+- **Common-gate gain set by its drain voltage.** In the fifth sizing attempt NM1's gm/gds was 26
+  at 0.14 V of Vds at ss, and a longer device changed it little. A self-cascode and a lower Y raised
+  the sense loop's gain from 25 to 80 and the series resistance fell from 660 to 194 Ω, but VX then
+  took 13.8 ns to settle after a pump pulse with a +66.8 % step error, and neither a larger CY nor
+  a smaller one cured it, so the attempt is not in the design.
+
 Ring and bias
 -------------
 
