@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import cal_netlist  # noqa: E402
 import measure  # noqa: E402
+from measure import signed_worst  # noqa: E402
 import null  # noqa: E402
 import pfd  # noqa: E402
 import ring  # noqa: E402
@@ -679,14 +680,6 @@ def seed_figures(params, tables, kv_scale, band, ncode):
     ip = (seeded.pump_up(VMID) + seeded.pump_down(VMID)) / 2
     figures["ip_r1_error_pct"] = 100 * (ip * params.replica_resistance() / IP_R1_PLAN - 1)
     return figures
-
-
-def signed_worst(values):
-    """The value of largest magnitude, with its sign."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise measure.MeasureError("no finite values to take the worst of")
-    return float(values[np.argmax(np.abs(values))])
 
 
 def seeds_worst(per_seed):

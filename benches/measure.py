@@ -125,6 +125,14 @@ def worst_abs(values):
     return float(np.max(np.abs(values)))
 
 
+def signed_worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to take the worst of")
+    return float(values.flat[np.argmax(np.abs(values))])
+
+
 def filter_charge(time, vctrl, vx, c2, r1, windows):
     """Charge that the pump put into the loop filter in each window: C2 dVctrl plus the R1 current.
 

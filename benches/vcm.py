@@ -9,7 +9,7 @@ import numpy as np
 import cal_netlist
 import null
 import spicerun
-from measure import MeasureError, _checked, worst_abs
+from measure import MeasureError, _checked, print_figures, signed_worst, worst_abs
 from spicerun import SimulationError, corner_param, header_text, netlist_text, run_deck, work_folder
 
 CA = 19.2e-12
@@ -167,8 +167,13 @@ def switch_step(time_points, vx, at, settle, window):
 
 # DECKS
 
+def ncode_bits(code):
+    """NCODE4 to NCODE0 of a code."""
+    return [(code >> (4 - index)) & 1 for index in range(5)]
+
+
 def bench_lines(code, mult, calsel, mult_wave=None):
-    bits = [(code >> (4 - index)) & 1 for index in range(5)]
+    bits = ncode_bits(code)
     lines = ["VDD VDD 0 {vdd}",
              "IBV 0 IBV 2u",
              "NBIAS IBV IBV 0 0 nmos_lvt nfin=2 l=40n",
@@ -277,14 +282,6 @@ def worst_step(leaks):
         raise MeasureError("a leak is not finite")
     steps = np.diff(leaks, axis=1)
     return float(steps.flat[np.argmax(np.abs(steps))])
-
-
-def signed_worst(values):
-    """The value of largest magnitude, with its sign."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise MeasureError("no finite values to take the worst of")
-    return float(values.flat[np.argmax(np.abs(values))])
 
 
 def null_codes(total):
@@ -418,7 +415,7 @@ def code_commands(vdd, fresh):
     """
     commands = []
     for point, code in enumerate(SOLVED_CODES + (0,)):
-        bits = [(code >> (4 - index)) & 1 for index in range(5)]
+        bits = ncode_bits(code)
         mult = point < len(SOLVED_CODES)
         commands += ["reset"] if fresh else []
         commands += [f"alter V{name} dc={vdd * bit:.4f}" for name, bit in zip(CODE_BITS, bits)]
@@ -481,7 +478,7 @@ def null_deck(seed, point, shunt=None):
     IBV itself the operating point of seed 1 at LCODE 0 ended in "trouble with node ibv" at ff.
     """
     ncode, lcode = point
-    bits = [(ncode >> (4 - index)) & 1 for index in range(5)]
+    bits = ncode_bits(ncode)
     lines = ["VDD VDD 0 {vdd}",
              "IBV 0 IBVREF 2u",
              "NBIAS IBVREF IBVREF 0 0 nmos_lvt nfin=2 l=40n",
@@ -508,7 +505,7 @@ def null_commands(vdd, points):
     commands = ["optran 1 1 1 0 0 0"]
     for index, (ncode, lcode) in enumerate(points):
         if index:
-            bits = [(ncode >> (4 - bit)) & 1 for bit in range(5)] + null.code_bits(lcode)
+            bits = ncode_bits(ncode) + null.code_bits(lcode)
             commands += [f"alter V{name} dc={vdd * bit:.4f}" for name, bit in zip(CODE_BITS + DAC_BITS, bits)]
             commands.append("op")
         commands.append(f"echo null {ncode} {lcode} $&vx#branch")
@@ -776,10 +773,7 @@ def main():
         "acq_c_err_pct": hold_errors[np.argmax(np.abs(hold_errors))],
         "switch_step_mv": max(switched, key=abs) * 1e3,
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise SimulationError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     done = os.times()
     spent = sum(done[:4]) - sum(cpu[:4])
     note(f"vcm bench at {spicerun.corner_name()}: {time.time() - started:.0f} s wall, "
