@@ -47,17 +47,17 @@ each seed's pump tables, Kv, leak, DAC currents and reset pulse through the mode
 | Lowest output frequency, all bands (-40 / 125 °C) | 2.116 / 2.276 GHz | 2.040 / 2.118 GHz | 2.139 / 2.370 GHz | at most 3.4 GHz | ring bench, schematic |
 | Highest output frequency, all bands (-40 / 125 °C) | 6.023 / 5.828 GHz | 5.022 / 4.802 GHz | 7.212 / 7.004 GHz | at least 4.6 GHz | ring bench, schematic |
 | Smallest adjacent band overlap (-40 / 125 °C) | 0.883 / 0.816 | 0.898 / 0.833 | 0.856 / 0.781 | at least 0.333 of a band | ring bench, schematic |
-| Kv at the lock point (-40 / 125 °C) | 3.31 / 2.04 GHz/V | 3.29 / 1.85 GHz/V | 3.44 / 2.24 GHz/V | 3.0 GHz/V ±27 % (plan) | blocks bench, ring on transistors |
-| Narrow-mode bandwidth | 6.19 MHz | 4.49 MHz | 7.14 MHz | 4 to 9 MHz | blocks bench, model |
-| Narrow-mode bandwidth (-40 / 125 °C) | 7.47 / 5.02 MHz | 7.22 / 4.49 MHz | 7.14 / 5.47 MHz | 4 to 9 MHz (own row) | blocks bench at the corners' own temperatures and seeds bench at the other ends, model, sign-off run of 3ed0a01 |
-| Narrow-mode bandwidth, 5 seeds of pump and bias, lowest to highest | 5.55 to 6.58 MHz | 4.12 to 4.70 MHz | 6.28 to 7.67 MHz | 4 to 9 MHz (own row) | seeds bench, model with seeded pump and bias |
+| Kv at the lock point, N = 16 (-40 / 125 °C) | 3.31 / 2.04 GHz/V | 3.29 / 1.85 GHz/V | 3.44 / 2.24 GHz/V | 3.0 GHz/V ±27 % (plan) | blocks bench, ring on transistors |
+| Narrow-mode bandwidth, N = 16 | 6.19 MHz | 4.49 MHz | 7.14 MHz | 4 to 9 MHz | blocks bench, model |
+| Narrow-mode bandwidth, N = 16 (-40 / 125 °C) | 7.47 / 5.02 MHz | 7.22 / 4.49 MHz | 7.14 / 5.47 MHz | 4 to 9 MHz (own row) | blocks bench at the corners' own temperatures and seeds bench at the other ends, model, sign-off run of 3ed0a01 |
+| Narrow-mode bandwidth, N = 16, 5 seeds of pump and bias, lowest to highest | 5.55 to 6.58 MHz | 4.12 to 4.70 MHz | 6.28 to 7.67 MHz | 4 to 9 MHz (own row) | seeds bench, model with seeded pump and bias |
 | The same at -40 / 125 °C | 6.55 to 8.03 / 4.60 to 5.26 MHz | 6.33 to 7.74 / 4.12 to 4.70 MHz | 6.28 to 7.67 / 5.00 to 5.73 MHz | 4 to 9 MHz (own row) | seeds bench, model with seeded pump and bias |
-| Narrow-mode peaking | 0.21 dB | 0.26 dB | 0.18 dB | at most 1.5 dB | blocks bench, model |
-| Narrow-mode peaking, worst of 5 seeds (-40 / 125 °C) | 0.20 / 0.24 dB | 0.21 / 0.28 dB | 0.20 / 0.22 dB | at most 1.5 dB (own row) | seeds bench, model with seeded pump and bias |
-| Acquisition bandwidth | 8.37 MHz | 5.82 MHz | 10.42 MHz | at most 25 MHz | blocks bench, model |
-| Acquisition bandwidth, worst of 5 seeds (-40 / 125 °C) | 10.28 / 7.07 MHz | 9.93 / 6.00 MHz | 10.94 / 8.47 MHz | at most 25 MHz (own row) | seeds bench, model with seeded pump and bias |
-| Acquisition phase margin | 54.4° | 53.2° | 52.0° | at least 40° | blocks bench, model |
-| Acquisition phase margin, worst of 5 seeds (-40 / 125 °C) | 56.3° / 49.6° | 59.7° / 52.0° | 50.1° / 47.0° | at least 40° (own row) | seeds bench, model with seeded pump and bias |
+| Narrow-mode peaking, N = 16 | 0.21 dB | 0.26 dB | 0.18 dB | at most 1.5 dB | blocks bench, model |
+| Narrow-mode peaking, N = 16, worst of 5 seeds (-40 / 125 °C) | 0.20 / 0.24 dB | 0.21 / 0.28 dB | 0.20 / 0.22 dB | at most 1.5 dB (own row) | seeds bench, model with seeded pump and bias |
+| Acquisition bandwidth, N = 16 | 8.37 MHz | 5.82 MHz | 10.42 MHz | at most 25 MHz | blocks bench, model |
+| Acquisition bandwidth, N = 16, worst of 5 seeds (-40 / 125 °C) | 10.28 / 7.07 MHz | 9.93 / 6.00 MHz | 10.94 / 8.47 MHz | at most 25 MHz (own row) | seeds bench, model with seeded pump and bias |
+| Acquisition phase margin, N = 16 | 54.4° | 53.2° | 52.0° | at least 40° | blocks bench, model |
+| Acquisition phase margin, N = 16, worst of 5 seeds (-40 / 125 °C) | 56.3° / 49.6° | 59.7° / 52.0° | 50.1° / 47.0° | at least 40° (own row) | seeds bench, model with seeded pump and bias |
 | Ip·R1 against 72 µA · 2.5 kΩ, worst of 5 seeds (-40 / 125 °C) | -7.2 / +3.8 % | -8.9 / -3.7 % | -5.9 / +5.4 % | within ±12 % (own row) | seeds bench, seeded bias and pump on transistors |
 | Cold start to within 2.25 % of T | 1.06 µs | 1.24 µs | 1.10 µs | at most 3 µs | blocks bench, model |
 | Control voltage through the temperature ramps, band changes, lock losses | | 0.351 to 0.365 V, 0, 0 | | 0.15 to 0.55 V, 0, 0 | blocks bench at ss, model with the ring at both temperature ends |
@@ -89,6 +89,10 @@ each seed's pump tables, Kv, leak, DAC currents and reset pulse through the mode
 | Pump UP/DN match, VCTRL 0.15 to 0.55 V, IREF from the bias | 1.05 % | 1.75 % | 0.36 % | at most 2 % (plan) | cp bench by hand on commit a84c308, schematic |
 | Bias noise at the lock point, L(1 MHz) from the bias alone | -86.4 dBc/Hz | -88.5 dBc/Hz | -86.5 dBc/Hz | at most -85 dBc/Hz (review L1) | `make biasnoise` by hand on commit 8514807, schematic |
 | Multiplier ratio n at codes 0, 12, 31 | 10.67, 19.81, 34.29 | 11.08, 20.45, 35.31 | 10.56, 19.61, 33.94 | 10.5 + 0.75·code | blocks bench, schematic |
+
+The loop's small-signal rows are at N = 16. The bandwidths rise with N and the acquisition phase
+margin falls toward N = 14, because Kv rises toward the top of the tuning range while the pump's
+cell count scales Ip with N alone.
 
 The loop was closed on behavioural blocks first (`make loop-behavioural`), and each block was then
 put in on transistors one at a time. Run (a) uses a behavioural ring and dividers fitted to the
@@ -131,8 +135,10 @@ The table of every row over corners, as the sign-off tool judged it, is left in
 
 ## Control logic
 
-The logic in `rtl/` runs on REF with an asynchronous reset that is released synchronously. Its
-registers are written through REG_WE, REG_ADDR[1:0] and REG_WDATA[7:0] and read on REG_RDATA[7:0].
+The logic in `rtl/` runs on REF with an asynchronous reset that is released synchronously. RSTN
+follows rst_n and is released a few REF cycles after it, so rst_n must be held low for at least
+1 µs after the supply rises. The logic's registers are written through REG_WE, REG_ADDR[1:0] and
+REG_WDATA[7:0] and read on REG_RDATA[7:0].
 
 | Address | Bits | Field | Reset | Use |
 |---|---|---|---|---|
