@@ -71,6 +71,15 @@ a corner, and ``make crossings`` took 87.2 CPU-minutes for its 24 runs.
 Whole run
 ---------
 
+``bash .ci/run`` ran whole on a clean clone of commit d83cb6f, which changed only the README
+against 3ed0a01, in a folder whose path holds capital letters, with an empty HOME and the shared
+documents beside it. ``make test`` took 1,813 s of wall time and 206.8 CPU-minutes (user
+12,371 s, system 36 s), over the target of 200. It ended in SIGNOFF OPEN with exit 0: 50 of 60
+spec items passed, every failure is on the pending list, and the four faults failed their rows in
+154 s. With the same benches, the cal bench took 8.5 to 9.2 CPU-minutes a corner-end (53.7 in
+all, against 49.0), the seeds bench 5.7 (tt), 11.1 (ss) and 7.6 (ff) at the corners' own
+temperatures, and the loop bench 18.7, 18.2 and 26.6; the table above keeps the run of 3ed0a01.
+
 ``bash .ci/run`` ran whole on a clean clone of commit 3ed0a01 in a folder whose path holds capital
 letters, with an empty HOME and a copy of the shared documents beside it. ``make test`` took
 2,321 s of wall time and 203.8 CPU-minutes (user 12,165 s, system 64 s), still over the target of
